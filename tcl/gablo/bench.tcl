@@ -1,0 +1,245 @@
+# Testbench plumbing shared by the stack benches
+
+package require Tcl 8.6
+package require gablo::meas
+package require gablo::spice
+package require gablo::trim
+package provide gablo::bench 1.0
+
+namespace eval ::gablo::bench {
+    namespace export say
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # Outside signoff (make sim) the corners are ours to state. They are the
+    # specification's corners, and signoff's own header replaces them in CI.
+    variable corners {
+        typical {process tt vdd 1.6  temp 27  res typ cap typ hbt typ vlogic 1.2}
+        slow    {process ss vdd 1.52 temp -10 res wcs cap wcs hbt wcs vlogic 1.08}
+        fast    {process ff vdd 1.68 temp 70  res bcs cap bcs hbt bcs vlogic 1.32}
+    }
+
+    # Stack timing: enable edge, kick 3 ns later in every bench
+    variable enable_ns 1.0
+    variable kick_ns 4.0
+    variable vlo 1.2
+    variable lo_target 8.0e9
+}
+
+proc ::gablo::bench::say {name value {format %.4f}} {
+    puts [format "%s = $format" $name $value]
+    flush stdout
+}
+
+proc ::gablo::bench::corner_name {} {
+    if {[info exists ::env(SIGNOFF_CORNER)]} {
+        return $::env(SIGNOFF_CORNER)
+    }
+    if {[info exists ::env(CORNER)] && $::env(CORNER) ne ""} {
+        return $::env(CORNER)
+    }
+    return typical
+}
+
+# Folder for this run's decks and waveforms
+proc ::gablo::bench::workdir {bench} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    set folder [file join $root build sim $bench [corner_name]]
+    file mkdir $folder
+    return $folder
+}
+
+# Models, corner and cells: signoff's files in CI, our own for make sim
+proc ::gablo::bench::preamble {} {
+    variable root
+    if {[info exists ::env(SIGNOFF_HEADER)] != [info exists ::env(SIGNOFF_NETLIST)]} {
+        error "SIGNOFF_HEADER and SIGNOFF_NETLIST must come together"
+    }
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        set lines [list ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+    } else {
+        set lines [own_header]
+    }
+    lappend lines ".include \"[file join $root spice gablo_core.spice]\""
+    lappend lines ".include \"[file join $root spice gablo.spice]\""
+    return [join $lines \n]
+}
+
+proc ::gablo::bench::own_header {} {
+    variable root
+    variable corners
+    set name [corner_name]
+    if {![dict exists $corners $name]} {
+        error "unknown corner '$name': use typical, slow or fast"
+    }
+    set corner [dict get $corners $name]
+    foreach {key variable} {temp TEMP vdd VDD} {
+        if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+            dict set corner $key $::env($variable)
+        }
+    }
+    set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set process [dict get $corner process]
+    set lines {}
+    foreach {file section} [list MOSlv mos_$process MOShv mos_$process RES res_[dict get $corner res] \
+            CAP cap_[dict get $corner cap] HBT hbt_[dict get $corner hbt]] {
+        lappend lines ".lib $models/corner$file.lib $section"
+    }
+    lappend lines ".option seed=1 method=gear reltol=1e-4"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".param vdd=[dict get $corner vdd]"
+    lappend lines ".param vlogic=[dict get $corner vlogic]"
+    foreach cell {gablo_gm gablo_bleed gablo_quad gablo_vco gablo_ifbuf} {
+        set path [file join $root build netlist $cell.spice]
+        if {![file exists $path]} {
+            error "$path is missing: run make netlist first"
+        }
+        lappend lines ".include \"$path\""
+    }
+    return $lines
+}
+
+# The standard testbench around the top cell. Options:
+#   -code      bank code 0..3 (b0 is the LSB)
+#   -vtune     varactor control in V
+#   -tones     list of {frequency dBm} pairs, available power from the 100 ohm source
+#   -save      extra vectors to keep
+proc ::gablo::bench::stack {args} {
+    variable enable_ns
+    variable kick_ns
+    variable vlo
+    set options [dict merge {-code 0 -vtune 0.6 -tones {} -save {}} $args]
+    set code [dict get $options -code]
+    set lines {}
+
+    lappend lines "* supply, enable and static pins"
+    lappend lines "vdd vdd 0 dc {vdd}"
+    lappend lines "ibias vdd ibias pulse(0 100u ${enable_ns}n 100p 100p 1 2)"
+    lappend lines ".param vtune=[dict get $options -vtune] bank0=[expr {$code & 1}] bank1=[expr {($code >> 1) & 1}]"
+    lappend lines "vvtune vtune 0 dc {vtune}"
+    lappend lines "vb0 b0 0 dc {bank0 * vlogic}"
+    lappend lines "vb1 b1 0 dc {bank1 * vlogic}"
+    lappend lines "vvlo vlo 0 dc $vlo"
+
+    # Each tone's EMF is split antiphase over the two 50 ohm halves. Available
+    # power into 100 ohm differential is EMF^2 / (8 * 100).
+    lappend lines "* RF source, 100 ohm differential"
+    set chainp sp
+    set chainn sn
+    set index 0
+    foreach tone [dict get $options -tones] {
+        lassign $tone frequency dbm
+        set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
+        incr index
+        set half [expr {$emf / 2.0}]
+        lappend lines "vtp$index $chainp sp$index dc 0 sin(0 $half $frequency)"
+        lappend lines "vtn$index $chainn sn$index dc 0 sin(0 [expr {-$half}] $frequency)"
+        set chainp sp$index
+        set chainn sn$index
+    }
+    lappend lines "rsrcp rfp sp 50"
+    lappend lines "rsrcn rfn sn 50"
+    lappend lines "vgndp $chainp 0 dc 0"
+    lappend lines "vgndn $chainn 0 dc 0"
+
+    lappend lines "* IF load"
+    lappend lines "rload ifp ifn 2k"
+    lappend lines "cload ifp ifn 0.5p"
+
+    # About 1 mV across the tank's 0.36 pF
+    lappend lines "* tank kick"
+    lappend lines "ikick xdut.tp xdut.tn pulse(0 24u ${kick_ns}n 5p 5p 10p 1)"
+
+    lappend lines "xdut rfp rfn ifp ifn ibias vtune b0 b1 vlo vdd 0 gablo"
+    set saves [concat {v(xdut.tp) v(xdut.tn)} [dict get $options -save]]
+    lappend lines ".save [join $saves { }]"
+    return [join $lines \n]
+}
+
+# Write a deck and open a session on it
+proc ::gablo::bench::open_session {bench body} {
+    set folder [workdir $bench]
+    set deck [file join $folder $bench.sp]
+    set handle [open $deck w]
+    puts $handle "* gablo $bench bench"
+    puts $handle [preamble]
+    puts $handle $body
+    puts $handle ".end"
+    close $handle
+    set chan [::gablo::spice::open_deck $deck]
+    ::gablo::spice::send $chan "set wr_singlescale\nset wr_vecnames\nset num_threads=1"
+    return $chan
+}
+
+# A new tuning point takes alterparam and reset. After a plain alter, ngspice
+# starts the next operating point from the last solution and found a false one
+# (the varactor bias at -8.6 V). Reset keeps the mismatch sample.
+proc ::gablo::bench::set_tuning {chan code vtune} {
+    set bank0 [expr {$code & 1}]
+    set bank1 [expr {($code >> 1) & 1}]
+    ::gablo::spice::send $chan "alterparam vtune=$vtune\nalterparam bank0=$bank0\nalterparam bank1=$bank1\nreset"
+}
+
+proc ::gablo::bench::vlogic {} {
+    variable corners
+    if {[info exists ::env(SIGNOFF_VLOGIC)]} {
+        return $::env(SIGNOFF_VLOGIC)
+    }
+    return [dict get [dict get $corners [corner_name]] vlogic]
+}
+
+# LO frequency over the last 5 ns of a short run
+proc ::gablo::bench::lo_frequency {chan file stop} {
+    set waves [::gablo::spice::tran $chan $file ${stop}n 2p {v(xdut.tp) v(xdut.tn)}]
+    set time [dict get $waves time]
+    set diff [lmap p [dict get $waves v(xdut.tp)] n [dict get $waves v(xdut.tn)] {expr {$p - $n}}]
+    return [::gablo::meas::frequency $time $diff [expr {($stop - 5.0) * 1e-9}] [expr {$stop * 1e-9}]]
+}
+
+# Committed start points of the trim, one per corner
+proc ::gablo::bench::trim_start {} {
+    variable root
+    set path [file join $root benches trim_start.tcl]
+    set table [source $path]
+    set name [corner_name]
+    if {![dict exists $table $name]} {
+        error "$path has no start point for corner $name"
+    }
+    return [dict get $table $name]
+}
+
+# Trim the LO to 8.0 GHz by bank code and vtune, within one session so that a
+# mismatch sample stays the same. Returns {code vtune frequency runs}.
+proc ::gablo::bench::trim {chan} {
+    variable lo_target
+    set start [trim_start]
+    set codes {}
+    foreach code {0 1 2 3} {
+        dict set codes $code {0.1 1.1}
+    }
+    set result [::gablo::trim::search [list ::gablo::bench::trial $chan] $lo_target $codes $start 10e6 8]
+    return $result
+}
+
+proc ::gablo::bench::trial {chan code vtune} {
+    set_tuning $chan $code $vtune
+    set file [file join [workdir trim] trial.txt]
+    set frequency [lo_frequency $chan $file 17]
+    if {[info exists ::env(GABLO_TRACE)]} {
+        puts stderr [format "trial code %d vtune %.4f: %.5f GHz" $code $vtune [expr {$frequency / 1e9}]]
+    }
+    return $frequency
+}
+
+proc ::gablo::bench::supply_volts {} {
+    variable corners
+    if {[info exists ::env(SIGNOFF_VDD)]} {
+        return $::env(SIGNOFF_VDD)
+    }
+    if {[info exists ::env(VDD)] && $::env(VDD) ne ""} {
+        return $::env(VDD)
+    }
+    return [dict get [dict get $corners [corner_name]] vdd]
+}

@@ -1,0 +1,520 @@
+# Measurements on ngspice wrdata tables for the Gablo testbenches
+
+package require Tcl 8.6
+package provide gablo::meas 1.0
+
+namespace eval ::gablo::meas {
+    namespace export read_waves resample dft frequency envelope startup \
+        extremes worst_min worst_max s11 s11_db dbm db20 mean
+
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# Reading
+
+proc ::gablo::meas::read_waves {path} {
+    variable number
+
+    if {![file isfile $path]} {
+        error "read_waves: $path: no such file"
+    }
+    if {[catch {open $path r} chan]} {
+        error "read_waves: $path: $chan"
+    }
+    try {
+        set text [read $chan]
+    } finally {
+        close $chan
+    }
+
+    set names {}
+    set columns {}
+    set rows 0
+    set line 0
+    set previous {}
+    foreach row [split $text \n] {
+        incr line
+        if {[string is space $row]} {
+            continue
+        }
+
+        # header
+        if {[llength $names] == 0} {
+            foreach name [regexp -all -inline {\S+} $row] {
+                if {[regexp "^$number\$" $name]} {
+                    error "read_waves: $path line $line: expected column names, found a number ($name)"
+                }
+                if {$name in $names} {
+                    error "read_waves: $path line $line: column $name appears twice"
+                }
+                lappend names $name
+                lappend columns {}
+            }
+            set width [llength $names]
+            set header $line
+            set format "[join [lrepeat $width %g] { }] %s"
+            continue
+        }
+
+        # data row, taken apart by fields only to name a fault
+        if {[catch {llength $row} count]} {
+            set count -1
+        }
+        set values [scan $row $format]
+        set rest [lindex $values end]
+        set values [lrange $values 0 end-1]
+        if {$count != $width || $rest ne {} || {} in $values || [string match -nocase *inf* $values]} {
+            Unreadable $path $line $row $names
+        }
+        set index 0
+        foreach value $values {
+            lset columns $index end+1 $value
+            incr index
+        }
+        set first [lindex $values 0]
+        if {$previous ne {} && $first <= $previous} {
+            error "read_waves: $path line $line: [lindex $names 0] $first does not increase (previous $previous)"
+        }
+        set previous $first
+        incr rows
+    }
+
+    if {[llength $names] == 0} {
+        error "read_waves: $path: empty file, no header line"
+    }
+    if {$rows < 2} {
+        error "read_waves: $path: $rows data rows after the header on line $header, at least 2 are needed"
+    }
+
+    # ngspice ends every row with a newline, so a missing one means the write was cut off
+    if {[string index $text end] ne "\n"} {
+        error "read_waves: $path line $line: no line end after the last row, the file is cut short"
+    }
+
+    set waves [dict create]
+    foreach name $names column $columns {
+        dict set waves $name $column
+    }
+    return $waves
+}
+
+proc ::gablo::meas::Unreadable {path line row names} {
+    variable number
+    set fields [regexp -all -inline {\S+} $row]
+    if {[llength $fields] != [llength $names]} {
+        error "read_waves: $path line $line: [llength $fields] fields, the header has [llength $names]"
+    }
+    foreach field $fields name $names {
+        if {![regexp "^$number\$" $field]} {
+            error "read_waves: $path line $line: $name is not a number ($field)"
+        }
+        if {[string match -nocase *inf* [scan $field %g]]} {
+            error "read_waves: $path line $line: $name is out of range ($field)"
+        }
+    }
+    error "read_waves: $path line $line: unreadable row ($row)"
+}
+
+# Argument checks
+
+proc ::gablo::meas::CheckWave {caller t v} {
+    set count [llength $t]
+    if {$count < 2} {
+        error "$caller: $count time points, at least 2 are needed"
+    }
+    if {[llength $v] != $count} {
+        error "$caller: [llength $v] values against $count time points"
+    }
+}
+
+proc ::gablo::meas::CheckNumber {caller name value} {
+    if {![string is double -strict $value] || $value != $value || abs($value) > 1.7976931348623157e308} {
+        error "$caller: $name is not a finite number ($value)"
+    }
+}
+
+# Index of the last time point at or before x, kept inside 0 .. count-2
+proc ::gablo::meas::Locate {t x} {
+    set low 0
+    set high [expr {[llength $t] - 2}]
+    if {$x >= [lindex $t $high]} {
+        return $high
+    }
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[lindex $t $middle] <= $x} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    return $low
+}
+
+proc ::gablo::meas::At {t v x} {
+    set i [Locate $t $x]
+    set ta [lindex $t $i]
+    set tb [lindex $t $i+1]
+    set va [lindex $v $i]
+    set vb [lindex $v $i+1]
+    return [expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}]
+}
+
+# Window bounds, defaulting to the whole record. A bound that misses the
+# record by a rounding error (under a millionth of the end step) is pulled in.
+proc ::gablo::meas::Bounds {caller t t0 t1} {
+    set first [lindex $t 0]
+    set last [lindex $t end]
+    if {$t0 eq {}} {
+        set t0 $first
+    }
+    if {$t1 eq {}} {
+        set t1 $last
+    }
+    CheckNumber $caller t0 $t0
+    CheckNumber $caller t1 $t1
+    set slack0 [expr {1e-6 * ([lindex $t 1] - $first)}]
+    set slack1 [expr {1e-6 * ($last - [lindex $t end-1])}]
+    if {$t0 < $first - $slack0 || $t1 > $last + $slack1} {
+        error "$caller: window $t0 .. $t1 s is outside the data ($first .. $last s)"
+    }
+    if {$t1 <= $t0} {
+        error "$caller: empty window $t0 .. $t1 s"
+    }
+    return [list [expr {max($t0, $first)}] [expr {min($t1, $last)}]]
+}
+
+# Data points strictly inside the window, plus interpolated end points
+proc ::gablo::meas::Window {t v t0 t1} {
+    set i0 [Locate $t $t0]
+    set i1 [Locate $t $t1]
+    set tw [list $t0]
+    set vw [list [At $t $v $t0]]
+    for {set i [expr {$i0 + 1}]} {$i <= $i1 + 1} {incr i} {
+        set ti [lindex $t $i]
+        if {$ti > $t0 && $ti < $t1} {
+            lappend tw $ti
+            lappend vw [lindex $v $i]
+        }
+    }
+    lappend tw $t1
+    lappend vw [At $t $v $t1]
+    return [list $tw $vw]
+}
+
+# Resampling
+
+proc ::gablo::meas::resample {t v t0 t1 n} {
+    CheckWave resample $t $v
+    if {![string is entier -strict $n] || $n < 2} {
+        error "resample: sample count must be an integer of at least 2 ($n)"
+    }
+    lassign [Bounds resample $t $t0 $t1] t0 t1
+
+    set step [expr {($t1 - $t0) / ($n - 1)}]
+    set last [expr {[llength $t] - 2}]
+    set i [Locate $t $t0]
+    set ta [lindex $t $i]
+    set tb [lindex $t $i+1]
+    set va [lindex $v $i]
+    set vb [lindex $v $i+1]
+    set samples {}
+    for {set k 0} {$k < $n} {incr k} {
+        set x [expr {$k == $n - 1 ? $t1 : $t0 + $k * $step}]
+        while {$x > $tb && $i < $last} {
+            incr i
+            set ta $tb
+            set va $vb
+            set tb [lindex $t $i+1]
+            set vb [lindex $v $i+1]
+        }
+        lappend samples [expr {$va + ($vb - $va) * ($x - $ta) / ($tb - $ta)}]
+    }
+    return $samples
+}
+
+# Fourier coefficient over whole periods
+
+proc ::gablo::meas::dft {t v f t_end {periods {}}} {
+    CheckWave dft $t $v
+    CheckNumber dft f $f
+    CheckNumber dft t_end $t_end
+    if {$f <= 0} {
+        error "dft: frequency must be positive ($f)"
+    }
+    set first [lindex $t 0]
+    set last [lindex $t end]
+    if {$t_end > $last + 1e-6 * ($last - [lindex $t end-1]) || $t_end <= $first} {
+        error "dft: t_end $t_end s is outside the data ($first .. $last s)"
+    }
+
+    # whole periods
+    set available [expr {($t_end - $first) * $f}]
+    if {$periods eq {}} {
+        set periods [expr {int(floor($available + 1e-9))}]
+    } elseif {![string is entier -strict $periods] || $periods < 1} {
+        error "dft: period count must be a positive integer ($periods)"
+    }
+    if {$periods < 1 || $periods > $available + 1e-9} {
+        error "dft: $periods periods of $f Hz before $t_end s requested, only [format %.3g $available] in the data"
+    }
+    set t0 [expr {$t_end - $periods / double($f)}]
+
+    # grid at least 64 points a period and no coarser than the data
+    set inside [expr {[Locate $t $t_end] - [Locate $t $t0] + 1}]
+    set count [expr {max(64 * $periods, $inside)}]
+    set samples [resample $t $v $t0 $t_end [expr {$count + 1}]]
+
+    # trapezoid sum, so both end samples carry half weight
+    set pi2 [expr {2.0 * acos(-1.0)}]
+    set start [expr {$pi2 * fmod($f * $t0, 1.0)}]
+    set step [expr {$pi2 * $periods / double($count)}]
+    set re 0.0
+    set im 0.0
+    set k 0
+    foreach sample $samples {
+        set angle [expr {$start + $k * $step}]
+        set weight [expr {($k == 0 || $k == $count) ? 0.5 : 1.0}]
+        set re [expr {$re + $weight * $sample * cos($angle)}]
+        set im [expr {$im - $weight * $sample * sin($angle)}]
+        incr k
+    }
+    set re [expr {2.0 * $re / $count}]
+    set im [expr {2.0 * $im / $count}]
+    return [dict create amp [expr {hypot($re, $im)}] phase [expr {atan2($im, $re)}] re $re im $im]
+}
+
+# Mean and extremes
+
+proc ::gablo::meas::mean {t v t0 t1} {
+    CheckWave mean $t $v
+    lassign [Bounds mean $t $t0 $t1] t0 t1
+    lassign [Window $t $v $t0 $t1] tw vw
+
+    set area 0.0
+    set ta [lindex $tw 0]
+    set va [lindex $vw 0]
+    foreach tb [lrange $tw 1 end] vb [lrange $vw 1 end] {
+        set area [expr {$area + 0.5 * ($va + $vb) * ($tb - $ta)}]
+        set ta $tb
+        set va $vb
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+proc ::gablo::meas::extremes {t v {t0 {}} {t1 {}}} {
+    CheckWave extremes $t $v
+    lassign [Bounds extremes $t $t0 $t1] t0 t1
+    lassign [Window $t $v $t0 $t1] tw vw
+
+    set low [lindex $vw 0]
+    set high $low
+    set tlow [lindex $tw 0]
+    set thigh $tlow
+    foreach ti $tw vi $vw {
+        if {$vi < $low} {
+            set low $vi
+            set tlow $ti
+        }
+        if {$vi > $high} {
+            set high $vi
+            set thigh $ti
+        }
+    }
+    return [dict create min $low tmin $tlow max $high tmax $thigh]
+}
+
+proc ::gablo::meas::CheckList {caller values} {
+    if {[llength $values] == 0} {
+        error "$caller: empty list"
+    }
+    foreach value $values {
+        CheckNumber $caller value $value
+    }
+}
+
+proc ::gablo::meas::worst_min {values} {
+    CheckList worst_min $values
+    return [tcl::mathfunc::min {*}$values]
+}
+
+proc ::gablo::meas::worst_max {values} {
+    CheckList worst_max $values
+    return [tcl::mathfunc::max {*}$values]
+}
+
+# Oscillation frequency
+
+proc ::gablo::meas::frequency {t v {t0 {}} {t1 {}}} {
+    CheckWave frequency $t $v
+    lassign [Bounds frequency $t $t0 $t1] t0 t1
+    set level [mean $t $v $t0 $t1]
+    lassign [Window $t $v $t0 $t1] tw vw
+
+    # rising crossings of the mean
+    set crossings {}
+    set ta [lindex $tw 0]
+    set ua [expr {[lindex $vw 0] - $level}]
+    foreach tb [lrange $tw 1 end] vb [lrange $vw 1 end] {
+        set ub [expr {$vb - $level}]
+        if {$ua < 0 && $ub >= 0} {
+            lappend crossings [expr {$ta + ($tb - $ta) * $ua / ($ua - $ub)}]
+        }
+        set ta $tb
+        set ua $ub
+    }
+
+    set count [llength $crossings]
+    if {$count < 3} {
+        error "frequency: $count rising crossings in $t0 .. $t1 s, at least 3 are needed"
+    }
+    return [expr {($count - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+}
+
+# Envelope, one point per complete half-cycle
+
+proc ::gablo::meas::envelope {t v} {
+    CheckWave envelope $t $v
+
+    set times {}
+    set values {}
+    set started 0
+    set positive [expr {[lindex $v 0] >= 0}]
+    set peak 0.0
+    set tpeak [lindex $t 0]
+    foreach ti $t vi $v {
+        set sign [expr {$vi >= 0}]
+        if {$sign != $positive} {
+            # the half-cycle before the first crossing is partial
+            if {$started} {
+                lappend times $tpeak
+                lappend values $peak
+            }
+            set started 1
+            set positive $sign
+            set peak -1.0
+        }
+        if {abs($vi) > $peak} {
+            set peak [expr {abs($vi)}]
+            set tpeak $ti
+        }
+    }
+    return [dict create t $times env $values]
+}
+
+# Start-up time
+
+proc ::gablo::meas::startup {t v t_edge {window 5e-9} {floor 0.2} {flat 0.02}} {
+    CheckWave startup $t $v
+    foreach name {t_edge window floor flat} {
+        CheckNumber startup $name [set $name]
+    }
+    if {$window <= 0} {
+        error "startup: window must be positive ($window)"
+    }
+    set last [lindex $t end]
+    if {$last - $t_edge < 2 * $window} {
+        error "startup: [format %.3g [expr {($last - $t_edge) * 1e9}]] ns of data after the edge, two windows ([format %.3g [expr {2e9 * $window}]] ns) are needed"
+    }
+
+    set envelope [envelope $t $v]
+    set times [dict get $envelope t]
+    set values [dict get $envelope env]
+
+    # final and previous window means
+    set final {}
+    set before {}
+    foreach te $times ve $values {
+        if {$te > $last - $window} {
+            lappend final $ve
+        } elseif {$te > $last - 2 * $window} {
+            lappend before $ve
+        }
+    }
+    if {[llength $final] == 0 || [llength $before] == 0} {
+        error "startup: dead oscillator, no oscillation in the last two windows"
+    }
+    set final [expr {[tcl::mathop::+ {*}$final] / double([llength $final])}]
+    set before [expr {[tcl::mathop::+ {*}$before] / double([llength $before])}]
+
+    if {$final <= $floor} {
+        error "startup: dead oscillator, final envelope [format %.3g $final] V is not above the floor of $floor V"
+    }
+    set change [expr {($final - $before) / $final}]
+    if {abs($change) > $flat} {
+        set trend [expr {$change > 0 ? "growing" : "decaying"}]
+        error "startup: envelope still $trend, [format %.4g $final] V in the last window against [format %.4g $before] V in the one before ([format %+.1f [expr {100 * $change}]] %, limit [format %.1f [expr {100 * $flat}]] %)"
+    }
+
+    # first crossing of 90 %, interpolated between half-cycle peaks
+    set level [expr {0.9 * $final}]
+    set tp {}
+    set vp {}
+    foreach te $times ve $values {
+        if {$te < $t_edge} {
+            continue
+        }
+        if {$ve >= $level} {
+            if {$tp eq {}} {
+                return [expr {$te - $t_edge}]
+            }
+            return [expr {$tp + ($te - $tp) * ($level - $vp) / ($ve - $vp) - $t_edge}]
+        }
+        set tp $te
+        set vp $ve
+    }
+    error "startup: envelope never reaches 90 % of [format %.3g $final] V"
+}
+
+# Input match
+
+proc ::gablo::meas::s11 {t vdiff idiff f t_end {z0 100} {periods {}}} {
+    CheckNumber s11 z0 $z0
+    if {$z0 <= 0} {
+        error "s11: reference impedance must be positive ($z0)"
+    }
+    set voltage [dft $t $vdiff $f $t_end $periods]
+    set current [dft $t $idiff $f $t_end $periods]
+
+    set vr [dict get $voltage re]
+    set vi [dict get $voltage im]
+    set ir [dict get $current re]
+    set ii [dict get $current im]
+    set norm [expr {$ir * $ir + $ii * $ii}]
+    if {$norm == 0} {
+        error "s11: no current at $f Hz"
+    }
+    set zre [expr {($vr * $ir + $vi * $ii) / $norm}]
+    set zim [expr {($vi * $ir - $vr * $ii) / $norm}]
+
+    # A perfect match is floored at -300 dB to keep the result a number.
+    set gamma [expr {hypot($zre - $z0, $zim) / hypot($zre + $z0, $zim)}]
+    set db [expr {20.0 * log10(max($gamma, 1e-15))}]
+    return [dict create db $db zre $zre zim $zim]
+}
+
+proc ::gablo::meas::s11_db {t vdiff idiff f t_end {z0 100} {periods {}}} {
+    return [dict get [s11 $t $vdiff $idiff $f $t_end $z0 $periods] db]
+}
+
+# Levels
+
+proc ::gablo::meas::dbm {amp r} {
+    CheckNumber dbm amp $amp
+    CheckNumber dbm r $r
+    if {$r <= 0} {
+        error "dbm: resistance must be positive ($r)"
+    }
+    if {$amp <= 0} {
+        error "dbm: amplitude must be positive ($amp)"
+    }
+    return [expr {10.0 * log10($amp * $amp / (2.0 * $r) / 1e-3)}]
+}
+
+proc ::gablo::meas::db20 {ratio} {
+    CheckNumber db20 ratio $ratio
+    if {$ratio <= 0} {
+        error "db20: ratio must be positive ($ratio)"
+    }
+    return [expr {20.0 * log10($ratio)}]
+}

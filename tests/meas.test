@@ -1,0 +1,506 @@
+# Tests of gablo::meas on synthetic waveforms and committed case files
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require gablo::meas
+
+namespace eval ::meastest {
+    variable cases [file join [file dirname [file normalize [info script]]] cases]
+    variable pi [expr {acos(-1.0)}]
+}
+
+# Signal builders
+
+# Time points from t0 to t1 with random steps between hmin and hmax
+proc ::meastest::grid {t0 t1 hmin hmax {seed 1}} {
+    expr {srand($seed)}
+    set times [list $t0]
+    set time $t0
+    while {$time < $t1} {
+        set time [expr {min($time + $hmin + ($hmax - $hmin) * rand(), $t1)}]
+        lappend times $time
+    }
+    return $times
+}
+
+proc ::meastest::tone {times amp f phase {dc 0.0}} {
+    variable pi
+    lmap time $times {expr {$dc + $amp * cos(2 * $pi * $f * $time + $phase)}}
+}
+
+proc ::meastest::sum {a b} {
+    lmap x $a y $b {expr {$x + $y}}
+}
+
+# Logistic envelope, so growth is exponential early and saturates at amp
+proc ::meastest::growing {times amp f tmid tau} {
+    variable pi
+    lmap time $times {
+        expr {$amp / (1.0 + exp(-($time - $tmid) / $tau)) * sin(2 * $pi * $f * $time)}
+    }
+}
+
+# Tank kicked at t_edge that rings down with time constant tau
+proc ::meastest::ring {times amp f t_edge tau} {
+    variable pi
+    lmap time $times {
+        expr {$time < $t_edge ? 0.0
+              : $amp * exp(-($time - $t_edge) / $tau) * sin(2 * $pi * $f * ($time - $t_edge))}
+    }
+}
+
+# Piecewise-linear wave from corner points, with extra random points on every
+# segment so the steps are uneven but interpolation stays exact
+proc ::meastest::corners {points {seed 3}} {
+    expr {srand($seed)}
+    set times {}
+    set values {}
+    foreach {ta va} [lrange $points 0 end-2] {tb vb} [lrange $points 2 end] {
+        if {$tb eq {}} {
+            break
+        }
+        lappend times $ta
+        lappend values $va
+        set inner [lsort -real [lmap k {1 2 3} {expr {$ta + ($tb - $ta) * rand()}}]]
+        foreach time $inner {
+            if {$time > [lindex $times end] && $time < $tb} {
+                lappend times $time
+                lappend values [expr {$va + ($vb - $va) * ($time - $ta) / ($tb - $ta)}]
+            }
+        }
+    }
+    lappend times {*}[lrange $points end-1 end-1]
+    lappend values {*}[lrange $points end end]
+    return [list $times $values]
+}
+
+# Pulse train with rising edges centred on multiples of period and falling
+# edges whose duty walks from 0.2 to 0.8, so falling crossings are not periodic
+proc ::meastest::pulses {period count ramp} {
+    set points [list [expr {-0.3 * $period}] -1.0]
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {$k * $period}]
+        set fall [expr {$rise + (0.2 + 0.6 * $k / ($count - 1)) * $period}]
+        lappend points [expr {$rise - $ramp / 2}] -1.0 [expr {$rise + $ramp / 2}] 1.0
+        lappend points [expr {$fall - $ramp / 2}] 1.0 [expr {$fall + $ramp / 2}] -1.0
+    }
+    lappend points [expr {($count - 0.1) * $period}] -1.0
+    return [corners $points]
+}
+
+proc ::meastest::scratch {text} {
+    set chan [file tempfile path gablo-meas.txt]
+    puts -nonewline $chan $text
+    close $chan
+    return $path
+}
+
+# Numbers within a tolerance. The expected result holds value and tolerance
+# pairs, one pair for each number of the actual result.
+proc ::meastest::near {expected actual} {
+    if {[llength $expected] != 2 * [llength $actual]} {
+        return 0
+    }
+    foreach {value tolerance} $expected got $actual {
+        if {![string is double -strict $got] || abs($got - $value) > $tolerance} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch near ::meastest::near
+
+# Reading
+
+test read-1.1 {ngspice table gives one list per column} -body {
+    set waves [gablo::meas::read_waves [file join $meastest::cases good.txt]]
+    list [dict keys $waves] [dict get $waves time] [dict get $waves v(tn)]
+} -result {{time v(tp) v(tn)} {0.0 2.5e-12 6e-12 1e-11} {0.8 0.788 0.775 -0.77}}
+
+test read-1.2 {generated table reads back exactly} -setup {
+    set times [meastest::grid 0 2e-9 1e-12 7e-12]
+    set values [meastest::tone $times 0.3 8e9 0.2 0.9]
+    set text " time v(tp)\n"
+    foreach time $times value $values {
+        append text [format " %.15e %.15e \n" $time $value]
+    }
+    set path [meastest::scratch $text]
+} -body {
+    set waves [gablo::meas::read_waves $path]
+    set worst 0.0
+    foreach value $values read [dict get $waves v(tp)] {
+        set worst [expr {max($worst, abs($value - $read))}]
+    }
+    list [expr {[llength [dict get $waves time]] == [llength $times]}] [expr {$worst < 1e-14}]
+} -cleanup {
+    file delete $path
+} -result {1 1}
+
+test read-1.3 {integer fields read as decimal} -setup {
+    set path [meastest::scratch "time v(a)\n0 010\n1 -08\n"]
+} -body {
+    dict get [gablo::meas::read_waves $path] v(a)
+} -cleanup {
+    file delete $path
+} -result {10.0 -8.0}
+
+test read-2.1 {missing file} -body {
+    gablo::meas::read_waves [file join $meastest::cases absent.txt]
+} -returnCodes error -match glob -result {*absent.txt*no such file*}
+
+test read-2.2 {empty file} -body {
+    gablo::meas::read_waves [file join $meastest::cases empty.txt]
+} -returnCodes error -match glob -result {*empty.txt*empty file*}
+
+test read-2.3 {header without data} -body {
+    gablo::meas::read_waves [file join $meastest::cases header_only.txt]
+} -returnCodes error -match glob -result {*header_only.txt*0 data rows*line 1*}
+
+test read-2.4 {a single data row} -body {
+    gablo::meas::read_waves [file join $meastest::cases one_row.txt]
+} -returnCodes error -match glob -result {*one_row.txt*1 data rows*}
+
+test read-2.5 {last row cut short} -body {
+    gablo::meas::read_waves [file join $meastest::cases cut_short.txt]
+} -returnCodes error -match glob -result {*cut_short.txt line 5: 2 fields, the header has 3}
+
+test read-2.6 {last row cut inside a number} -body {
+    gablo::meas::read_waves [file join $meastest::cases no_line_end.txt]
+} -returnCodes error -match glob -result {*no_line_end.txt line 4:*cut short}
+
+test read-2.7 {garbled field} -body {
+    gablo::meas::read_waves [file join $meastest::cases garbled.txt]
+} -returnCodes error -match glob -result {*garbled.txt line 3: v(tp) is not a number*}
+
+test read-2.8 {nan field} -body {
+    gablo::meas::read_waves [file join $meastest::cases nan.txt]
+} -returnCodes error -match glob -result {*nan.txt line 3: v(tp) is not a number (nan)}
+
+test read-2.9 {infinite field} -body {
+    gablo::meas::read_waves [file join $meastest::cases inf.txt]
+} -returnCodes error -match glob -result {*inf.txt line 3: v(tn) is not a number (-inf)}
+
+test read-2.10 {time that does not increase} -body {
+    gablo::meas::read_waves [file join $meastest::cases not_increasing.txt]
+} -returnCodes error -match glob -result {*not_increasing.txt line 4: time*does not increase*}
+
+test read-2.11 {numbers where the header belongs} -body {
+    gablo::meas::read_waves [file join $meastest::cases no_header.txt]
+} -returnCodes error -match glob -result {*no_header.txt line 1: expected column names*}
+
+test read-2.12 {time that runs backwards} -setup {
+    set path [meastest::scratch "time v(a)\n0 1\n2e-12 1\n1e-12 1\n"]
+} -body {
+    gablo::meas::read_waves $path
+} -cleanup {
+    file delete $path
+} -returnCodes error -match glob -result {*line 4: time 1e-12 does not increase*}
+
+# Resampling
+
+test resample-1.1 {linear wave on uneven steps is reproduced} -body {
+    set times [meastest::grid 0 1e-9 5e-12 60e-12]
+    set values [lmap time $times {expr {3e9 * $time + 1.0}}]
+    gablo::meas::resample $times $values 0.2e-9 0.8e-9 4
+} -match near -result {1.6 1e-12 2.2 1e-12 2.8 1e-12 3.4 1e-12}
+
+test resample-1.2 {interpolation between two points} -body {
+    gablo::meas::resample {0 1 3} {0 2 -2} 0.5 2.0 4
+} -match near -result {1.0 1e-12 2.0 1e-12 1.0 1e-12 0.0 1e-12}
+
+test resample-2.1 {window past the data} -body {
+    gablo::meas::resample {0 1 3} {0 2 -2} 0.5 3.5 4
+} -returnCodes error -match glob -result {*outside the data*}
+
+test resample-2.2 {too few samples} -body {
+    gablo::meas::resample {0 1 3} {0 2 -2} 0.5 2.5 1
+} -returnCodes error -match glob -result {*at least 2*}
+
+# Fourier coefficient
+
+test dft-1.1 {amplitude and phase beside a DC offset and a second tone} -body {
+    set times [meastest::grid 0 5.3e-9 1e-12 3e-12]
+    set values [meastest::sum [meastest::tone $times 0.4 8e9 0.7 0.25] [meastest::tone $times 0.3 8.2e9 -1.1]]
+    set result [gablo::meas::dft $times $values 8e9 5.3e-9 40]
+    dict with result {
+        list $amp $phase $re $im
+    }
+} -match near -result {0.4 0.002 0.7 0.005 0.30594 0.002 0.25769 0.002}
+
+test dft-1.2 {second tone read at its own frequency} -body {
+    set times [meastest::grid 0 5.3e-9 1e-12 3e-12]
+    set values [meastest::sum [meastest::tone $times 0.4 8e9 0.7 0.25] [meastest::tone $times 0.3 8.2e9 -1.1]]
+    set result [gablo::meas::dft $times $values 8.2e9 5.3e-9 41]
+    list [dict get $result amp] [dict get $result phase]
+} -match near -result {0.3 0.002 -1.1 0.005}
+
+test dft-1.3 {default takes every whole period before t_end} -body {
+    set times [meastest::grid 0 5.3e-9 1e-12 3e-12 7]
+    set values [meastest::tone $times 0.05 8e9 -2.0 -0.6]
+    set all [gablo::meas::dft $times $values 8e9 5.3e-9]
+    set fixed [gablo::meas::dft $times $values 8e9 5.3e-9 42]
+    list [dict get $all amp] [dict get $all phase] [expr {[dict get $all re] - [dict get $fixed re]}]
+} -match near -result {0.05 0.0002 -2.0 0.005 0.0 1e-15}
+
+test dft-1.4 {window ending before the last point} -body {
+    set times [meastest::grid 0 3e-9 1e-12 3e-12 5]
+    set values [meastest::tone $times 1.2 8e9 1.3]
+    set result [gablo::meas::dft $times $values 8e9 2.1e-9 10]
+    list [dict get $result amp] [dict get $result phase]
+} -match near -result {1.2 0.005 1.3 0.005}
+
+test dft-1.5 {triangle wave, so harmonics would alias on a coarse grid} -body {
+    set period 125e-12
+    set points {}
+    for {set k 0} {$k <= 40} {incr k} {
+        lappend points [expr {$k * $period / 2}] [expr {$k % 2 ? -1.0 : 1.0}]
+    }
+    lassign [meastest::corners $points] times values
+    set result [gablo::meas::dft $times $values 8e9 [expr {20 * $period}] 18]
+    list [dict get $result amp] [dict get $result phase]
+} -match near -result [list [expr {8 / $meastest::pi ** 2}] 0.001 0.0 0.002]
+
+test dft-2.1 {less than one period} -body {
+    set times [meastest::grid 0 0.1e-9 1e-12 3e-12]
+    gablo::meas::dft $times [meastest::tone $times 1.0 8e9 0.0] 8e9 0.1e-9
+} -returnCodes error -match glob -result {*only*in the data*}
+
+test dft-2.2 {more periods than the data hold} -body {
+    set times [meastest::grid 0 1e-9 1e-12 3e-12]
+    gablo::meas::dft $times [meastest::tone $times 1.0 8e9 0.0] 8e9 1e-9 9
+} -returnCodes error -match glob -result {*9 periods*}
+
+# Frequency
+
+test frequency-1.1 {sine with offset on uneven steps} -body {
+    set times [meastest::grid 0 3e-9 2e-12 6e-12]
+    set values [meastest::tone $times 0.5 8.013e9 0.4 0.4]
+    expr {[gablo::meas::frequency $times $values] / 1e9}
+} -match near -result {8.013 0.0005}
+
+test frequency-1.2 {rising crossings of a pulse train with moving falling edges} -body {
+    lassign [meastest::pulses 125e-12 10 10e-12] times values
+    expr {[gablo::meas::frequency $times $values] / 1e9}
+} -match near -result {8.0 1e-9}
+
+test frequency-1.3 {window picks the second tone} -body {
+    set times [meastest::grid 0 4e-9 2e-12 6e-12]
+    set values [lmap time $times {
+        expr {$time < 2e-9 ? sin(2 * $meastest::pi * 7.6e9 * $time) : sin(2 * $meastest::pi * 8.4e9 * $time)}
+    }]
+    list [expr {[gablo::meas::frequency $times $values 0.1e-9 1.9e-9] / 1e9}] \
+        [expr {[gablo::meas::frequency $times $values 2.1e-9 3.9e-9] / 1e9}]
+} -match near -result {7.6 0.001 8.4 0.001}
+
+test frequency-2.1 {two crossings are not enough} -body {
+    set times [meastest::grid 0 0.3e-9 2e-12 6e-12]
+    gablo::meas::frequency $times [meastest::tone $times 1.0 8e9 0.0]
+} -returnCodes error -match glob -result {*2 rising crossings*}
+
+# Envelope
+
+test envelope-1.1 {peaks of unequal half-cycles, partial ends dropped} -body {
+    set period 125e-12
+    set times [lsort -real -unique [concat [meastest::grid [expr {0.1 * $period}] [expr {3.3 * $period}] 2e-12 5e-12] \
+        [lmap k {0 1 2 3 4 5 6} {expr {(0.25 + 0.5 * $k) * $period}}]]]
+    set values [lmap time $times {
+        set s [expr {sin(2 * $meastest::pi * $time / $period)}]
+        expr {$s > 0 ? $s : 0.5 * $s}
+    }]
+    set result [gablo::meas::envelope $times $values]
+    list [lmap value [dict get $result env] {format %.6f $value}] \
+        [lmap time [dict get $result t] {format %.3f [expr {$time / $period}]}]
+} -result {{0.500000 1.000000 0.500000 1.000000 0.500000} {0.750 1.250 1.750 2.250 2.750}}
+
+test envelope-1.2 {envelope follows a growing amplitude} -body {
+    set times [meastest::grid 0 2.03e-9 1e-12 2e-12]
+    set values [lmap time $times {expr {(0.1 + 0.2e9 * $time) * sin(2 * $meastest::pi * 8e9 * $time)}}]
+    set result [gablo::meas::envelope $times $values]
+    set worst 0.0
+    foreach time [dict get $result t] value [dict get $result env] {
+        set worst [expr {max($worst, abs($value - (0.1 + 0.2e9 * $time)))}]
+    }
+    list [llength [dict get $result env]] [expr {$worst < 0.003}]
+} -result {31 1}
+
+# Start-up
+
+test startup-1.1 {growing then saturating oscillation} -body {
+    set times [meastest::grid 0 30e-9 2e-12 5e-12]
+    set values [meastest::growing $times 0.6 8e9 7e-9 0.5e-9]
+    expr {[gablo::meas::startup $times $values 2e-9] * 1e9}
+} -match near -result [list [expr {5.0 + 0.5 * log(9.0)}] 0.1]
+
+test startup-1.2 {later edge gives a shorter time} -body {
+    set times [meastest::grid 0 30e-9 2e-12 5e-12]
+    set values [meastest::growing $times 0.6 8e9 7e-9 0.5e-9]
+    expr {[gablo::meas::startup $times $values 3e-9] * 1e9}
+} -match near -result [list [expr {4.0 + 0.5 * log(9.0)}] 0.1]
+
+test startup-2.1 {ring that decays} -body {
+    set times [meastest::grid 0 30e-9 2e-12 5e-12]
+    gablo::meas::startup $times [meastest::ring $times 1.0 8e9 1e-9 20e-9] 1e-9
+} -returnCodes error -match glob -result {*still decaying*}
+
+test startup-2.2 {kicked tank that dies out} -body {
+    set times [meastest::grid 0 30e-9 2e-12 5e-12]
+    gablo::meas::startup $times [meastest::ring $times 1.0 8e9 1e-9 2e-9] 1e-9
+} -returnCodes error -match glob -result {*dead oscillator*}
+
+test startup-2.3 {envelope still growing in the last 10 ns} -body {
+    set times [meastest::grid 0 30e-9 2e-12 5e-12]
+    gablo::meas::startup $times [meastest::growing $times 0.6 8e9 24e-9 2e-9] 2e-9
+} -returnCodes error -match glob -result {*still growing*}
+
+test startup-2.4 {dead tank after a 1 mV kick} -body {
+    set times [meastest::grid 0 30e-9 2e-12 5e-12]
+    gablo::meas::startup $times [meastest::ring $times 1e-3 8e9 1e-9 50e-9] 1e-9
+} -returnCodes error -match glob -result {*dead oscillator*not above the floor*}
+
+test startup-2.5 {floor above the final amplitude} -body {
+    set times [meastest::grid 0 30e-9 2e-12 5e-12]
+    gablo::meas::startup $times [meastest::growing $times 0.6 8e9 7e-9 0.5e-9] 2e-9 5e-9 0.7
+} -returnCodes error -match glob -result {*dead oscillator*}
+
+test startup-2.6 {record too short for two windows} -body {
+    set times [meastest::grid 0 10e-9 2e-12 5e-12]
+    gablo::meas::startup $times [meastest::growing $times 0.6 8e9 3e-9 0.3e-9] 1e-9
+} -returnCodes error -match glob -result {*two windows*}
+
+# Extremes and worst values
+
+test extremes-1.1 {maximum before minimum} -body {
+    lassign [meastest::corners {0 0.0 1e-9 2.0 2e-9 -1.0 3e-9 1.5 4e-9 -3.0 5e-9 0.0}] times values
+    set result [gablo::meas::extremes $times $values]
+    list [dict get $result min] [dict get $result tmin] [dict get $result max] [dict get $result tmax]
+} -match near -result {-3.0 1e-15 4e-9 1e-21 2.0 1e-15 1e-9 1e-21}
+
+test extremes-1.2 {minimum before maximum} -body {
+    lassign [meastest::corners {0 0.0 1e-9 -2.0 2e-9 1.0 3e-9 -1.5 4e-9 3.0 5e-9 0.0}] times values
+    set result [gablo::meas::extremes $times $values]
+    list [dict get $result min] [dict get $result tmin] [dict get $result max] [dict get $result tmax]
+} -match near -result {-2.0 1e-15 1e-9 1e-21 3.0 1e-15 4e-9 1e-21}
+
+test extremes-1.3 {window leaves out the larger peaks} -body {
+    lassign [meastest::corners {0 0.0 1e-9 2.0 2e-9 -1.0 3e-9 1.5 4e-9 -3.0 5e-9 0.0}] times values
+    set result [gablo::meas::extremes $times $values 1.5e-9 3.5e-9]
+    list [dict get $result min] [dict get $result tmin] [dict get $result max] [dict get $result tmax]
+} -match near -result {-1.0 1e-15 2e-9 1e-21 1.5 1e-15 3e-9 1e-21}
+
+test extremes-1.4 {extreme at an interpolated window end} -body {
+    lassign [meastest::corners {0 0.0 1e-9 2.0 2e-9 -1.0 3e-9 1.5 4e-9 -3.0 5e-9 0.0}] times values
+    set result [gablo::meas::extremes $times $values 0.5e-9 1.8e-9]
+    list [dict get $result min] [dict get $result tmin] [dict get $result max] [dict get $result tmax]
+} -match near -result {-0.4 1e-12 1.8e-9 1e-21 2.0 1e-15 1e-9 1e-21}
+
+test worst-1.1 {least value, either order} -body {
+    list [gablo::meas::worst_min {0.31 0.29 0.35}] [gablo::meas::worst_min {0.35 0.29 0.31}] \
+        [gablo::meas::worst_min {-2 5}] [gablo::meas::worst_min {5 -2}]
+} -result {0.29 0.29 -2 -2}
+
+test worst-1.2 {greatest value, either order} -body {
+    list [gablo::meas::worst_max {1.38 1.41 1.2}] [gablo::meas::worst_max {1.2 1.41 1.38}] \
+        [gablo::meas::worst_max {-7.9 -8.4}] [gablo::meas::worst_max {-8.4 -7.9}]
+} -result {1.41 1.41 -7.9 -7.9}
+
+test worst-2.1 {empty list} -body {
+    gablo::meas::worst_max {}
+} -returnCodes error -match glob -result {*empty list*}
+
+test worst-2.2 {a value that is not a number} -body {
+    gablo::meas::worst_min {0.4 fail 0.5}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Mean
+
+test mean-1.1 {ramp on steps crowded at the start} -body {
+    set times [lmap k [lsearch -all [lrepeat 201 x] x] {expr {1e-9 * ($k / 200.0) ** 3}}]
+    set values [lmap time $times {expr {1e9 * $time}}]
+    list [gablo::meas::mean $times $values 0 1e-9] [gablo::meas::mean $times $values 0.2e-9 0.7e-9]
+} -match near -result {0.5 1e-12 0.45 1e-12}
+
+test mean-1.2 {sine over whole periods leaves its offset} -body {
+    set times [meastest::grid 0 2e-9 1e-12 3e-12]
+    gablo::meas::mean $times [meastest::tone $times 0.8 8e9 0.3 0.65] 0.5e-9 1.5e-9
+} -match near -result {0.65 0.0005}
+
+test mean-2.1 {empty window} -body {
+    gablo::meas::mean {0 1 2} {1 1 1} 1.5 1.5
+} -returnCodes error -match glob -result {*empty window*}
+
+# Input match
+
+proc ::meastest::port {times f zre zim {lo 0.0}} {
+    variable pi
+    set modulus [expr {2e-3 * hypot($zre, $zim)}]
+    set angle [expr {atan2($zim, $zre)}]
+    set current [lmap time $times {
+        expr {2e-3 * cos(2 * $pi * $f * $time + 0.3) + 1e-3 * $lo * cos(2 * $pi * 8e9 * $time)}
+    }]
+    set voltage [lmap time $times {
+        expr {$modulus * cos(2 * $pi * $f * $time + 0.3 + $angle) + 0.05 * $lo * cos(2 * $pi * 8e9 * $time + 1.0)}
+    }]
+    return [list $voltage $current]
+}
+
+test s11-1.1 {50 + j30 ohm into 100 ohm with the LO beside it} -body {
+    set times [meastest::grid 0 10.4e-9 1e-12 3e-12]
+    lassign [meastest::port $times 8.3e9 50.0 30.0 1.0] voltage current
+    set result [gablo::meas::s11 $times $voltage $current 8.3e9 10.4e-9 100 83]
+    list [dict get $result db] [dict get $result zre] [dict get $result zim]
+} -match near -result [list [expr {20 * log10(hypot(50, 30) / hypot(150, 30))}] 0.02 50.0 0.3 30.0 0.3]
+
+test s11-1.2 {50 - j30 ohm gives the opposite reactance} -body {
+    set times [meastest::grid 0 10.4e-9 1e-12 3e-12]
+    lassign [meastest::port $times 8.3e9 50.0 -30.0 1.0] voltage current
+    set result [gablo::meas::s11 $times $voltage $current 8.3e9 10.4e-9 100 83]
+    list [dict get $result db] [dict get $result zre] [dict get $result zim]
+} -match near -result [list [expr {20 * log10(hypot(50, 30) / hypot(150, 30))}] 0.02 50.0 0.3 -30.0 0.3]
+
+test s11-1.3 {s11_db with a 50 ohm reference} -body {
+    set times [meastest::grid 0 3e-9 1e-12 3e-12]
+    lassign [meastest::port $times 7.8e9 50.0 30.0] voltage current
+    gablo::meas::s11_db $times $voltage $current 7.8e9 3e-9 50
+} -match near -result [list [expr {20 * log10(30 / hypot(100, 30))}] 0.02]
+
+test s11-1.4 {current drawn out of the port shows as gain} -body {
+    set times [meastest::grid 0 3e-9 1e-12 3e-12]
+    lassign [meastest::port $times 7.8e9 50.0 30.0] voltage current
+    set current [lmap value $current {expr {-$value}}]
+    gablo::meas::s11_db $times $voltage $current 7.8e9 3e-9
+} -match near -result [list [expr {20 * log10(hypot(150, 30) / hypot(50, 30))}] 0.02]
+
+test s11-2.1 {no current} -body {
+    set times [meastest::grid 0 3e-9 1e-12 3e-12]
+    gablo::meas::s11_db $times [meastest::tone $times 0.1 7.8e9 0.0] [lrepeat [llength $times] 0.0] 7.8e9 3e-9
+} -returnCodes error -match glob -result {*no current*}
+
+# Levels
+
+test dbm-1.1 {peak amplitude into a load} -body {
+    list [gablo::meas::dbm 1.0 50] [gablo::meas::dbm 0.1 50] [gablo::meas::dbm 1.0 100]
+} -match near -result [list 10.0 1e-9 -10.0 1e-9 [expr {10 * log10(5.0)}] 1e-9]
+
+test dbm-2.1 {zero resistance} -body {
+    gablo::meas::dbm 1.0 0
+} -returnCodes error -match glob -result {*resistance must be positive*}
+
+test dbm-2.2 {negative resistance} -body {
+    gablo::meas::dbm 1.0 -50
+} -returnCodes error -match glob -result {*resistance must be positive*}
+
+test db20-1.1 {voltage ratio} -body {
+    list [gablo::meas::db20 10] [gablo::meas::db20 0.5]
+} -match near -result [list 20.0 1e-12 [expr {-20 * log10(2.0)}] 1e-12]
+
+test db20-2.1 {zero ratio} -body {
+    gablo::meas::db20 0
+} -returnCodes error -match glob -result {*ratio must be positive*}
+
+test db20-2.2 {negative ratio} -body {
+    gablo::meas::db20 -3
+} -returnCodes error -match glob -result {*ratio must be positive*}
+
+cleanupTests
