@@ -16,7 +16,7 @@ set trimmed [::gablo::bench::trim $chan]
 # conversion run, measured over its last 20 ns
 set stop 36e-9
 set file [file join [::gablo::bench::workdir conv] conv.txt]
-set waves [::gablo::spice::tran $chan $file 36n 2p [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]

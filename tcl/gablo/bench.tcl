@@ -67,6 +67,20 @@ proc ::gablo::bench::preamble {} {
     return [join $lines \n]
 }
 
+# ngspice start-up file for runs outside signoff: the kit's compiled models
+proc ::gablo::bench::own_spiceinit {} {
+    variable root
+    set folder [file join $root build sim spiceinit]
+    file mkdir $folder
+    set handle [open [file join $folder .spiceinit] w]
+    puts $handle "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=16"
+    foreach path [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
+        puts $handle "osdi $path"
+    }
+    close $handle
+    set ::env(SPICE_USERINIT_DIR) $folder
+}
+
 proc ::gablo::bench::own_header {} {
     variable root
     variable corners
@@ -91,13 +105,24 @@ proc ::gablo::bench::own_header {} {
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
     lappend lines ".param vlogic=[dict get $corner vlogic]"
+    # xschem comments out the .subckt and .ends of the cell it netlists
+    set cells [file join $root build sim cells.spice]
+    set out [open $cells w]
     foreach cell {gablo_gm gablo_bleed gablo_quad gablo_vco gablo_ifbuf} {
         set path [file join $root build netlist $cell.spice]
         if {![file exists $path]} {
+            close $out
             error "$path is missing: run make netlist first"
         }
-        lappend lines ".include \"$path\""
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        regsub -all -line {^\*\*(\.subckt|\.ends)} $text {\1} text
+        regsub -all -line {^\.end$} $text {} text
+        puts $out $text
     }
+    close $out
+    lappend lines ".include \"$cells\""
     return $lines
 }
 
@@ -116,7 +141,10 @@ proc ::gablo::bench::stack {args} {
 
     lappend lines "* supply, enable and static pins"
     lappend lines "vdd vdd 0 dc {vdd}"
-    lappend lines "ibias vdd ibias pulse(0 100u ${enable_ns}n 100p 100p 1 2)"
+    # ibias_dc holds the bias on for operating points and .noise; transient
+    # runs keep it at 0 and enable by the pulse
+    lappend lines ".param ibias_dc=0"
+    lappend lines "ibias vdd ibias dc {ibias_dc} pulse(0 100u ${enable_ns}n 100p 100p 1 2)"
     lappend lines ".param vtune=[dict get $options -vtune] bank0=[expr {$code & 1}] bank1=[expr {($code >> 1) & 1}]"
     lappend lines "vvtune vtune 0 dc {vtune}"
     lappend lines "vb0 b0 0 dc {bank0 * vlogic}"
@@ -134,8 +162,11 @@ proc ::gablo::bench::stack {args} {
         set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * pow(10.0, $dbm / 10.0))}]
         incr index
         set half [expr {$emf / 2.0}]
-        lappend lines "vtp$index $chainp sp$index dc 0 sin(0 $half $frequency)"
-        lappend lines "vtn$index $chainn sn$index dc 0 sin(0 [expr {-$half}] $frequency)"
+        # the first tone also carries the differential AC drive of .ac and .noise
+        set ac [expr {$index == 1 ? "ac 0.5" : ""}]
+        set acn [expr {$index == 1 ? "ac 0.5 180" : ""}]
+        lappend lines "vtp$index $chainp sp$index dc 0 $ac sin(0 $half $frequency)"
+        lappend lines "vtn$index $chainn sn$index dc 0 $acn sin(0 [expr {-$half}] $frequency)"
         set chainp sp$index
         set chainn sn$index
     }
@@ -168,8 +199,11 @@ proc ::gablo::bench::open_session {bench body} {
     puts $handle $body
     puts $handle ".end"
     close $handle
+    if {![info exists ::env(SIGNOFF_HEADER)]} {
+        own_spiceinit
+    }
     set chan [::gablo::spice::open_deck $deck]
-    ::gablo::spice::send $chan "set wr_singlescale\nset wr_vecnames\nset num_threads=1"
+    ::gablo::spice::send $chan "set wr_singlescale\nset wr_vecnames\nset num_threads=1\nset numdgt=16"
     return $chan
 }
 
@@ -192,7 +226,7 @@ proc ::gablo::bench::vlogic {} {
 
 # LO frequency over the last 5 ns of a short run
 proc ::gablo::bench::lo_frequency {chan file stop} {
-    set waves [::gablo::spice::tran $chan $file ${stop}n 2p {v(xdut.tp) v(xdut.tn)}]
+    set waves [::gablo::spice::tran $chan $file [expr {$stop * 1e-9}] 2e-12 {v(xdut.tp) v(xdut.tn)}]
     set time [dict get $waves time]
     set diff [lmap p [dict get $waves v(xdut.tp)] n [dict get $waves v(xdut.tn)] {expr {$p - $n}}]
     return [::gablo::meas::frequency $time $diff [expr {($stop - 5.0) * 1e-9}] [expr {$stop * 1e-9}]]
@@ -242,4 +276,15 @@ proc ::gablo::bench::supply_volts {} {
         return $::env(VDD)
     }
     return [dict get [dict get $corners [corner_name]] vdd]
+}
+
+proc ::gablo::bench::temperature {} {
+    variable corners
+    if {[info exists ::env(SIGNOFF_TEMP)]} {
+        return $::env(SIGNOFF_TEMP)
+    }
+    if {[info exists ::env(TEMP)] && $::env(TEMP) ne ""} {
+        return $::env(TEMP)
+    }
+    return [dict get [dict get $corners [corner_name]] temp]
 }

@@ -52,12 +52,15 @@ proc ::gablo::spice::close_deck {chan} {
     catch {close $chan}
 }
 
-# One transient run written afresh to a waveform file and read back
+# One transient run written afresh to a waveform file and read back. Times
+# are in seconds. The run goes 20 ps past the stop, because ngspice 45 stopped
+# with 'timestep too small' exactly at a 30 ns end point.
 proc ::gablo::spice::tran {chan file stop step vectors {start 0}} {
     file delete -force $file
+    set end [expr {$stop + 20e-12}]
     send $chan [join [list \
         "destroy all" \
-        "tran $step $stop $start $step" \
+        "tran $step $end $start $step" \
         "wrdata $file [join $vectors { }]"] \n]
     return [::gablo::meas::read_waves $file]
 }

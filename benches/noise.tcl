@@ -1,0 +1,167 @@
+#!/usr/bin/env tclsh
+# noise: DSB noise figure estimate from block .noise and the switching gain
+#
+# ngspice has no periodic noise analysis and its devices are silent in
+# transient, so this is an estimate. We take the conversion gain from the quad
+# input (cp - cn at RF) to the IF output from a trimmed transient, then run .noise
+# at the stack's balanced operating point: at RF and at the image on cp - cn
+# for the source and the front end, and at the IF on ifp - ifn for the quad,
+# the split-pair load and the buffer. The quad's own noise reaches the IF only
+# while both of its sides conduct, so it is weighted by that share of the LO
+# period. Noise near the LO harmonics is left out, which flatters the estimate
+# by a few tenths of a dB, and so is the IF load resistor, which belongs to the
+# next stage.
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require gablo::bench
+namespace import ::gablo::meas::* ::gablo::bench::say
+
+set rf 8.3e9
+set core xdut.xcore
+set probes [list v($core.cp) v($core.cn) v(ifp) v(ifn) v($core.xquad.gqp) v($core.xquad.gqn)]
+set chan [::gablo::bench::open_session noise [::gablo::bench::stack -tones [list [list $rf -40]] -save $probes]]
+
+# trim and the conversion gain from the quad input to the IF
+set trimmed [::gablo::bench::trim $chan]
+::gablo::bench::set_tuning $chan [dict get $trimmed code] [dict get $trimmed x]
+set stop 36e-9
+set start [expr {$stop - 20e-9}]
+set file [file join [::gablo::bench::workdir noise] noise.txt]
+set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+set time [dict get $waves time]
+proc difference {waves a b} {
+    lmap x [dict get $waves $a] y [dict get $waves $b] {expr {$x - $y}}
+}
+set lo [frequency $time [difference $waves v(xdut.tp) v(xdut.tn)] $start $stop]
+set if_frequency [expr {$rf - $lo}]
+set image [expr {$lo - $if_frequency}]
+set quad_in [dict get [dft $time [difference $waves v($core.cp) v($core.cn)] $rf $stop] amp]
+set if_out [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop] amp]
+set conversion [expr {$if_out / $quad_in}]
+
+# operating point with the bias on, for the quad overdrive and for .noise
+# reset reads the deck's .save again, and .noise saves nothing under it
+::gablo::spice::send $chan "alterparam ibias_dc=100u\nreset\ndelete all\nop"
+proc value {chan expression} {
+    set text [::gablo::spice::send $chan "print $expression"]
+    if {![regexp {=\s*(\S+)} $text -> number] || ![string is double -strict $number]} {
+        error "noise: no value for $expression in '$text'"
+    }
+    return $number
+}
+set vgs [value $chan "v($core.xquad.gqp)-v($core.cp)"]
+set vth [value $chan "@n.$core.xquad.xm3.nsg13_lv_nmos\[vth\]"]
+set overdrive [expr {max($vgs - $vth, 0.05)}]
+
+# share of the LO period in which both sides of a quad pair conduct, taken
+# as a differential gate drive under sqrt(2) times the overdrive
+set drive [difference $waves v($core.xquad.gqp) v($core.xquad.gqn)]
+set window [expr {sqrt(2.0) * $overdrive}]
+set inside 0.0
+set previous {}
+foreach t $time d $drive {
+    if {$t < $start} continue
+    if {$previous ne {}} {
+        lassign $previous t0 d0
+        if {abs($d0) < $window && abs($d) < $window} {
+            set inside [expr {$inside + $t - $t0}]
+        }
+    }
+    set previous [list $t $d]
+}
+set both [expr {$inside / ($stop - $start)}]
+
+# .noise over 2 MHz around a frequency, as V^2 by contributor. Each analysis
+# starts from a reset, because an operating point begun from the last one
+# came out false and gave noise of 1e8 V^2. After destroy all the integrated
+# results are the current plot.
+proc contributions {chan output frequency} {
+    set low [expr {$frequency - 1e6}]
+    set high [expr {$frequency + 1e6}]
+    set text [::gablo::spice::send $chan "reset\ndelete all\ndestroy all\nnoise $output vtp1 lin 2 $low $high 1\nprint all"]
+    set found {}
+    set total {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*onoise_total\s*=\s*(\S+)\s*$} $line -> number]} {
+            set total [expr {$number * $number}]
+        } elseif {[regexp {^\s*onoise_total_(.+?)\s*=\s*(\S+)\s*$} $line -> name number]} {
+            dict set found $name [expr {$number * $number}]
+        }
+    }
+    if {$total eq {} || [dict size $found] == 0} {
+        error "noise: .noise at $frequency Hz gave no contributions"
+    }
+
+    # Keep the parts, not the device totals (a part is a total's name plus
+    # _suffix). ngspice 45 prints wrong totals for OSDI devices, while their
+    # parts add up to the circuit's total.
+    set parts {}
+    dict for {name power} $found {
+        set whole 0
+        foreach other [dict keys $found] {
+            if {$other ne $name && [string first "${name}_" $other] == 0} {
+                set whole 1
+                break
+            }
+        }
+        if {!$whole} {
+            dict set parts $name $power
+        }
+    }
+    set sum [tcl::mathop::+ {*}[dict values $parts]]
+    if {abs($sum - $total) > 0.01 * $total} {
+        error "noise: the parts at $frequency Hz add up to $sum V^2, not to the total $total V^2"
+    }
+    return $parts
+}
+proc group {name} {
+    switch -glob -- $name {
+        rsrc* {return source}
+        rload* {return bench}
+        *.xquad.* {return quad}
+        *.xvco.* - *.xdut.rt* {return load}
+        *.xifbuf.* {return buffer}
+        default {return front}
+    }
+}
+proc sums {totals} {
+    set sum [dict create source 0.0 front 0.0 quad 0.0 load 0.0 buffer 0.0 bench 0.0]
+    dict for {name power} $totals {
+        dict set sum [group $name] [expr {[dict get $sum [group $name]] + $power}]
+    }
+    return $sum
+}
+
+# the source resistors sit at the corner temperature in ngspice, so their
+# noise is scaled to the 290 K that defines the noise figure
+set kelvin [expr {[::gablo::bench::temperature] + 273.15}]
+set scale [expr {290.0 / $kelvin}]
+set source 0.0
+set added 0.0
+foreach frequency [list $rf $image] {
+    set sum [sums [contributions $chan "v($core.cp,$core.cn)" $frequency]]
+    set source [expr {$source + [dict get $sum source] * $scale}]
+    set added [expr {$added + [dict get $sum front]}]
+}
+set at_if_totals [contributions $chan "v(ifp,ifn)" $if_frequency]
+if {[info exists ::env(GABLO_TRACE)]} {
+    dict for {name power} $at_if_totals {
+        puts stderr [format "if noise %-50s %-7s %.3e" $name [group $name] $power]
+    }
+}
+set sum [sums $at_if_totals]
+::gablo::spice::close_deck $chan
+set at_if [expr {[dict get $sum load] + [dict get $sum buffer] + $both * [dict get $sum quad]}]
+
+set gain2 [expr {$conversion * $conversion}]
+set factor [expr {($gain2 * ($source + $added) + $at_if) / ($gain2 * $source)}]
+say nf_dsb_db [expr {10.0 * log10($factor)}] %.3f
+
+# diagnostics
+say nf_front_db [expr {10.0 * log10(($source + $added) / $source)}] %.3f
+say quad_to_if_db [db20 $conversion] %.3f
+say both_conduct_share $both %.3f
+say if_load_share [expr {[dict get $sum load] / ($gain2 * $source * $factor)}] %.3f
+say if_buffer_share [expr {[dict get $sum buffer] / ($gain2 * $source * $factor)}] %.3f
+say if_quad_share [expr {$both * [dict get $sum quad] / ($gain2 * $source * $factor)}] %.3f
+say lo_ghz [expr {$lo / 1e9}]

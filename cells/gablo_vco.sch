@@ -1,0 +1,367 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {split cross-coupled pairs, about 0.45 mA each
+IF load near 1/gm, twice the negative
+conductance the tank needs} -200 -180 0 0 0.3 0.3 {}
+T {tank and IF
+wire loads} -560 80 0 0 0.3 0.3 {}
+T {varactors, inversion-mode NMOS with S/D at vtune} -640 610 0 0 0.3 0.3 {}
+T {The gates are AC coupled (0.9 pF) and biased at 0.7 of vlo, which
+centres the C-V step in vtune 0.1 to 1.1 V at every supply.} -640 640 0 0 0.3 0.3 {}
+T {bank bit 0} -640 700 0 0 0.3 0.3 {}
+T {bank bit 1, binary step
+switch Q above 20} -640 960 0 0 0.3 0.3 {}
+T {Off drains are pulled to vlo through rhigh to keep
+every switch within the lv rating.} -640 1210 0 0 0.3 0.3 {}
+C {devices/iopin.sym} -840 -420 0 0 {name=p1 lab=tp}
+C {devices/iopin.sym} -840 -390 0 0 {name=p2 lab=tn}
+C {devices/iopin.sym} -840 -360 0 0 {name=p3 lab=ip}
+C {devices/iopin.sym} -840 -330 0 0 {name=p4 lab=in}
+C {devices/ipin.sym} -860 -300 0 0 {name=p5 lab=vtune}
+C {devices/ipin.sym} -860 -270 0 0 {name=p6 lab=b0}
+C {devices/ipin.sym} -860 -240 0 0 {name=p7 lab=b1}
+C {devices/ipin.sym} -860 -210 0 0 {name=p8 lab=vlo}
+C {devices/iopin.sym} -840 -180 0 0 {name=p9 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -130 0 0 0 {name=M9
+w=20u
+l=0.13u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N -110 -30 -110 -50 {lab=tp}
+C {devices/lab_pin.sym} -110 -50 0 1 {name=l1 sig_type=std_logic lab=tp}
+N -150 0 -170 0 {lab=tn}
+C {devices/lab_pin.sym} -170 0 0 0 {name=l2 sig_type=std_logic lab=tn}
+N -110 30 -110 50 {lab=ip}
+C {devices/lab_pin.sym} -110 50 0 1 {name=l3 sig_type=std_logic lab=ip}
+N -110 0 -50 0 {lab=vss}
+C {devices/lab_pin.sym} -50 0 0 1 {name=l4 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 0 0 1 {name=M10
+w=20u
+l=0.13u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 110 -30 110 -50 {lab=tn}
+C {devices/lab_pin.sym} 110 -50 0 0 {name=l5 sig_type=std_logic lab=tn}
+N 150 0 170 0 {lab=tp}
+C {devices/lab_pin.sym} 170 0 0 1 {name=l6 sig_type=std_logic lab=tp}
+N 110 30 110 50 {lab=ip}
+C {devices/lab_pin.sym} 110 50 0 0 {name=l7 sig_type=std_logic lab=ip}
+N 110 0 50 0 {lab=vss}
+C {devices/lab_pin.sym} 50 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -130 220 0 0 {name=M11
+w=20u
+l=0.13u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N -110 190 -110 170 {lab=tp}
+C {devices/lab_pin.sym} -110 170 0 1 {name=l9 sig_type=std_logic lab=tp}
+N -150 220 -170 220 {lab=tn}
+C {devices/lab_pin.sym} -170 220 0 0 {name=l10 sig_type=std_logic lab=tn}
+N -110 250 -110 270 {lab=in}
+C {devices/lab_pin.sym} -110 270 0 1 {name=l11 sig_type=std_logic lab=in}
+N -110 220 -50 220 {lab=vss}
+C {devices/lab_pin.sym} -50 220 0 1 {name=l12 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 220 0 1 {name=M12
+w=20u
+l=0.13u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 110 190 110 170 {lab=tn}
+C {devices/lab_pin.sym} 110 170 0 0 {name=l13 sig_type=std_logic lab=tn}
+N 150 220 170 220 {lab=tp}
+C {devices/lab_pin.sym} 170 220 0 1 {name=l14 sig_type=std_logic lab=tp}
+N 110 250 110 270 {lab=in}
+C {devices/lab_pin.sym} 110 270 0 0 {name=l15 sig_type=std_logic lab=in}
+N 110 220 50 220 {lab=vss}
+C {devices/lab_pin.sym} 50 220 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -360 0 0 0 {name=Wtp
+model=cparasitic
+C=20f
+spiceprefix=X}
+N -360 -30 -360 -50 {lab=tp}
+C {devices/lab_pin.sym} -360 -50 0 1 {name=l17 sig_type=std_logic lab=tp}
+N -360 30 -360 50 {lab=vss}
+C {devices/lab_pin.sym} -360 50 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 0 0 1 {name=Wtn
+model=cparasitic
+C=20f
+spiceprefix=X}
+N 360 -30 360 -50 {lab=tn}
+C {devices/lab_pin.sym} 360 -50 0 0 {name=l19 sig_type=std_logic lab=tn}
+N 360 30 360 50 {lab=vss}
+C {devices/lab_pin.sym} 360 50 0 0 {name=l20 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -360 220 0 0 {name=Wip
+model=cparasitic
+C=10f
+spiceprefix=X}
+N -360 190 -360 170 {lab=ip}
+C {devices/lab_pin.sym} -360 170 0 1 {name=l21 sig_type=std_logic lab=ip}
+N -360 250 -360 270 {lab=vss}
+C {devices/lab_pin.sym} -360 270 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 220 0 1 {name=Win
+model=cparasitic
+C=10f
+spiceprefix=X}
+N 360 190 360 170 {lab=in}
+C {devices/lab_pin.sym} 360 170 0 0 {name=l23 sig_type=std_logic lab=in}
+N 360 250 360 270 {lab=vss}
+C {devices/lab_pin.sym} 360 270 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -560 500 0 0 {name=Cvp
+model=cap_cmim
+w=24.5u
+l=24.5u
+m=1
+spiceprefix=X}
+N -560 470 -560 450 {lab=tp}
+C {devices/lab_pin.sym} -560 450 0 1 {name=l25 sig_type=std_logic lab=tp}
+N -560 530 -560 550 {lab=gvp}
+C {devices/lab_pin.sym} -560 550 0 1 {name=l26 sig_type=std_logic lab=gvp}
+C {sg13g2_pr/cap_cmim.sym} 560 500 0 1 {name=Cvn
+model=cap_cmim
+w=24.5u
+l=24.5u
+m=1
+spiceprefix=X}
+N 560 470 560 450 {lab=tn}
+C {devices/lab_pin.sym} 560 450 0 0 {name=l27 sig_type=std_logic lab=tn}
+N 560 530 560 550 {lab=gvn}
+C {devices/lab_pin.sym} 560 550 0 0 {name=l28 sig_type=std_logic lab=gvn}
+C {sg13g2_pr/rhigh.sym} -360 500 0 0 {name=Rvp
+w=0.5u
+l=20u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N -360 470 -360 450 {lab=vbv}
+C {devices/lab_pin.sym} -360 450 0 1 {name=l29 sig_type=std_logic lab=vbv}
+N -360 530 -360 550 {lab=gvp}
+C {devices/lab_pin.sym} -360 550 0 1 {name=l30 sig_type=std_logic lab=gvp}
+C {sg13g2_pr/rhigh.sym} 360 500 0 1 {name=Rvn
+w=0.5u
+l=20u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 360 470 360 450 {lab=vbv}
+C {devices/lab_pin.sym} 360 450 0 0 {name=l31 sig_type=std_logic lab=vbv}
+N 360 530 360 550 {lab=gvn}
+C {devices/lab_pin.sym} 360 550 0 0 {name=l32 sig_type=std_logic lab=gvn}
+C {sg13g2_pr/sg13_lv_nmos.sym} -130 500 0 0 {name=Mvp
+w=83u
+l=0.5u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N -110 470 -110 450 {lab=vtune}
+C {devices/lab_pin.sym} -110 450 0 1 {name=l33 sig_type=std_logic lab=vtune}
+N -150 500 -170 500 {lab=gvp}
+C {devices/lab_pin.sym} -170 500 0 0 {name=l34 sig_type=std_logic lab=gvp}
+N -110 530 -110 550 {lab=vtune}
+C {devices/lab_pin.sym} -110 550 0 1 {name=l35 sig_type=std_logic lab=vtune}
+N -110 500 -50 500 {lab=vss}
+C {devices/lab_pin.sym} -50 500 0 1 {name=l36 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 500 0 1 {name=Mvn
+w=83u
+l=0.5u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 110 470 110 450 {lab=vtune}
+C {devices/lab_pin.sym} 110 450 0 0 {name=l37 sig_type=std_logic lab=vtune}
+N 150 500 170 500 {lab=gvn}
+C {devices/lab_pin.sym} 170 500 0 1 {name=l38 sig_type=std_logic lab=gvn}
+N 110 530 110 550 {lab=vtune}
+C {devices/lab_pin.sym} 110 550 0 0 {name=l39 sig_type=std_logic lab=vtune}
+N 110 500 50 500 {lab=vss}
+C {devices/lab_pin.sym} 50 500 0 0 {name=l40 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -560 840 0 0 {name=Cb0p
+model=cap_cmim
+w=10.5u
+l=10.5u
+m=1
+spiceprefix=X}
+N -560 810 -560 790 {lab=tp}
+C {devices/lab_pin.sym} -560 790 0 1 {name=l41 sig_type=std_logic lab=tp}
+N -560 870 -560 890 {lab=d0p}
+C {devices/lab_pin.sym} -560 890 0 1 {name=l42 sig_type=std_logic lab=d0p}
+C {sg13g2_pr/cap_cmim.sym} 560 840 0 1 {name=Cb0n
+model=cap_cmim
+w=10.5u
+l=10.5u
+m=1
+spiceprefix=X}
+N 560 810 560 790 {lab=tn}
+C {devices/lab_pin.sym} 560 790 0 0 {name=l43 sig_type=std_logic lab=tn}
+N 560 870 560 890 {lab=d0n}
+C {devices/lab_pin.sym} 560 890 0 0 {name=l44 sig_type=std_logic lab=d0n}
+C {sg13g2_pr/rhigh.sym} -360 840 0 0 {name=Rs0p
+w=0.5u
+l=30u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N -360 810 -360 790 {lab=vlo}
+C {devices/lab_pin.sym} -360 790 0 1 {name=l45 sig_type=std_logic lab=vlo}
+N -360 870 -360 890 {lab=d0p}
+C {devices/lab_pin.sym} -360 890 0 1 {name=l46 sig_type=std_logic lab=d0p}
+C {sg13g2_pr/rhigh.sym} 360 840 0 1 {name=Rs0n
+w=0.5u
+l=30u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 360 810 360 790 {lab=vlo}
+C {devices/lab_pin.sym} 360 790 0 0 {name=l47 sig_type=std_logic lab=vlo}
+N 360 870 360 890 {lab=d0n}
+C {devices/lab_pin.sym} 360 890 0 0 {name=l48 sig_type=std_logic lab=d0n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -130 840 0 0 {name=Ms0p
+w=80u
+l=0.13u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N -110 810 -110 790 {lab=d0p}
+C {devices/lab_pin.sym} -110 790 0 1 {name=l49 sig_type=std_logic lab=d0p}
+N -150 840 -170 840 {lab=b0}
+C {devices/lab_pin.sym} -170 840 0 0 {name=l50 sig_type=std_logic lab=b0}
+N -110 870 -110 890 {lab=vss}
+C {devices/lab_pin.sym} -110 890 0 1 {name=l51 sig_type=std_logic lab=vss}
+N -110 840 -50 840 {lab=vss}
+C {devices/lab_pin.sym} -50 840 0 1 {name=l52 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 840 0 1 {name=Ms0n
+w=80u
+l=0.13u
+ng=16
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 110 810 110 790 {lab=d0n}
+C {devices/lab_pin.sym} 110 790 0 0 {name=l53 sig_type=std_logic lab=d0n}
+N 150 840 170 840 {lab=b0}
+C {devices/lab_pin.sym} 170 840 0 1 {name=l54 sig_type=std_logic lab=b0}
+N 110 870 110 890 {lab=vss}
+C {devices/lab_pin.sym} 110 890 0 0 {name=l55 sig_type=std_logic lab=vss}
+N 110 840 50 840 {lab=vss}
+C {devices/lab_pin.sym} 50 840 0 0 {name=l56 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -560 1100 0 0 {name=Cb1p
+model=cap_cmim
+w=15u
+l=15u
+m=1
+spiceprefix=X}
+N -560 1070 -560 1050 {lab=tp}
+C {devices/lab_pin.sym} -560 1050 0 1 {name=l57 sig_type=std_logic lab=tp}
+N -560 1130 -560 1150 {lab=d1p}
+C {devices/lab_pin.sym} -560 1150 0 1 {name=l58 sig_type=std_logic lab=d1p}
+C {sg13g2_pr/cap_cmim.sym} 560 1100 0 1 {name=Cb1n
+model=cap_cmim
+w=15u
+l=15u
+m=1
+spiceprefix=X}
+N 560 1070 560 1050 {lab=tn}
+C {devices/lab_pin.sym} 560 1050 0 0 {name=l59 sig_type=std_logic lab=tn}
+N 560 1130 560 1150 {lab=d1n}
+C {devices/lab_pin.sym} 560 1150 0 0 {name=l60 sig_type=std_logic lab=d1n}
+C {sg13g2_pr/rhigh.sym} -360 1100 0 0 {name=Rs1p
+w=0.5u
+l=30u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N -360 1070 -360 1050 {lab=vlo}
+C {devices/lab_pin.sym} -360 1050 0 1 {name=l61 sig_type=std_logic lab=vlo}
+N -360 1130 -360 1150 {lab=d1p}
+C {devices/lab_pin.sym} -360 1150 0 1 {name=l62 sig_type=std_logic lab=d1p}
+C {sg13g2_pr/rhigh.sym} 360 1100 0 1 {name=Rs1n
+w=0.5u
+l=30u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 360 1070 360 1050 {lab=vlo}
+C {devices/lab_pin.sym} 360 1050 0 0 {name=l63 sig_type=std_logic lab=vlo}
+N 360 1130 360 1150 {lab=d1n}
+C {devices/lab_pin.sym} 360 1150 0 0 {name=l64 sig_type=std_logic lab=d1n}
+C {sg13g2_pr/sg13_lv_nmos.sym} -130 1100 0 0 {name=Ms1p
+w=160u
+l=0.13u
+ng=32
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N -110 1070 -110 1050 {lab=d1p}
+C {devices/lab_pin.sym} -110 1050 0 1 {name=l65 sig_type=std_logic lab=d1p}
+N -150 1100 -170 1100 {lab=b1}
+C {devices/lab_pin.sym} -170 1100 0 0 {name=l66 sig_type=std_logic lab=b1}
+N -110 1130 -110 1150 {lab=vss}
+C {devices/lab_pin.sym} -110 1150 0 1 {name=l67 sig_type=std_logic lab=vss}
+N -110 1100 -50 1100 {lab=vss}
+C {devices/lab_pin.sym} -50 1100 0 1 {name=l68 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 130 1100 0 1 {name=Ms1n
+w=160u
+l=0.13u
+ng=32
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 110 1070 110 1050 {lab=d1n}
+C {devices/lab_pin.sym} 110 1050 0 0 {name=l69 sig_type=std_logic lab=d1n}
+N 150 1100 170 1100 {lab=b1}
+C {devices/lab_pin.sym} 170 1100 0 1 {name=l70 sig_type=std_logic lab=b1}
+N 110 1130 110 1150 {lab=vss}
+C {devices/lab_pin.sym} 110 1150 0 0 {name=l71 sig_type=std_logic lab=vss}
+N 110 1100 50 1100 {lab=vss}
+C {devices/lab_pin.sym} 50 1100 0 0 {name=l72 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=Rv1
+w=0.5u
+l=30u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 0 370 0 350 {lab=vlo}
+C {devices/lab_pin.sym} 0 350 0 1 {name=l100 sig_type=std_logic lab=vlo}
+N 0 430 0 450 {lab=vbv}
+C {devices/lab_pin.sym} 0 450 0 1 {name=l101 sig_type=std_logic lab=vbv}
+N 0 450 0 470 {lab=vbv}
+C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=Rv2
+w=0.5u
+l=70u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 0 530 0 550 {lab=vss}
+C {devices/lab_pin.sym} 0 550 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {varactor gate bias
+0.7 of vlo, 4 uA} 20 380 0 0 0.3 0.3 {}
