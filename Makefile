@@ -9,9 +9,34 @@ XSCHEM_FLAGS := --rcfile xschemrc -n -s -q -x --tcl 'set undo_type memory'
 
 NETLISTS := $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
-.PHONY: netlist clean
+CORNER ?= typical
+TEMP ?=
+VDD ?=
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: netlist sim check test clean
 
 netlist: $(NETLISTS)
+
+# The stack at one corner on the schematic: trim, conversion and start-up.
+# TEMP and VDD override the corner's own.
+sim: netlist
+	CORNER=$(CORNER) TEMP=$(TEMP) VDD=$(VDD) tclsh benches/conv.tcl
+
+test:
+	tclsh tests/all.tcl
+
+# Netlists, every signoff configuration, the open items, then the Tcl tests,
+# whose totals line closes the output
+check: netlist
+	@status=0; \
+	for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	tclsh tests/all.tcl || status=1; \
+	exit $$status
 
 # The exit status of xschem is not a reliable verdict (it can exit 1 with no
 # netlist when HOME has no .xschem folder), so the run is judged by its output.

@@ -17,6 +17,12 @@ set trimmed [::gablo::bench::trim $chan]
 set stop 36e-9
 set file [file join [::gablo::bench::workdir conv] conv.txt]
 set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+
+# the buffer sink's saturation voltage, from the operating point with the bias on
+set text [::gablo::spice::send $chan "alterparam ibias_dc=100u\nreset\ndelete all\nop\nprint @n.xdut.xcore.xifbuf.xmsp.nsg13_lv_nmos\[vdss\]"]
+if {![regexp -line {\[vdss\]\s*=\s*(\S+)\s*$} $text -> sink_vdsat] || ![string is double -strict $sink_vdsat]} {
+    error "conv: no vdss for the buffer sink in '$text'"
+}
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]
@@ -42,6 +48,14 @@ say if_mhz [expr {$if_frequency / 1e6}] %.2f
 say trim_code [dict get $trimmed code] %d
 say trim_vtune [dict get $trimmed x] %.4f
 say trim_runs [dict get $trimmed runs] %d
-say if_min_v [dict get [extremes $time [dict get $waves v(ifp)] $start $stop] min] %.4f
+set if_min [dict get [extremes $time [dict get $waves v(ifp)] $start $stop] min]
+say if_min_v $if_min %.4f
+say sink_margin_v [expr {$if_min - $sink_vdsat}] %.4f
 set ip_if [dict get [dft $time [difference $waves v(xdut.xcore.ip) v(xdut.xcore.in)] $if_frequency $stop] amp]
 say buffer_gain_db [db20 [expr {$if_amplitude / $ip_if}]] %.3f
+set edge [expr {$::gablo::bench::enable_ns * 1e-9}]
+if {[catch {startup $time [difference $waves v(xdut.tp) v(xdut.tn)] $edge} startup]} {
+    puts stderr "conv: start-up not measured: $startup"
+} else {
+    say startup_ns [expr {$startup * 1e9}] %.3f
+}

@@ -44,7 +44,7 @@ set conversion [expr {$if_out / $quad_in}]
 ::gablo::spice::send $chan "alterparam ibias_dc=100u\nreset\ndelete all\nop"
 proc value {chan expression} {
     set text [::gablo::spice::send $chan "print $expression"]
-    if {![regexp {=\s*(\S+)} $text -> number] || ![string is double -strict $number]} {
+    if {![regexp -line {^\s*\S+\s*=\s*(\S+)\s*$} $text -> number] || ![string is double -strict $number]} {
         error "noise: no value for $expression in '$text'"
     }
     return $number

@@ -8,7 +8,8 @@ T {couplers 0.95 pF, bias from vlo
 follower bias independent of ip} -640 -160 0 0 0.3 0.3 {}
 T {followers, about 0.9 mA each
 gain near 0.8 into the IF load} -240 -160 0 0 0.3 0.3 {}
-T {sinks mirrored from the nref diode} -240 520 0 0 0.3 0.3 {}
+T {sinks mirrored 8:1 from the nref diode, wide
+for a low Vdsat under the follower output} -240 520 0 0 0.3 0.3 {}
 T {wire loads} -480 340 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -860 -400 0 0 {name=p1 lab=ip}
 C {devices/ipin.sym} -860 -370 0 0 {name=p2 lab=in}
@@ -93,9 +94,9 @@ C {devices/lab_pin.sym} 180 50 0 0 {name=l15 sig_type=std_logic lab=ifn}
 N 180 0 120 0 {lab=vss}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 240 0 0 {name=Msp
-w=12u
+w=36u
 l=0.5u
-ng=3
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -108,9 +109,9 @@ C {devices/lab_pin.sym} -180 290 0 1 {name=l19 sig_type=std_logic lab=vss}
 N -180 240 -120 240 {lab=vss}
 C {devices/lab_pin.sym} -120 240 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 240 0 1 {name=Msn
-w=12u
+w=36u
 l=0.5u
-ng=3
+ng=9
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -123,7 +124,7 @@ C {devices/lab_pin.sym} 180 290 0 0 {name=l23 sig_type=std_logic lab=vss}
 N 180 240 120 240 {lab=vss}
 C {devices/lab_pin.sym} 120 240 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 420 0 0 {name=Mnd
-w=1.5u
+w=4.5u
 l=0.5u
 ng=1
 m=1

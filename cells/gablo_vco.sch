@@ -15,8 +15,8 @@ centres the C-V step in vtune 0.1 to 1.1 V at every supply.} -640 640 0 0 0.3 0.
 T {bank bit 0} -640 700 0 0 0.3 0.3 {}
 T {bank bit 1, binary step
 switch Q above 20} -640 960 0 0 0.3 0.3 {}
-T {Off drains are pulled to vlo through rhigh to keep
-every switch within the lv rating.} -640 1210 0 0 0.3 0.3 {}
+T {Off drains sit at 0.7 of vlo through 300 kohm, so the tank
+swing on them stays inside the lv rating and above ground.} -640 1210 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -840 -420 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -840 -390 0 0 {name=p2 lab=tn}
 C {devices/iopin.sym} -840 -360 0 0 {name=p3 lab=ip}
@@ -214,26 +214,26 @@ N 560 870 560 890 {lab=d0n}
 C {devices/lab_pin.sym} 560 890 0 0 {name=l44 sig_type=std_logic lab=d0n}
 C {sg13g2_pr/rhigh.sym} -360 840 0 0 {name=Rs0p
 w=0.5u
-l=30u
+l=100u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-N -360 810 -360 790 {lab=vlo}
-C {devices/lab_pin.sym} -360 790 0 1 {name=l45 sig_type=std_logic lab=vlo}
+N -360 810 -360 790 {lab=vbv}
+C {devices/lab_pin.sym} -360 790 0 1 {name=l45 sig_type=std_logic lab=vbv}
 N -360 870 -360 890 {lab=d0p}
 C {devices/lab_pin.sym} -360 890 0 1 {name=l46 sig_type=std_logic lab=d0p}
 C {sg13g2_pr/rhigh.sym} 360 840 0 1 {name=Rs0n
 w=0.5u
-l=30u
+l=100u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-N 360 810 360 790 {lab=vlo}
-C {devices/lab_pin.sym} 360 790 0 0 {name=l47 sig_type=std_logic lab=vlo}
+N 360 810 360 790 {lab=vbv}
+C {devices/lab_pin.sym} 360 790 0 0 {name=l47 sig_type=std_logic lab=vbv}
 N 360 870 360 890 {lab=d0n}
 C {devices/lab_pin.sym} 360 890 0 0 {name=l48 sig_type=std_logic lab=d0n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 840 0 0 {name=Ms0p
@@ -288,26 +288,26 @@ N 560 1130 560 1150 {lab=d1n}
 C {devices/lab_pin.sym} 560 1150 0 0 {name=l60 sig_type=std_logic lab=d1n}
 C {sg13g2_pr/rhigh.sym} -360 1100 0 0 {name=Rs1p
 w=0.5u
-l=30u
+l=100u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-N -360 1070 -360 1050 {lab=vlo}
-C {devices/lab_pin.sym} -360 1050 0 1 {name=l61 sig_type=std_logic lab=vlo}
+N -360 1070 -360 1050 {lab=vbv}
+C {devices/lab_pin.sym} -360 1050 0 1 {name=l61 sig_type=std_logic lab=vbv}
 N -360 1130 -360 1150 {lab=d1p}
 C {devices/lab_pin.sym} -360 1150 0 1 {name=l62 sig_type=std_logic lab=d1p}
 C {sg13g2_pr/rhigh.sym} 360 1100 0 1 {name=Rs1n
 w=0.5u
-l=30u
+l=100u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1}
-N 360 1070 360 1050 {lab=vlo}
-C {devices/lab_pin.sym} 360 1050 0 0 {name=l63 sig_type=std_logic lab=vlo}
+N 360 1070 360 1050 {lab=vbv}
+C {devices/lab_pin.sym} 360 1050 0 0 {name=l63 sig_type=std_logic lab=vbv}
 N 360 1130 360 1150 {lab=d1n}
 C {devices/lab_pin.sym} 360 1150 0 0 {name=l64 sig_type=std_logic lab=d1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 1100 0 0 {name=Ms1p
@@ -341,8 +341,8 @@ C {devices/lab_pin.sym} 110 1150 0 0 {name=l71 sig_type=std_logic lab=vss}
 N 110 1100 50 1100 {lab=vss}
 C {devices/lab_pin.sym} 50 1100 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=Rv1
-w=0.5u
-l=30u
+w=1u
+l=8u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -354,8 +354,8 @@ N 0 430 0 450 {lab=vbv}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l101 sig_type=std_logic lab=vbv}
 N 0 450 0 470 {lab=vbv}
 C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=Rv2
-w=0.5u
-l=70u
+w=1u
+l=19u
 model=rhigh
 body=vss
 spiceprefix=X
@@ -363,5 +363,5 @@ b=0
 m=1}
 N 0 530 0 550 {lab=vss}
 C {devices/lab_pin.sym} 0 550 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {varactor gate bias
-0.7 of vlo, 4 uA} 20 380 0 0 0.3 0.3 {}
+T {0.7 of vlo for the varactor gates and the
+bank's off drains, 30 uA so the drains barely load it} 20 380 0 0 0.3 0.3 {}
