@@ -13,8 +13,8 @@ set chan [::gablo::bench::open_session conv [::gablo::bench::stack -tones [list 
 set trimmed [::gablo::bench::trim $chan]
 ::gablo::bench::set_tuning $chan [dict get $trimmed code] [dict get $trimmed x]
 
-# conversion run, measured over its last 20 ns
-set stop 36e-9
+# conversion run, measured over 14 to 34 ns
+set stop 34e-9
 set file [file join [::gablo::bench::workdir conv] conv.txt]
 set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
 

@@ -24,7 +24,7 @@ set chan [::gablo::bench::open_session noise [::gablo::bench::stack -tones [list
 # trim and the conversion gain from the quad input to the IF
 set trimmed [::gablo::bench::trim $chan]
 ::gablo::bench::set_tuning $chan [dict get $trimmed code] [dict get $trimmed x]
-set stop 36e-9
+set stop 34e-9
 set start [expr {$stop - 20e-9}]
 set file [file join [::gablo::bench::workdir noise] noise.txt]
 set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]

@@ -59,8 +59,8 @@ N 170 0 110 0 {lab=vss}
 C {devices/lab_pin.sym} 110 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -360 0 0 0 {name=Cx1
 model=cap_cmim
-w=10u
-l=10u
+w=12u
+l=12u
 m=1
 spiceprefix=X}
 N -360 -30 -360 -50 {lab=bq1}
@@ -69,8 +69,8 @@ N -360 30 -360 50 {lab=ep}
 C {devices/lab_pin.sym} -360 50 0 1 {name=l10 sig_type=std_logic lab=ep}
 C {sg13g2_pr/cap_cmim.sym} 360 0 0 1 {name=Cx2
 model=cap_cmim
-w=10u
-l=10u
+w=12u
+l=12u
 m=1
 spiceprefix=X}
 N 360 -30 360 -50 {lab=bq2}

@@ -23,6 +23,7 @@ namespace eval ::gablo::bench {
     variable kick_ns 4.0
     variable vlo 1.2
     variable lo_target 8.0e9
+    variable trim_stop 22e-9
 }
 
 proc ::gablo::bench::say {name value {format %.4f}} {
@@ -224,12 +225,15 @@ proc ::gablo::bench::vlogic {} {
     return [dict get [dict get $corners [corner_name]] vlogic]
 }
 
-# LO frequency over the last 5 ns of a short run
-proc ::gablo::bench::lo_frequency {chan file stop} {
-    set waves [::gablo::spice::tran $chan $file [expr {$stop * 1e-9}] 2e-12 {v(xdut.tp) v(xdut.tn)}]
+# LO frequency of a trim run. The LO still drifts down by about 0.3 MHz/ns
+# after enable (self-heating and the slow bias nodes), so the trim measures
+# from 14 ns as the conversion window does, over 8 ns.
+proc ::gablo::bench::lo_frequency {chan file} {
+    variable trim_stop
+    set waves [::gablo::spice::tran $chan $file $trim_stop 2e-12 {v(xdut.tp) v(xdut.tn)}]
     set time [dict get $waves time]
     set diff [lmap p [dict get $waves v(xdut.tp)] n [dict get $waves v(xdut.tn)] {expr {$p - $n}}]
-    return [::gablo::meas::frequency $time $diff [expr {($stop - 5.0) * 1e-9}] [expr {$stop * 1e-9}]]
+    return [::gablo::meas::frequency $time $diff [expr {$trim_stop - 8e-9}] $trim_stop]
 }
 
 # Committed start points of the trim, one per corner
@@ -245,7 +249,9 @@ proc ::gablo::bench::trim_start {} {
 }
 
 # Trim the LO to 8.0 GHz by bank code and vtune, within one session so that a
-# mismatch sample stays the same. Returns {code vtune frequency runs}.
+# mismatch sample stays the same. The trim closes to 3 MHz, under a third of
+# the specification's limit, because the longer measurement run that follows
+# lands a few MHz lower than the trim run. Returns {code x value runs}.
 proc ::gablo::bench::trim {chan} {
     variable lo_target
     set start [trim_start]
@@ -253,14 +259,14 @@ proc ::gablo::bench::trim {chan} {
     foreach code {0 1 2 3} {
         dict set codes $code {0.1 1.1}
     }
-    set result [::gablo::trim::search [list ::gablo::bench::trial $chan] $lo_target $codes $start 10e6 8]
+    set result [::gablo::trim::search [list ::gablo::bench::trial $chan] $lo_target $codes $start 3e6 8]
     return $result
 }
 
 proc ::gablo::bench::trial {chan code vtune} {
     set_tuning $chan $code $vtune
     set file [file join [workdir trim] trial.txt]
-    set frequency [lo_frequency $chan $file 17]
+    set frequency [lo_frequency $chan $file]
     if {[info exists ::env(GABLO_TRACE)]} {
         puts stderr [format "trial code %d vtune %.4f: %.5f GHz" $code $vtune [expr {$frequency / 1e9}]]
     }

@@ -19,7 +19,16 @@ proc ::gablo::spice::open_deck {deck} {
 # Send commands and collect what ngspice prints until our marker comes back.
 # Any error line from ngspice ends the bench, because its results are worthless.
 proc ::gablo::spice::send {chan commands} {
-    variable errors
+    set output [exchange $chan $commands]
+    set found [errors $output]
+    if {[llength $found]} {
+        catch {close $chan}
+        error "ngspice: [join $found {; }]"
+    }
+    return $output
+}
+
+proc ::gablo::spice::exchange {chan commands} {
     variable marker
     set tag "@@done[incr marker]"
     foreach command [split $commands \n] {
@@ -39,12 +48,20 @@ proc ::gablo::spice::send {chan commands} {
             break
         }
         lappend output $line
-        if {[regexp $errors [regsub {^ngspice \d+ -> } $line {}]]} {
-            catch {close $chan}
-            error "ngspice: [string trim $line]"
-        }
     }
     return [join $output \n]
+}
+
+proc ::gablo::spice::errors {output} {
+    variable errors
+    set found {}
+    foreach line [split $output \n] {
+        set line [string trim [regsub {^ngspice \d+ -> } $line {}]]
+        if {[regexp $errors $line]} {
+            lappend found $line
+        }
+    }
+    return $found
 }
 
 proc ::gablo::spice::close_deck {chan} {
@@ -53,14 +70,27 @@ proc ::gablo::spice::close_deck {chan} {
 }
 
 # One transient run written afresh to a waveform file and read back. Times
-# are in seconds. The run goes 20 ps past the stop, because ngspice 45 stopped
-# with 'timestep too small' exactly at a 30 ns end point.
+# are in seconds. The run goes 20 ps past the stop. ngspice 45 sometimes gives
+# up with 'timestep too small' on the very last step of a run (seen at 30 ns
+# and at 30.02 ns, with a step of 2.5e-24 s), so that failure alone is let
+# through when it comes after the stop, where every window we measure is
+# complete. Any other error, or this one earlier, ends the bench.
 proc ::gablo::spice::tran {chan file stop step vectors {start 0}} {
     file delete -force $file
     set end [expr {$stop + 20e-12}]
-    send $chan [join [list \
-        "destroy all" \
-        "tran $step $end $start $step" \
-        "wrdata $file [join $vectors { }]"] \n]
+    set output [exchange $chan "destroy all\ntran $step $end $start $step"]
+    foreach line [errors $output] {
+        if {[regexp {Timestep too small; time = (\S+),} $line -> when]
+                && [string is double -strict $when] && $when >= $stop} {
+            continue
+        }
+        if {[regexp {simulation\(s\) aborted} $line] && [regexp {Timestep too small; time = (\S+),} $output -> when]
+                && [string is double -strict $when] && $when >= $stop} {
+            continue
+        }
+        catch {close $chan}
+        error "ngspice: $line"
+    }
+    send $chan "wrdata $file [join $vectors { }]"
     return [::gablo::meas::read_waves $file]
 }
