@@ -74,3 +74,24 @@ ngspice 45 prints a wrong total for each OSDI device (the PSP transistors and
 the kit's resistors) in the integrated .noise summary, while the parts of each
 device add up to the circuit's total. The noise bench sums the parts and fails
 when they differ from the total by more than 1%.
+
+Bias settling above its 3 ns budget
+-----------------------------------
+
+The Q1 + Q2 current reaches 90% of its final value 6.4 to 7.7 ns after the
+enable edge (lo bench, bias_settle_ns, fast to slow), against the 3 ns that the
+start-up budget gives the bias. The bias line settles with the D1 node
+impedance (about 560 ohm with its degeneration) and the 1 kohm base feeds
+driving two bases of about 1 pF each, mostly the 0.6 pF input couplers. Three
+attempts were run with the lo bench at the slow corner, where it is worst:
+
+1. Base feeds halved to 500 ohm (Rd halved to match): 6.57 ns, from 7.65 ns.
+2. Input couplers cut to 0.34 pF as well: 4.86 ns, but the input resonance
+   moved up, the conversion gain at the fast corner fell to 8.7 dB and S11 at
+   7.8 GHz to -9.4 dB.
+3. Couplers cut to 0.22 pF: 4.05 ns, with S11 at -4.4 dB and 5.4 dB of gain at
+   the fast corner.
+
+None reaches 3 ns without giving up the input match and the gain, so the
+design keeps the 1 kohm feeds and 0.6 pF couplers. The start-up row is met at
+10.3 to 11.1 ns, and the bias budget stays on the pending list.

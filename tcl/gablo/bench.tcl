@@ -102,7 +102,12 @@ proc ::gablo::bench::own_header {} {
             CAP cap_[dict get $corner cap] HBT hbt_[dict get $corner hbt]] {
         lappend lines ".lib $models/corner$file.lib $section"
     }
-    lappend lines ".option seed=1 method=gear reltol=1e-4"
+    # RELTOL lets a run check that a figure follows the circuit, not the solver
+    set reltol 1e-4
+    if {[info exists ::env(RELTOL)] && $::env(RELTOL) ne ""} {
+        set reltol $::env(RELTOL)
+    }
+    lappend lines ".option seed=1 method=gear reltol=$reltol"
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
     lappend lines ".param vlogic=[dict get $corner vlogic]"

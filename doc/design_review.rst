@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second review of the plan added one more
+case. Each finding is kept below with the run or test that now covers it.
+Figures come from ``signoff run signoff/gablo.toml`` on the schematic netlist
+(values in ``build/signoff/gablo/spec/values.csv`` and each bench's
+``command.log``), except where another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R1
+     - With no bias current the bleed leakage pulled cp to the rail, so Q1 and
+       Q2 sat at Vce = vdd. At enable the pref leg, fed straight from the diode
+       node, came up first and the bleed carried all of the Q1 current.
+     - high
+     - A keep-alive of about 5 uA from vdd (rhigh) into the diode node keeps
+       every npn lightly on. The pref leg is two npns whose bases sit on the
+       Q1 and Q2 bases, behind the same RC.
+     - lo bench at all corners, Vce of every npn from the first time point:
+       least 0.448 V (slow), greatest 1.301 V (fast). Peak bleed share of the
+       Q1 + Q2 current, as a 0.5 ns running mean through the LO ripple:
+       0.675 to 0.683.
+   * - R2
+     - Bias settling is limited by the charge on the bases and couplers, and a
+       node-voltage criterion read settled while the current was 3% of final.
+     - high
+     - Settling is judged by branch current. The keep-alive pre-charges the
+       bases. The 3 ns bias budget is not met (three attempts in the failure
+       notes), so it stays on the pending list.
+     - lo bench, bias_settle_ns: 6.38 (fast), 7.11 (typical), 7.65 ns (slow).
+       Open. The start-up row holds at 10.25 to 11.14 ns.
+   * - R3
+     - A kick at the enable edge decays to nV before the tank has gain, and
+       start-up then follows the solver's noise.
+     - high
+     - Every bench fires the 1 mV kick 3 ns after the edge
+       (``gablo::bench::stack``). Start-up still counts from the edge.
+     - lo bench at slow, run outside CI with ``CORNER=slow RELTOL=1e-4`` and
+       ``RELTOL=1e-5``: start-up 11.138 and 11.129 ns, 0.009 ns apart.
+   * - R4
+     - The 90% start-up rule passed a dead oscillator, and a failed meas kept
+       an old value.
+     - high
+     - A run counts only when the final envelope is above 0.2 V and its last
+       two 5 ns means agree within 2%. Every figure is measured in Tcl on a
+       waveform file written afresh by that run.
+     - tcltest ``startup-2.*`` (decaying ring, late-growing envelope, dead
+       tank) and ``read-2.*`` (empty, cut-short and garbled files): all fail as
+       they must.
+   * - R5
+     - A model built from collector current and the load left out the loss at
+       cp and cn and the overlap factor, about 2 dB in all.
+     - high
+     - Not built yet. The plan takes Gm as the RF current into the quad with
+       the bleed and quad attached, and the overlap factor from the LO at the
+       quad gates.
+     - Pending (model bench).
+   * - R6
+     - Benches that share no results made CI three times the planned cost.
+     - medium
+     - Each trim starts from a committed code and vtune per corner
+       (``benches/trim_start.tcl``). Leak and iip3 stay at typical.
+     - The whole CI timed once on 8 cores (see the closing figures of the CI
+       run). The signoff run itself takes about 3 minutes.
+   * - R7
+     - A secant trim missed 10 MHz on steep tuning curves for 59 of 200
+       targets.
+     - medium
+     - The trim brackets with the code's vtune ends and closes by regula falsi
+       with the Illinois step, within 8 runs.
+     - tcltest ``illinois-*`` and ``search-*`` on steep and shallow tanh
+       curves with targets in the overlap zones. Within one code every target
+       converges. Four cases that start two codes away still need 9 to 11
+       runs for some targets and are listed misses (``tests/misses.txt``).
+   * - R8
+     - A follower read straight from ip had too little headroom for its sink.
+     - medium
+     - The buffer reads ip and in through 0.95 pF couplers biased from vlo.
+       The sinks were widened to lower their Vdsat.
+     - conv bench at slow: lowest v(ifp) 0.429 V, sink Vds less Vdsat
+       0.201 V, gain 10.52 dB.
+   * - R9
+     - Bank switches at vdd saw more than the lv rating.
+     - low
+     - The bank pins take the 1.2 V logic level (vlogic). The off drains sit
+       at 0.7 of vlo through 300 kohm, which keeps the tank swing on them
+       inside the rating. The split pairs' drains still swing about 2.2 V
+       above the substrate, which the rail and topology force, and this will
+       be stated in the datasheet.
+     - lo bench at all corners: largest lv gate voltage 1.352 V, drain to
+       source 1.321 V, drain junction 2.225 V (the split pairs).
+   * - N1
+     - ngspice holds the noise bench's source resistors at the corner
+       temperature, so at 70 C the noise figure of a 290 K source read low.
+     - medium
+     - The noise bench scales the source resistors' contribution to 290 K
+       before it forms the noise factor.
+     - noise bench at the fast corner: 4.58 dB against the 7.5 dB limit, with
+       the source referred to 290 K.
