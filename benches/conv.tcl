@@ -3,20 +3,17 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 
 set rf 8.3e9
 set probes {v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.xcore.ip) v(xdut.xcore.in)}
 set chan [::gablo::bench::open_session conv [::gablo::bench::stack -tones [list [list $rf -40]] -save $probes]]
 
-# trim
-set trimmed [::gablo::bench::trim $chan]
-::gablo::bench::set_tuning $chan [dict get $trimmed code] [dict get $trimmed x]
+set trimmed [::gablo::bench::trimmed $chan]
 
 # conversion run, measured over 14 to 34 ns
 set stop 34e-9
-set file [file join [::gablo::bench::workdir conv] conv.txt]
-set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+set waves [::gablo::bench::run $chan conv $stop $probes]
 
 # the buffer sink's saturation voltage, from the operating point with the bias on
 set text [::gablo::spice::send $chan "alterparam ibias_dc=100u\nreset\ndelete all\nop\nprint @n.xdut.xcore.xifbuf.xmsp.nsg13_lv_nmos\[vdss\]"]
@@ -27,10 +24,7 @@ if {![regexp -line {\[vdss\]\s*=\s*(\S+)\s*$} $text -> sink_vdsat] || ![string i
 
 set time [dict get $waves time]
 set start [expr {$stop - 20e-9}]
-proc difference {waves a b} {
-    lmap x [dict get $waves $a] y [dict get $waves $b] {expr {$x - $y}}
-}
-set lo [frequency $time [difference $waves v(xdut.tp) v(xdut.tn)] $start $stop]
+set lo [::gablo::bench::lo_of $waves $start $stop]
 set if_frequency [expr {abs($rf - $lo)}]
 
 set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop] amp]

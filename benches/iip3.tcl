@@ -3,7 +3,7 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 
 set level -30.0
 set tone1 8.30e9
@@ -11,21 +11,18 @@ set tone2 8.32e9
 set probes {v(ifp) v(ifn)}
 set chan [::gablo::bench::open_session iip3 [::gablo::bench::stack \
     -tones [list [list $tone1 $level] [list $tone2 $level]] -save $probes]]
-set trimmed [::gablo::bench::trim $chan]
-::gablo::bench::set_tuning $chan [dict get $trimmed code] [dict get $trimmed x]
+set trimmed [::gablo::bench::trimmed $chan]
 
 # 50 ns is a whole number of periods of the 20 MHz spacing, so every tone and
 # product is orthogonal to the others whatever the LO comes to
 set window 50e-9
 set stop 66e-9
-set file [file join [::gablo::bench::workdir iip3] iip3.txt]
-set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+set waves [::gablo::bench::run $chan iip3 $stop $probes]
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]
-set lo [frequency $time [lmap p [dict get $waves v(xdut.tp)] n [dict get $waves v(xdut.tn)] {expr {$p - $n}}] \
-    [expr {$stop - $window}] $stop]
-set output [lmap p [dict get $waves v(ifp)] n [dict get $waves v(ifn)] {expr {$p - $n}}]
+set lo [::gablo::bench::lo_of $waves [expr {$stop - $window}] $stop]
+set output [difference $waves v(ifp) v(ifn)]
 
 # amplitude at one frequency over exactly the window
 set count 20000

@@ -3,21 +3,18 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 
 set probes {v(rfp) v(rfn) v(sp) v(sn)}
 set chan [::gablo::bench::open_session leak [::gablo::bench::stack -save $probes]]
-set trimmed [::gablo::bench::trim $chan]
-::gablo::bench::set_tuning $chan [dict get $trimmed code] [dict get $trimmed x]
+set trimmed [::gablo::bench::trimmed $chan]
 
 set stop 26e-9
-set file [file join [::gablo::bench::workdir leak] leak.txt]
-set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+set waves [::gablo::bench::run $chan leak $stop $probes]
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]
-set lo [frequency $time [lmap p [dict get $waves v(xdut.tp)] n [dict get $waves v(xdut.tn)] {expr {$p - $n}}] \
-    [expr {$stop - 10e-9}] $stop]
+set lo [::gablo::bench::lo_of $waves [expr {$stop - 10e-9}] $stop]
 
 # power that each 50 ohm half of the source absorbs at the LO frequency
 set periods [expr {int(10e-9 * $lo)}]

@@ -3,7 +3,7 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 
 set core xdut.xcore
 set nodes [list v(ifp) v(ifn) v(ibias) v(vtune) v(b0) v(b1) v(vdd) v(xdut.ep) v(xdut.en) \

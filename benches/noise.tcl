@@ -14,7 +14,7 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 
 set rf 8.3e9
 set core xdut.xcore
@@ -22,17 +22,12 @@ set probes [list v($core.cp) v($core.cn) v(ifp) v(ifn) v($core.xquad.gqp) v($cor
 set chan [::gablo::bench::open_session noise [::gablo::bench::stack -tones [list [list $rf -40]] -save $probes]]
 
 # trim and the conversion gain from the quad input to the IF
-set trimmed [::gablo::bench::trim $chan]
-::gablo::bench::set_tuning $chan [dict get $trimmed code] [dict get $trimmed x]
+set trimmed [::gablo::bench::trimmed $chan]
 set stop 34e-9
 set start [expr {$stop - 20e-9}]
-set file [file join [::gablo::bench::workdir noise] noise.txt]
-set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+set waves [::gablo::bench::run $chan noise $stop $probes]
 set time [dict get $waves time]
-proc difference {waves a b} {
-    lmap x [dict get $waves $a] y [dict get $waves $b] {expr {$x - $y}}
-}
-set lo [frequency $time [difference $waves v(xdut.tp) v(xdut.tn)] $start $stop]
+set lo [::gablo::bench::lo_of $waves $start $stop]
 set if_frequency [expr {$rf - $lo}]
 set image [expr {$lo - $if_frequency}]
 set quad_in [dict get [dft $time [difference $waves v($core.cp) v($core.cn)] $rf $stop] amp]

@@ -3,7 +3,7 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 
 set tones {7.8e9 8.3e9 8.8e9}
 set probes {v(rfp) v(rfn) v(sp) v(sn)}
@@ -14,12 +14,11 @@ set chan [::gablo::bench::open_session s11 [::gablo::bench::stack \
 
 # 20 ns holds a whole number of periods of every tone (156, 166 and 176)
 set stop 32e-9
-set file [file join [::gablo::bench::workdir s11] s11.txt]
-set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+set waves [::gablo::bench::run $chan s11 $stop $probes]
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]
-set voltage [lmap p [dict get $waves v(rfp)] n [dict get $waves v(rfn)] {expr {$p - $n}}]
+set voltage [difference $waves v(rfp) v(rfn)]
 # differential current into the port, from the drop across each 50 ohm half
 set current [lmap p [dict get $waves v(rfp)] n [dict get $waves v(rfn)] \
     sp [dict get $waves v(sp)] sn [dict get $waves v(sn)] {expr {0.5 * (($sp - $p) - ($sn - $n)) / 50.0}}]
@@ -32,5 +31,5 @@ foreach tone $tones name {s11_7p8_db s11_8p3_db s11_8p8_db} {
     say ${label}_re_ohm [dict get $result zre] %.2f
     say ${label}_im_ohm [dict get $result zim] %.2f
 }
-set lo [frequency $time [lmap p [dict get $waves v(xdut.tp)] n [dict get $waves v(xdut.tn)] {expr {$p - $n}}] [expr {$stop - 5e-9}] $stop]
+set lo [::gablo::bench::lo_of $waves [expr {$stop - 5e-9}] $stop]
 say lo_ghz [expr {$lo / 1e9}]

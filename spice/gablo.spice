@@ -6,7 +6,7 @@
 *   tank  centre-tapped, 1.1 nH differential, Q 12: two 0.367 nH halves
 *         coupled with k = 0.5 (flux adds for a differential current),
 *         2.30 ohm each, centre tap at vdd
-*   Lg    1.5 nH, Q 10: 7.54 ohm, one a side
+*   Lg    1.35 nH, Q 10: 6.79 ohm, one a side
 *   Ls    0.15 nH, Q 10: 0.754 ohm, one a side
 
 .subckt gablo rfp rfn ifp ifn ibias vtune b0 b1 vlo vdd vss
@@ -21,10 +21,10 @@ rtn tnr vdd 2.30
 ktank ltp ltn 0.5
 
 * base inductors
-lgp rfp gpr 1.5n
-rgp gpr gp 7.54
-lgn rfn gnr 1.5n
-rgn gnr gn 7.54
+lgp rfp gpr 1.35n
+rgp gpr gp 6.79
+lgn rfn gnr 1.35n
+rgn gnr gn 6.79
 
 * degeneration
 lsp ep epr 0.15n

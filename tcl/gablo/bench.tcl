@@ -7,7 +7,7 @@ package require gablo::trim
 package provide gablo::bench 1.0
 
 namespace eval ::gablo::bench {
-    namespace export say
+    namespace export say difference
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # Outside signoff (make sim) the corners are ours to state. They are the
@@ -223,11 +223,7 @@ proc ::gablo::bench::set_tuning {chan code vtune} {
 }
 
 proc ::gablo::bench::vlogic {} {
-    variable corners
-    if {[info exists ::env(SIGNOFF_VLOGIC)]} {
-        return $::env(SIGNOFF_VLOGIC)
-    }
-    return [dict get [dict get $corners [corner_name]] vlogic]
+    corner_value vlogic VLOGIC
 }
 
 # LO frequency of a trim run. The LO still drifts down by about 0.3 MHz/ns
@@ -278,24 +274,44 @@ proc ::gablo::bench::trial {chan code vtune} {
     return $frequency
 }
 
-proc ::gablo::bench::supply_volts {} {
+# A corner value: signoff's, then make sim's override, then our own table
+proc ::gablo::bench::corner_value {key variable} {
     variable corners
-    if {[info exists ::env(SIGNOFF_VDD)]} {
-        return $::env(SIGNOFF_VDD)
+    if {[info exists ::env(SIGNOFF_$variable)]} {
+        return $::env(SIGNOFF_$variable)
     }
-    if {[info exists ::env(VDD)] && $::env(VDD) ne ""} {
-        return $::env(VDD)
+    if {[info exists ::env($variable)] && $::env($variable) ne ""} {
+        return $::env($variable)
     }
-    return [dict get [dict get $corners [corner_name]] vdd]
+    return [dict get [dict get $corners [corner_name]] $key]
+}
+
+proc ::gablo::bench::supply_volts {} {
+    corner_value vdd VDD
 }
 
 proc ::gablo::bench::temperature {} {
-    variable corners
-    if {[info exists ::env(SIGNOFF_TEMP)]} {
-        return $::env(SIGNOFF_TEMP)
-    }
-    if {[info exists ::env(TEMP)] && $::env(TEMP) ne ""} {
-        return $::env(TEMP)
-    }
-    return [dict get [dict get $corners [corner_name]] temp]
+    corner_value temp TEMP
+}
+
+# Trim, then leave the session at the trimmed code and vtune
+proc ::gablo::bench::trimmed {chan} {
+    set result [trim $chan]
+    set_tuning $chan [dict get $result code] [dict get $result x]
+    return $result
+}
+
+# One measurement run of a bench, with the tank nodes always saved
+proc ::gablo::bench::run {chan bench stop probes} {
+    set file [file join [workdir $bench] $bench.txt]
+    return [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+}
+
+proc ::gablo::bench::difference {waves a b} {
+    lmap x [dict get $waves $a] y [dict get $waves $b] {expr {$x - $y}}
+}
+
+# LO frequency of a run over a window
+proc ::gablo::bench::lo_of {waves start stop} {
+    ::gablo::meas::frequency [dict get $waves time] [difference $waves v(xdut.tp) v(xdut.tn)] $start $stop
 }
