@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second review of the plan added one more
 case. Each finding is kept below with the run or test that now covers it.
-Figures come from ``signoff run signoff/gablo.toml`` on the schematic netlist
-(values in ``build/signoff/gablo/spec/values.csv`` and each bench's
-``command.log``), except where another run is named.
+Figures come from ``signoff run signoff/gablo.toml`` in ``.ci/run`` on a clean
+clone at commit 7a21988, on the schematic netlist (values in
+``build/signoff/gablo/spec/values.csv`` and each bench's ``command.log``),
+except where another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +45,9 @@ Figures come from ``signoff run signoff/gablo.toml`` on the schematic netlist
      - high
      - Every bench fires the 1 mV kick 3 ns after the edge
        (``gablo::bench::stack``). Start-up still counts from the edge.
-     - lo bench at slow, run outside CI with ``CORNER=slow RELTOL=1e-4`` and
-       ``RELTOL=1e-5``: start-up 11.138 and 11.129 ns, 0.009 ns apart.
+     - lo bench at slow, run outside CI as ``CORNER=slow RELTOL=1e-4 tclsh
+       benches/lo.tcl`` and again with ``RELTOL=1e-5`` (commit 7a21988's
+       circuit): start-up 11.138 and 11.129 ns, 0.009 ns apart.
    * - R4
      - The 90% start-up rule passed a dead oscillator, and a failed meas kept
        an old value.
@@ -87,7 +89,7 @@ Figures come from ``signoff run signoff/gablo.toml`` on the schematic netlist
      - The buffer reads ip and in through 0.95 pF couplers biased from vlo.
        The sinks were widened to lower their Vdsat.
      - conv bench at slow: lowest v(ifp) 0.429 V, sink Vds less Vdsat
-       0.201 V, gain 10.52 dB.
+       0.201 V, gain 11.10 dB.
    * - R9
      - Bank switches at vdd saw more than the lv rating.
      - low
@@ -104,5 +106,5 @@ Figures come from ``signoff run signoff/gablo.toml`` on the schematic netlist
      - medium
      - The noise bench scales the source resistors' contribution to 290 K
        before it forms the noise factor.
-     - noise bench at the fast corner: 4.58 dB against the 7.5 dB limit, with
+     - noise bench at the fast corner: 4.60 dB against the 7.5 dB limit, with
        the source referred to 290 K.

@@ -90,7 +90,8 @@ proc ::gablo::bench::own_header {} {
         error "unknown corner '$name': use typical, slow or fast"
     }
     set corner [dict get $corners $name]
-    foreach {key variable} {temp TEMP vdd VDD} {
+    # crossings of the corners: any part can be overridden from the environment
+    foreach {key variable} {temp TEMP vdd VDD process PROCESS res RES cap CAP hbt HBT vlogic VLOGIC} {
         if {[info exists ::env($variable)] && $::env($variable) ne ""} {
             dict set corner $key $::env($variable)
         }

@@ -4,7 +4,8 @@ package require Tcl 8.6
 package provide gablo::spice 1.0
 
 namespace eval ::gablo::spice {
-    variable errors {^\s*(Error|ERROR|Fatal|FATAL)\b|^\s*error:|simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small|no such (command|vector)|^Undefined parameter|Unable to open|^Too (few|many) parameters|could not find a valid modelname|doAnalyses:}
+    namespace export errors real_errors
+    variable errors {^\s*(Error|ERROR|Fatal|FATAL)\y|^\s*error:|simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small|no such (command|vector)|^Undefined parameter|Unable to open|^Too (few|many) parameters|could not find a valid modelname|doAnalyses:}
     variable marker 0
 }
 
@@ -79,18 +80,29 @@ proc ::gablo::spice::tran {chan file stop step vectors {start 0}} {
     file delete -force $file
     set end [expr {$stop + 20e-12}]
     set output [exchange $chan "destroy all\ntran $step $end $start $step"]
-    foreach line [errors $output] {
-        if {[regexp {Timestep too small; time = (\S+),} $line -> when]
-                && [string is double -strict $when] && $when >= $stop} {
-            continue
-        }
-        if {[regexp {simulation\(s\) aborted} $line] && [regexp {Timestep too small; time = (\S+),} $output -> when]
-                && [string is double -strict $when] && $when >= $stop} {
-            continue
-        }
+    set found [real_errors $output $stop]
+    if {[llength $found]} {
         catch {close $chan}
-        error "ngspice: $line"
+        error "ngspice: [join $found {; }]"
     }
     send $chan "wrdata $file [join $vectors { }]"
     return [::gablo::meas::read_waves $file]
+}
+
+# The errors of a transient's output, less a last-step failure after the stop
+proc ::gablo::spice::real_errors {output stop} {
+    set found [errors $output]
+    set late 0
+    foreach line $found {
+        if {[regexp {Timestep too small; time = ([^,\s]+)} $line -> when]
+                && [string is double -strict $when] && $when >= $stop} {
+            set late 1
+        }
+    }
+    if {!$late} {
+        return $found
+    }
+    lmap line $found {
+        expr {[regexp {Timestep too small|simulation\(s\) aborted} $line] ? [continue] : $line}
+    }
 }
