@@ -10,11 +10,11 @@ conductance the tank needs} -200 -180 0 0 0.3 0.3 {}
 T {tank and IF
 wire loads} -560 80 0 0 0.3 0.3 {}
 T {varactors, inversion-mode NMOS with S/D at vtune} -640 610 0 0 0.3 0.3 {}
-T {The gates are AC coupled (0.46 pF) and biased at 0.7 of vlo, which
+T {The gates are AC coupled (0.54 pF) and biased at 0.7 of vlo, which
 centres the C-V step in vtune 0.1 to 1.1 V at every supply.} -640 640 0 0 0.3 0.3 {}
 T {bank bit 0} -640 700 0 0 0.3 0.3 {}
-T {bank bit 1, binary step
-switch Q above 20} -640 960 0 0 0.3 0.3 {}
+T {bank bit 1, binary step. The switches are
+wide for Q at the lowest code, where start-up is slowest} -640 960 0 0 0.3 0.3 {}
 T {Off drains sit at 0.7 of vlo through 300 kohm, so the tank
 swing on them stays inside the lv rating and above ground.} -640 1210 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -840 -420 0 0 {name=p1 lab=tp}
@@ -27,7 +27,7 @@ C {devices/ipin.sym} -860 -240 0 0 {name=p7 lab=b1}
 C {devices/ipin.sym} -860 -210 0 0 {name=p8 lab=vlo}
 C {devices/iopin.sym} -840 -180 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 0 0 0 {name=M9
-w=14u
+w=17u
 l=0.13u
 ng=4
 m=1
@@ -42,7 +42,7 @@ C {devices/lab_pin.sym} -110 50 0 1 {name=l3 sig_type=std_logic lab=ip}
 N -110 0 -50 0 {lab=vss}
 C {devices/lab_pin.sym} -50 0 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 0 0 1 {name=M10
-w=14u
+w=17u
 l=0.13u
 ng=4
 m=1
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 110 50 0 0 {name=l7 sig_type=std_logic lab=ip}
 N 110 0 50 0 {lab=vss}
 C {devices/lab_pin.sym} 50 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 220 0 0 {name=M11
-w=14u
+w=17u
 l=0.13u
 ng=4
 m=1
@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} -110 270 0 1 {name=l11 sig_type=std_logic lab=in}
 N -110 220 -50 220 {lab=vss}
 C {devices/lab_pin.sym} -50 220 0 1 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 220 0 1 {name=M12
-w=14u
+w=17u
 l=0.13u
 ng=4
 m=1
@@ -120,8 +120,8 @@ N 360 250 360 270 {lab=vss}
 C {devices/lab_pin.sym} 360 270 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -560 500 0 0 {name=Cvp
 model=cap_cmim
-w=17.5u
-l=17.5u
+w=19u
+l=19u
 m=1
 spiceprefix=X}
 N -560 470 -560 450 {lab=tp}
@@ -130,8 +130,8 @@ N -560 530 -560 550 {lab=gvp}
 C {devices/lab_pin.sym} -560 550 0 1 {name=l26 sig_type=std_logic lab=gvp}
 C {sg13g2_pr/cap_cmim.sym} 560 500 0 1 {name=Cvn
 model=cap_cmim
-w=17.5u
-l=17.5u
+w=19u
+l=19u
 m=1
 spiceprefix=X}
 N 560 470 560 450 {lab=tn}
@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 360 450 0 0 {name=l31 sig_type=std_logic lab=vbv}
 N 360 530 360 550 {lab=gvn}
 C {devices/lab_pin.sym} 360 550 0 0 {name=l32 sig_type=std_logic lab=gvn}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 500 0 0 {name=Mvp
-w=42u
+w=48u
 l=0.5u
 ng=8
 m=1
@@ -178,7 +178,7 @@ C {devices/lab_pin.sym} -110 550 0 1 {name=l35 sig_type=std_logic lab=vtune}
 N -110 500 -50 500 {lab=vss}
 C {devices/lab_pin.sym} -50 500 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 500 0 1 {name=Mvn
-w=42u
+w=48u
 l=0.5u
 ng=8
 m=1
@@ -237,9 +237,9 @@ C {devices/lab_pin.sym} 360 790 0 0 {name=l47 sig_type=std_logic lab=vbv}
 N 360 870 360 890 {lab=d0n}
 C {devices/lab_pin.sym} 360 890 0 0 {name=l48 sig_type=std_logic lab=d0n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 840 0 0 {name=Ms0p
-w=45u
+w=90u
 l=0.13u
-ng=9
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -252,9 +252,9 @@ C {devices/lab_pin.sym} -110 890 0 1 {name=l51 sig_type=std_logic lab=vss}
 N -110 840 -50 840 {lab=vss}
 C {devices/lab_pin.sym} -50 840 0 1 {name=l52 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 840 0 1 {name=Ms0n
-w=45u
+w=90u
 l=0.13u
-ng=9
+ng=18
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -311,9 +311,9 @@ C {devices/lab_pin.sym} 360 1050 0 0 {name=l63 sig_type=std_logic lab=vbv}
 N 360 1130 360 1150 {lab=d1n}
 C {devices/lab_pin.sym} 360 1150 0 0 {name=l64 sig_type=std_logic lab=d1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 1100 0 0 {name=Ms1p
-w=90u
+w=200u
 l=0.13u
-ng=18
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -326,9 +326,9 @@ C {devices/lab_pin.sym} -110 1150 0 1 {name=l67 sig_type=std_logic lab=vss}
 N -110 1100 -50 1100 {lab=vss}
 C {devices/lab_pin.sym} -50 1100 0 1 {name=l68 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 130 1100 0 1 {name=Ms1n
-w=90u
+w=200u
 l=0.13u
-ng=18
+ng=40
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -367,13 +367,13 @@ T {0.7 of vlo for the varactor gates and the
 bank's off drains, 30 uA so the drains barely load it} 20 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 760 240 0 0 {name=Cf
 model=cap_cmim
-w=10u
-l=10u
+w=9.2u
+l=9.2u
 m=1
 spiceprefix=X}
 N 760 210 760 190 {lab=tp}
 C {devices/lab_pin.sym} 760 190 0 1 {name=l103 sig_type=std_logic lab=tp}
 N 760 270 760 290 {lab=tn}
 C {devices/lab_pin.sym} 760 290 0 1 {name=l104 sig_type=std_logic lab=tn}
-T {fixed 0.15 pF across the tank
+T {fixed 0.13 pF across the tank
 centres the band on 8 GHz} 780 220 0 0 0.3 0.3 {}
