@@ -95,3 +95,20 @@ attempts were run with the lo bench at the slow corner, where it is worst:
 None reaches 3 ns without giving up the input match and the gain, so the
 design keeps the 1 kohm feeds and 0.6 pF couplers. The start-up row is met at
 10.3 to 11.1 ns, and the bias budget stays on the pending list.
+
+Start-up missed at the hot crossings
+------------------------------------
+
+After the tank was narrowed to the band and the split pairs cut to 14 um for
+gain, the stack met every row at the three corners, but the crossings showed
+that code 3 at vtune 0.1 V did not reach 90% of its amplitude within 30 ns at
+the slow corner run hot (ss, 1.52 V, 70 C) nor at ff with the wcs passives and
+bipolars (70 C). That state has the most tank capacitance and the most bank
+switch loss, and a hot lv device has the least gm. Pairs of 17 and 20 um gave
+19.1 and 16.3 ns at the slow and hot crossing. Doubling the bank switches
+gave 14.1 ns with 17 um pairs but cut the top of the band below 8.5 GHz at the
+slow corner, through their off capacitance. The design now has 17 um pairs,
+switches of 90 um (bit 0) and 200 um (bit 1), a larger varactor (48 um with a
+0.54 pF coupler) and a 0.13 pF fixed capacitor, which brings both crossings
+under 15 ns (13.3 and 14.3 ns in the runs that settled the sizes) and keeps
+the band. It cost about 0.6 dB of conversion gain at the fast corner.
