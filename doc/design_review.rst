@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second review of the plan added one more
 case. Each finding is kept below with the run or test that now covers it.
 Figures come from ``signoff run signoff/gablo.toml`` in ``.ci/run`` on a clean
-clone at commit 7a21988, on the schematic netlist (values in
+clone at commit 48942d3, on the schematic netlist (values in
 ``build/signoff/gablo/spec/values.csv`` and each bench's ``command.log``),
 except where another run is named.
 
@@ -27,7 +27,7 @@ except where another run is named.
        every npn lightly on. The pref leg is two npns whose bases sit on the
        Q1 and Q2 bases, behind the same RC.
      - lo bench at all corners, Vce of every npn from the first time point:
-       least 0.448 V (slow), greatest 1.301 V (fast). Peak bleed share of the
+       least 0.454 V (slow), greatest 1.301 V (fast). Peak bleed share of the
        Q1 + Q2 current, as a 0.5 ns running mean through the LO ripple:
        0.675 to 0.683.
    * - R2
@@ -37,8 +37,8 @@ except where another run is named.
      - Settling is judged by branch current. The keep-alive pre-charges the
        bases. The 3 ns bias budget is not met (three attempts in the failure
        notes), so it stays on the pending list.
-     - lo bench, bias_settle_ns: 6.38 (fast), 7.11 (typical), 7.65 ns (slow).
-       Open. The start-up row holds at 10.25 to 11.14 ns.
+     - lo bench, bias_settle_ns: 6.38 (fast), 7.09 (typical), 7.62 ns (slow).
+       Open. The start-up row holds at 8.72 to 9.21 ns.
    * - R3
      - A kick at the enable edge decays to nV before the tank has gain, and
        start-up then follows the solver's noise.
@@ -46,8 +46,8 @@ except where another run is named.
      - Every bench fires the 1 mV kick 3 ns after the edge
        (``gablo::bench::stack``). Start-up still counts from the edge.
      - lo bench at slow, run outside CI as ``CORNER=slow RELTOL=1e-4 tclsh
-       benches/lo.tcl`` and again with ``RELTOL=1e-5`` (commit 7a21988's
-       circuit): start-up 11.138 and 11.129 ns, 0.009 ns apart.
+       benches/lo.tcl`` and again with ``RELTOL=1e-5`` (circuit of commit
+       020d7b9): start-up 9.208 and 9.200 ns, 0.008 ns apart.
    * - R4
      - The 90% start-up rule passed a dead oscillator, and a failed meas kept
        an old value.
@@ -71,8 +71,9 @@ except where another run is named.
      - medium
      - Each trim starts from a committed code and vtune per corner
        (``benches/trim_start.tcl``). Leak and iip3 stay at typical.
-     - The whole CI timed once on 8 cores (see the closing figures of the CI
-       run). The signoff run itself takes about 3 minutes.
+     - The whole of ``.ci/run`` timed once on 8 cores at commit 48942d3:
+       3 min 3 s wall, 20 CPU minutes. The longest bench is lo, about 2.4
+       minutes a corner.
    * - R7
      - A secant trim missed 10 MHz on steep tuning curves for 59 of 200
        targets.
@@ -88,8 +89,8 @@ except where another run is named.
      - medium
      - The buffer reads ip and in through 0.95 pF couplers biased from vlo.
        The sinks were widened to lower their Vdsat.
-     - conv bench at slow: lowest v(ifp) 0.429 V, sink Vds less Vdsat
-       0.201 V, gain 11.10 dB.
+     - conv bench at slow: lowest v(ifp) 0.454 V, sink Vds less Vdsat
+       0.226 V, gain 9.86 dB.
    * - R9
      - Bank switches at vdd saw more than the lv rating.
      - low
@@ -98,13 +99,71 @@ except where another run is named.
        inside the rating. The split pairs' drains still swing about 2.2 V
        above the substrate, which the rail and topology force, and this will
        be stated in the datasheet.
-     - lo bench at all corners: largest lv gate voltage 1.352 V, drain to
-       source 1.321 V, drain junction 2.225 V (the split pairs).
+     - lo bench at all corners: largest lv gate voltage 1.337 V, drain to
+       source 1.227 V, drain junction 2.201 V (the split pairs).
    * - N1
      - ngspice holds the noise bench's source resistors at the corner
        temperature, so at 70 C the noise figure of a 290 K source read low.
      - medium
      - The noise bench scales the source resistors' contribution to 290 K
        before it forms the noise factor.
-     - noise bench at the fast corner: 4.60 dB against the 7.5 dB limit, with
+     - noise bench at the fast corner: 4.82 dB against the 7.5 dB limit, with
        the source referred to 290 K.
+
+Crossings
+---------
+
+The lo, conv, s11 and noise benches were run once outside CI at the crossings
+of the corners, with the corner overrides of ``make sim`` (for example
+``CORNER=slow TEMP=70 tclsh benches/lo.tcl``), on the circuit of commit
+020d7b9. Every row that these benches measure is met there. Leak and power
+are rows at typical alone, and iip3 is a stretch row at typical.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest LO (GHz)
+     - Highest LO (GHz)
+     - Start-up (ns)
+     - npn Vce (V)
+     - Gain (dB)
+     - Worst S11 (dB)
+     - NF (dB)
+   * - slow and hot: ss, 1.52 V, 70 C, wcs passives
+     - 6.959
+     - 8.651
+     - 13.66
+     - 0.500 to 1.090
+     - 9.61
+     - -12.1
+     - 5.66
+   * - fast and hot at low supply: ff, 1.52 V, 70 C, bcs passives
+     - 7.397
+     - 9.008
+     - 8.66
+     - 0.591 to 1.153
+     - 8.92
+     - -14.9
+     - 5.03
+   * - ss transistors with bcs passives: 1.52 V, -10 C
+     - 7.472
+     - 9.047
+     - 6.95
+     - 0.448 to 1.028
+     - 9.27
+     - -20.6
+     - 3.82
+   * - ff transistors with wcs passives: 1.68 V, 70 C
+     - 6.893
+     - 8.577
+     - 14.71
+     - 0.613 to 1.337
+     - 9.00
+     - -12.2
+     - 5.84
+
+The first runs of the two hot crossings failed start-up at code 3, which led to
+the present pair and bank switch sizes (see the failure notes). Start-up at
+the ff and wcs crossing (14.71 ns) and the lowest LO at the ss and bcs
+crossing (7.472 GHz) have little margin.

@@ -93,8 +93,8 @@ attempts were run with the lo bench at the slow corner, where it is worst:
    the fast corner.
 
 None reaches 3 ns without giving up the input match and the gain, so the
-design keeps the 1 kohm feeds and 0.6 pF couplers. The start-up row is met at
-10.3 to 11.1 ns, and the bias budget stays on the pending list.
+design keeps the 1 kohm feeds and 0.6 pF couplers. The start-up row is met,
+and the bias budget stays on the pending list.
 
 Start-up missed at the hot crossings
 ------------------------------------

@@ -16,7 +16,7 @@ Balanced VCO Load", IEEE Transactions on Circuits and Systems I, 2011, Section I
                                |
                  tank 1.1 nH, centre tap at vdd (lumped, Q 12)
           tp o-----------------+-----------------o tn
-             |  varactors (vtune), bank (b0, b1), 0.15 pF fixed   |
+             |  varactors (vtune), bank (b0, b1), 0.13 pF fixed   |
              |  pair A: M9, M10 -> ip      pair B: M11, M12 -> in |
           ip o------+                                    +------o in ---> IF buffer ---> ifp, ifn
                     |  quad M3..M6, gates from tp, tn    |
@@ -31,27 +31,27 @@ Balanced VCO Load", IEEE Transactions on Circuits and Systems I, 2011, Section I
 ## Results
 
 All figures below come from one `signoff run signoff/gablo.toml` on a clean
-clone (`.ci/run` at commit 7a21988, 2026-12-20), on the
-schematic netlist from `make netlist`. Worst is the worst corner's value; the
-leak row is the worst of ten mismatch samples at typical.
+clone (`.ci/run` at commit 48942d3, 2026-12-20), on the schematic netlist from
+`make netlist`. Worst is the worst corner's value, and the leak row is the
+worst of ten mismatch samples at typical.
 
 | Row | Limit | Typical | Slow | Fast | Worst |
 |---|---|---|---|---|---|
-| Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 10.53 | 11.10 | 10.12 | 10.12 |
-| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 1.60 | 3.50 | 2.70 | 3.50 |
-| DSB noise figure, estimate (dB) | at most 7.5 | 4.30 | 3.90 | 4.60 | 4.60 |
-| Lowest LO frequency (GHz) | at most 7.5 | 7.144 | 6.914 | 7.402 | 7.402 |
-| Highest LO frequency (GHz) | at least 8.5 | 8.937 | 8.708 | 9.187 | 8.708 |
+| Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 9.80 | 9.86 | 9.52 | 9.52 |
+| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 0.28 | 0.61 | 4.35 | 4.35 |
+| DSB noise figure, estimate (dB) | at most 7.5 | 4.55 | 4.28 | 4.82 | 4.82 |
+| Lowest LO frequency (GHz) | at most 7.5 | 7.168 | 6.957 | 7.403 | 7.403 |
+| Highest LO frequency (GHz) | at least 8.5 | 8.798 | 8.597 | 9.013 | 8.597 |
 | Part of 7.5 to 8.5 GHz not covered (MHz) | at most 0 | 0 | 0 | 0 | 0 |
-| Start-up, worst code and vtune (ns) | at most 15 | 10.69 | 11.14 | 10.25 | 11.14 |
-| Least npn Vce, from before enable (V) | at least 0.3 | 0.518 | 0.448 | 0.600 | 0.448 |
+| Start-up, worst code and vtune (ns) | at most 15 | 9.06 | 9.21 | 8.72 | 9.21 |
+| Least npn Vce, from before enable (V) | at least 0.3 | 0.523 | 0.454 | 0.604 | 0.454 |
 | Greatest npn Vce, from before enable (V) | at most 1.4 | 1.179 | 1.054 | 1.301 | 1.301 |
 | S11 at 7.8 GHz (dB) | at most -8 | -18.4 | -18.4 | -15.0 | -15.0 |
-| S11 at 8.3 GHz (dB) | at most -8 | -19.4 | -15.9 | -20.2 | -15.9 |
-| S11 at 8.8 GHz (dB) | at most -8 | -15.8 | -12.9 | -20.9 | -12.9 |
-| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -69.95 | | | -69.95 |
-| Supply power, bias included (mW) | at most 15 | 12.49 | | | 12.49 |
-| IIP3, stretch (dBm) | at least -10 | -15.8 | | | -15.8, missed |
+| S11 at 8.3 GHz (dB) | at most -8 | -19.4 | -15.9 | -19.8 | -15.9 |
+| S11 at 8.8 GHz (dB) | at most -8 | -15.8 | -12.9 | -20.7 | -12.9 |
+| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -69.62 | | | -69.62 |
+| Supply power, bias included (mW) | at most 15 | 12.52 | | | 12.52 |
+| IIP3, stretch (dBm) | at least -10 | -18.1 | | | -18.1, missed |
 | Model gain against the transistors (dB) | at most 1 | not built | | | |
 
 Every figure is on the schematic netlist from xschem, with the kit's junction
