@@ -7,7 +7,7 @@ E {}
 T {couplers 0.95 pF, bias from vlo
 follower bias independent of ip} -640 -160 0 0 0.3 0.3 {}
 T {followers, about 0.9 mA each
-gain near 0.8 into the IF load} -240 -160 0 0 0.3 0.3 {}
+gain near 0.75 into the IF load} -240 -160 0 0 0.3 0.3 {}
 T {sinks mirrored 8:1 from the nref diode, wide
 for a low Vdsat under the follower output} -240 520 0 0 0.3 0.3 {}
 T {wire loads} -480 340 0 0 0.3 0.3 {}

@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {split cross-coupled pairs, about 0.45 mA each
-IF load near 1/gm, twice the negative
-conductance the tank needs} -200 -180 0 0 0.3 0.3 {}
+IF load near 1/gm, wide enough to start
+the lowest code hot within 15 ns} -200 -180 0 0 0.3 0.3 {}
 T {tank and IF
 wire loads} -560 80 0 0 0.3 0.3 {}
 T {varactors, inversion-mode NMOS with S/D at vtune} -640 610 0 0 0.3 0.3 {}

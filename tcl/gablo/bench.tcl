@@ -198,7 +198,9 @@ proc ::gablo::bench::stack {args} {
 
 # Write a deck and open a session on it
 proc ::gablo::bench::open_session {bench body} {
+    variable session_folder
     set folder [workdir $bench]
+    set session_folder $folder
     set deck [file join $folder $bench.sp]
     set handle [open $deck w]
     puts $handle "* gablo $bench bench"
@@ -267,7 +269,8 @@ proc ::gablo::bench::trim {chan} {
 
 proc ::gablo::bench::trial {chan code vtune} {
     set_tuning $chan $code $vtune
-    set file [file join [workdir trim] trial.txt]
+    variable session_folder
+    set file [file join $session_folder trial.txt]
     set frequency [lo_frequency $chan $file]
     if {[info exists ::env(GABLO_TRACE)]} {
         puts stderr [format "trial code %d vtune %.4f: %.5f GHz" $code $vtune [expr {$frequency / 1e9}]]

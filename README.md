@@ -28,6 +28,24 @@ Balanced VCO Load", IEEE Transactions on Circuits and Systems I, 2011, Section I
                        emitter ep -- Ls -- vss
 ```
 
+## Pins
+
+| Pin | Use |
+|---|---|
+| vdd, vss | Rail, 1.52 to 1.68 V |
+| rfp, rfn | RF input, 7.8 to 8.8 GHz, from a 100 ohm differential source |
+| ifp, ifn | IF output, 300 MHz, into 2 kohm in parallel with 0.5 pF differential |
+| ibias | Bias current, 100 uA drawn from vdd. Enable is this current stepping on |
+| vtune | Varactor control, 0.1 to 1.1 V (frequency rises with vtune) |
+| b0, b1 | Bank code, static, 0 or the 1.2 V logic level. Code 0 is the highest band |
+| vlo | Static bias of the quad, varactor and buffer gates, 1.2 V at every corner |
+
+The core (`gablo_core`) adds tp and tn (tank inductor ends), gp and gn (base
+side of Lg) and ep and en (top of Ls). The inductors are lumped models in
+`gablo`: a centre-tapped 1.1 nH tank with Q 12, and Lg (1.35 nH) and Ls
+(0.15 nH) with Q 10, all at 8 GHz. The testbenches fire a 1 mV differential
+kick across the tank 3 ns after the enable edge.
+
 ## Results
 
 All figures below come from one `signoff run signoff/gablo.toml` on a clean
