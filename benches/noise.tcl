@@ -46,6 +46,8 @@ proc value {chan expression} {
 }
 set vgs [value $chan "v($core.xquad.gqp)-v($core.cp)"]
 set vth [value $chan "@n.$core.xquad.xm3.nsg13_lv_nmos\[vth\]"]
+# A quad near threshold would give a window near zero and hide its noise, so
+# the overdrive is taken as at least 50 mV
 set overdrive [expr {max($vgs - $vth, 0.05)}]
 
 # share of the LO period in which both sides of a quad pair conduct, taken
@@ -67,9 +69,9 @@ foreach t $time d $drive {
 set both [expr {$inside / ($stop - $start)}]
 
 # .noise over 2 MHz around a frequency, as V^2 by contributor. Each analysis
-# starts from a reset, because an operating point begun from the last one
-# came out false and gave noise of 1e8 V^2. After destroy all the integrated
-# results are the current plot.
+# starts from a reset, so that its operating point never begins from the last
+# solution (which gave a false point in the trim). After destroy all the
+# integrated results are the current plot.
 proc contributions {chan output frequency} {
     set low [expr {$frequency - 1e6}]
     set high [expr {$frequency + 1e6}]
@@ -156,6 +158,7 @@ say nf_dsb_db [expr {10.0 * log10($factor)}] %.3f
 say nf_front_db [expr {10.0 * log10(($source + $added) / $source)}] %.3f
 say quad_to_if_db [db20 $conversion] %.3f
 say both_conduct_share $both %.3f
+say quad_overdrive_v [expr {$vgs - $vth}] %.4f
 say if_load_share [expr {[dict get $sum load] / ($gain2 * $source * $factor)}] %.3f
 say if_buffer_share [expr {[dict get $sum buffer] / ($gain2 * $source * $factor)}] %.3f
 say if_quad_share [expr {$both * [dict get $sum quad] / ($gain2 * $source * $factor)}] %.3f

@@ -57,8 +57,8 @@ A trim that moved vtune by ``alter`` between runs gave 7.18 GHz for every later
 point. ngspice had started each operating point from the last solution and
 converged on a false one, with the varactor bias node at -8.6 V. Every new
 tuning point now uses ``alterparam`` and ``reset``, which keeps the mismatch
-sample and starts the operating point afresh. The same hazard gave .noise
-results of 1e8 V^2, so each .noise analysis starts from a reset too.
+sample and starts the operating point afresh. Each .noise analysis starts
+from a reset too.
 
 ngspice stopped at the end point of a 30 ns run
 -----------------------------------------------
@@ -72,8 +72,9 @@ OSDI device totals in the .noise summary
 
 ngspice 45 prints a wrong total for each OSDI device (the PSP transistors and
 the kit's resistors) in the integrated .noise summary, while the parts of each
-device add up to the circuit's total. The noise bench sums the parts and fails
-when they differ from the total by more than 1%.
+device add up to the circuit's total. Read as totals, the IF buffer's devices
+gave 1e8 V^2. The noise bench sums the parts and fails when they differ from
+the total by more than 1%.
 
 Bias settling above its 3 ns budget
 -----------------------------------
