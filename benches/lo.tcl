@@ -17,7 +17,6 @@ set chan [::gablo::bench::open_session lo [::gablo::bench::stack -save [concat $
 
 set edge [expr {$::gablo::bench::enable_ns * 1e-9}]
 set stop 30e-9
-set file [file join [::gablo::bench::workdir lo] lo.txt]
 
 proc wave {waves name} {
     dict get $waves $name
@@ -34,7 +33,6 @@ proc smooth {time values width} {
     set out {}
     set count [llength $time]
     set first 0
-    set sum 0.0
     set area {}
     set cumulative 0.0
     lappend area 0.0
@@ -67,7 +65,7 @@ set junction_max {}
 foreach code {0 1 2 3} {
     foreach vtune {0.1 1.1} {
         ::gablo::bench::set_tuning $chan $code $vtune
-        set waves [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $nodes $currents]]
+        set waves [::gablo::bench::run $chan lo $stop [concat $nodes $currents]]
         set time [wave $waves time]
         set tp [wave $waves v(xdut.tp)]
         set tn [wave $waves v(xdut.tn)]
