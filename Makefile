@@ -14,9 +14,37 @@ TEMP ?=
 VDD ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlist sim check test clean
+LAYOUT_DIR := build/layout
+LVS_DIR := build/lvs
+
+.PHONY: netlist sim check test clean layout lvs-schematic
 
 netlist: $(NETLISTS)
+
+# The core from the kit's PCells, placed and wired in Magic
+layout: $(LAYOUT_DIR)/gablo_core.gds $(LVS_DIR)/gablo_core.spice
+
+$(LAYOUT_DIR)/gablo_core.gds: $(NETLISTS) layout/devices.py $(wildcard layout/*.tcl)
+	@mkdir -p $(LAYOUT_DIR)
+	$$PYTHON_EXE layout/devices.py
+	magic -dnull -noconsole -rcfile $$PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+		layout/gablo_core.tcl </dev/null >$(LAYOUT_DIR)/magic.log 2>&1 || \
+		{ tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	@grep -q '^layout done' $(LAYOUT_DIR)/magic.log || \
+		{ tail -20 $(LAYOUT_DIR)/magic.log; echo "magic did not finish the layout"; exit 1; }
+
+# LVS schematic: the core's subckt over its leaves, with the .subckt and .ends
+# lines that xschem comments out restored. The estimated wire loads (XW...
+# cparasitic) are dropped here, because the layout draws the wires.
+lvs-schematic: $(LVS_DIR)/gablo_core.spice
+
+$(LVS_DIR)/gablo_core.spice: spice/gablo_core.spice $(NETLISTS)
+	@mkdir -p $(LVS_DIR)
+	{ cat spice/gablo_core.spice; \
+	  for netlist in $(NETLISTS); do \
+		sed -e 's/^\*\*\(\.subckt\|\.ends\)/\1/' -e '/^\.end$$/d' \
+		    -e '/^XW[^ ]* .* cparasitic /d' $$netlist; \
+	  done; } >$@
 
 # The stack at one corner on the schematic: trim, conversion and start-up.
 # TEMP and VDD override the corner's own.

@@ -1,0 +1,143 @@
+# Switching quad as two ABBA rows of half devices (common centroid), with
+# the quad sources on Metal2 tracks below and above the rows, the gates on
+# tracks between them and the drains on Metal4 tracks over the rows
+
+# name row column drain gate source, for the left half and its mirror
+set quad(units) {
+    quad_m3a 1 1 ip gqp cp   quad_m5a 1 2 ip gqn cn
+    quad_m6b 2 1 in gqp cn   quad_m4b 2 2 in gqn cp
+}
+set quad(mirror) {
+    quad_m6a 1 1 in gqp cn   quad_m4a 1 2 in gqn cp
+    quad_m3b 2 1 ip gqp cp   quad_m5b 2 2 ip gqn cn
+}
+
+proc quad_place {} {
+    global quad bleed side
+    set side 1
+    set unit [lindex $quad(units) 0]
+    set width [finger $unit]
+    set y $bleed(top)
+
+    # channel C: row 2 sources
+    set quad(track,C,cn) [expr {$y + 0.6}]
+    set quad(track,C,cp) [expr {$y + 1.4}]
+    set quad(row2) [expr {$y + 1.9 + 0.64 + $width}]
+    # channel B: gates
+    set quad(track,gqn) [expr {$quad(row2) + 1.1}]
+    set quad(track,gqp) [expr {$quad(row2) + 1.9}]
+    set quad(row1) [expr {$quad(row2) + 2.9}]
+    # channel A: row 1 sources, then the split pairs' sources
+    set top [expr {$quad(row1) + $width + 0.64}]
+    set quad(track,A,cp) [expr {$top + 0.5}]
+    set quad(track,A,cn) [expr {$top + 1.3}]
+    set quad(track,ip) [expr {$top + 2.1}]
+    set quad(track,in) [expr {$top + 2.9}]
+    set quad(top) [expr {$top + 3.4}]
+
+    # drains: one track over row 1 (each half its own net), two over row 2
+    set quad(drain,1) [expr {$quad(row1) + $width / 2.0}]
+    set quad(drain,2,in) [expr {$quad(row2) - $width + 1.0}]
+    set quad(drain,2,ip) [expr {$quad(row2) - 1.0}]
+
+    set quad(column,1) -4.5
+    set quad(column,2) -1.5
+    set bleed(cp_top) [expr {max($quad(track,A,cp), $quad(track,A,cn)) + 0.2}]
+    set quad(gate_x) [expr {$bleed(cp_x) - 2.2}]
+    set quad(if_x) [expr {$bleed(cp_x) - 4.4}]
+
+    # substrate tie on the axis between the rows, inside the latch-up distance
+    dict set ::device ptap_quad [dict get $::device ptap]
+    put ptap_quad -0.53 [expr {($quad(row2) + $quad(row1)) / 2.0 - 0.53}]
+
+    foreach side {1 -1} list [list $quad(units) $quad(mirror)] {
+        foreach {name row column drain gate source} $list {
+            set x [expr {$quad(column,$column) - [active_width $name] / 2.0}]
+            if {$row == 1} {
+                place $name $x $quad(row1)
+            } else {
+                place $name $x $quad(row2) v
+            }
+        }
+    }
+    set side 1
+}
+
+proc quad_wire {} {
+    global quad bleed side
+    set span [expr {-$bleed(cp_x) + 0.8}]
+
+    # source and gate tracks, full width so that both nets see the same length
+    set side 1
+    foreach key {C,cn C,cp A,cp A,cn} {
+        hwire m2 $quad(track,$key) -$span $span 0.4
+    }
+    set edge [expr {-$quad(if_x) + 0.5}]
+    foreach key {ip in} {
+        hwire m2 $quad(track,$key) -$edge $edge 0.4
+    }
+    set gates [expr {-$quad(gate_x) + 0.4}]
+    foreach key {gqn gqp} {
+        hwire m2 $quad(track,$key) -$gates $gates 0.4
+    }
+
+    foreach side {1 -1} list [list $quad(units) $quad(mirror)] {
+        foreach {name row column drain gate source} $list {
+            set straps [mos $name]
+            set x [expr {$quad(column,$column)}]
+
+            # source to its track in channel A (row 1) or C (row 2)
+            set channel [expr {$row == 1 ? "A" : "C"}]
+            set bar [dict get $straps source]
+            set y $quad(track,$channel,$source)
+            rect m1 [expr {$x - 0.15}] [expr {min($y, [y1 $bar])}] [expr {$x + 0.15}] [expr {max($y, [y2 $bar])}]
+            viapoint $x $y 1 2
+
+            # gate to its track between the rows
+            set bar [dict get $straps gate]
+            set y $quad(track,$gate)
+            rect m1 [expr {$x - 0.15}] [expr {min($y, [y1 $bar])}] [expr {$x + 0.15}] [expr {max($y, [y2 $bar])}]
+            viapoint $x $y 1 2
+
+            # drain up to the Metal4 tracks over the rows
+            set bar [dict get $straps drain]
+            if {$row == 1} {
+                via [expr {$x - 0.3}] [expr {[cy $bar] - 0.3}] [expr {$x + 0.3}] [expr {[cy $bar] + 0.3}] 2 4
+            } else {
+                set y $quad(drain,2,$drain)
+                via [expr {$x - 0.3}] [expr {[cy $bar] - 0.3}] [expr {$x + 0.3}] [expr {[cy $bar] + 0.3}] 2 3
+                vwire m3 $x [cy $bar] $y 0.6
+                via [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] 3 4
+            }
+        }
+
+        # collector trunk into both source tracks of its side
+        set net [expr {$side > 0 ? "cp" : "cn"}]
+        foreach channel {A C} {
+            set y $quad(track,$channel,$net)
+            via [expr {$bleed(cp_x) - 0.8}] [expr {$y - 0.1}] [expr {$bleed(cp_x) + 0.8}] [expr {$y + 0.1}] 2 3
+        }
+    }
+
+    # drain tracks: row 1 splits at the axis, row 2 crosses it
+    set side 1
+    set edge [expr {-$quad(if_x) + 0.5}]
+    foreach side {1 -1} {
+        hwire m4 $quad(drain,1) -$edge -0.4 0.8
+    }
+    set side 1
+    set inner [expr {$quad(column,1) - 0.5}]
+    hwire m4 $quad(drain,2,in) $inner $edge 0.8
+    hwire m4 $quad(drain,2,ip) -$edge [expr {-$inner}] 0.8
+
+    # IF trunks on Metal5 beside the quad, ip on the left and in on the right
+    foreach side {1 -1} net {ip in} {
+        set x $quad(if_x)
+        set low $quad(drain,2,$net)
+        foreach {y from} [list $quad(track,$net) 2 $quad(drain,1) 4 $low 4] {
+            via [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}] $from 5
+        }
+        vwire m5 $x [expr {$low - 0.4}] [expr {$quad(track,$net) + 0.4}] 1.0
+    }
+    set side 1
+}

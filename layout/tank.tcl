@@ -1,0 +1,156 @@
+# Tank: Cf on the axis, then the quad couplers, the bank capacitors and the
+# varactor couplers outward along the top edge. Their top plates meet a
+# TopMetal1 bus per tank node that runs over the bank switches and the
+# varactors below them.
+
+proc tank_place {} {
+    global tank pairs quad side
+    set side 1
+    set tank(y0) [expr {$pairs(top) + 0.5}]
+    set tank(gq_y) [expr {$tank(y0) + 0.4}]
+    set tank(line,b0) [expr {$tank(y0) + 1.5}]
+    set tank(line,b1) [expr {$tank(y0) + 2.5}]
+    set tank(line,vtune) [expr {$tank(y0) + 3.5}]
+    set tank(switch_y) [expr {$tank(y0) + 4.8}]
+    set tank(bus_lo) [expr {$tank(switch_y) + 0.5}]
+    set tank(bus_y) [expr {$tank(bus_lo) + 3.0}]
+
+    # capacitor row, above the vss line of the switches and the varactor's gate
+    set tallest 0
+    foreach name {vco_ms0p vco_ms1p} {
+        set tallest [expr {max($tallest, [finger $name])}]
+    }
+    set tank(vss_y) [expr {$tank(switch_y) + $tallest + 1.2}]
+    set tank(gv_y) [expr {max($tank(vss_y) + 0.9, $tank(switch_y) + [finger vco_mvp] + 1.35)}]
+    set inset [expr {[lindex [dict get $::device vco_cf tm1] 0 1] - [lindex [dict get $::device vco_cf bbox] 1]}]
+    set tank(caps) [expr {max($tank(gv_y) + 0.8, $tank(bus_y) + 1.7 - $inset)}]
+    lassign [size vco_cf] width
+    put vco_cf [expr {-$width / 2.0}] $tank(caps)
+    foreach side {1 -1} names {{quad_cqp vco_cb0p vco_cb1p vco_cvp} {quad_cqn vco_cb0n vco_cb1n vco_cvn}} {
+        set x [expr {-$width / 2.0 - 5.0}]
+        foreach name $names {
+            lassign [size $name] across
+            put $name [expr {$x - $across}] $tank(caps)
+            set x [expr {$x - $across - 3.0}]
+        }
+
+        # bank switches under their capacitors, the varactor under its coupler
+        lassign $names cq cb0 cb1 cv
+        regsub {^vco_cb} $cb0 vco_ms switch0
+        regsub {^vco_cb} $cb1 vco_ms switch1
+        regsub {^vco_c} $cv vco_m varactor
+        set x [expr {[cx [bbox $cb0]] - [active_width $switch0] / 2.0}]
+        place $switch0 $x $tank(switch_y)
+        set x [expr {min([cx [bbox $cb1]] + [active_width $switch1] / 2.0, [x1 [bbox $switch0]] - 3.0)}]
+        place $switch1 [expr {$x - [active_width $switch1]}] $tank(switch_y)
+        set x [expr {min([cx [bbox $cv]] + [active_width $varactor] / 2.0, [x1 [bbox $switch1]] - 3.0)}]
+        place $varactor [expr {$x - [active_width $varactor]}] [expr {$tank(switch_y) + [finger $varactor]}] v
+        foreach name [list $switch0 $switch1 $varactor] tie {ptap_s0 ptap_s1 ptap_v} {
+            set tie ${tie}[expr {$side > 0 ? "p" : "n"}]
+            dict set ::device $tie [dict get $::device ptap]
+            put $tie [expr {[x1 [bbox $name]] - 2.2}] [expr {$tank(switch_y) + 1.2}]
+        }
+
+        # nodes that the bias resistors reach
+        set tank(gq,$side) [list $quad(gate_x) $tank(gq_y)]
+        set tank(gv,$side) [list [cx [dict get [straps $varactor -tie 1] gate]] $tank(gv_y)]
+        foreach switch [list $switch0 $switch1] net {b0 b1} {
+            set drain [dict get [straps $switch -cuts 4] drain]
+            set tank(drain,$net,$side) [list [cx $drain] [cy $drain]]
+        }
+    }
+    set side 1
+    set tank(top) [expr {[y2 [bbox vco_cvp]]}]
+}
+
+proc tank_wire {} {
+    global tank quad side core
+    set side 1
+
+    # control lines across the core, to pins on the left edge
+    foreach net {b0 b1 vtune} {
+        hwire m4 $tank(line,$net) [expr {-$core(half) + 0.3}] [expr {$core(half) - 2.6}] 0.6
+    }
+
+    foreach side {1 -1} names {{quad_cqp vco_cb0p vco_cb1p vco_cvp} {quad_cqn vco_cb0n vco_cb1n vco_cvn}} {
+        lassign $names cq cb0 cb1 cv
+        regsub {^vco_cb} $cb0 vco_ms switch0
+        regsub {^vco_cb} $cb1 vco_ms switch1
+        regsub {^vco_c} $cv vco_m varactor
+
+        # tank bus and the top plates down to it
+        set outer [shape $cv tm1]
+        rect m6 [x1 $outer] $tank(bus_lo) -0.93 $tank(bus_y)
+        foreach name $names {
+            set plate [shape $name tm1]
+            rect m6 [x1 $plate] $tank(bus_lo) [x2 $plate] [expr {[y1 $plate] + 1.0}]
+        }
+        set x [expr {([x2 [shape $cq tm1]] + [x1 [shape vco_cf tm1]]) / 2.0}]
+        rect m6 [expr {$x - 1.0}] $tank(bus_lo) [expr {$x + 1.0}] $core(top)
+        set tank(pin,$side) $x
+
+        # quad coupler down to the gate track between the quad rows
+        set x $quad(gate_x)
+        rect m5 [expr {$x - 0.5}] [expr {$tank(gq_y) - 0.4}] [expr {$x + 0.5}] [y1 [bbox $cq]]
+        via [expr {$x - 0.3}] [expr {$tank(gq_y) - 0.3}] [expr {$x + 0.3}] [expr {$tank(gq_y) + 0.3}] 3 5
+        set track $quad(track,[expr {$side > 0 ? "gqp" : "gqn"}])
+        vwire m3 $x $track $tank(gq_y) 0.6
+        viapoint $x $track 2 3
+
+        # bank switches: drain to the capacitor's plate, gate to its line,
+        # source and substrate tie to the vss line
+        foreach switch [list $switch0 $switch1] cap [list $cb0 $cb1] net {b0 b1} tie {ptap_s0 ptap_s1} {
+            set straps [mos $switch -cuts 4]
+            set sources($switch) [dict get $straps source]
+            set drain [dict get $straps drain]
+            set x [cx $drain]
+            set y [cy $drain]
+            via [expr {$x - 0.8}] [expr {$y - 0.3}] [expr {$x + 0.8}] [expr {$y + 0.3}] 2 5
+            set plate [bbox $cap]
+            set tab [expr {min(max($x, [x1 $plate] + 1.0), [x2 $plate] - 1.0)}]
+            rect m5 [expr {$tab - 0.6}] [expr {$y - 0.4}] [expr {$tab + 0.6}] [y1 $plate]
+            rect m5 [expr {min($x, $tab) - 0.6}] [expr {$y - 0.4}] [expr {max($x, $tab) + 0.6}] [expr {$y + 0.4}]
+
+            set gate [dict get $straps gate]
+            set y $tank(line,$net)
+            rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [y2 $gate]
+            viapoint $x $y 1 4
+
+            set source [dict get $straps source]
+            set x [expr {[x1 $source] + 0.3}]
+            rect m1 [expr {$x - 0.2}] [y1 $source] [expr {$x + 0.2}] $tank(vss_y)
+            viapoint $x $tank(vss_y) 1 2
+            set tie [shape ${tie}[expr {$side > 0 ? "p" : "n"}] m1 0]
+            viapoint [cx $tie] [cy $tie] 1 2
+            vwire m2 [cx $tie] [cy $tie] $tank(vss_y) 0.4
+        }
+
+        # varactor: gate to its coupler's plate, sources and drains to vtune
+        set straps [mos $varactor -tie 1]
+        set gate [dict get $straps gate]
+        set x [cx $gate]
+        set y $tank(gv_y)
+        rect m1 [expr {$x - 0.2}] [y1 $gate] [expr {$x + 0.2}] $y
+        via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 1 5
+        rect m5 [expr {$x - 0.6}] [expr {$y - 0.4}] [expr {$x + 0.6}] [y1 [bbox $cv]]
+        set tie [dict get $straps source]
+        set y $tank(line,vtune)
+        rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [y2 $tie]
+        viapoint $x $y 1 4
+        set tie [shape ptap_v[expr {$side > 0 ? "p" : "n"}] m1 0]
+        viapoint [cx $tie] [cy $tie] 1 2
+        vwire m2 [cx $tie] [cy $tie] $tank(vss_y) 0.4
+
+        # vss line out to the ring
+        hwire m2 $tank(vss_y) [expr {$core(ring_inner) - 0.8}] [x2 $sources($switch0)] 0.4
+        via [expr {$core(ring_inner) - 0.8}] [expr {$tank(vss_y) - 0.1}] [expr {$core(ring_inner) - 0.4}] [expr {$tank(vss_y) + 0.1}] 1 2
+    }
+    set side 1
+
+    # Cf: top plate to the tp bus, bottom plate up to the tn bus
+    set plate [shape vco_cf tm1]
+    rect m6 [x1 $plate] $tank(bus_lo) -0.93 [expr {[y1 $plate] + 1.0}]
+    set middle [expr {($tank(bus_lo) + $tank(bus_y)) / 2.0}]
+    rect m5 1.6 [expr {$middle - 0.5}] 3.6 [y1 [bbox vco_cf]]
+    via 2.29 [expr {$middle - 0.31}] 2.91 [expr {$middle + 0.31}] 5 6
+}
