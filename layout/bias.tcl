@@ -69,13 +69,15 @@ proc bias_wire {} {
                 set node [list $drain_x $bias(d0_y)]
             }
             if {$node ne ""} {
+                # the quad gate line runs on Metal5, away from the control lines
+                set level [expr {[string match quad_rq* $name] ? 5 : 4}]
                 lassign $node node_x node_y
                 viapoint $x [cy $upper] 1 3
                 if {abs([cy $upper] - $node_y) > 0.01} {
                     vwire m3 $x $node_y [cy $upper] 0.4
                 }
-                viapoint $x $node_y 3 4
-                hwire m4 $node_y $x $node_x 0.6
+                viapoint $x $node_y 3 $level
+                hwire [metal $level] $node_y $x $node_x 0.6
             } elseif {$net eq "vlo"} {
                 viapoint $x [cy $upper] 1 3
                 vwire m3 $x $bias(line,vbv) [cy $upper] 0.4

@@ -6,9 +6,9 @@ proc bleed_place {} {
     set side 1
     set bleed(y) [expr {$gm(top) + 1.6}]
 
-    # the bleed sits on the collector trunk, which rises from the end of
-    # the collector bar
-    set bleed(cp_x) [expr {[x2 [shape gm_q1 m1 1]] - 0.9}]
+    # the bleed sits on the collector trunk, which rises from the inner end
+    # of the collector bar
+    set bleed(cp_x) [expr {[x2 [shape gm_q1 m1 1]] - 1.5}]
     foreach {name x} [list bleed_m7 [expr {$bleed(cp_x) - [active_width bleed_m7] / 2.0}] \
             bleed_md [expr {-0.6 - [active_width bleed_md]}] bleed_mn 0.6] {
         place $name $x $bleed(y)
@@ -40,10 +40,10 @@ proc bleed_wire {} {
     global bleed gm side core
     set side 1
     foreach name {bleed_m7 bleed_md bleed_mn} {
-        set straps($name) [mos $name]
+        set straps($name) [mos $name -bar 0.8]
     }
     set side -1
-    set straps(bleed_m8) [mos bleed_m8]
+    set straps(bleed_m8) [mos bleed_m8 -bar 0.8]
     set side 1
 
     # one well over the row
@@ -69,9 +69,10 @@ proc bleed_wire {} {
     # sources and well ties up to the vdd rail
     foreach side {1 -1} name {bleed_m7 bleed_m8} tie {ntap_left ntap_right} {
         set source [dict get $straps($name) source]
-        set x [expr {[x1 $source] + 0.3}]
-        rect m1 [expr {$x - 0.2}] [y1 $source] [expr {$x + 0.2}] $bleed(vdd_y)
-        viapoint $x $bleed(vdd_y) 1 4
+        foreach x [list [expr {[x1 $source] + 0.3}] [expr {[x2 $source] - 0.3}]] {
+            rect m1 [expr {$x - 0.2}] [y1 $source] [expr {$x + 0.2}] $bleed(vdd_y)
+            viapoint $x $bleed(vdd_y) 1 4
+        }
         set tie [shape $tie m1 0]
         rect m1 [x1 $tie] [y1 $tie] [x2 $tie] $bleed(vdd_y)
         viapoint [cx $tie] $bleed(vdd_y) 1 4
@@ -90,9 +91,9 @@ proc bleed_wire {} {
         set drain [dict get $straps($name) drain]
         set collector [shape [expr {$side > 0 ? "gm_q1" : "gm_q2"}] m1 1]
         set x $bleed(cp_x)
-        via [expr {$x - 0.8}] [expr {[y2 $collector] + 0.3}] [expr {$x + 0.8}] [expr {$gm(collector_top) - 0.2}] 2 3
-        via [expr {$x - 0.8}] [expr {[y1 $drain] + 0.1}] [expr {$x + 0.8}] [expr {[y2 $drain] - 0.1}] 2 3
-        vwire m3 $x [y2 $collector] $bleed(cp_top) 2.0
+        via [expr {$x - 1.3}] [expr {[y2 $collector] + 0.3}] [expr {$x + 1.3}] [expr {$gm(collector_top) - 0.2}] 2 3
+        via [expr {$x - 1.3}] [expr {[y1 $drain] + 0.1}] [expr {$x + 1.3}] [expr {[y2 $drain] - 0.1}] 2 3
+        vwire m3 $x [y2 $collector] $bleed(cp_top) 3.0
     }
     set side 1
 

@@ -216,11 +216,12 @@ proc y2 {box} { lindex $box 3 }
 
 # Gate bar below the fingers, source bar above them (even strips), drain on
 # Metal2 across the odd strips. The PCell draws no gate contact. With -tie
-# every strip goes to the upper bar (varactors). Returns the three straps in
-# the current frame.
+# every strip goes to the upper bar (varactors), and -bar sets the source
+# bar's height for large currents. Returns the three straps in the current
+# frame.
 proc mos {name args} {
     global device
-    set options [dict merge {-tie 0 -cuts 3} $args]
+    set options [dict merge {-tie 0 -cuts 3 -bar 0.4} $args]
     set strips [dict get $device $name m1]
     set fingers [dict get $device $name poly]
     set width [lindex [largest $name active] 3]
@@ -238,7 +239,7 @@ proc mos {name args} {
     set top [expr {$width + 0.24}]
     set count [llength $strips]
     set last [expr {[dict get $options -tie] ? $count - 1 : 2 * (($count - 1) / 2)}]
-    set source [list [lindex $strips 0 0] $top [lindex $strips $last 2] [expr {$top + 0.4}]]
+    set source [list [lindex $strips 0 0] $top [lindex $strips $last 2] [expr {$top + [dict get $options -bar]}]]
     lrect $name m1 $source
     for {set i 0} {$i < $count} {incr i} {
         if {$i % 2 == 0 || [dict get $options -tie]} {

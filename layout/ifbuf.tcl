@@ -29,6 +29,10 @@ proc ifbuf_place {} {
 }
 
 proc ifbuf_wire {} {
+    global tank
+    if {[y2 [bbox ifbuf_cbp]] > $tank(y0) - 0.5} {
+        error "the IF coupler reaches the control lines of the tank"
+    }
     global ifbuf bleed quad core side
     set side 1
     set reach [expr {-[x1 [bbox ifbuf_msp]] + 1.0}]

@@ -1,6 +1,6 @@
 # Split cross-coupled pairs in one row, pair A and pair B interleaved
 # (M9 M11 | M10 M12). Sources drop to the IF tracks below, drains rise on
-# TopMetal1 to the tank, and the gates cross over on two tracks above.
+# TopMetal1 to the tank bus, and the gates cross over on two tracks above.
 
 # name column drain gate source
 set pairs(units) {vco_m9 1 tp tn ip   vco_m11 2 tp tn in}
@@ -53,7 +53,6 @@ proc pairs_wire {} {
             # drain up to TopMetal1
             set y [cy [dict get $straps drain]]
             via [expr {$x - 0.8}] [expr {$y - 0.3}] [expr {$x + 0.8}] [expr {$y + 0.3}] 2 5
-            via [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}] 5 6
             set pairs(drain_y) $y
 
             # the inner unit's drain feeds the other side's gates
@@ -63,9 +62,13 @@ proc pairs_wire {} {
                 viapoint $x $y 2 3
             }
         }
-        set left [expr {$pairs(column,1) - [active_width vco_m9] / 2.0 - 0.3}]
-        set right [expr {$pairs(column,2) + [active_width vco_m9] / 2.0 + 0.3}]
-        rect m6 $left [expr {$pairs(drain_y) - 1.0}] $right $tank(bus_y)
+
+        # both drains of a side meet on Metal5 and rise on one TopMetal1 strip
+        set y $pairs(drain_y)
+        rect m5 [expr {$pairs(column,1) - 0.9}] [expr {$y - 0.4}] [expr {$pairs(column,2) + 0.9}] [expr {$y + 0.4}]
+        set x [expr {($pairs(column,1) + $pairs(column,2)) / 2.0}]
+        via [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}] 5 6
+        rect m6 [expr {$x - 1.0}] [expr {$y - 0.82}] [expr {$x + 1.0}] $tank(bus_y)
     }
     set side 1
 }

@@ -27,12 +27,13 @@ proc quad_place {} {
     set quad(track,gqn) [expr {$quad(row2) + 1.1}]
     set quad(track,gqp) [expr {$quad(row2) + 1.9}]
     set quad(row1) [expr {$quad(row2) + 2.9}]
-    # channel A: row 1 sources, then the split pairs' sources
+    # channel A: row 1 sources on the outer tracks, the split pairs' sources
+    # between them, so that each IF track lies beside one collector track
     set top [expr {$quad(row1) + $width + 0.64}]
     set quad(track,A,cp) [expr {$top + 0.5}]
-    set quad(track,A,cn) [expr {$top + 1.3}]
-    set quad(track,ip) [expr {$top + 2.1}]
-    set quad(track,in) [expr {$top + 2.9}]
+    set quad(track,ip) [expr {$top + 1.3}]
+    set quad(track,in) [expr {$top + 2.1}]
+    set quad(track,A,cn) [expr {$top + 2.9}]
     set quad(top) [expr {$top + 3.4}]
 
     # drains: one track over row 1 (each half its own net), two over row 2
@@ -43,8 +44,8 @@ proc quad_place {} {
     set quad(column,1) -4.5
     set quad(column,2) -1.5
     set bleed(cp_top) [expr {max($quad(track,A,cp), $quad(track,A,cn)) + 0.2}]
-    set quad(gate_x) [expr {$bleed(cp_x) - 2.2}]
-    set quad(if_x) [expr {$bleed(cp_x) - 4.4}]
+    set quad(gate_x) [expr {$bleed(cp_x) - 2.4}]
+    set quad(if_x) [expr {$bleed(cp_x) - 4.6}]
 
     # substrate tie on the axis between the rows, inside the latch-up distance
     dict set ::device ptap_quad [dict get $::device ptap]
@@ -65,7 +66,7 @@ proc quad_place {} {
 
 proc quad_wire {} {
     global quad bleed side
-    set span [expr {-$bleed(cp_x) + 0.8}]
+    set span [expr {-$bleed(cp_x) + 1.3}]
 
     # source and gate tracks, full width so that both nets see the same length
     set side 1
@@ -115,7 +116,7 @@ proc quad_wire {} {
         set net [expr {$side > 0 ? "cp" : "cn"}]
         foreach channel {A C} {
             set y $quad(track,$channel,$net)
-            via [expr {$bleed(cp_x) - 0.8}] [expr {$y - 0.1}] [expr {$bleed(cp_x) + 0.8}] [expr {$y + 0.1}] 2 3
+            via [expr {$bleed(cp_x) - 1.3}] [expr {$y - 0.1}] [expr {$bleed(cp_x) + 1.3}] [expr {$y + 0.1}] 2 3
         }
     }
 

@@ -13,7 +13,7 @@ proc tank_place {} {
     set tank(line,vtune) [expr {$tank(y0) + 3.5}]
     set tank(switch_y) [expr {$tank(y0) + 4.8}]
     set tank(bus_lo) [expr {$tank(switch_y) + 0.5}]
-    set tank(bus_y) [expr {$tank(bus_lo) + 3.0}]
+    set tank(bus_y) [expr {$tank(bus_lo) + 2.0}]
 
     # capacitor row, above the vss line of the switches and the varactor's gate
     set tallest 0
@@ -83,7 +83,7 @@ proc tank_wire {} {
         rect m6 [x1 $outer] $tank(bus_lo) -0.93 $tank(bus_y)
         foreach name $names {
             set plate [shape $name tm1]
-            rect m6 [x1 $plate] $tank(bus_lo) [x2 $plate] [expr {[y1 $plate] + 1.0}]
+            rect m6 [expr {[cx $plate] - 1.0}] $tank(bus_lo) [expr {[cx $plate] + 1.0}] [expr {[y1 $plate] + 1.0}]
         }
         set x [expr {([x2 [shape $cq tm1]] + [x1 [shape vco_cf tm1]]) / 2.0}]
         rect m6 [expr {$x - 1.0}] $tank(bus_lo) [expr {$x + 1.0}] $core(top)
@@ -149,7 +149,7 @@ proc tank_wire {} {
 
     # Cf: top plate to the tp bus, bottom plate up to the tn bus
     set plate [shape vco_cf tm1]
-    rect m6 [x1 $plate] $tank(bus_lo) -0.93 [expr {[y1 $plate] + 1.0}]
+    rect m6 -3.4 $tank(bus_lo) -1.4 [expr {[y1 $plate] + 1.0}]
     set middle [expr {($tank(bus_lo) + $tank(bus_y)) / 2.0}]
     rect m5 1.6 [expr {$middle - 0.5}] 3.6 [y1 [bbox vco_cf]]
     via 2.29 [expr {$middle - 0.31}] 2.91 [expr {$middle + 0.31}] 5 6
