@@ -15,8 +15,6 @@ proc pairs_place {} {
     set pairs(top) [expr {$pairs(row) + 2.4}]
     set pairs(column,1) -5.5
     set pairs(column,2) -2.3
-    dict set ::device ptap_pairs [dict get $::device ptap]
-    put ptap_pairs -0.53 [expr {$pairs(row) + 1.0}]
     foreach side {1 -1} list [list $pairs(units) $pairs(mirror)] {
         foreach {name column drain gate source} $list {
             place $name [expr {$pairs(column,$column) - [active_width $name] / 2.0}] $pairs(row) v

@@ -47,9 +47,10 @@ proc quad_place {} {
     set quad(gate_x) [expr {$bleed(cp_x) - 2.4}]
     set quad(if_x) [expr {$bleed(cp_x) - 4.6}]
 
-    # substrate tie on the axis between the rows, inside the latch-up distance
+    # substrate tie on the axis in row 1, within the latch-up distance of the
+    # quad and the split pairs
     dict set ::device ptap_quad [dict get $::device ptap]
-    put ptap_quad -0.53 [expr {($quad(row2) + $quad(row1)) / 2.0 - 0.53}]
+    put ptap_quad -0.53 [expr {$quad(drain,1) - 0.53}]
 
     foreach side {1 -1} list [list $quad(units) $quad(mirror)] {
         foreach {name row column drain gate source} $list {
@@ -130,6 +131,13 @@ proc quad_wire {} {
     set inner [expr {$quad(column,1) - 0.5}]
     hwire m4 $quad(drain,2,in) $inner $edge 0.8
     hwire m4 $quad(drain,2,ip) -$edge [expr {-$inner}] 0.8
+
+    # the tie's vss runs down the axis on Metal3 to the Re return of D1
+    set tie [shape ptap_quad m1 0]
+    viapoint 0 [cy $tie] 1 3
+    set return [shape gm_re m1 0]
+    vwire m3 0 [cy $return] [cy $tie] 0.4
+    hwire m3 [cy $return] 0 [cx $return] 0.4
 
     # IF trunks on Metal5 beside the quad, ip on the left and in on the right
     foreach side {1 -1} net {ip in} {

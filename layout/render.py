@@ -29,12 +29,18 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 
-# caption under the drawing
+# caption under the drawing, on a layer of its own that the view shows
 caption = db.DText(f"gablo_core  {box.width():.1f} x {box.height():.1f} um  layout at {run}",
                    db.DTrans(box.left, box.bottom - 0.04 * box.height()))
 caption.size = 0.025 * box.height()
-text_layer = layout.layer(63, 0)
-view.cellview(0).cell.shapes(text_layer).insert(caption)
+cellview = view.cellview(0)
+text_layer = cellview.layout().layer(1000, 0)
+cellview.cell.shapes(text_layer).insert(caption)
+node = lay.LayerPropertiesNode()
+node.source = "1000/0@1"
+node.frame_color = 0x000000
+view.insert_layer(view.end_layers(), node)
+view.set_config("default-text-size", str(caption.size))
 view.zoom_box(db.DBox(box.left - 2, box.bottom - 0.07 * box.height(), box.right + 2, box.top + 2))
 view.save_image(PNG, 900, int(900 * (box.height() * 1.09 + 4) / (box.width() + 4)))
 

@@ -4,9 +4,15 @@
 # varactors below them.
 
 proc tank_place {} {
-    global tank pairs quad side
+    global tank pairs quad bleed side
     set side 1
+
+    # above the split pairs and clear of the IF couplers beside them
     set tank(y0) [expr {$pairs(top) + 0.5}]
+    foreach name {ifbuf_cbp ifbuf_cbn} {
+        lassign [size $name] width height
+        set tank(y0) [expr {max($tank(y0), $bleed(top) + 0.6 + $height + 0.8)}]
+    }
     set tank(gq_y) [expr {$tank(y0) + 0.4}]
     set tank(line,b0) [expr {$tank(y0) + 1.5}]
     set tank(line,b1) [expr {$tank(y0) + 2.5}]
