@@ -1,6 +1,4 @@
-# Bias resistors in columns outside everything else, with the vlo and vbv
-# lines along the bottom edge. Each column's resistor meets its node on a
-# Metal4 line, and its other end drops on Metal3 to the bottom lines.
+# Bias resistors in columns outside the blocks, with vlo and vbv along the bottom
 
 # name, node at the top end (with its y and x), net at the bottom end
 proc bias_columns {side} {
@@ -78,10 +76,6 @@ proc bias_wire {} {
                 }
                 viapoint $x $node_y 3 $level
                 hwire [metal $level] $node_y $x $node_x 0.6
-            } elseif {$net eq "vlo"} {
-                viapoint $x [cy $upper] 1 3
-                vwire m3 $x $bias(line,vbv) [cy $upper] 0.4
-                viapoint $x $bias(line,vbv) 3 4
             } else {
                 viapoint $x [cy $upper] 1 3
                 vwire m3 $x $bias(line,vbv) [cy $upper] 0.4
@@ -90,7 +84,7 @@ proc bias_wire {} {
 
             # bottom end down to its line (or the ring)
             if {$net eq "vss"} {
-                rect m1 [expr {$x - 0.2}] 1.5 [expr {$x + 0.2}] [cy $lower]
+                rect m1 [expr {$x - 0.2}] $core(ring_y) [expr {$x + 0.2}] [cy $lower]
             } elseif {[y1 $lower] < $bias(line,vbv) + 2.0} {
                 set y $bias(line,$net)
                 rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [cy $lower]

@@ -1,5 +1,4 @@
-# Bleed pair M7, M8 over the collectors, with the pref diode Md and the nref
-# leg Mn on the axis, all in one well
+# Bleed pair over the collector trunks, pref diode and nref leg on the axis
 
 proc bleed_place {} {
     global gm bleed side

@@ -1,5 +1,4 @@
-# Kit PCells for every device of the core's leaf netlists, one GDS each,
-# with a Tcl table of their geometry for the Magic script.
+# Kit PCells for the core's devices, one GDS each, and a Tcl table of their shapes
 import glob
 import os
 import sys

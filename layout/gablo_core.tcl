@@ -1,7 +1,4 @@
-# Gablo core in Magic: the kit's PCells from layout/devices.py, placed and
-# wired by explicit paths. The core is symmetric about x = 0. Each block
-# draws its left half, then draws the same code again with side -1 and the
-# right half's device names.
+# Gablo core in Magic, placed and wired over the PCells of layout/devices.py
 
 set build build/layout
 source $build/devices.tcl
@@ -13,6 +10,9 @@ foreach name [dict keys $device] {
 load gablo_core
 box values 0 0 0 0
 
+# The core is symmetric about x = 0. Each block draws its left half with
+# side 1 and runs the same code with side -1 for the right half, so every
+# x is mirrored there.
 set side 1
 set placed {}
 

@@ -1,7 +1,6 @@
-# Transconductor: Q1 and Q2 over their couplers, the mirror npns outside
-# them, the diode D1 on the axis and the long bias resistors across the bottom
+# Transconductor with its bias, Q1 and Q2 over their couplers
 
-
+# half-width of the axis column that D1 and the bias feeds use
 set gm(inner) 6.0
 
 # couplers, bias bus and the npn row

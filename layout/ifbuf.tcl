@@ -1,5 +1,4 @@
-# IF buffers on the sides: the coupler beside the IF trunk, then the sink
-# and the follower stacked outside it. Mnd, the nref diode, sits on the left.
+# IF buffers on the sides, with the nref diode on the left
 
 proc ifbuf_place {} {
     global ifbuf bleed quad side

@@ -1,6 +1,7 @@
 # Split cross-coupled pairs in one row, pair A and pair B interleaved
-# (M9 M11 | M10 M12). Sources drop to the IF tracks below, drains rise on
-# TopMetal1 to the tank bus, and the gates cross over on two tracks above.
+
+# Sources drop to the IF tracks below, drains rise to the tank bus, and the
+# gates cross over on two tracks above.
 
 # name column drain gate source
 set pairs(units) {vco_m9 1 tp tn ip   vco_m11 2 tp tn in}

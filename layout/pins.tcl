@@ -1,4 +1,4 @@
-# vdd trunks and the ports, each labelled on its metal at the core's edge
+# vdd trunks and the ports
 
 proc pins_place {} {}
 

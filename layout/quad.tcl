@@ -1,6 +1,7 @@
-# Switching quad as two ABBA rows of half devices (common centroid), with
-# the quad sources on Metal2 tracks below and above the rows, the gates on
-# tracks between them and the drains on Metal4 tracks over the rows
+# Switching quad in two common-centroid rows of half devices
+
+# Sources go to Metal2 tracks below and above the rows, gates to two tracks
+# between them, and drains to Metal4 tracks over the rows.
 
 # name row column drain gate source, for the left half and its mirror
 set quad(units) {

@@ -1,7 +1,7 @@
-# Tank: Cf on the axis, then the quad couplers, the bank capacitors and the
-# varactor couplers outward along the top edge. Their top plates meet a
-# TopMetal1 bus per tank node that runs over the bank switches and the
-# varactors below them.
+# Tank capacitors along the top edge, bank switches and varactors under them
+
+# Each tank node has a TopMetal1 bus over the switch row, which the top plates
+# of its capacitors and the split pairs' drains reach.
 
 proc tank_place {} {
     global tank pairs quad bleed side
@@ -66,7 +66,6 @@ proc tank_place {} {
         }
     }
     set side 1
-    set tank(top) [expr {[y2 [bbox vco_cvp]]}]
 }
 
 proc tank_wire {} {
