@@ -8,11 +8,12 @@ proc ifbuf_place {} {
         put $cap [expr {$quad(if_x) - 1.4 - $width}] [expr {$bleed(top) + 0.6}]
         set x [expr {[x1 [bbox $cap]] - 1.5}]
         set ifbuf(sink_y) [expr {$bleed(nref_y) + 1.3}]
+        # the right side keeps the diode's slot empty, so both buffers mirror
+        set x [expr {$x - [active_width ifbuf_mnd]}]
         if {$diode ne ""} {
-            set x [expr {$x - [active_width $diode]}]
             place $diode $x $ifbuf(sink_y)
-            set x [expr {$x - 1.5}]
         }
+        set x [expr {$x - 1.5}]
         set x [expr {$x - [active_width ifbuf_msp]}]
         place $sink $x $ifbuf(sink_y)
         set ifbuf(vss_y) [expr {$ifbuf(sink_y) + [finger $sink] + 1.1}]
