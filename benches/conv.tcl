@@ -27,8 +27,10 @@ set start [expr {$stop - 20e-9}]
 set lo [::gablo::bench::lo_of $waves $start $stop]
 set if_frequency [expr {abs($rf - $lo)}]
 
-set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop] amp]
-set rf_amplitude [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop] amp]
+set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
+set rf_periods [whole_periods $rf [expr {$stop - $start}]]
+set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
+set rf_amplitude [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
 set supply [expr {-[mean $time [dict get $waves i(vdd)] $start $stop]}]
 set vdd [lindex [dict get $waves i(vdd)] 0]
 
@@ -39,13 +41,15 @@ say power_mw [expr {[::gablo::bench::supply_volts] * $supply * 1e3}] %.3f
 # diagnostics
 say lo_ghz [expr {$lo / 1e9}] %.4f
 say if_mhz [expr {$if_frequency / 1e6}] %.2f
+say window_start_ns [expr {($stop - $if_periods / $if_frequency) * 1e9}] %.3f
+say window_stop_ns [expr {$stop * 1e9}] %.3f
 say trim_code [dict get $trimmed code] %d
 say trim_vtune [dict get $trimmed x] %.4f
 say trim_runs [dict get $trimmed runs] %d
 set if_min [dict get [extremes $time [dict get $waves v(ifp)] $start $stop] min]
 say if_min_v $if_min %.4f
 say sink_margin_v [expr {$if_min - $sink_vdsat}] %.4f
-set ip_if [dict get [dft $time [difference $waves v(xdut.xcore.ip) v(xdut.xcore.in)] $if_frequency $stop] amp]
+set ip_if [dict get [dft $time [difference $waves v(xdut.xcore.ip) v(xdut.xcore.in)] $if_frequency $stop $if_periods] amp]
 say buffer_gain_db [db20 [expr {$if_amplitude / $ip_if}]] %.3f
 set edge [expr {$::gablo::bench::enable_ns * 1e-9}]
 if {[catch {startup $time [difference $waves v(xdut.tp) v(xdut.tn)] $edge} startup]} {

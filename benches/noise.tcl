@@ -30,8 +30,9 @@ set time [dict get $waves time]
 set lo [::gablo::bench::lo_of $waves $start $stop]
 set if_frequency [expr {$rf - $lo}]
 set image [expr {$lo - $if_frequency}]
-set quad_in [dict get [dft $time [difference $waves v($core.cp) v($core.cn)] $rf $stop] amp]
-set if_out [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop] amp]
+set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
+set quad_in [dict get [dft $time [difference $waves v($core.cp) v($core.cn)] $rf $stop [whole_periods $rf [expr {$stop - $start}]]] amp]
+set if_out [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
 set conversion [expr {$if_out / $quad_in}]
 
 # operating point with the bias on, for the quad overdrive and for .noise
@@ -163,3 +164,5 @@ say if_load_share [expr {[dict get $sum load] / ($gain2 * $source * $factor)}] %
 say if_buffer_share [expr {[dict get $sum buffer] / ($gain2 * $source * $factor)}] %.3f
 say if_quad_share [expr {$both * [dict get $sum quad] / ($gain2 * $source * $factor)}] %.3f
 say lo_ghz [expr {$lo / 1e9}]
+say window_start_ns [expr {($stop - $if_periods / $if_frequency) * 1e9}] %.3f
+say window_stop_ns [expr {$stop * 1e9}] %.3f

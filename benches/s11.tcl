@@ -25,7 +25,7 @@ set current [lmap p [dict get $waves v(rfp)] n [dict get $waves v(rfn)] \
 
 foreach tone $tones name {s11_7p8_db s11_8p3_db s11_8p8_db} {
     set periods [expr {int(round(20e-9 * $tone))}]
-    set result [s11 $time $voltage $current $tone $stop 100 $periods]
+    set result [s11 $time $voltage $current $tone $stop $periods]
     say $name [dict get $result db] %.3f
     set label [string map {s11_ zin_ _db ""} $name]
     say ${label}_re_ohm [dict get $result zre] %.2f

@@ -236,13 +236,15 @@ test dft-1.2 {second tone read at its own frequency} -body {
     list [dict get $result amp] [dict get $result phase]
 } -match near -result {0.3 0.002 -1.1 0.005}
 
-test dft-1.3 {default takes every whole period before t_end} -body {
-    set times [meastest::grid 0 5.3e-9 1e-12 3e-12 7]
-    set values [meastest::tone $times 0.05 8e9 -2.0 -0.6]
-    set all [gablo::meas::dft $times $values 8e9 5.3e-9]
-    set fixed [gablo::meas::dft $times $values 8e9 5.3e-9 42]
-    list [dict get $all amp] [dict get $all phase] [expr {[dict get $all re] - [dict get $fixed re]}]
-} -match near -result {0.05 0.0002 -2.0 0.005 0.0 1e-15}
+test dft-1.3 {tone that starts halfway through the record} -body {
+    set times [meastest::grid 0 40e-9 5e-12 20e-12 11]
+    set values [lmap time $times {
+        expr {$time < 20e-9 ? 0.0 : 0.5 * sin(2 * $meastest::pi * 300e6 * $time)}
+    }]
+    set late [gablo::meas::dft $times $values 300e6 40e-9 6]
+    set straddling [gablo::meas::dft $times $values 300e6 40e-9 9]
+    list [dict get $late amp] [dict get $late phase] [dict get $straddling amp]
+} -match near -result [list 0.5 0.002 [expr {-$meastest::pi / 2}] 0.005 [expr {0.5 * 6 / 9.0}] 0.002]
 
 test dft-1.4 {window ending before the last point} -body {
     set times [meastest::grid 0 3e-9 1e-12 3e-12 5]
@@ -264,13 +266,40 @@ test dft-1.5 {triangle wave, so harmonics would alias on a coarse grid} -body {
 
 test dft-2.1 {less than one period} -body {
     set times [meastest::grid 0 0.1e-9 1e-12 3e-12]
-    gablo::meas::dft $times [meastest::tone $times 1.0 8e9 0.0] 8e9 0.1e-9
-} -returnCodes error -match glob -result {*only*in the data*}
+    gablo::meas::dft $times [meastest::tone $times 1.0 8e9 0.0] 8e9 0.1e-9 1
+} -returnCodes error -match glob -result {*1 periods*only*in the data*}
 
 test dft-2.2 {more periods than the data hold} -body {
     set times [meastest::grid 0 1e-9 1e-12 3e-12]
     gablo::meas::dft $times [meastest::tone $times 1.0 8e9 0.0] 8e9 1e-9 9
 } -returnCodes error -match glob -result {*9 periods*}
+
+test dft-2.3 {period count is required} -body {
+    set times [meastest::grid 0 1e-9 1e-12 3e-12]
+    gablo::meas::dft $times [meastest::tone $times 1.0 8e9 0.0] 8e9 1e-9
+} -returnCodes error -match glob -result {wrong # args*periods*}
+
+test dft-2.4 {period count that is not a whole number} -body {
+    set times [meastest::grid 0 1e-9 1e-12 3e-12]
+    set values [meastest::tone $times 1.0 8e9 0.0]
+    lmap periods {4.5 0 -3 four {}} {
+        catch {gablo::meas::dft $times $values 8e9 1e-9 $periods} message
+        string match {*period count must be a positive integer*} $message
+    }
+} -result {1 1 1 1 1}
+
+test periods-1.1 {whole periods in a span} -body {
+    list [gablo::meas::whole_periods 300.28e6 20e-9] [gablo::meas::whole_periods 8.3e9 20e-9] \
+        [gablo::meas::whole_periods 300e6 20e-9] [gablo::meas::whole_periods 299.9e6 20e-9]
+} -result {6 166 6 5}
+
+test periods-2.1 {span shorter than one period} -body {
+    gablo::meas::whole_periods 300e6 2e-9
+} -returnCodes error -match glob -result {*no whole period*}
+
+test periods-2.2 {garbled frequency} -body {
+    gablo::meas::whole_periods 3oo 20e-9
+} -returnCodes error -match glob -result {*f is not a finite number*}
 
 # Frequency
 
@@ -448,33 +477,33 @@ proc ::meastest::port {times f zre zim {lo 0.0}} {
 test s11-1.1 {50 + j30 ohm into 100 ohm with the LO beside it} -body {
     set times [meastest::grid 0 10.4e-9 1e-12 3e-12]
     lassign [meastest::port $times 8.3e9 50.0 30.0 1.0] voltage current
-    set result [gablo::meas::s11 $times $voltage $current 8.3e9 10.4e-9 100 83]
+    set result [gablo::meas::s11 $times $voltage $current 8.3e9 10.4e-9 83 100]
     list [dict get $result db] [dict get $result zre] [dict get $result zim]
 } -match near -result [list [expr {20 * log10(hypot(50, 30) / hypot(150, 30))}] 0.02 50.0 0.3 30.0 0.3]
 
 test s11-1.2 {50 - j30 ohm gives the opposite reactance} -body {
     set times [meastest::grid 0 10.4e-9 1e-12 3e-12]
     lassign [meastest::port $times 8.3e9 50.0 -30.0 1.0] voltage current
-    set result [gablo::meas::s11 $times $voltage $current 8.3e9 10.4e-9 100 83]
+    set result [gablo::meas::s11 $times $voltage $current 8.3e9 10.4e-9 83 100]
     list [dict get $result db] [dict get $result zre] [dict get $result zim]
 } -match near -result [list [expr {20 * log10(hypot(50, 30) / hypot(150, 30))}] 0.02 50.0 0.3 -30.0 0.3]
 
 test s11-1.3 {s11_db with a 50 ohm reference} -body {
     set times [meastest::grid 0 3e-9 1e-12 3e-12]
     lassign [meastest::port $times 7.8e9 50.0 30.0] voltage current
-    gablo::meas::s11_db $times $voltage $current 7.8e9 3e-9 50
+    gablo::meas::s11_db $times $voltage $current 7.8e9 3e-9 23 50
 } -match near -result [list [expr {20 * log10(30 / hypot(100, 30))}] 0.02]
 
 test s11-1.4 {current drawn out of the port shows as gain} -body {
     set times [meastest::grid 0 3e-9 1e-12 3e-12]
     lassign [meastest::port $times 7.8e9 50.0 30.0] voltage current
     set current [lmap value $current {expr {-$value}}]
-    gablo::meas::s11_db $times $voltage $current 7.8e9 3e-9
+    gablo::meas::s11_db $times $voltage $current 7.8e9 3e-9 23
 } -match near -result [list [expr {20 * log10(hypot(150, 30) / hypot(50, 30))}] 0.02]
 
 test s11-2.1 {no current} -body {
     set times [meastest::grid 0 3e-9 1e-12 3e-12]
-    gablo::meas::s11_db $times [meastest::tone $times 0.1 7.8e9 0.0] [lrepeat [llength $times] 0.0] 7.8e9 3e-9
+    gablo::meas::s11_db $times [meastest::tone $times 0.1 7.8e9 0.0] [lrepeat [llength $times] 0.0] 7.8e9 3e-9 23
 } -returnCodes error -match glob -result {*no current*}
 
 # Levels

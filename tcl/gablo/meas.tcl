@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide gablo::meas 1.0
 
 namespace eval ::gablo::meas {
-    namespace export read_waves resample dft frequency envelope startup \
+    namespace export read_waves resample whole_periods dft frequency envelope startup \
         extremes worst_min worst_max s11 s11_db dbm db20 mean
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -235,7 +235,23 @@ proc ::gablo::meas::resample {t v t0 t1 n} {
 
 # Fourier coefficient over whole periods
 
-proc ::gablo::meas::dft {t v f t_end {periods {}}} {
+# Whole periods of f in a span, for a window that must stay inside it
+proc ::gablo::meas::whole_periods {f span} {
+    CheckNumber whole_periods f $f
+    CheckNumber whole_periods span $span
+    if {$f <= 0 || $span <= 0} {
+        error "whole_periods: frequency and span must be positive ($f Hz, $span s)"
+    }
+    set count [expr {int(floor($f * $span + 1e-9))}]
+    if {$count < 1} {
+        error "whole_periods: no whole period of $f Hz in $span s"
+    }
+    return $count
+}
+
+# The window is the given number of periods back from t_end, never the whole
+# record, so that a start-up transient can not leak into a steady figure.
+proc ::gablo::meas::dft {t v f t_end periods} {
     CheckWave dft $t $v
     CheckNumber dft f $f
     CheckNumber dft t_end $t_end
@@ -247,15 +263,11 @@ proc ::gablo::meas::dft {t v f t_end {periods {}}} {
     if {$t_end > $last + 1e-6 * ($last - [lindex $t end-1]) || $t_end <= $first} {
         error "dft: t_end $t_end s is outside the data ($first .. $last s)"
     }
-
-    # whole periods
-    set available [expr {($t_end - $first) * $f}]
-    if {$periods eq {}} {
-        set periods [expr {int(floor($available + 1e-9))}]
-    } elseif {![string is entier -strict $periods] || $periods < 1} {
+    if {![string is entier -strict $periods] || $periods < 1} {
         error "dft: period count must be a positive integer ($periods)"
     }
-    if {$periods < 1 || $periods > $available + 1e-9} {
+    set available [expr {($t_end - $first) * $f}]
+    if {$periods > $available + 1e-9} {
         error "dft: $periods periods of $f Hz before $t_end s requested, only [format %.3g $available] in the data"
     }
     set t0 [expr {$t_end - $periods / double($f)}]
@@ -468,7 +480,7 @@ proc ::gablo::meas::startup {t v t_edge {window 5e-9} {floor 0.2} {flat 0.02}} {
 
 # Input match
 
-proc ::gablo::meas::s11 {t vdiff idiff f t_end {z0 100} {periods {}}} {
+proc ::gablo::meas::s11 {t vdiff idiff f t_end periods {z0 100}} {
     CheckNumber s11 z0 $z0
     if {$z0 <= 0} {
         error "s11: reference impedance must be positive ($z0)"
@@ -493,8 +505,8 @@ proc ::gablo::meas::s11 {t vdiff idiff f t_end {z0 100} {periods {}}} {
     return [dict create db $db zre $zre zim $zim]
 }
 
-proc ::gablo::meas::s11_db {t vdiff idiff f t_end {z0 100} {periods {}}} {
-    return [dict get [s11 $t $vdiff $idiff $f $t_end $z0 $periods] db]
+proc ::gablo::meas::s11_db {t vdiff idiff f t_end periods {z0 100}} {
+    return [dict get [s11 $t $vdiff $idiff $f $t_end $periods $z0] db]
 }
 
 # Levels
