@@ -1,0 +1,57 @@
+#!/usr/bin/env tclsh
+# Writes cases/gablo_core_extracted.spice from cases/stack_cells.spice
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require gablo::netlist
+
+set here [file dirname [file normalize [info script]]]
+set library [::gablo::netlist::parse_file [file join $here cases stack_cells.spice]]
+set library [::gablo::netlist::parse_file [file join $here .. spice gablo_core.spice] $library]
+set ports [dict get $library gablo_core ports]
+set library [::gablo::netlist::parse "xcore $ports gablo_core" case . $library]
+set flat [::gablo::netlist::flatten $library]
+
+# Nets below the core take the schematic's path joined by underscores, as
+# extraction writes them, and devices are renumbered in another order.
+proc rename {node} {
+    regsub {^xcore\.} $node {} node
+    string map {. _} $node
+}
+set devices [lsort -command {apply {{a b} {
+    set order [string compare [dict get $a model] [dict get $b model]]
+    expr {$order != 0 ? $order : -[string compare [dict get $a path] [dict get $b path]]}
+}}} [dict get $flat devices]]
+
+# Two devices are split into parallel parts, as extraction splits fingers
+set split {xcore.xbleed.xm7 2 xcore.xifbuf.xmsp 3}
+
+set lines [list "* gablo_core in the style of an extracted netlist: flat, nets joined by" \
+    "* underscores, devices renumbered, wire loads as plain capacitors, two" \
+    "* devices split into parallel parts" \
+    ".subckt gablo_core [join $ports { }]"]
+set count 0
+foreach device $devices {
+    set nodes [lmap node [dict get $device nodes] {rename $node}]
+    if {[dict get $device model] eq "cparasitic"} {
+        lappend lines "C$count [join $nodes { }] [dict get $device params c]"
+        incr count
+        continue
+    }
+    set parts 1
+    set params [dict get $device params]
+    if {[dict exists $split [dict get $device path]]} {
+        set parts [dict get $split [dict get $device path]]
+        dict set params w [format %gu [expr {[string trimright [dict get $params w] u] / $parts}]]
+        dict set params ng [expr {[dict get $params ng] / $parts}]
+    }
+    for {set part 0} {$part < $parts} {incr part} {
+        set text [join [lmap {key value} $params {string cat $key = $value}] { }]
+        lappend lines "X$count [join $nodes { }] [dict get $device model] $text"
+        incr count
+    }
+}
+lappend lines ".ends gablo_core"
+
+set handle [open [file join $here cases gablo_core_extracted.spice] w]
+puts $handle [join $lines \n]
+close $handle
