@@ -328,6 +328,140 @@ test frequency-2.1 {two crossings are not enough} -body {
     gablo::meas::frequency $times [meastest::tone $times 1.0 8e9 0.0]
 } -returnCodes error -match glob -result {*2 rising crossings*}
 
+test crossings-1.1 {rising crossings of a pulse train, falling edges left out} -body {
+    lassign [meastest::pulses 125e-12 6 10e-12] times values
+    lmap time [gablo::meas::crossings $times $values 0.0] {format %.3f [expr {$time / 125e-12}]}
+} -result {0.000 1.000 2.000 3.000 4.000 5.000}
+
+test crossings-1.2 {a level above the pulse finds nothing} -body {
+    lassign [meastest::pulses 125e-12 6 10e-12] times values
+    gablo::meas::crossings $times $values 1.5
+} -result {}
+
+test crossings-2.1 {garbled level} -body {
+    lassign [meastest::pulses 125e-12 6 10e-12] times values
+    gablo::meas::crossings $times $values zero
+} -returnCodes error -match glob -result {*level is not a finite number*}
+
+# Drift between two windows
+
+# Tone whose frequency moves linearly by slope Hz/s from f0 at t = 0
+proc ::meastest::chirp {times amp f0 slope} {
+    variable pi
+    lmap time $times {expr {$amp * sin(2 * $pi * ($f0 * $time + 0.5 * $slope * $time * $time))}}
+}
+
+test steady-1.1 {steady tone passes and reads its frequency} -body {
+    set times [meastest::grid 13e-9 22e-9 1e-12 3e-12]
+    set result [gablo::meas::steady_frequency $times [meastest::tone $times 0.6 8.0123e9 0.3] 14e-9 18e-9 22e-9]
+    list [expr {[dict get $result frequency] / 1e9}] [expr {[dict get $result drift] / 1e6}]
+} -match near -result {8.0123 1e-5 0.0 0.01}
+
+test steady-1.2 {slow drift inside the limit is measured, not hidden} -body {
+    set times [meastest::grid 13e-9 22e-9 1e-12 3e-12]
+    set result [gablo::meas::steady_frequency $times [meastest::chirp $times 0.6 8e9 1e14] 14e-9 18e-9 22e-9]
+    list [expr {[dict get $result drift] / 1e6}] [expr {[dict get $result first] / 1e9}] [expr {[dict get $result last] / 1e9}]
+} -match near -result {0.4 0.01 8.0016 1e-5 8.0020 1e-5}
+
+test steady-2.1 {LO falling 0.35 MHz/ns fails} -body {
+    set times [meastest::grid 13e-9 22e-9 1e-12 3e-12]
+    gablo::meas::steady_frequency $times [meastest::chirp $times 0.6 8.01e9 -3.5e14] 14e-9 18e-9 22e-9
+} -returnCodes error -match regexp -result {^steady_frequency: the LO moves by -1\.(39|40)\d MHz.*more than 1 MHz$}
+
+test steady-2.2 {LO rising 0.35 MHz/ns fails} -body {
+    set times [meastest::grid 13e-9 22e-9 1e-12 3e-12]
+    gablo::meas::steady_frequency $times [meastest::chirp $times 0.6 7.99e9 3.5e14] 14e-9 18e-9 22e-9
+} -returnCodes error -match regexp -result {^steady_frequency: the LO moves by \+1\.(39|40)\d MHz.*more than 1 MHz$}
+
+test steady-2.3 {a tighter limit fails the slow drift} -body {
+    set times [meastest::grid 13e-9 22e-9 1e-12 3e-12]
+    gablo::meas::steady_frequency $times [meastest::chirp $times 0.6 8e9 1e14] 14e-9 18e-9 22e-9 0.2e6
+} -returnCodes error -match regexp -result {moves by \+0\.(39|40)\d MHz.*more than 0.2 MHz$}
+
+test steady-2.4 {windows out of order} -body {
+    set times [meastest::grid 13e-9 22e-9 1e-12 3e-12]
+    gablo::meas::steady_frequency $times [meastest::tone $times 0.6 8e9 0.0] 18e-9 14e-9 22e-9
+} -returnCodes error -match glob -result {*not in order*}
+
+test steady-2.5 {a flat line has no frequency} -body {
+    set times [meastest::grid 13e-9 22e-9 1e-12 3e-12]
+    gablo::meas::steady_frequency $times [lrepeat [llength $times] 0.0] 14e-9 18e-9 22e-9
+} -returnCodes error -match glob -result {*0 rising crossings*}
+
+# Frequency after a step
+
+# Tone at f_old until t_step, then at f_new + delta * exp(-(t - t_step) / tau)
+proc ::meastest::hop {times f_old t_step f_new delta tau} {
+    variable pi
+    lmap time $times {
+        if {$time < $t_step} {
+            set cycles [expr {$f_old * $time}]
+        } else {
+            set after [expr {$time - $t_step}]
+            set cycles [expr {$f_old * $t_step + $f_new * $after + $delta * $tau * (1 - exp(-$after / $tau))}]
+        }
+        expr {0.5 * sin(2 * $pi * $cycles)}
+    }
+}
+
+# Settling time of a one-ns trailing average of that frequency to 1 MHz
+proc ::meastest::settled {delta tau span} {
+    expr {$tau * log(abs($delta) * $tau * (exp($span / $tau) - 1) / ($span * 1e6))}
+}
+
+test track-1.1 {steady tone tracks flat} -body {
+    set times [meastest::grid 0 6e-9 1e-12 3e-12]
+    set track [gablo::meas::track $times [meastest::tone $times 0.5 7.5e9 0.2] 1e-9]
+    set values [dict get $track f]
+    list [expr {[tcl::mathfunc::min {*}$values] / 1e9}] [expr {[tcl::mathfunc::max {*}$values] / 1e9}] \
+        [expr {[lindex [dict get $track t] 0] >= 1e-9}]
+} -match near -result {7.5 1e-5 7.5 1e-5 1 0}
+
+test track-2.1 {span shorter than two periods} -body {
+    set times [meastest::grid 0 2e-9 1e-12 3e-12]
+    gablo::meas::track $times [meastest::tone $times 0.5 8e9 0.0] 0.2e-9
+} -returnCodes error -match glob -result {*no window*three rising crossings*}
+
+test settle-1.1 {code step that lands 40 MHz high and relaxes down} -body {
+    set times [meastest::grid 0 45e-9 1e-12 3e-12]
+    set values [meastest::hop $times 7.2e9 10e-9 8.2e9 40e6 5e-9]
+    set track [gablo::meas::track $times $values 1e-9]
+    expr {[gablo::meas::settle_time [dict get $track t] [dict get $track f] 10e-9 8.2e9 1e6] * 1e9}
+} -match near -result [list [expr {[meastest::settled 40e6 5e-9 1e-9] * 1e9}] 0.2]
+
+test settle-1.2 {code step that lands 25 MHz low and relaxes up} -body {
+    set times [meastest::grid 0 45e-9 1e-12 3e-12]
+    set values [meastest::hop $times 8.2e9 10e-9 7.2e9 -25e6 3e-9]
+    set track [gablo::meas::track $times $values 1e-9]
+    expr {[gablo::meas::settle_time [dict get $track t] [dict get $track f] 10e-9 7.2e9 1e6] * 1e9}
+} -match near -result [list [expr {[meastest::settled -25e6 3e-9 1e-9] * 1e9}] 0.2]
+
+test settle-1.3 {a step that lands on its frequency takes one window} -body {
+    set times [meastest::grid 0 20e-9 1e-12 3e-12]
+    set values [meastest::hop $times 7.2e9 10e-9 8.2e9 0.0 1e-9]
+    set track [gablo::meas::track $times $values 1e-9]
+    expr {[gablo::meas::settle_time [dict get $track t] [dict get $track f] 10e-9 8.2e9 1e6] * 1e9}
+} -match near -result {1.0 0.13}
+
+test settle-2.1 {still 2 MHz away at the end} -body {
+    set times [meastest::grid 0 30e-9 1e-12 3e-12]
+    set values [meastest::hop $times 7.2e9 10e-9 8.2e9 40e6 50e-9]
+    set track [gablo::meas::track $times $values 1e-9]
+    gablo::meas::settle_time [dict get $track t] [dict get $track f] 10e-9 8.2e9 1e6
+} -returnCodes error -match glob -result {*never settles*}
+
+test settle-2.2 {no tracked point after the step} -body {
+    gablo::meas::settle_time {1e-9 2e-9} {8e9 8e9} 5e-9 8e9 1e6
+} -returnCodes error -match glob -result {*no tracked point after the step*}
+
+test settle-2.3 {garbled frequency} -body {
+    gablo::meas::settle_time {1e-9 2e-9 3e-9} {8e9 nan 8e9} 0.5e-9 8e9 1e6
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test settle-2.4 {times and values of unequal length} -body {
+    gablo::meas::settle_time {1e-9 2e-9 3e-9} {8e9 8e9} 0.5e-9 8e9 1e6
+} -returnCodes error -match glob -result {*2 values against 3 times*}
+
 # Envelope
 
 test envelope-1.1 {peaks of unequal half-cycles, partial ends dropped} -body {
@@ -440,6 +574,123 @@ test worst-2.1 {empty list} -body {
 
 test worst-2.2 {a value that is not a number} -body {
     gablo::meas::worst_min {0.4 fail 0.5}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# MOS terminal voltages
+
+# Three devices over one period of a 1 GHz sine on a uniform grid:
+#   a, an NMOS whose drain swings 0.2 .. 1.8 V under a 1.2 V gate (on)
+#   b, an NMOS varactor whose gate swings 0 .. 2 V over 0.5 V ends
+#   c, a PMOS from 1.6 V with its gate at 0.2 V (on)
+#   d, an NMOS held off with 1.7 V on its drain
+proc ::meastest::mos {} {
+    variable pi
+    set time {}
+    for {set k 0} {$k <= 400} {incr k} {
+        lappend time [expr {$k * 2.5e-12}]
+    }
+    set waves [dict create time $time]
+    foreach {name values} [list \
+            da [lmap t $time {expr {1.0 + 0.8 * sin(2 * $pi * 1e9 * $t)}}] \
+            ga [lrepeat 401 1.2] sa [lrepeat 401 0.2] \
+            gb [lmap t $time {expr {1.0 + sin(2 * $pi * 1e9 * $t)}}] tune [lrepeat 401 0.5] \
+            dc [lmap t $time {expr {1.0 + 0.5 * sin(2 * $pi * 1e9 * $t)}}] gc [lrepeat 401 0.2] vdd [lrepeat 401 1.6] \
+            dd [lrepeat 401 1.7] \
+            vthn [lrepeat 401 0.4] vthb [lrepeat 401 0.5] vthp [lrepeat 401 -0.4]] {
+        dict set waves $name $values
+    }
+    set devices [list \
+        [dict create name a polarity n d da g ga s sa b 0 vth vthn] \
+        [dict create name b polarity n d tune g gb s tune b 0 vth vthb] \
+        [dict create name c polarity p d dc g gc s vdd b vdd vth vthp] \
+        [dict create name d polarity n d dd g 0 s 0 b 0 vth vthn]]
+    return [list $waves $devices]
+}
+
+proc ::meastest::stress {result} {
+    lmap quantity {vgs vgd vgb vds vdb vsb oxide_on} {
+        list $quantity [format %.4f [dict get $result $quantity value]] [dict get $result $quantity device]
+    }
+}
+
+test stress-1.1 {worst voltages and their devices} -body {
+    lassign [meastest::mos] waves devices
+    meastest::stress [gablo::meas::lv_stress $waves $devices]
+} -result {{vgs 1.5000 b} {vgd 1.7000 d} {vgb 2.0000 b} {vds 1.7000 d} {vdb 1.8000 a} {vsb 0.5000 b} {oxide_on 1.5000 b}}
+
+test stress-1.2 {the same in the other order} -body {
+    lassign [meastest::mos] waves devices
+    meastest::stress [gablo::meas::lv_stress $waves [lreverse $devices]]
+} -result {{vgs 1.5000 b} {vgd 1.7000 d} {vgb 2.0000 b} {vds 1.7000 d} {vdb 1.8000 a} {vsb 0.5000 b} {oxide_on 1.5000 b}}
+
+test stress-1.3 {oxide voltage counts only while the channel is formed} -body {
+    lassign [meastest::mos] waves devices
+    set result [gablo::meas::lv_stress $waves [lrange $devices 2 3]]
+    list [format %.4f [dict get $result oxide_on value]] [dict get $result oxide_on device] \
+        [format %.4f [dict get $result vgd value]] [dict get $result vgd device]
+} -result {1.4000 c 1.7000 d}
+
+test stress-1.4 {a device that never conducts gives no oxide figure} -body {
+    lassign [meastest::mos] waves devices
+    dict get [gablo::meas::lv_stress $waves [lrange $devices 3 3]] oxide_on
+} -result {value -1.0 device {} time {}}
+
+test stress-1.5 {the time of the worst drain-bulk voltage} -body {
+    lassign [meastest::mos] waves devices
+    expr {[dict get [gablo::meas::lv_stress $waves [lrange $devices 0 0]] vdb time] * 1e9}
+} -match near -result {0.25 1e-9}
+
+test stress-2.1 {a node with no vector} -body {
+    lassign [meastest::mos] waves devices
+    gablo::meas::lv_stress [dict remove $waves gb] $devices
+} -returnCodes error -match glob -result {*no vector gb for the g of b}
+
+test stress-2.2 {a device without its bulk} -body {
+    lassign [meastest::mos] waves devices
+    gablo::meas::lv_stress $waves [list [dict remove [lindex $devices 0] b]]
+} -returnCodes error -match glob -result {*device a has no b}
+
+test stress-2.3 {a polarity that is neither n nor p} -body {
+    lassign [meastest::mos] waves devices
+    gablo::meas::lv_stress $waves [list [dict replace [lindex $devices 0] polarity x]]
+} -returnCodes error -match glob -result {*a has polarity x*}
+
+test stress-2.4 {a vector cut short} -body {
+    lassign [meastest::mos] waves devices
+    dict set waves da [lrange [dict get $waves da] 0 end-1]
+    gablo::meas::lv_stress $waves $devices
+} -returnCodes error -match glob -result {*da has 400 values against 401 time points}
+
+test stress-2.5 {a garbled value} -body {
+    lassign [meastest::mos] waves devices
+    dict set waves ga [lreplace [dict get $waves ga] 7 7 1.2.3]
+    gablo::meas::lv_stress $waves $devices
+} -returnCodes error -match glob -result *
+
+test stress-2.6 {no devices} -body {
+    lassign [meastest::mos] waves devices
+    gablo::meas::lv_stress $waves {}
+} -returnCodes error -match glob -result {*no devices}
+
+test record-1.1 {largest value, either order} -body {
+    set a {value 2.07 device m9 run {code 3}}
+    set b {value 2.21 device m11 run {code 0}}
+    set c {value -0.5 device m1 run {code 1}}
+    list [dict get [gablo::meas::worst_record [list $a $b $c]] device] \
+        [dict get [gablo::meas::worst_record [list $c $b $a]] device] \
+        [dict get [gablo::meas::worst_record [list $c]] device]
+} -result {m11 m11 m1}
+
+test record-2.1 {empty list} -body {
+    gablo::meas::worst_record {}
+} -returnCodes error -match glob -result {*empty list}
+
+test record-2.2 {a record without a value} -body {
+    gablo::meas::worst_record {{value 1.0} {device m3}}
+} -returnCodes error -match glob -result {*has no value*}
+
+test record-2.3 {a value that is not a number} -body {
+    gablo::meas::worst_record {{value 1.0} {value high}}
 } -returnCodes error -match glob -result {*not a finite number*}
 
 # Mean

@@ -4,8 +4,9 @@ package require Tcl 8.6
 package provide gablo::meas 1.0
 
 namespace eval ::gablo::meas {
-    namespace export read_waves resample whole_periods dft frequency envelope startup \
-        extremes worst_min worst_max s11 s11_db dbm db20 mean
+    namespace export read_waves resample whole_periods dft crossings frequency \
+        steady_frequency track settle_time envelope startup extremes worst_min \
+        worst_max worst_record lv_stress s11 s11_db dbm db20 mean
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -28,7 +29,7 @@ proc ::gablo::meas::read_waves {path} {
     }
 
     set names {}
-    set columns {}
+    set table {}
     set rows 0
     set line 0
     set previous {}
@@ -48,7 +49,6 @@ proc ::gablo::meas::read_waves {path} {
                     error "read_waves: $path line $line: column $name appears twice"
                 }
                 lappend names $name
-                lappend columns {}
             }
             set width [llength $names]
             set header $line
@@ -63,14 +63,12 @@ proc ::gablo::meas::read_waves {path} {
         set values [scan $row $format]
         set rest [lindex $values end]
         set values [lrange $values 0 end-1]
-        if {$count != $width || $rest ne {} || {} in $values || [string match -nocase *inf* $values]} {
+        # the sum of the row is finite only if every value is
+        if {$count != $width || $rest ne {} || {} in $values
+                || [catch {::tcl::mathop::+ {*}$values} total] || abs($total) > 1.7976931348623157e308} {
             Unreadable $path $line $row $names
         }
-        set index 0
-        foreach value $values {
-            lset columns $index end+1 $value
-            incr index
-        }
+        lappend table $values
         set first [lindex $values 0]
         if {$previous ne {} && $first <= $previous} {
             error "read_waves: $path line $line: [lindex $names 0] $first does not increase (previous $previous)"
@@ -92,8 +90,10 @@ proc ::gablo::meas::read_waves {path} {
     }
 
     set waves [dict create]
-    foreach name $names column $columns {
-        dict set waves $name $column
+    set index 0
+    foreach name $names {
+        dict set waves $name [lmap row $table {lindex $row $index}]
+        incr index
     }
     return $waves
 }
@@ -357,30 +357,123 @@ proc ::gablo::meas::worst_max {values} {
 
 # Oscillation frequency
 
-proc ::gablo::meas::frequency {t v {t0 {}} {t1 {}}} {
-    CheckWave frequency $t $v
-    lassign [Bounds frequency $t $t0 $t1] t0 t1
-    set level [mean $t $v $t0 $t1]
+# Rising crossings of a level, interpolated between time points
+proc ::gablo::meas::crossings {t v level {t0 {}} {t1 {}}} {
+    CheckWave crossings $t $v
+    CheckNumber crossings level $level
+    lassign [Bounds crossings $t $t0 $t1] t0 t1
     lassign [Window $t $v $t0 $t1] tw vw
 
-    # rising crossings of the mean
-    set crossings {}
+    set found {}
     set ta [lindex $tw 0]
     set ua [expr {[lindex $vw 0] - $level}]
     foreach tb [lrange $tw 1 end] vb [lrange $vw 1 end] {
         set ub [expr {$vb - $level}]
         if {$ua < 0 && $ub >= 0} {
-            lappend crossings [expr {$ta + ($tb - $ta) * $ua / ($ua - $ub)}]
+            lappend found [expr {$ta + ($tb - $ta) * $ua / ($ua - $ub)}]
         }
         set ta $tb
         set ua $ub
     }
+    return $found
+}
 
-    set count [llength $crossings]
+proc ::gablo::meas::frequency {t v {t0 {}} {t1 {}}} {
+    CheckWave frequency $t $v
+    lassign [Bounds frequency $t $t0 $t1] t0 t1
+    set found [crossings $t $v [mean $t $v $t0 $t1] $t0 $t1]
+    set count [llength $found]
     if {$count < 3} {
         error "frequency: $count rising crossings in $t0 .. $t1 s, at least 3 are needed"
     }
-    return [expr {($count - 1) / ([lindex $crossings end] - [lindex $crossings 0])}]
+    return [expr {($count - 1) / ([lindex $found end] - [lindex $found 0])}]
+}
+
+# Frequency in two windows that follow each other, t0 .. t1 and t1 .. t2. A
+# run whose frequency moves by more than the limit between them has not
+# settled, and its figures are not used.
+proc ::gablo::meas::steady_frequency {t v t0 t1 t2 {limit 1e6}} {
+    foreach name {t0 t1 t2 limit} {
+        CheckNumber steady_frequency $name [set $name]
+    }
+    if {$t1 <= $t0 || $t2 <= $t1} {
+        error "steady_frequency: windows $t0 .. $t1 .. $t2 s are not in order"
+    }
+    set first [frequency $t $v $t0 $t1]
+    set last [frequency $t $v $t1 $t2]
+    set whole [frequency $t $v $t0 $t2]
+    set drift [expr {$last - $first}]
+    if {abs($drift) > $limit} {
+        error [format "steady_frequency: the LO moves by %+.3f MHz from %.5f GHz over %.1f .. %.1f ns to %.5f GHz over %.1f .. %.1f ns, more than %.3g MHz" \
+            [expr {$drift / 1e6}] [expr {$first / 1e9}] [expr {$t0 * 1e9}] [expr {$t1 * 1e9}] \
+            [expr {$last / 1e9}] [expr {$t1 * 1e9}] [expr {$t2 * 1e9}] [expr {$limit / 1e6}]]
+    }
+    return [dict create frequency $whole first $first last $last drift $drift]
+}
+
+# Frequency over a sliding window that ends at each rising crossing of the
+# level: count over span, taken from the crossings at most span apart
+proc ::gablo::meas::track {t v span {level 0.0}} {
+    CheckNumber track span $span
+    if {$span <= 0} {
+        error "track: span must be positive ($span)"
+    }
+    set found [crossings $t $v $level]
+    set times {}
+    set values {}
+    set first 0
+    set index 0
+    foreach now $found {
+        while {$now - [lindex $found $first] > $span * (1 + 1e-9)} {
+            incr first
+        }
+        if {$index - $first >= 2 && $now - [lindex $t 0] >= $span} {
+            lappend times $now
+            lappend values [expr {($index - $first) / ($now - [lindex $found $first])}]
+        }
+        incr index
+    }
+    if {[llength $times] == 0} {
+        error "track: no window of [format %.3g $span] s holds three rising crossings"
+    }
+    return [dict create t $times f $values]
+}
+
+# Time from t_step until a tracked frequency comes within the tolerance of
+# the target and stays there to the end of the track
+proc ::gablo::meas::settle_time {times values t_step target tolerance} {
+    foreach name {t_step target tolerance} {
+        CheckNumber settle_time $name [set $name]
+    }
+    if {$tolerance <= 0} {
+        error "settle_time: tolerance must be positive ($tolerance)"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "settle_time: [llength $values] values against [llength $times] times"
+    }
+    set after 0
+    set entered {}
+    foreach time $times value $values {
+        CheckNumber settle_time value $value
+        if {$time <= $t_step} {
+            continue
+        }
+        incr after
+        if {abs($value - $target) > $tolerance} {
+            set entered {}
+        } elseif {$entered eq {}} {
+            set entered $time
+        }
+    }
+    if {$after == 0} {
+        error "settle_time: no tracked point after the step at $t_step s"
+    }
+    if {$entered eq {}} {
+        set last [lindex $values end]
+        error [format "settle_time: never settles, %.5f GHz at the end against %.5f GHz (tolerance %.3g MHz)" \
+            [expr {$last / 1e9}] [expr {$target / 1e9}] [expr {$tolerance / 1e6}]]
+    }
+    return [expr {$entered - $t_step}]
 }
 
 # Envelope, one point per complete half-cycle
@@ -476,6 +569,136 @@ proc ::gablo::meas::startup {t v t_edge {window 5e-9} {floor 0.2} {flat 0.02}} {
         set vp $ve
     }
     error "startup: envelope never reaches 90 % of [format %.3g $final] V"
+}
+
+# MOS terminal voltages
+
+# Worst terminal voltages of MOS devices over a run. Each device is a dict of
+# name, polarity (n or p), its d, g, s and b nodes and the vector of its
+# threshold voltage; waves holds a vector for every node but ground (0).
+# Returns, for vgs, vgd, vgb, vds, vdb and vsb, the largest magnitude with
+# its device and time, and for oxide_on the largest gate voltage to either
+# end of the channel while the channel is formed. We take the channel as
+# formed while the gate is past the threshold from the end that acts as the
+# source (the lower end for an NMOS, the higher for a PMOS), with the model's
+# own threshold at that instant, so body effect is included.
+proc ::gablo::meas::lv_stress {waves devices} {
+    if {![dict exists $waves time]} {
+        error "lv_stress: no time vector"
+    }
+    set time [dict get $waves time]
+    set count [llength $time]
+    if {$count < 2} {
+        error "lv_stress: $count time points, at least 2 are needed"
+    }
+    if {[llength $devices] == 0} {
+        error "lv_stress: no devices"
+    }
+    set result {}
+    foreach quantity {vgs vgd vgb vds vdb vsb oxide_on} {
+        dict set result $quantity [dict create value -1.0 device {} time {}]
+    }
+
+    foreach device $devices {
+        foreach key {name polarity d g s b vth} {
+            if {![dict exists $device $key]} {
+                error "lv_stress: device [expr {[dict exists $device name] ? [dict get $device name] : $device}] has no $key"
+            }
+        }
+        set name [dict get $device name]
+        set polarity [dict get $device polarity]
+        if {$polarity ni {n p}} {
+            error "lv_stress: $name has polarity $polarity, not n or p"
+        }
+        set vectors {}
+        foreach terminal {d g s b vth} {
+            set node [dict get $device $terminal]
+            if {$node eq "0" && $terminal ne "vth"} {
+                dict set vectors $terminal [lrepeat $count 0.0]
+            } elseif {![dict exists $waves $node]} {
+                error "lv_stress: no vector $node for the $terminal of $name"
+            } else {
+                set vector [dict get $waves $node]
+                if {[llength $vector] != $count} {
+                    error "lv_stress: $node has [llength $vector] values against $count time points"
+                }
+                dict set vectors $terminal $vector
+            }
+        }
+
+        # scalars, not dicts, in the inner loop: it runs over every time point
+        foreach quantity {vgs vgd vgb vds vdb vsb oxide_on} {
+            set worst($quantity) -1.0
+            set when($quantity) {}
+        }
+        dict with vectors {
+            foreach now $time vd $d vg $g vs $s vb $b threshold $vth {
+                if {abs($vg - $vs) > $worst(vgs)} {
+                    set worst(vgs) [expr {abs($vg - $vs)}]
+                    set when(vgs) $now
+                }
+                if {abs($vg - $vd) > $worst(vgd)} {
+                    set worst(vgd) [expr {abs($vg - $vd)}]
+                    set when(vgd) $now
+                }
+                if {abs($vg - $vb) > $worst(vgb)} {
+                    set worst(vgb) [expr {abs($vg - $vb)}]
+                    set when(vgb) $now
+                }
+                if {abs($vd - $vs) > $worst(vds)} {
+                    set worst(vds) [expr {abs($vd - $vs)}]
+                    set when(vds) $now
+                }
+                if {abs($vd - $vb) > $worst(vdb)} {
+                    set worst(vdb) [expr {abs($vd - $vb)}]
+                    set when(vdb) $now
+                }
+                if {abs($vs - $vb) > $worst(vsb)} {
+                    set worst(vsb) [expr {abs($vs - $vb)}]
+                    set when(vsb) $now
+                }
+                if {$polarity eq "n"} {
+                    set drive [expr {$vg - min($vd, $vs)}]
+                } else {
+                    set drive [expr {max($vd, $vs) - $vg}]
+                }
+                if {$drive > abs($threshold) && max(abs($vg - $vd), abs($vg - $vs)) > $worst(oxide_on)} {
+                    set worst(oxide_on) [expr {max(abs($vg - $vd), abs($vg - $vs))}]
+                    set when(oxide_on) $now
+                }
+            }
+        }
+        foreach quantity {vgs vgd vgb vds vdb vsb oxide_on} {
+            set value $worst($quantity)
+            if {$when($quantity) eq {}} {
+                continue
+            }
+            CheckNumber lv_stress "$quantity of $name" $value
+            if {$value > [dict get $result $quantity value]} {
+                dict set result $quantity [dict create value $value device $name time $when($quantity)]
+            }
+        }
+        unset worst when
+    }
+    return $result
+}
+
+# The record with the largest value from a list of dicts that hold one
+proc ::gablo::meas::worst_record {records} {
+    if {[llength $records] == 0} {
+        error "worst_record: empty list"
+    }
+    set best {}
+    foreach record $records {
+        if {![dict exists $record value]} {
+            error "worst_record: a record has no value ($record)"
+        }
+        CheckNumber worst_record value [dict get $record value]
+        if {$best eq {} || [dict get $record value] > [dict get $best value]} {
+            set best $record
+        }
+    }
+    return $best
 }
 
 # Input match
