@@ -3,28 +3,30 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference ::gablo::bench::node
 
 set rf 8.3e9
-set probes {v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) v(xdut.xcore.ip) v(xdut.xcore.in)}
+set ip v([node xdut/xcore/ip])
+set in v([node xdut/xcore/in])
+set probes [list v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) $ip $in]
 set chan [::gablo::bench::open_session conv [::gablo::bench::stack -tones [list [list $rf -40]] -save $probes]]
 
 set trimmed [::gablo::bench::trimmed $chan]
 
 # conversion run, measured over 14 to 34 ns
 set stop 34e-9
+set start [expr {$stop - 20e-9}]
 set waves [::gablo::bench::run $chan conv $stop $probes]
 
 # the buffer sink's saturation voltage, from the operating point with the bias on
-set text [::gablo::spice::send $chan "alterparam ibias_dc=100u\nreset\ndelete all\nop\nprint @n.xdut.xcore.xifbuf.xmsp.nsg13_lv_nmos\[vdss\]"]
-if {![regexp -line {\[vdss\]\s*=\s*(\S+)\s*$} $text -> sink_vdsat] || ![string is double -strict $sink_vdsat]} {
-    error "conv: no vdss for the buffer sink in '$text'"
-}
+set sink [::gablo::bench::device sg13_lv_nmos {d ifp g xdut/xcore/nref}]
+::gablo::bench::bias_on $chan
+set sink_vdsat [::gablo::bench::value $chan [::gablo::bench::probe $sink vdss]]
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]
-set start [expr {$stop - 20e-9}]
-set lo [::gablo::bench::lo_of $waves $start $stop]
+set steady [::gablo::bench::lo_of $waves $start $stop]
+set lo [dict get $steady frequency]
 set if_frequency [expr {abs($rf - $lo)}]
 
 set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
@@ -32,7 +34,6 @@ set rf_periods [whole_periods $rf [expr {$stop - $start}]]
 set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
 set rf_amplitude [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
 set supply [expr {-[mean $time [dict get $waves i(vdd)] $start $stop]}]
-set vdd [lindex [dict get $waves i(vdd)] 0]
 
 say gain_db [db20 [expr {$if_amplitude / $rf_amplitude}]] %.3f
 say lo_offset_mhz [expr {abs($lo - $::gablo::bench::lo_target) / 1e6}] %.3f
@@ -40,6 +41,7 @@ say power_mw [expr {[::gablo::bench::supply_volts] * $supply * 1e3}] %.3f
 
 # diagnostics
 say lo_ghz [expr {$lo / 1e9}] %.4f
+say lo_drift_mhz [expr {[dict get $steady drift] / 1e6}] %.3f
 say if_mhz [expr {$if_frequency / 1e6}] %.2f
 say window_start_ns [expr {($stop - $if_periods / $if_frequency) * 1e9}] %.3f
 say window_stop_ns [expr {$stop * 1e9}] %.3f
@@ -49,10 +51,10 @@ say trim_runs [dict get $trimmed runs] %d
 set if_min [dict get [extremes $time [dict get $waves v(ifp)] $start $stop] min]
 say if_min_v $if_min %.4f
 say sink_margin_v [expr {$if_min - $sink_vdsat}] %.4f
-set ip_if [dict get [dft $time [difference $waves v(xdut.xcore.ip) v(xdut.xcore.in)] $if_frequency $stop $if_periods] amp]
+set ip_if [dict get [dft $time [difference $waves $ip $in] $if_frequency $stop $if_periods] amp]
 say buffer_gain_db [db20 [expr {$if_amplitude / $ip_if}]] %.3f
 set edge [expr {$::gablo::bench::enable_ns * 1e-9}]
-if {[catch {startup $time [difference $waves v(xdut.tp) v(xdut.tn)] $edge} startup]} {
+if {[catch {startup $time [::gablo::bench::tank $waves] $edge} startup]} {
     puts stderr "conv: start-up not measured: $startup"
 } else {
     say startup_ns [expr {$startup * 1e9}] %.3f

@@ -21,7 +21,8 @@ set waves [::gablo::bench::run $chan iip3 $stop $probes]
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]
-set lo [::gablo::bench::lo_of $waves [expr {$stop - $window}] $stop]
+set steady [::gablo::bench::lo_of $waves [expr {$stop - $window}] $stop]
+set lo [dict get $steady frequency]
 set output [difference $waves v(ifp) v(ifn)]
 
 # amplitude at one frequency over exactly the window
@@ -50,3 +51,4 @@ set ratio_db [db20 [expr {$fundamental / $product}]]
 say iip3_dbm [expr {$level + $ratio_db / 2.0}] %.2f
 say im3_dbc [expr {-$ratio_db}] %.2f
 say lo_ghz [expr {$lo / 1e9}]
+say lo_drift_mhz [expr {[dict get $steady drift] / 1e6}] %.3f

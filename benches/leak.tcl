@@ -14,7 +14,8 @@ set waves [::gablo::bench::run $chan leak $stop $probes]
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]
-set lo [::gablo::bench::lo_of $waves [expr {$stop - 10e-9}] $stop]
+set steady [::gablo::bench::lo_of $waves [expr {$stop - 10e-9}] $stop]
+set lo [dict get $steady frequency]
 
 # power that each 50 ohm half of the source absorbs at the LO frequency
 set periods [expr {int(10e-9 * $lo)}]
@@ -31,5 +32,6 @@ say lo_leak_dbm [expr {10.0 * log10($watts / 1e-3)}] %.2f
 
 # diagnostics
 say lo_ghz [expr {$lo / 1e9}]
+say lo_drift_mhz [expr {[dict get $steady drift] / 1e6}] %.3f
 say trim_code [dict get $trimmed code] %d
 say trim_vtune [dict get $trimmed x]

@@ -14,11 +14,14 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference ::gablo::bench::node
 
 set rf 8.3e9
-set core xdut.xcore
-set probes [list v($core.cp) v($core.cn) v(ifp) v(ifn) v($core.xquad.gqp) v($core.xquad.gqn)]
+set cp [node xdut/xcore/cp]
+set cn [node xdut/xcore/cn]
+set gqp [node xdut/xcore/xquad/gqp]
+set gqn [node xdut/xcore/xquad/gqn]
+set probes [list v($cp) v($cn) v(ifp) v(ifn) v($gqp) v($gqn)]
 set chan [::gablo::bench::open_session noise [::gablo::bench::stack -tones [list [list $rf -40]] -save $probes]]
 
 # trim and the conversion gain from the quad input to the IF
@@ -27,33 +30,27 @@ set stop 34e-9
 set start [expr {$stop - 20e-9}]
 set waves [::gablo::bench::run $chan noise $stop $probes]
 set time [dict get $waves time]
-set lo [::gablo::bench::lo_of $waves $start $stop]
+set steady [::gablo::bench::lo_of $waves $start $stop]
+set lo [dict get $steady frequency]
 set if_frequency [expr {$rf - $lo}]
 set image [expr {$lo - $if_frequency}]
 set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
-set quad_in [dict get [dft $time [difference $waves v($core.cp) v($core.cn)] $rf $stop [whole_periods $rf [expr {$stop - $start}]]] amp]
+set quad_in [dict get [dft $time [difference $waves v($cp) v($cn)] $rf $stop [whole_periods $rf [expr {$stop - $start}]]] amp]
 set if_out [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
 set conversion [expr {$if_out / $quad_in}]
 
 # operating point with the bias on, for the quad overdrive and for .noise
-# reset reads the deck's .save again, and .noise saves nothing under it
-::gablo::spice::send $chan "alterparam ibias_dc=100u\nreset\ndelete all\nop"
-proc value {chan expression} {
-    set text [::gablo::spice::send $chan "print $expression"]
-    if {![regexp -line {^\s*\S+\s*=\s*(\S+)\s*$} $text -> number] || ![string is double -strict $number]} {
-        error "noise: no value for $expression in '$text'"
-    }
-    return $number
-}
-set vgs [value $chan "v($core.xquad.gqp)-v($core.cp)"]
-set vth [value $chan "@n.$core.xquad.xm3.nsg13_lv_nmos\[vth\]"]
+::gablo::bench::bias_on $chan
+set quad [::gablo::bench::device sg13_lv_nmos {d xdut/xcore/ip g xdut/xcore/xquad/gqp s xdut/xcore/cp}]
+set vgs [::gablo::bench::value $chan "v($gqp)-v($cp)"]
+set vth [::gablo::bench::value $chan [::gablo::bench::probe $quad vth]]
 # A quad near threshold would give a window near zero and hide its noise, so
 # the overdrive is taken as at least 50 mV
 set overdrive [expr {max($vgs - $vth, 0.05)}]
 
 # share of the LO period in which both sides of a quad pair conduct, taken
 # as a differential gate drive under sqrt(2) times the overdrive
-set drive [difference $waves v($core.xquad.gqp) v($core.xquad.gqn)]
+set drive [difference $waves v($gqp) v($gqn)]
 set window [expr {sqrt(2.0) * $overdrive}]
 set inside 0.0
 set previous {}
@@ -112,15 +109,22 @@ proc contributions {chan output frequency} {
     }
     return $parts
 }
+
+# Contributions by block. The block of a device comes from its nets, as
+# device names are not kept by extraction.
 proc group {name} {
-    switch -glob -- $name {
-        rsrc* {return source}
-        rload* {return bench}
-        *.xquad.* {return quad}
-        *.xvco.* - *.xdut.rt* {return load}
-        *.xifbuf.* {return buffer}
-        default {return front}
+    global groups
+    if {![info exists groups($name)]} {
+        switch -glob -- $name {
+            rsrc* {set groups($name) source}
+            rload* {set groups($name) bench}
+            default {
+                set block [::gablo::bench::block [::gablo::netlist::owner [::gablo::bench::flat] $name]]
+                set groups($name) [dict get {quad quad vco load ifbuf buffer front front} $block]
+            }
+        }
     }
+    return $groups($name)
 }
 proc sums {totals} {
     set sum [dict create source 0.0 front 0.0 quad 0.0 load 0.0 buffer 0.0 bench 0.0]
@@ -137,7 +141,7 @@ set scale [expr {290.0 / $kelvin}]
 set source 0.0
 set added 0.0
 foreach frequency [list $rf $image] {
-    set sum [sums [contributions $chan "v($core.cp,$core.cn)" $frequency]]
+    set sum [sums [contributions $chan "v($cp,$cn)" $frequency]]
     set source [expr {$source + [dict get $sum source] * $scale}]
     set added [expr {$added + [dict get $sum front]}]
 }
@@ -164,5 +168,6 @@ say if_load_share [expr {[dict get $sum load] / ($gain2 * $source * $factor)}] %
 say if_buffer_share [expr {[dict get $sum buffer] / ($gain2 * $source * $factor)}] %.3f
 say if_quad_share [expr {$both * [dict get $sum quad] / ($gain2 * $source * $factor)}] %.3f
 say lo_ghz [expr {$lo / 1e9}]
+say lo_drift_mhz [expr {[dict get $steady drift] / 1e6}] %.3f
 say window_start_ns [expr {($stop - $if_periods / $if_frequency) * 1e9}] %.3f
 say window_stop_ns [expr {$stop * 1e9}] %.3f

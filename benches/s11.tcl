@@ -18,6 +18,7 @@ set waves [::gablo::bench::run $chan s11 $stop $probes]
 ::gablo::spice::close_deck $chan
 
 set time [dict get $waves time]
+set steady [::gablo::bench::lo_of $waves [expr {$stop - 20e-9}] $stop]
 set voltage [difference $waves v(rfp) v(rfn)]
 # differential current into the port, from the drop across each 50 ohm half
 set current [lmap p [dict get $waves v(rfp)] n [dict get $waves v(rfn)] \
@@ -31,5 +32,5 @@ foreach tone $tones name {s11_7p8_db s11_8p3_db s11_8p8_db} {
     say ${label}_re_ohm [dict get $result zre] %.2f
     say ${label}_im_ohm [dict get $result zim] %.2f
 }
-set lo [::gablo::bench::lo_of $waves [expr {$stop - 5e-9}] $stop]
-say lo_ghz [expr {$lo / 1e9}]
+say lo_ghz [expr {[dict get $steady frequency] / 1e9}]
+say lo_drift_mhz [expr {[dict get $steady drift] / 1e6}] %.3f

@@ -4,10 +4,11 @@ package require Tcl 8.6
 package require gablo::meas
 package require gablo::spice
 package require gablo::trim
+package require gablo::netlist
 package provide gablo::bench 1.0
 
 namespace eval ::gablo::bench {
-    namespace export say difference
+    namespace export say difference node
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # Outside signoff (make sim) the corners are ours to state. They are the
@@ -24,6 +25,22 @@ namespace eval ::gablo::bench {
     variable vlo 1.2
     variable lo_target 8.0e9
     variable trim_stop 22e-9
+
+    # A run whose LO moves by more than this between its last two windows
+    # has not settled
+    variable drift_limit 1e6
+
+    variable dut_line "xdut rfp rfn ifp ifn ibias vtune b0 b1 vlo vdd 0 gablo"
+
+    # Element letter and inner instance of the kit devices we probe, as
+    # ngspice names them inside the kit's subcircuits (@q.PATH.qnpn13g2[ic]).
+    # PATH comes from the netlist being simulated, so a renumbered device
+    # is probed by its new name.
+    variable probes {
+        sg13_lv_nmos {n nsg13_lv_nmos}
+        sg13_lv_pmos {n nsg13_lv_pmos}
+        npn13g2 {q qnpn13g2}
+    }
 }
 
 proc ::gablo::bench::say {name value {format %.4f}} {
@@ -54,18 +71,153 @@ proc ::gablo::bench::workdir {bench} {
 
 # Models, corner and cells: signoff's files in CI, our own for make sim
 proc ::gablo::bench::preamble {} {
-    variable root
     if {[info exists ::env(SIGNOFF_HEADER)] != [info exists ::env(SIGNOFF_NETLIST)]} {
         error "SIGNOFF_HEADER and SIGNOFF_NETLIST must come together"
     }
     if {[info exists ::env(SIGNOFF_HEADER)]} {
-        set lines [list ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\""]
+        set lines [list ".include \"$::env(SIGNOFF_HEADER)\""]
     } else {
         set lines [own_header]
     }
-    lappend lines ".include \"[file join $root spice gablo_core.spice]\""
-    lappend lines ".include \"[file join $root spice gablo.spice]\""
+    foreach path [design_files] {
+        lappend lines ".include \"$path\""
+    }
     return [join $lines \n]
+}
+
+# The cells as simulated: signoff's netlist, or our own copy of xschem's
+proc ::gablo::bench::cells_file {} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        return $::env(SIGNOFF_NETLIST)
+    }
+    return [own_cells]
+}
+
+# schematic: the five leaf cells, which spice/gablo_core.spice connects.
+# extracted: a flat netlist that defines gablo_core itself.
+proc ::gablo::bench::netlist_kind {} {
+    variable kind
+    if {![info exists kind]} {
+        set path [cells_file]
+        if {![file isfile $path]} {
+            error "netlist $path is missing"
+        }
+        set handle [open $path]
+        set text [read $handle]
+        close $handle
+        set kind [expr {[regexp -nocase -line {^\s*\.subckt\s+gablo_core\s} $text] ? "extracted" : "schematic"}]
+    }
+    return $kind
+}
+
+proc ::gablo::bench::design_files {} {
+    variable root
+    set files [list [cells_file]]
+    if {[netlist_kind] eq "schematic"} {
+        lappend files [file join $root spice gablo_core.spice]
+    }
+    lappend files [file join $root spice gablo.spice]
+    return $files
+}
+
+# The stack flattened as ngspice sees it, with the testbench's instance
+proc ::gablo::bench::flat {} {
+    variable flat
+    variable dut_line
+    if {![info exists flat]} {
+        set library {}
+        foreach path [design_files] {
+            set library [::gablo::netlist::parse_file $path $library]
+        }
+        set library [::gablo::netlist::parse $dut_line testbench . $library]
+        set flat [::gablo::netlist::flatten $library]
+    }
+    return $flat
+}
+
+# ngspice's name for a net, given by its path from the testbench down
+# (xdut/xcore/xquad/gqp). The extracted core is flat, and its nets below the
+# core keep the schematic's path joined by underscores (xdut.xcore.xquad_gqp).
+# Every bench names its probes through here.
+proc ::gablo::bench::node {path} {
+    set parts [split [string tolower $path] /]
+    if {[netlist_kind] eq "extracted" && [lrange $parts 0 1] eq {xdut xcore} && [llength $parts] > 3} {
+        set parts [list xdut xcore [join [lrange $parts 2 end] _]]
+    }
+    set instance [join [lrange $parts 0 end-1] .]
+    set local [lindex $parts end]
+    set nets [dict get [flat] nets]
+    if {![dict exists $nets [list $instance $local]]} {
+        error "node: no net $path in the [netlist_kind] netlist"
+    }
+    return [dict get $nets [list $instance $local]]
+}
+
+# Prefix of every net inside an instance below the core (xdut/xcore/xquad)
+proc ::gablo::bench::inside {path} {
+    set parts [split [string tolower $path] /]
+    if {[lrange $parts 0 1] ne {xdut xcore} || [llength $parts] < 3} {
+        error "inside: $path is not below the core"
+    }
+    set subckts [dict get [flat] subckts]
+    if {[netlist_kind] eq "extracted"} {
+        return "[join [lrange $parts 0 1] .].[join [lrange $parts 2 end] _]_"
+    }
+    set instance [join $parts .]
+    if {![dict exists $subckts $instance]} {
+        error "inside: no instance $path in the schematic netlist"
+    }
+    return $instance.
+}
+
+# The block a device belongs to, by the nets it touches, so that the same
+# rules hold on the schematic and on the flat extracted core. The first rule
+# that matches wins: the quad's couplers touch the tank too, and the buffer's
+# couplers touch ip and in. The tank's series resistors count with the VCO.
+proc ::gablo::bench::block {device} {
+    set rules [list \
+        quad [list [inside xdut/xcore/xquad]] {} \
+        vco [list [inside xdut/xcore/xvco]] \
+            [list [node xdut/tp] [node xdut/tn] [node xdut/tpr] [node xdut/tnr]] \
+        ifbuf [list [inside xdut/xcore/xifbuf]] [list [node ifp] [node ifn] [node xdut/xcore/nref]]]
+    ::gablo::netlist::classify $device $rules front
+}
+
+# Forget the netlist read so far (for tests that switch netlists)
+proc ::gablo::bench::forget {} {
+    variable kind
+    variable flat
+    unset -nocomplain kind flat
+}
+
+# Devices of a kit model by the nets of their terminals (d g s b for MOS,
+# c b e bn for the npn), named from the netlist being simulated. Extraction
+# renumbers devices and splits fingers, so any one of equal devices will do.
+proc ::gablo::bench::device {model connections} {
+    set nodes {}
+    foreach {terminal path} $connections {
+        lappend nodes $terminal [node $path]
+    }
+    set found [::gablo::netlist::find [flat] $model $nodes]
+    if {[llength $found] == 0} {
+        error "device: no $model with $connections in the [netlist_kind] netlist"
+    }
+    return [lindex $found 0]
+}
+
+proc ::gablo::bench::devices {model} {
+    ::gablo::netlist::find [flat] $model
+}
+
+# A device quantity as ngspice names it (@n.xdut.xcore.x12.nsg13_lv_nmos[vth])
+proc ::gablo::bench::probe {device quantity} {
+    variable probes
+    set model [dict get $device model]
+    if {![dict exists $probes $model]} {
+        error "probe: no probe name for model $model"
+    }
+    lassign [dict get $probes $model] letter inner
+    return "@$letter.[dict get $device path].$inner\[$quantity\]"
 }
 
 # ngspice start-up file for runs outside signoff: the kit's compiled models
@@ -112,37 +264,50 @@ proc ::gablo::bench::own_header {} {
     lappend lines ".temp [dict get $corner temp]"
     lappend lines ".param vdd=[dict get $corner vdd]"
     lappend lines ".param vlogic=[dict get $corner vlogic]"
-    # xschem comments out the .subckt and .ends of the cell it netlists
+    return $lines
+}
+
+# xschem comments out the .subckt and .ends of the cell it netlists
+proc ::gablo::bench::own_cells {} {
+    variable root
+    variable own_cells
+    if {[info exists own_cells]} {
+        return $own_cells
+    }
     set cells [file join $root build sim cells.spice]
-    set out [open $cells w]
+    file mkdir [file dirname $cells]
+    set text {}
     foreach cell {gablo_gm gablo_bleed gablo_quad gablo_vco gablo_ifbuf} {
         set path [file join $root build netlist $cell.spice]
         if {![file exists $path]} {
-            close $out
             error "$path is missing: run make netlist first"
         }
         set handle [open $path]
-        set text [read $handle]
+        set netlist [read $handle]
         close $handle
-        regsub -all -line {^\*\*(\.subckt|\.ends)} $text {\1} text
-        regsub -all -line {^\.end$} $text {} text
-        puts $out $text
+        regsub -all -line {^\*\*(\.subckt|\.ends)} $netlist {\1} netlist
+        regsub -all -line {^\.end$} $netlist {} netlist
+        append text $netlist \n
     }
+    set out [open $cells w]
+    puts -nonewline $out $text
     close $out
-    lappend lines ".include \"$cells\""
-    return $lines
+    set own_cells $cells
+    return $cells
 }
 
 # The standard testbench around the top cell. Options:
 #   -code      bank code 0..3 (b0 is the LSB)
 #   -vtune     varactor control in V
+#   -hops      list of {time code} pairs: the bank code steps there with a 100 ps edge
 #   -tones     list of {frequency dBm} pairs, available power from the 100 ohm source
 #   -save      extra vectors to keep
 proc ::gablo::bench::stack {args} {
     variable enable_ns
     variable kick_ns
     variable vlo
-    set options [dict merge {-code 0 -vtune 0.6 -tones {} -save {}} $args]
+    variable dut_line
+    set options [dict merge {-code 0 -vtune 0.6 -hops {} -tones {} -save {}} $args]
     set code [dict get $options -code]
     set lines {}
 
@@ -154,8 +319,28 @@ proc ::gablo::bench::stack {args} {
     lappend lines "ibias vdd ibias dc {ibias_dc} pulse(0 100u ${enable_ns}n 100p 100p 1 2)"
     lappend lines ".param vtune=[dict get $options -vtune] bank0=[expr {$code & 1}] bank1=[expr {($code >> 1) & 1}]"
     lappend lines "vvtune vtune 0 dc {vtune}"
-    lappend lines "vb0 b0 0 dc {bank0 * vlogic}"
-    lappend lines "vb1 b1 0 dc {bank1 * vlogic}"
+    if {[llength [dict get $options -hops]] == 0} {
+        lappend lines "vb0 b0 0 dc {bank0 * vlogic}"
+        lappend lines "vb1 b1 0 dc {bank1 * vlogic}"
+    } else {
+        foreach bit {0 1} {
+            set level [expr {($code >> $bit) & 1}]
+            set points [list 0 "{$level * vlogic}"]
+            set previous 0
+            foreach hop [dict get $options -hops] {
+                lassign $hop time next
+                if {![string is double -strict $time] || $time <= $previous || $next ni {0 1 2 3}} {
+                    error "stack: bank steps must be {time code} in rising time with codes 0 to 3 ($hop)"
+                }
+                set previous $time
+                set after [expr {($next >> $bit) & 1}]
+                lappend points "[format %.6g [expr {$time * 1e9}]]n" "{$level * vlogic}"
+                lappend points "[format %.6g [expr {$time * 1e9 + 0.1}]]n" "{$after * vlogic}"
+                set level $after
+            }
+            lappend lines "vb$bit b$bit 0 pwl([join $points { }])"
+        }
+    }
     lappend lines "vvlo vlo 0 dc $vlo"
 
     # Each tone's EMF is split antiphase over the two 50 ohm halves. Available
@@ -188,12 +373,16 @@ proc ::gablo::bench::stack {args} {
 
     # About 1 mV across the tank's 0.36 pF
     lappend lines "* tank kick"
-    lappend lines "ikick xdut.tp xdut.tn pulse(0 24u ${kick_ns}n 5p 5p 10p 1)"
+    lappend lines "ikick [node xdut/tp] [node xdut/tn] pulse(0 24u ${kick_ns}n 5p 5p 10p 1)"
 
-    lappend lines "xdut rfp rfn ifp ifn ibias vtune b0 b1 vlo vdd 0 gablo"
-    set saves [concat {v(xdut.tp) v(xdut.tn)} [dict get $options -save]]
-    lappend lines ".save [join $saves { }]"
+    lappend lines $dut_line
+    set saves [concat [tank_probes] [dict get $options -save]]
+    lappend lines ".save [join [lsort -unique $saves] { }]"
     return [join $lines \n]
+}
+
+proc ::gablo::bench::tank_probes {} {
+    list v([node xdut/tp]) v([node xdut/tn])
 }
 
 # Write a deck and open a session on it
@@ -229,15 +418,16 @@ proc ::gablo::bench::vlogic {} {
     corner_value vlogic VLOGIC
 }
 
-# LO frequency of a trim run. The LO still drifts down by about 0.3 MHz/ns
-# after enable (self-heating and the slow bias nodes), so the trim measures
-# from 14 ns as the conversion window does, over 8 ns.
+# LO frequency of a trim run, over the conversion window's first 8 ns (14 to
+# 22 ns), whose halves must agree within the drift limit
 proc ::gablo::bench::lo_frequency {chan file} {
     variable trim_stop
-    set waves [::gablo::spice::tran $chan $file $trim_stop 2e-12 {v(xdut.tp) v(xdut.tn)}]
-    set time [dict get $waves time]
-    set diff [lmap p [dict get $waves v(xdut.tp)] n [dict get $waves v(xdut.tn)] {expr {$p - $n}}]
-    return [::gablo::meas::frequency $time $diff [expr {$trim_stop - 8e-9}] $trim_stop]
+    variable drift_limit
+    set waves [::gablo::spice::tran $chan $file $trim_stop 2e-12 [tank_probes]]
+    set start [expr {$trim_stop - 8e-9}]
+    set steady [::gablo::meas::steady_frequency [dict get $waves time] [tank $waves] \
+        $start [expr {$trim_stop - 4e-9}] $trim_stop $drift_limit]
+    return [dict get $steady frequency]
 }
 
 # Committed start points of the trim, one per corner
@@ -271,7 +461,9 @@ proc ::gablo::bench::trial {chan code vtune} {
     set_tuning $chan $code $vtune
     variable session_folder
     set file [file join $session_folder trial.txt]
-    set frequency [lo_frequency $chan $file]
+    if {[catch {lo_frequency $chan $file} frequency]} {
+        unsettled "trim run at code $code, vtune [format %.4f $vtune]: $frequency"
+    }
     if {[info exists ::env(GABLO_TRACE)]} {
         puts stderr [format "trial code %d vtune %.4f: %.5f GHz" $code $vtune [expr {$frequency / 1e9}]]
     }
@@ -298,6 +490,21 @@ proc ::gablo::bench::temperature {} {
     corner_value temp TEMP
 }
 
+# Operating point with the bias on, as for .noise. Reset reads the deck's
+# .save again, and .noise saves nothing under it.
+proc ::gablo::bench::bias_on {chan} {
+    ::gablo::spice::send $chan "alterparam ibias_dc=100u\nreset\ndelete all\nop"
+}
+
+# One value that ngspice prints
+proc ::gablo::bench::value {chan expression} {
+    set text [::gablo::spice::send $chan "print $expression"]
+    if {![regexp -line {^\s*\S+\s*=\s*(\S+)\s*$} $text -> number] || ![string is double -strict $number]} {
+        error "no value for $expression in '$text'"
+    }
+    return $number
+}
+
 # Trim, then leave the session at the trimmed code and vtune
 proc ::gablo::bench::trimmed {chan} {
     set result [trim $chan]
@@ -308,14 +515,31 @@ proc ::gablo::bench::trimmed {chan} {
 # One measurement run of a bench, with the tank nodes always saved
 proc ::gablo::bench::run {chan bench stop probes} {
     set file [file join [workdir $bench] $bench.txt]
-    return [::gablo::spice::tran $chan $file $stop 2e-12 [concat {v(xdut.tp) v(xdut.tn)} $probes]]
+    return [::gablo::spice::tran $chan $file $stop 2e-12 [lsort -unique [concat [tank_probes] $probes]]]
 }
 
 proc ::gablo::bench::difference {waves a b} {
     lmap x [dict get $waves $a] y [dict get $waves $b] {expr {$x - $y}}
 }
 
-# LO frequency of a run over a window
+proc ::gablo::bench::tank {waves} {
+    difference $waves v([node xdut/tp]) v([node xdut/tn])
+}
+
+# LO frequency of a run over a window, checked for drift between its halves.
+# Returns the dict of steady_frequency (frequency, first, last, drift).
 proc ::gablo::bench::lo_of {waves start stop} {
-    ::gablo::meas::frequency [dict get $waves time] [difference $waves v(xdut.tp) v(xdut.tn)] $start $stop
+    variable drift_limit
+    set middle [expr {0.5 * ($start + $stop)}]
+    if {[catch {::gablo::meas::steady_frequency [dict get $waves time] [tank $waves] $start $middle $stop $drift_limit} steady]} {
+        unsettled $steady
+    }
+    return $steady
+}
+
+# A run whose LO has not settled, or that could not be measured, ends the
+# bench with the reason alone on stderr
+proc ::gablo::bench::unsettled {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
 }
