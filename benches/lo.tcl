@@ -3,23 +3,13 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
-
-set core xdut.xcore
-set nodes [list v(ifp) v(ifn) v(ibias) v(vtune) v(b0) v(b1) v(vdd) v(xdut.ep) v(xdut.en) \
-    v($core.ip) v($core.in) v($core.cp) v($core.cn) v($core.pref) v($core.nref) \
-    v($core.xgm.ed) v($core.xquad.gqp) v($core.xquad.gqn) v($core.xvco.gvp) v($core.xvco.gvn) \
-    v($core.xvco.d0p) v($core.xvco.d0n) v($core.xvco.d1p) v($core.xvco.d1n) \
-    v($core.xifbuf.gbp) v($core.xifbuf.gbn)]
-set currents [list @q.$core.xgm.xq1.qnpn13g2\[ic\] @q.$core.xgm.xq2.qnpn13g2\[ic\] \
-    @n.$core.xbleed.xm7.nsg13_lv_pmos\[ids\] @n.$core.xbleed.xm8.nsg13_lv_pmos\[ids\]]
-set chan [::gablo::bench::open_session lo [::gablo::bench::stack -save [concat $nodes $currents]]]
-
-set edge [expr {$::gablo::bench::enable_ns * 1e-9}]
-set stop 30e-9
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference ::gablo::bench::node
 
 proc wave {waves name} {
-    dict get $waves $name
+    if {$name eq "0"} {
+        return [lrepeat [llength [dict get $waves time]] 0.0]
+    }
+    dict get $waves v($name)
 }
 proc minus {a b} {
     lmap x $a y $b {expr {$x - $y}}
@@ -27,6 +17,79 @@ proc minus {a b} {
 proc plus {a b} {
     lmap x $a y $b {expr {$x + $y}}
 }
+proc saved {nodes} {
+    lmap node [lsort -unique $nodes] {expr {$node eq "0" ? [continue] : "v($node)"}}
+}
+
+# every npn, bias npns included, from the netlist
+set npns [::gablo::bench::devices npn13g2]
+if {[llength $npns] == 0} {
+    error "lo: no npn13G2 in the netlist"
+}
+set nodes {}
+foreach npn $npns {
+    lappend nodes [dict get $npn terminals c] [dict get $npn terminals e]
+}
+
+# Q1 + Q2 from the npn probes. The bleed is taken as Q1 + Q2 less the tank's
+# centre-tap current, read as the drop across the tank halves' series
+# resistors, because extraction renumbers the bleed's MOS devices.
+set currents {}
+foreach side {p n} {
+    set found [::gablo::netlist::find [::gablo::bench::flat] npn13g2 \
+        [list c [node xdut/xcore/c$side] e [node xdut/e$side]]]
+    if {[llength $found] == 0} {
+        error "lo: no npn from c$side to e$side in the netlist"
+    }
+    foreach npn $found {
+        lappend currents [::gablo::bench::probe $npn ic]
+    }
+}
+set rail [node xdut/vdd]
+set halves {}
+foreach name {rtp rtn} {
+    set resistor [::gablo::netlist::element [::gablo::bench::flat] xdut.$name]
+    set ohms [lindex [dict get $resistor model] 0]
+    if {![string is double -strict $ohms] || $ohms <= 0} {
+        error "lo: tank resistor $name has no plain value ([dict get $resistor model])"
+    }
+    set ends [dict get $resistor nodes]
+    set tap [lsearch -exact $ends $rail]
+    if {[llength $ends] != 2 || $tap < 0} {
+        error "lo: tank resistor $name does not end at the rail ($ends)"
+    }
+    lappend halves [list [lindex $ends 1-$tap] $ohms]
+    lappend nodes {*}$ends
+}
+
+# every lv device with its d, g, s and b nets and its own threshold. Devices
+# on the same nets (fingers of one device after extraction) are taken once.
+set lv {}
+set thresholds {}
+foreach model {sg13_lv_nmos sg13_lv_pmos} polarity {n p} {
+    foreach device [::gablo::bench::devices $model] {
+        set terminals [dict get $device terminals]
+        set key [list $model {*}[lmap terminal {d g s b} {dict get $terminals $terminal}]]
+        if {[dict exists $lv $key]} {
+            continue
+        }
+        set vth [::gablo::bench::probe $device vth]
+        dict set lv $key [dict create name [dict get $device path] polarity $polarity \
+            d [dict get $terminals d] g [dict get $terminals g] s [dict get $terminals s] \
+            b [dict get $terminals b] vth $vth]
+        lappend nodes {*}[lrange $key 1 end]
+        lappend thresholds $vth
+    }
+}
+if {[dict size $lv] == 0} {
+    error "lo: no sg13_lv device in the netlist"
+}
+
+set saves [concat [saved $nodes] $currents $thresholds i(vdd)]
+set chan [::gablo::bench::open_session lo [::gablo::bench::stack -save $saves]]
+
+set edge [expr {$::gablo::bench::enable_ns * 1e-9}]
+set stop 30e-9
 
 # Running mean over one window, to see branch currents through the LO ripple
 proc smooth {time values width} {
@@ -58,21 +121,27 @@ set vce_low {}
 set vce_high {}
 set settles {}
 set shares {}
-set gate_max {}
-set vds_max {}
-set junction_max {}
+set standby {}
+set stress {}
+set drifting {}
 
 foreach code {0 1 2 3} {
     foreach vtune {0.1 1.1} {
         ::gablo::bench::set_tuning $chan $code $vtune
-        set waves [::gablo::bench::run $chan lo $stop [concat $nodes $currents]]
-        set time [wave $waves time]
-        set tp [wave $waves v(xdut.tp)]
-        set tn [wave $waves v(xdut.tn)]
-        set diff [minus $tp $tn]
+        set waves [::gablo::bench::run $chan lo $stop $saves]
+        set time [dict get $waves time]
+        set diff [::gablo::bench::tank $waves]
         set label "code $code vtune $vtune"
 
-        set frequency [frequency $time $diff [expr {$stop - 5e-9}] $stop]
+        # the last window gives the frequency, once the one before agrees
+        set windows [list [expr {$stop - 10e-9}] [expr {$stop - 5e-9}] $stop]
+        if {[catch {steady_frequency $time $diff {*}$windows $::gablo::bench::drift_limit} steady]} {
+            lappend drifting "$label: $steady"
+            set first [frequency $time $diff {*}[lrange $windows 0 1]]
+            set last [frequency $time $diff {*}[lrange $windows 1 2]]
+            set steady [dict create last $last drift [expr {$last - $first}]]
+        }
+        set frequency [dict get $steady last]
         dict set frequencies $code $vtune $frequency
         if {[catch {startup $time $diff $edge} startup]} {
             puts stderr "lo: $label: $startup"
@@ -80,21 +149,22 @@ foreach code {0 1 2 3} {
         }
         lappend startups $startup
 
-        # every npn: Q1, Q2, the degenerated diode and the two pref legs
-        set vces [list \
-            [minus [wave $waves v($core.cp)] [wave $waves v(xdut.ep)]] \
-            [minus [wave $waves v($core.cn)] [wave $waves v(xdut.en)]] \
-            [minus [wave $waves v(ibias)] [wave $waves v($core.xgm.ed)]] \
-            [wave $waves v($core.pref)]]
-        foreach vce $vces {
-            set range [extremes $time $vce]
+        foreach npn $npns {
+            set range [extremes $time [minus [wave $waves [dict get $npn terminals c]] [wave $waves [dict get $npn terminals e]]]]
             lappend vce_low [dict get $range min]
             lappend vce_high [dict get $range max]
         }
 
         # bias settling, judged by branch current
-        set q12 [plus [wave $waves @q.$core.xgm.xq1.qnpn13g2\[ic\]] [wave $waves @q.$core.xgm.xq2.qnpn13g2\[ic\]]]
-        set bleed [plus [wave $waves @n.$core.xbleed.xm7.nsg13_lv_pmos\[ids\]] [wave $waves @n.$core.xbleed.xm8.nsg13_lv_pmos\[ids\]]]
+        set q12 [lrepeat [llength $time] 0.0]
+        foreach probe $currents {
+            set q12 [plus $q12 [dict get $waves $probe]]
+        }
+        set tank [lrepeat [llength $time] 0.0]
+        foreach half $halves {
+            lassign $half end ohms
+            set tank [plus $tank [lmap x [wave $waves $rail] y [wave $waves $end] {expr {($x - $y) / $ohms}}]]
+        }
         set q12_smooth [smooth $time $q12 0.5e-9]
         set final [mean $time $q12 [expr {$stop - 5e-9}] $stop]
         set settle Inf
@@ -105,69 +175,31 @@ foreach code {0 1 2 3} {
             }
         }
         lappend settles $settle
-        set bleed_smooth [smooth $time [lmap b $bleed {expr {abs($b)}}] 0.5e-9]
+        set bleed_smooth [smooth $time [minus $q12 $tank] 0.5e-9]
         lappend shares [worst_max [lmap b $bleed_smooth q $q12_smooth {expr {$b / $q}}]]
 
-        # lv device voltages: gate to channel, drain to source, drain junction
-        set zero [lrepeat [llength $time] 0.0]
-        set ip [wave $waves v($core.ip)]
-        set in [wave $waves v($core.in)]
-        set cp [wave $waves v($core.cp)]
-        set cn [wave $waves v($core.cn)]
-        set gates {}
-        set channels {}
-        set junctions {}
-        # split pairs
-        foreach d [list $tp $tn $tp $tn] g [list $tn $tp $tn $tp] s [list $ip $ip $in $in] {
-            lappend gates [minus $g $s] [minus $g $d]
-            lappend channels [minus $d $s]
-            lappend junctions $d
-        }
-        # quad
-        set gqp [wave $waves v($core.xquad.gqp)]
-        set gqn [wave $waves v($core.xquad.gqn)]
-        foreach d [list $ip $in $ip $in] g [list $gqp $gqn $gqn $gqp] s [list $cp $cp $cn $cn] {
-            lappend gates [minus $g $s] [minus $g $d]
-            lappend channels [minus $d $s]
-            lappend junctions $d
-        }
-        # bank switches
-        foreach bit {0 1} {
-            set gate [wave $waves v(b$bit)]
-            foreach side {p n} {
-                set drain [wave $waves v($core.xvco.d$bit$side)]
-                lappend gates $gate [minus $gate $drain]
-                lappend channels $drain
-                lappend junctions $drain
+        # supply current while disabled, ibias still at zero
+        lappend standby [expr {-[mean $time [dict get $waves i(vdd)] 0 [expr {$edge - 0.1e-9}]]}]
+
+        # lv device voltages
+        set named [dict create time $time]
+        dict for {key device} $lv {
+            foreach terminal {d g s b} {
+                set node [dict get $device $terminal]
+                if {$node ne "0"} {
+                    dict set named $node [dict get $waves v($node)]
+                }
             }
+            dict set named [dict get $device vth] [dict get $waves [dict get $device vth]]
         }
-        # varactors
-        foreach side {p n} {
-            lappend gates [minus [wave $waves v($core.xvco.gv$side)] [wave $waves v(vtune)]]
+        dict for {quantity record} [lv_stress $named [dict values $lv]] {
+            dict lappend stress $quantity [dict merge $record [dict create run $label]]
         }
-        # bleed, followers and sinks
-        set vdd [wave $waves v(vdd)]
-        set pref [wave $waves v($core.pref)]
-        foreach drain [list $cp $cn] {
-            lappend gates [minus $vdd $pref] [minus $drain $pref]
-            lappend channels [minus $vdd $drain]
-            lappend junctions [minus $vdd $drain]
-        }
-        foreach side {p n} {
-            set out [wave $waves v(if$side)]
-            set gate [wave $waves v($core.xifbuf.gb$side)]
-            lappend gates [minus $gate $out] [minus $vdd $gate] [wave $waves v($core.nref)]
-            lappend channels [minus $vdd $out] $out
-            lappend junctions $vdd $out
-        }
-        foreach {group list} [list gate_max $gates vds_max $channels junction_max $junctions] {
-            foreach voltage $list {
-                set range [extremes $time $voltage]
-                lappend $group [expr {max(abs([dict get $range min]), abs([dict get $range max]))}]
-            }
-        }
-        puts stderr [format "lo: %s: %.4f GHz, start-up %s ns, bias %.2f ns" $label [expr {$frequency / 1e9}] \
-            [expr {$startup eq "Inf" ? "failed" : [format %.2f [expr {$startup * 1e9}]]}] [expr {$settle * 1e9}]]
+
+        puts stderr [format "lo: %s: %.4f GHz (drift %+.3f MHz), start-up %s ns, bias %.2f ns, standby %.1f uA" \
+            $label [expr {$frequency / 1e9}] [expr {[dict get $steady drift] / 1e6}] \
+            [expr {$startup eq "Inf" ? "failed" : [format %.2f [expr {$startup * 1e9}]]}] [expr {$settle * 1e9}] \
+            [expr {[lindex $standby end] * 1e6}]]
     }
 }
 ::gablo::spice::close_deck $chan
@@ -211,6 +243,24 @@ say vce_max_v [worst_max $vce_high]
 # diagnostics
 say bias_settle_ns [expr {[worst_max $settles] * 1e9}] %.3f
 say bleed_share_peak [worst_max $shares] %.3f
-say lv_gate_max_v [worst_max $gate_max]
-say lv_vds_max_v [worst_max $vds_max]
-say lv_junction_max_v [worst_max $junction_max]
+say standby_ua [expr {[worst_max $standby] * 1e6}] %.2f
+
+# The kit's lv model parameters set 1.6 V as the limit between any two
+# terminals (VGS_MAX to VSB_MAX), with their warnings off.
+set lv_limit 1.6
+foreach quantity {vgs vgd vgb vds vdb vsb oxide_on} {
+    set record [worst_record [dict get $stress $quantity]]
+    if {[dict get $record device] eq {}} {
+        error "lo: no lv device conducts in any run"
+    }
+    set name [expr {$quantity eq "oxide_on" ? "lv_oxide_on_max_v" : "lv_${quantity}_max_v"}]
+    say $name [dict get $record value] %.3f
+    puts stderr [format "lo: %s %.3f V at %s (%s, %.2f ns)%s" $name [dict get $record value] \
+        [dict get $record device] [dict get $record run] [expr {[dict get $record time] * 1e9}] \
+        [expr {[dict get $record value] > $lv_limit ? ", above the kit's $lv_limit V" : ""}]]
+}
+
+if {[llength $drifting]} {
+    puts stderr "lo: the LO has not settled in [llength $drifting] of 8 runs:\n[join $drifting \n]"
+    exit 1
+}
