@@ -63,13 +63,15 @@ foreach name {rtp rtn} {
 }
 
 # every lv device with its d, g, s and b nets and its own threshold. Devices
-# on the same nets (fingers of one device after extraction) are taken once.
+# on the same nets, either way round (the fingers of one device after
+# extraction), are taken once.
 set lv {}
 set thresholds {}
 foreach model {sg13_lv_nmos sg13_lv_pmos} polarity {n p} {
     foreach device [::gablo::bench::devices $model] {
         set terminals [dict get $device terminals]
-        set key [list $model {*}[lmap terminal {d g s b} {dict get $terminals $terminal}]]
+        set key [list $model [dict get $terminals g] [dict get $terminals b] \
+            [lsort [list [dict get $terminals d] [dict get $terminals s]]]]
         if {[dict exists $lv $key]} {
             continue
         }
@@ -77,7 +79,7 @@ foreach model {sg13_lv_nmos sg13_lv_pmos} polarity {n p} {
         dict set lv $key [dict create name [dict get $device path] polarity $polarity \
             d [dict get $terminals d] g [dict get $terminals g] s [dict get $terminals s] \
             b [dict get $terminals b] vth $vth]
-        lappend nodes {*}[lrange $key 1 end]
+        lappend nodes {*}[lmap terminal {d g s b} {dict get $terminals $terminal}]
         lappend thresholds $vth
     }
 }

@@ -101,10 +101,13 @@ test device-1.1 {buffer sink, quad device and Q1 named from each netlist} -body 
     [list {@n.xdut.xcore.xifbuf.xmsp.nsg13_lv_nmos[vdss]} {@n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[vth]} {@q.xdut.xcore.xgm.xq1.qnpn13g2[ic]}] \
     [list {@n.xdut.xcore.x64.nsg13_lv_nmos[vdss]} {@n.xdut.xcore.x63.nsg13_lv_nmos[vth]} {@q.xdut.xcore.x31.qnpn13g2[ic]}]]
 
-test device-1.2 {every lv device, parts on the same nets counted once} -body {
+test device-1.2 {every lv device, parts on the same nets counted once either way round} -body {
     benchtest::both {
         set all [concat [::gablo::bench::devices sg13_lv_nmos] [::gablo::bench::devices sg13_lv_pmos]]
-        set distinct [lsort -unique [lmap device $all {list [dict get $device model] [dict get $device nodes]}]]
+        set distinct [lsort -unique [lmap device $all {
+            lassign [dict get $device nodes] d g s b
+            list [dict get $device model] $g $b [lsort [list $d $s]]
+        }]]
         list [llength $all] [llength $distinct]
     }
 } -result {{23 23} {26 23}}

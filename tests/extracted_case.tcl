@@ -46,7 +46,12 @@ foreach device $devices {
     }
     for {set part 0} {$part < $parts} {incr part} {
         set text [join [lmap {key value} $params {string cat $key = $value}] { }]
-        lappend lines "X$count [join $nodes { }] [dict get $device model] $text"
+        set written $nodes
+        if {$part % 2} {
+            # every other part source first, as extraction writes them
+            set written [lreplace $nodes 0 2 [lindex $nodes 2] [lindex $nodes 1] [lindex $nodes 0]]
+        }
+        lappend lines "X$count [join $written { }] [dict get $device model] $text"
         incr count
     }
 }

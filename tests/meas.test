@@ -640,6 +640,12 @@ test stress-1.5 {the time of the worst drain-bulk voltage} -body {
     expr {[dict get [gablo::meas::lv_stress $waves [lrange $devices 0 0]] vdb time] * 1e9}
 } -match near -result {0.25 1e-9}
 
+test stress-1.6 {drain and source written the other way round} -body {
+    lassign [meastest::mos] waves devices
+    set swapped [lmap device $devices {dict replace $device d [dict get $device s] s [dict get $device d]}]
+    meastest::stress [gablo::meas::lv_stress $waves $swapped]
+} -result {{vgs 1.5000 b} {vgd 1.7000 d} {vgb 2.0000 b} {vds 1.7000 d} {vdb 1.8000 a} {vsb 0.5000 b} {oxide_on 1.5000 b}}
+
 test stress-2.1 {a node with no vector} -body {
     lassign [meastest::mos] waves devices
     gablo::meas::lv_stress [dict remove $waves gb] $devices

@@ -52,6 +52,12 @@ test find-1.1 {devices by their terminals' nets} -body {
         [gablo::netlist::find $flat sg13_lv_pmos]
 } -result {xtop.xm2 {xtop.xm1 xtop.xm2} {}}
 
+test find-1.3 {a finger written source first is found after those written drain first} -body {
+    set flat [gablo::netlist::flatten [gablo::netlist::parse "x1 0 g out 0 sg13_lv_nmos\nx2 out g 0 0 sg13_lv_nmos\nx3 out h 0 0 sg13_lv_nmos\n"]]
+    list [lmap device [gablo::netlist::find $flat sg13_lv_nmos {d out g g}] {dict get $device path}] \
+        [lmap device [gablo::netlist::find $flat sg13_lv_nmos {s out}] {dict get $device path}]
+} -result {{x2 x1} {x1 x2 x3}}
+
 test find-1.2 {the npn by the kit's terminal names} -body {
     set flat [gablo::netlist::flatten [gablo::netlist::parse "xq1 c b e 0 npn13G2 nx=10\n"]]
     dict get [lindex [gablo::netlist::find $flat npn13g2 {c c e e}] 0] terminals

@@ -578,7 +578,10 @@ proc ::gablo::meas::startup {t v t_edge {window 5e-9} {floor 0.2} {flat 0.02}} {
 # threshold voltage; waves holds a vector for every node but ground (0).
 # Returns, for vgs, vgd, vgb, vds, vdb and vsb, the largest magnitude with
 # its device and time, and for oxide_on the largest gate voltage to either
-# end of the channel while the channel is formed. We take the channel as
+# end of the channel while the channel is formed. The device is symmetric and
+# extraction writes its fingers either way round, so the ends of the channel
+# are named by their potential at each instant: the drain is the higher end
+# of an NMOS and the lower end of a PMOS. We take the channel as
 # formed while the gate is past the threshold from the end that acts as the
 # source (the lower end for an NMOS, the higher for a PMOS), with the model's
 # own threshold at that instant, so body effect is included.
@@ -633,6 +636,9 @@ proc ::gablo::meas::lv_stress {waves devices} {
         }
         dict with vectors {
             foreach now $time vd $d vg $g vs $s vb $b threshold $vth {
+                if {($vd < $vs) == ($polarity eq "n")} {
+                    lassign [list $vs $vd] vd vs
+                }
                 if {abs($vg - $vs) > $worst(vgs)} {
                     set worst(vgs) [expr {abs($vg - $vs)}]
                     set when(vgs) $now

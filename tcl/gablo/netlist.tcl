@@ -242,26 +242,38 @@ proc ::gablo::netlist::Expand {library name path binding globals devicesVar nets
     }
 }
 
-# Devices of a model whose terminals sit on the given nodes
+# Devices of a model whose terminals sit on the given nodes. A MOS device is
+# symmetric and extraction writes its fingers either way round, so a device
+# whose drain and source are the other way round matches too, after those
+# that match as given.
 proc ::gablo::netlist::find {flat model {connections {}}} {
+    set swapped {}
+    foreach {terminal node} $connections {
+        lappend swapped [string map {d s s d} $terminal] $node
+    }
     set found {}
+    set reversed {}
     foreach device [dict get $flat devices] {
         if {[dict get $device model] ne [string tolower $model]} {
             continue
         }
-        set match 1
-        foreach {terminal node} $connections {
-            set terminals [dict get $device terminals]
-            if {![dict exists $terminals $terminal] || [dict get $terminals $terminal] ne $node} {
-                set match 0
-                break
-            }
-        }
-        if {$match} {
+        set terminals [dict get $device terminals]
+        if {[Matches $terminals $connections]} {
             lappend found $device
+        } elseif {[dict exists $terminals d] && [dict exists $terminals s] && [Matches $terminals $swapped]} {
+            lappend reversed $device
         }
     }
-    return $found
+    return [concat $found $reversed]
+}
+
+proc ::gablo::netlist::Matches {terminals connections} {
+    foreach {terminal node} $connections {
+        if {![dict exists $terminals $terminal] || [dict get $terminals $terminal] ne $node} {
+            return 0
+        }
+    }
+    return 1
 }
 
 # The device that a .noise contribution belongs to (n.xdut.xcore.xquad.xm3.

@@ -67,7 +67,7 @@ X61 ip xquad_gqn cn vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 X62 in xquad_gqn cp vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 X63 ip xquad_gqp cp vss sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 X64 ifp nref vss vss sg13_lv_nmos w=12u l=0.5u ng=3 m=1
-X65 ifp nref vss vss sg13_lv_nmos w=12u l=0.5u ng=3 m=1
+X65 vss nref ifp vss sg13_lv_nmos w=12u l=0.5u ng=3 m=1
 X66 ifp nref vss vss sg13_lv_nmos w=12u l=0.5u ng=3 m=1
 X67 ifn nref vss vss sg13_lv_nmos w=36u l=0.5u ng=9 m=1
 X68 nref nref vss vss sg13_lv_nmos w=4.5u l=0.5u ng=1 m=1
@@ -77,5 +77,5 @@ X71 nref pref vdd vdd sg13_lv_pmos w=2.6u l=0.3u ng=1 m=1
 X72 pref pref vdd vdd sg13_lv_pmos w=13u l=0.3u ng=2 m=1
 X73 cn pref vdd vdd sg13_lv_pmos w=40u l=0.3u ng=8 m=1
 X74 cp pref vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=1
-X75 cp pref vdd vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=1
+X75 vdd pref cp vdd sg13_lv_pmos w=20u l=0.3u ng=4 m=1
 .ends gablo_core
