@@ -99,7 +99,7 @@ test device-1.1 {buffer sink, quad device and Q1 named from each netlist} -body 
     }
 } -result [list \
     [list {@n.xdut.xcore.xifbuf.xmsp.nsg13_lv_nmos[vdss]} {@n.xdut.xcore.xquad.xm3.nsg13_lv_nmos[vth]} {@q.xdut.xcore.xgm.xq1.qnpn13g2[ic]}] \
-    [list {@n.xdut.xcore.x64.nsg13_lv_nmos[vdss]} {@n.xdut.xcore.x63.nsg13_lv_nmos[vth]} {@q.xdut.xcore.x31.qnpn13g2[ic]}]]
+    [list {@n.xdut.xcore.x59.nsg13_lv_nmos[vdss]} {@n.xdut.xcore.x58.nsg13_lv_nmos[vth]} {@q.xdut.xcore.xgm_xq1.qnpn13g2[ic]}]]
 
 test device-1.2 {every lv device, parts on the same nets counted once either way round} -body {
     benchtest::both {
@@ -186,11 +186,11 @@ test owner-1.1 {noise contributions to devices} -body {
         set flat [::gablo::bench::flat]
         lmap name [expr {[::gablo::bench::netlist_kind] eq "schematic"
                 ? {n.xdut.xcore.xquad.xm3.nsg13_lv_nmos_idid {n.xdut.xcore.xgm.xrb1.nr1_body thermal noise} r.xdut.rtp_thermal r.xdut.xcore.xvco.xcb1n.r1_thermal}
-                : {n.xdut.xcore.x63.nsg13_lv_nmos_idid r.xdut.xcore.x10.r1_thermal r.xdut.rtp_thermal r.xdut.xcore.x1.r1_thermal}}] {
+                : {n.xdut.xcore.x58.nsg13_lv_nmos_idid r.xdut.xcore.x10.r1_thermal r.xdut.rtp_thermal r.xdut.xcore.x1.r1_thermal}}] {
             dict get [::gablo::netlist::owner $flat $name] path
         }
     }
-} -result {{xdut.xcore.xquad.xm3 xdut.xcore.xgm.xrb1 xdut.rtp xdut.xcore.xvco.xcb1n} {xdut.xcore.x63 xdut.xcore.x10 xdut.rtp xdut.xcore.x1}}
+} -result {{xdut.xcore.xquad.xm3 xdut.xcore.xgm.xrb1 xdut.rtp xdut.xcore.xvco.xcb1n} {xdut.xcore.x58 xdut.xcore.x10 xdut.rtp xdut.xcore.x1}}
 
 test owner-2.1 {a contribution that no device owns} -body {
     benchtest::use gablo_core_extracted.spice

@@ -25,13 +25,20 @@ set devices [lsort -command {apply {{a b} {
 # Two devices are split into parallel parts, as extraction splits fingers
 set split {xcore.xbleed.xm7 2 xcore.xifbuf.xmsp 3}
 
+# As in Magic's netlists, the npn keeps its schematic path for probes, and a
+# floating node (a resistor body's substrate side) is tied off by 1e15 ohm
 set lines [list "* gablo_core in the style of an extracted netlist: flat, nets joined by" \
-    "* underscores, devices renumbered, wire loads as plain capacitors, two" \
+    "* underscores, MOS devices renumbered, wire loads as plain capacitors, two" \
     "* devices split into parallel parts" \
     ".subckt gablo_core [join $ports { }]"]
 set count 0
 foreach device $devices {
     set nodes [lmap node [dict get $device nodes] {rename $node}]
+    if {[dict get $device model] eq "npn13g2"} {
+        set params [join [lmap {key value} [dict get $device params] {string cat $key = $value}] { }]
+        lappend lines "[rename [dict get $device path]] [join $nodes { }] npn13g2 $params"
+        continue
+    }
     if {[dict get $device model] eq "cparasitic"} {
         lappend lines "C$count [join $nodes { }] [dict get $device params c]"
         incr count
@@ -55,6 +62,7 @@ foreach device $devices {
         incr count
     }
 }
+lappend lines "Cw0 net_12_5_30_1 xvco_vbv 0.2f" "Rfloat0 net_12_5_30_1 0 1e15"
 lappend lines ".ends gablo_core"
 
 set handle [open [file join $here cases gablo_core_extracted.spice] w]
