@@ -3,7 +3,7 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
-namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference ::gablo::bench::node
+namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::node
 
 proc wave {waves name} {
     if {$name eq "0"} {
