@@ -16,8 +16,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
+PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract
 
 netlist: $(NETLISTS)
 
@@ -46,6 +47,21 @@ $(LVS_DIR)/gablo_core.spice: spice/gablo_core.spice $(NETLISTS)
 		    -e '/^XW[^ ]* .* cparasitic /d' $$netlist; \
 	  done; } >$@
 
+# Magic's C-only extraction, through signoff, with the parallel fingers of
+# each MOS merged into one device as in the schematic. This is the netlist
+# that both configurations simulate.
+pex: $(PEX_DIR)/gablo_core.spice
+
+$(PEX_DIR)/gablo_core.spice: $(LAYOUT_DIR)/gablo_core.gds $(LVS_DIR)/gablo_core.spice \
+		layout/merge_fingers.tcl tcl/gablo/fingers.tcl
+	@mkdir -p $(PEX_DIR)
+	signoff extract -D pex= signoff/gablo_core.toml gablo_core
+	tclsh layout/merge_fingers.tcl build/extracted/gablo_core.spice $@
+
+# Every bench on the extracted core at each of its rows' corners
+extract: netlist pex
+	signoff sim signoff/gablo.toml conv lo s11 noise hop leak iip3 --out build/extract
+
 # The stack at one corner on the schematic: trim, conversion and start-up.
 # TEMP and VDD override the corner's own.
 sim: netlist
@@ -56,7 +72,7 @@ test:
 
 # Netlists, every signoff configuration, the open items, then the Tcl tests,
 # whose totals line closes the output
-check: netlist
+check: netlist pex
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
