@@ -87,7 +87,7 @@ if {[dict size $lv] == 0} {
     error "lo: no sg13_lv device in the netlist"
 }
 
-set saves [concat [saved $nodes] $currents $thresholds i(vdd)]
+set saves [concat [saved $nodes] $currents $thresholds i(vdd) i(vvlo)]
 set chan [::gablo::bench::open_session lo [::gablo::bench::stack -save $saves]]
 
 set edge [expr {$::gablo::bench::enable_ns * 1e-9}]
@@ -124,6 +124,7 @@ set vce_high {}
 set settles {}
 set shares {}
 set standby {}
+set standby_vlo {}
 set stress {}
 set drifting {}
 
@@ -180,8 +181,13 @@ foreach code {0 1 2 3} {
         set bleed_smooth [smooth $time [minus $q12 $tank] 0.5e-9]
         lappend shares [worst_max [lmap b $bleed_smooth q $q12_smooth {expr {$b / $q}}]]
 
-        # supply current while disabled, ibias still at zero
-        lappend standby [expr {-[mean $time [dict get $waves i(vdd)] 0 [expr {$edge - 0.1e-9}]]}]
+        # current from the rail and from vlo while disabled, ibias still at
+        # zero; vlo feeds the gate bias followers, so it counts as a supply
+        set before [expr {$edge - 0.1e-9}]
+        set rail [expr {-[mean $time [dict get $waves i(vdd)] 0 $before]}]
+        set bias [expr {-[mean $time [dict get $waves i(vvlo)] 0 $before]}]
+        lappend standby [expr {$rail + $bias}]
+        lappend standby_vlo $bias
 
         # lv device voltages
         set named [dict create time $time]
@@ -246,6 +252,7 @@ say vce_max_v [worst_max $vce_high]
 say bias_settle_ns [expr {[worst_max $settles] * 1e9}] %.3f
 say bleed_share_peak [worst_max $shares] %.3f
 say standby_ua [expr {[worst_max $standby] * 1e6}] %.2f
+say standby_vlo_ua [expr {[worst_max $standby_vlo] * 1e6}] %.2f
 
 # The kit's lv model parameters set 1.6 V as the limit between any two
 # terminals (VGS_MAX to VSB_MAX), with their warnings off.
