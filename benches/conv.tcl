@@ -8,7 +8,7 @@ namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 set rf 8.3e9
 set ip v([node xdut/xcore/ip])
 set in v([node xdut/xcore/in])
-set probes [list v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) $ip $in]
+set probes [list v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vvlo) $ip $in]
 set chan [::gablo::bench::open_session conv [::gablo::bench::stack -tones [list [list $rf -40]] -save $probes]]
 
 set trimmed [::gablo::bench::trimmed $chan]
@@ -34,10 +34,12 @@ set rf_periods [whole_periods $rf [expr {$stop - $start}]]
 set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
 set rf_amplitude [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
 set supply [expr {-[mean $time [dict get $waves i(vdd)] $start $stop]}]
+# the gate bias followers draw their current from vlo
+set bias [expr {-[mean $time [dict get $waves i(vvlo)] $start $stop]}]
 
 say gain_db [db20 [expr {$if_amplitude / $rf_amplitude}]] %.3f
 say lo_offset_mhz [expr {abs($lo - $::gablo::bench::lo_target) / 1e6}] %.3f
-say power_mw [expr {[::gablo::bench::supply_volts] * $supply * 1e3}] %.3f
+say power_mw [expr {([::gablo::bench::supply_volts] * $supply + $::gablo::bench::vlo * $bias) * 1e3}] %.3f
 
 # diagnostics
 say lo_ghz [expr {$lo / 1e9}] %.4f
