@@ -10,13 +10,14 @@ the lowest code hot within 15 ns} -200 -180 0 0 0.3 0.3 {}
 T {tank and IF
 wire loads} -560 80 0 0 0.3 0.3 {}
 T {varactors, inversion-mode NMOS with S/D at vtune} -640 610 0 0 0.3 0.3 {}
-T {The gates are AC coupled (0.54 pF) and biased at 0.7 of vlo, which
-centres the C-V step in vtune 0.1 to 1.1 V at every supply.} -640 640 0 0 0.3 0.3 {}
+T {The gates are AC coupled (0.54 pF) and fed from vbv through 2 kohm, so the
+shift that start-up pumps onto them is gone within a few ns.} -640 640 0 0 0.3 0.3 {}
 T {bank bit 0} -640 700 0 0 0.3 0.3 {}
 T {bank bit 1, binary step. The switches are
 wide for Q at the lowest code, where start-up is slowest} -640 960 0 0 0.3 0.3 {}
-T {Off drains sit at 0.7 of vlo through 300 kohm, so the tank
-swing on them stays inside the lv rating and above ground.} -640 1210 0 0 0.3 0.3 {}
+T {An off drain is pulled to vbs by a PMOS that its own bit turns off, so the
+tank swing on it stays inside the lv rating, an on switch draws no bias
+current and a newly off drain recharges within a few ns.} -640 1210 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -840 -420 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -840 -390 0 0 {name=p2 lab=tn}
 C {devices/iopin.sym} -840 -360 0 0 {name=p3 lab=ip}
@@ -138,10 +139,10 @@ N 560 470 560 450 {lab=tn}
 C {devices/lab_pin.sym} 560 450 0 0 {name=l27 sig_type=std_logic lab=tn}
 N 560 530 560 550 {lab=gvn}
 C {devices/lab_pin.sym} 560 550 0 0 {name=l28 sig_type=std_logic lab=gvn}
-C {sg13g2_pr/rhigh.sym} -360 500 0 0 {name=Rvp
+C {sg13g2_pr/rppd.sym} -360 500 0 0 {name=Rvp
 w=0.5u
-l=20u
-model=rhigh
+l=3.85u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
@@ -150,10 +151,10 @@ N -360 470 -360 450 {lab=vbv}
 C {devices/lab_pin.sym} -360 450 0 1 {name=l29 sig_type=std_logic lab=vbv}
 N -360 530 -360 550 {lab=gvp}
 C {devices/lab_pin.sym} -360 550 0 1 {name=l30 sig_type=std_logic lab=gvp}
-C {sg13g2_pr/rhigh.sym} 360 500 0 1 {name=Rvn
+C {sg13g2_pr/rppd.sym} 360 500 0 1 {name=Rvn
 w=0.5u
-l=20u
-model=rhigh
+l=3.85u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
@@ -212,30 +213,6 @@ N 560 810 560 790 {lab=tn}
 C {devices/lab_pin.sym} 560 790 0 0 {name=l43 sig_type=std_logic lab=tn}
 N 560 870 560 890 {lab=d0n}
 C {devices/lab_pin.sym} 560 890 0 0 {name=l44 sig_type=std_logic lab=d0n}
-C {sg13g2_pr/rhigh.sym} -360 840 0 0 {name=Rs0p
-w=0.5u
-l=100u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N -360 810 -360 790 {lab=vbv}
-C {devices/lab_pin.sym} -360 790 0 1 {name=l45 sig_type=std_logic lab=vbv}
-N -360 870 -360 890 {lab=d0p}
-C {devices/lab_pin.sym} -360 890 0 1 {name=l46 sig_type=std_logic lab=d0p}
-C {sg13g2_pr/rhigh.sym} 360 840 0 1 {name=Rs0n
-w=0.5u
-l=100u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N 360 810 360 790 {lab=vbv}
-C {devices/lab_pin.sym} 360 790 0 0 {name=l47 sig_type=std_logic lab=vbv}
-N 360 870 360 890 {lab=d0n}
-C {devices/lab_pin.sym} 360 890 0 0 {name=l48 sig_type=std_logic lab=d0n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 840 0 0 {name=Ms0p
 w=90u
 l=0.13u
@@ -286,30 +263,6 @@ N 560 1070 560 1050 {lab=tn}
 C {devices/lab_pin.sym} 560 1050 0 0 {name=l59 sig_type=std_logic lab=tn}
 N 560 1130 560 1150 {lab=d1n}
 C {devices/lab_pin.sym} 560 1150 0 0 {name=l60 sig_type=std_logic lab=d1n}
-C {sg13g2_pr/rhigh.sym} -360 1100 0 0 {name=Rs1p
-w=0.5u
-l=100u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N -360 1070 -360 1050 {lab=vbv}
-C {devices/lab_pin.sym} -360 1050 0 1 {name=l61 sig_type=std_logic lab=vbv}
-N -360 1130 -360 1150 {lab=d1p}
-C {devices/lab_pin.sym} -360 1150 0 1 {name=l62 sig_type=std_logic lab=d1p}
-C {sg13g2_pr/rhigh.sym} 360 1100 0 1 {name=Rs1n
-w=0.5u
-l=100u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N 360 1070 360 1050 {lab=vbv}
-C {devices/lab_pin.sym} 360 1050 0 0 {name=l63 sig_type=std_logic lab=vbv}
-N 360 1130 360 1150 {lab=d1n}
-C {devices/lab_pin.sym} 360 1150 0 0 {name=l64 sig_type=std_logic lab=d1n}
 C {sg13g2_pr/sg13_lv_nmos.sym} -130 1100 0 0 {name=Ms1p
 w=200u
 l=0.13u
@@ -340,31 +293,6 @@ N 110 1130 110 1150 {lab=vss}
 C {devices/lab_pin.sym} 110 1150 0 0 {name=l71 sig_type=std_logic lab=vss}
 N 110 1100 50 1100 {lab=vss}
 C {devices/lab_pin.sym} 50 1100 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rhigh.sym} 0 400 0 0 {name=Rv1
-w=1u
-l=8u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N 0 370 0 350 {lab=vlo}
-C {devices/lab_pin.sym} 0 350 0 1 {name=l100 sig_type=std_logic lab=vlo}
-N 0 430 0 450 {lab=vbv}
-C {devices/lab_pin.sym} 0 450 0 1 {name=l101 sig_type=std_logic lab=vbv}
-N 0 450 0 470 {lab=vbv}
-C {sg13g2_pr/rhigh.sym} 0 500 0 0 {name=Rv2
-w=1u
-l=19u
-model=rhigh
-body=vss
-spiceprefix=X
-b=0
-m=1}
-N 0 530 0 550 {lab=vss}
-C {devices/lab_pin.sym} 0 550 0 1 {name=l102 sig_type=std_logic lab=vss}
-T {0.7 of vlo for the varactor gates and the
-bank's off drains, 30 uA so the drains barely load it} 20 380 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 760 240 0 0 {name=Cf
 model=cap_cmim
 w=9.2u
@@ -377,3 +305,142 @@ N 760 270 760 290 {lab=tn}
 C {devices/lab_pin.sym} 760 290 0 1 {name=l104 sig_type=std_logic lab=tn}
 T {fixed 0.13 pF across the tank
 centres the band on 8 GHz} 780 220 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 840 0 0 {name=Mu0p
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N -360 870 -360 890 {lab=d0p}
+C {devices/lab_pin.sym} -360 890 0 1 {name=l105 sig_type=std_logic lab=d0p}
+N -400 840 -420 840 {lab=b0}
+C {devices/lab_pin.sym} -420 840 0 0 {name=l106 sig_type=std_logic lab=b0}
+N -360 810 -360 790 {lab=vbs}
+C {devices/lab_pin.sym} -360 790 0 1 {name=l107 sig_type=std_logic lab=vbs}
+N -360 840 -300 840 {lab=vlo}
+C {devices/lab_pin.sym} -300 840 0 1 {name=l108 sig_type=std_logic lab=vlo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 840 0 1 {name=Mu0n
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 360 870 360 890 {lab=d0n}
+C {devices/lab_pin.sym} 360 890 0 0 {name=l109 sig_type=std_logic lab=d0n}
+N 400 840 460 840 {lab=b0}
+C {devices/lab_pin.sym} 460 840 0 1 {name=l110 sig_type=std_logic lab=b0}
+N 360 810 360 790 {lab=vbs}
+C {devices/lab_pin.sym} 360 790 0 0 {name=l111 sig_type=std_logic lab=vbs}
+N 360 840 340 840 {lab=vlo}
+C {devices/lab_pin.sym} 340 840 0 0 {name=l112 sig_type=std_logic lab=vlo}
+C {sg13g2_pr/sg13_lv_pmos.sym} -380 1100 0 0 {name=Mu1p
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N -360 1130 -360 1150 {lab=d1p}
+C {devices/lab_pin.sym} -360 1150 0 1 {name=l113 sig_type=std_logic lab=d1p}
+N -400 1100 -420 1100 {lab=b1}
+C {devices/lab_pin.sym} -420 1100 0 0 {name=l114 sig_type=std_logic lab=b1}
+N -360 1070 -360 1050 {lab=vbs}
+C {devices/lab_pin.sym} -360 1050 0 1 {name=l115 sig_type=std_logic lab=vbs}
+N -360 1100 -300 1100 {lab=vlo}
+C {devices/lab_pin.sym} -300 1100 0 1 {name=l116 sig_type=std_logic lab=vlo}
+C {sg13g2_pr/sg13_lv_pmos.sym} 380 1100 0 1 {name=Mu1n
+w=2u
+l=0.13u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+N 360 1130 360 1150 {lab=d1n}
+C {devices/lab_pin.sym} 360 1150 0 0 {name=l117 sig_type=std_logic lab=d1n}
+N 400 1100 460 1100 {lab=b1}
+C {devices/lab_pin.sym} 460 1100 0 1 {name=l118 sig_type=std_logic lab=b1}
+N 360 1070 360 1050 {lab=vbs}
+C {devices/lab_pin.sym} 360 1050 0 0 {name=l119 sig_type=std_logic lab=vbs}
+N 360 1100 340 1100 {lab=vlo}
+C {devices/lab_pin.sym} 340 1100 0 0 {name=l120 sig_type=std_logic lab=vlo}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 620 0 0 {name=Mb
+w=20u
+l=0.5u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 920 590 920 570 {lab=vlo}
+C {devices/lab_pin.sym} 920 570 0 1 {name=l121 sig_type=std_logic lab=vlo}
+N 880 620 860 620 {lab=vlo}
+C {devices/lab_pin.sym} 860 620 0 0 {name=l122 sig_type=std_logic lab=vlo}
+N 920 650 920 670 {lab=vbv}
+C {devices/lab_pin.sym} 920 670 0 1 {name=l123 sig_type=std_logic lab=vbv}
+N 920 620 980 620 {lab=vss}
+C {devices/lab_pin.sym} 980 620 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1040 620 0 0 {name=Rpd
+w=0.5u
+l=30u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1040 590 1040 570 {lab=vbv}
+C {devices/lab_pin.sym} 1040 570 0 1 {name=l125 sig_type=std_logic lab=vbv}
+N 1040 650 1040 670 {lab=vss}
+C {devices/lab_pin.sym} 1040 670 0 1 {name=l126 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1160 620 0 0 {name=Cd
+model=cap_cmim
+w=25u
+l=25u
+m=1
+spiceprefix=X}
+N 1160 590 1160 570 {lab=vbv}
+C {devices/lab_pin.sym} 1160 570 0 1 {name=l127 sig_type=std_logic lab=vbv}
+N 1160 650 1160 670 {lab=vss}
+C {devices/lab_pin.sym} 1160 670 0 1 {name=l128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=Mbs
+w=20u
+l=0.5u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+N 920 870 920 850 {lab=vlo}
+C {devices/lab_pin.sym} 920 850 0 1 {name=l129 sig_type=std_logic lab=vlo}
+N 880 900 860 900 {lab=vlo}
+C {devices/lab_pin.sym} 860 900 0 0 {name=l130 sig_type=std_logic lab=vlo}
+N 920 930 920 950 {lab=vbs}
+C {devices/lab_pin.sym} 920 950 0 1 {name=l131 sig_type=std_logic lab=vbs}
+N 920 900 980 900 {lab=vss}
+C {devices/lab_pin.sym} 980 900 0 1 {name=l132 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1040 900 0 0 {name=Rps
+w=0.5u
+l=30u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1}
+N 1040 870 1040 850 {lab=vbs}
+C {devices/lab_pin.sym} 1040 850 0 1 {name=l133 sig_type=std_logic lab=vbs}
+N 1040 930 1040 950 {lab=vss}
+C {devices/lab_pin.sym} 1040 950 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1160 900 0 0 {name=Cs
+model=cap_cmim
+w=35u
+l=35u
+m=1
+spiceprefix=X}
+N 1160 870 1160 850 {lab=vbs}
+C {devices/lab_pin.sym} 1160 850 0 1 {name=l135 sig_type=std_logic lab=vbs}
+N 1160 930 1160 950 {lab=vss}
+C {devices/lab_pin.sym} 1160 950 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {vbv and vbs: NMOS followers from vlo, about 50 uA each. They sit a Vgs
+below vlo, so they follow the varactor's own threshold over the corners,
+and they source the charge that start-up and bank steps draw without
+moving. The bank has its own follower so that a code step leaves the
+varactor bias alone.} 860 450 0 0 0.3 0.3 {}
