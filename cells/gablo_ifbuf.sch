@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {couplers 0.95 pF, bias from vlo
-follower bias independent of ip} -640 -160 0 0 0.3 0.3 {}
+T {couplers 0.95 pF, 5 kohm from vlo
+corner at 34 MHz, settles in 5 ns} -640 -160 0 0 0.3 0.3 {}
 T {followers, about 0.9 mA each
 gain near 0.75 into the IF load} -240 -160 0 0 0.3 0.3 {}
 T {sinks mirrored 8:1 from the nref diode, wide
@@ -39,10 +39,10 @@ N 560 -30 560 -50 {lab=in}
 C {devices/lab_pin.sym} 560 -50 0 0 {name=l3 sig_type=std_logic lab=in}
 N 560 30 560 50 {lab=gbn}
 C {devices/lab_pin.sym} 560 50 0 0 {name=l4 sig_type=std_logic lab=gbn}
-C {sg13g2_pr/rhigh.sym} -400 0 0 0 {name=Rbp
+C {sg13g2_pr/rppd.sym} -400 0 0 0 {name=Rbp
 w=0.5u
-l=30u
-model=rhigh
+l=9.6u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
@@ -51,10 +51,10 @@ N -400 -30 -400 -50 {lab=vlo}
 C {devices/lab_pin.sym} -400 -50 0 1 {name=l5 sig_type=std_logic lab=vlo}
 N -400 30 -400 50 {lab=gbp}
 C {devices/lab_pin.sym} -400 50 0 1 {name=l6 sig_type=std_logic lab=gbp}
-C {sg13g2_pr/rhigh.sym} 400 0 0 1 {name=Rbn
+C {sg13g2_pr/rppd.sym} 400 0 0 1 {name=Rbn
 w=0.5u
-l=30u
-model=rhigh
+l=9.6u
+model=rppd
 body=vss
 spiceprefix=X
 b=0

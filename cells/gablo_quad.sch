@@ -6,8 +6,8 @@ S {}
 E {}
 T {LO couplers 0.22 pF
 pass most of the tank swing} -660 -160 0 0 0.3 0.3 {}
-T {gate bias
-about 57 kohm} -420 -160 0 0 0.3 0.3 {}
+T {gate bias 10 kohm
+settles in about 3 ns} -420 -160 0 0 0.3 0.3 {}
 T {wire loads} -260 -160 0 0 0.3 0.3 {}
 T {switching quad, about 0.45 mA each
 low overdrive so the LO switches them fully} -300 110 0 0 0.3 0.3 {}
@@ -39,10 +39,10 @@ N 560 -290 560 -310 {lab=tn}
 C {devices/lab_pin.sym} 560 -310 0 0 {name=l3 sig_type=std_logic lab=tn}
 N 560 -230 560 -210 {lab=gqn}
 C {devices/lab_pin.sym} 560 -210 0 0 {name=l4 sig_type=std_logic lab=gqn}
-C {sg13g2_pr/rhigh.sym} -400 -260 0 0 {name=Rqp
+C {sg13g2_pr/rppd.sym} -400 -260 0 0 {name=Rqp
 w=0.5u
-l=20u
-model=rhigh
+l=19.2u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
@@ -51,10 +51,10 @@ N -400 -290 -400 -310 {lab=vlo}
 C {devices/lab_pin.sym} -400 -310 0 1 {name=l5 sig_type=std_logic lab=vlo}
 N -400 -230 -400 -210 {lab=gqp}
 C {devices/lab_pin.sym} -400 -210 0 1 {name=l6 sig_type=std_logic lab=gqp}
-C {sg13g2_pr/rhigh.sym} 400 -260 0 1 {name=Rqn
+C {sg13g2_pr/rppd.sym} 400 -260 0 1 {name=Rqn
 w=0.5u
-l=20u
-model=rhigh
+l=19.2u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
