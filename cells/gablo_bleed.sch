@@ -7,7 +7,7 @@ E {}
 T {bleed pair
 about 65% of the Q1 current
 L 0.3u for low gm/Id and noise} -420 110 0 0 0.3 0.3 {}
-T {pref diode, about 1/3 of M7} -60 110 0 0 0.3 0.3 {}
+T {pref diode, about 2/3 of M7} -60 110 0 0 0.3 0.3 {}
 T {wire load} 110 310 0 0 0.3 0.3 {}
 T {nref leg
 for the buffer sinks} 460 110 0 0 0.3 0.3 {}
@@ -25,8 +25,8 @@ model=sg13_lv_pmos
 spiceprefix=X}
 N -280 30 -280 50 {lab=cp}
 C {devices/lab_pin.sym} -280 50 0 1 {name=l1 sig_type=std_logic lab=cp}
-N -320 0 -340 0 {lab=pref}
-C {devices/lab_pin.sym} -340 0 0 0 {name=l2 sig_type=std_logic lab=pref}
+N -320 0 -340 0 {lab=pg}
+C {devices/lab_pin.sym} -340 0 0 0 {name=l2 sig_type=std_logic lab=pg}
 N -280 -30 -280 -50 {lab=vdd}
 C {devices/lab_pin.sym} -280 -50 0 1 {name=l3 sig_type=std_logic lab=vdd}
 N -280 0 -220 0 {lab=vdd}
@@ -40,16 +40,16 @@ model=sg13_lv_pmos
 spiceprefix=X}
 N 280 30 280 50 {lab=cn}
 C {devices/lab_pin.sym} 280 50 0 0 {name=l5 sig_type=std_logic lab=cn}
-N 320 0 340 0 {lab=pref}
-C {devices/lab_pin.sym} 340 0 0 1 {name=l6 sig_type=std_logic lab=pref}
+N 320 0 340 0 {lab=pg}
+C {devices/lab_pin.sym} 340 0 0 1 {name=l6 sig_type=std_logic lab=pg}
 N 280 -30 280 -50 {lab=vdd}
 C {devices/lab_pin.sym} 280 -50 0 0 {name=l7 sig_type=std_logic lab=vdd}
 N 280 0 220 0 {lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Md
-w=13u
+w=26u
 l=0.3u
-ng=2
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -84,3 +84,18 @@ N 560 -30 560 -50 {lab=vdd}
 C {devices/lab_pin.sym} 560 -50 0 1 {name=l17 sig_type=std_logic lab=vdd}
 N 560 0 620 0 {lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 200 240 0 0 {name=Rg
+w=0.5u
+l=14.2u
+model=rppd
+body=vdd
+spiceprefix=X
+b=0
+m=1}
+N 200 210 200 190 {lab=pref}
+C {devices/lab_pin.sym} 200 190 0 1 {name=l19 sig_type=std_logic lab=pref}
+N 200 270 200 290 {lab=pg}
+C {devices/lab_pin.sym} 200 290 0 1 {name=l20 sig_type=std_logic lab=pg}
+T {Rg (7.5 kohm on 0.4 pF of gates) makes the bleed lag the
+transconductor by about 3 ns at enable, so the oscillator gets
+most of the early current and starts sooner. It never leads.} 160 340 0 0 0.3 0.3 {}
