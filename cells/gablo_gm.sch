@@ -11,9 +11,10 @@ T {Cx lowers the effective fT until Ls
 sets a 50 ohm real part per side.} -440 110 0 0 0.3 0.3 {}
 T {input couplers 0.6 pF
 DC block after Lg} -610 -150 0 0 0.3 0.3 {}
-T {base feeds about 1 kohm
-10x the base node at 8 GHz} -780 110 0 0 0.3 0.3 {}
-T {pref legs, a tenth of Q1 each} -300 380 0 0 0.3 0.3 {}
+T {base feeds about 0.5 kohm
+5x the base node at 8 GHz, for bias settling} -780 110 0 0 0.3 0.3 {}
+T {pref legs, a fifth of Q1 each. Two emitters halve
+the self-heating that would drift the bleed and the LO} -300 380 0 0 0.3 0.3 {}
 T {They sit behind the same base RC as Q1,
 so the bleed never leads the transconductor.} -300 420 0 0 0.3 0.3 {}
 T {wire load estimates} -610 380 0 0 0.3 0.3 {}
@@ -21,8 +22,8 @@ T {bias diode, Re about 300 ohm
 Q1/D1 near 25 at 100 uA} -100 700 0 0 0.3 0.3 {}
 T {Rd (25x the base feed) cancels
 the base current drop of Q1.} -100 760 0 0 0.3 0.3 {}
-T {keep-alive about 5 uA
-while ibias is off} -520 700 0 0 0.3 0.3 {}
+T {keep-alive about 1.5 uA while ibias is off, the
+least that holds the pref legs under 1.4 V at fast} -520 700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -860 -420 0 0 {name=p1 lab=gp}
 C {devices/ipin.sym} -860 -390 0 0 {name=p2 lab=gn}
 C {devices/ipin.sym} -860 -360 0 0 {name=p3 lab=ibias}
@@ -99,7 +100,7 @@ N 530 30 530 50 {lab=bq2}
 C {devices/lab_pin.sym} 530 50 0 0 {name=l16 sig_type=std_logic lab=bq2}
 C {sg13g2_pr/rppd.sym} -700 0 0 0 {name=Rb1
 w=1u
-l=3.5u
+l=1.75u
 model=rppd
 body=vss
 spiceprefix=X
@@ -111,7 +112,7 @@ N -700 30 -700 50 {lab=bq1}
 C {devices/lab_pin.sym} -700 50 0 1 {name=l18 sig_type=std_logic lab=bq1}
 C {sg13g2_pr/rppd.sym} 700 0 0 1 {name=Rb2
 w=1u
-l=3.5u
+l=1.75u
 model=rppd
 body=vss
 spiceprefix=X
@@ -124,7 +125,7 @@ C {devices/lab_pin.sym} 700 50 0 0 {name=l20 sig_type=std_logic lab=bq2}
 C {sg13g2_pr/npn13G2.sym} -190 300 0 0 {name=Qp1
 model=npn13G2
 spiceprefix=X
-Nx=1}
+Nx=2}
 N -170 270 -170 250 {lab=pref}
 C {devices/lab_pin.sym} -170 250 0 1 {name=l21 sig_type=std_logic lab=pref}
 N -210 300 -230 300 {lab=bq1}
@@ -136,7 +137,7 @@ C {devices/lab_pin.sym} -110 300 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} 190 300 0 1 {name=Qp2
 model=npn13G2
 spiceprefix=X
-Nx=1}
+Nx=2}
 N 170 270 170 250 {lab=pref}
 C {devices/lab_pin.sym} 170 250 0 0 {name=l25 sig_type=std_logic lab=pref}
 N 210 300 230 300 {lab=bq2}
@@ -203,7 +204,7 @@ N 180 630 180 650 {lab=vss}
 C {devices/lab_pin.sym} 180 650 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} -200 600 0 0 {name=Rd
 w=0.5u
-l=48u
+l=24u
 model=rppd
 body=vss
 spiceprefix=X
@@ -215,7 +216,7 @@ N -200 630 -200 650 {lab=bd1}
 C {devices/lab_pin.sym} -200 650 0 1 {name=l44 sig_type=std_logic lab=bd1}
 C {sg13g2_pr/rhigh.sym} -400 600 0 0 {name=Rk
 w=0.5u
-l=60u
+l=220u
 model=rhigh
 body=vss
 spiceprefix=X
