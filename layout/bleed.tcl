@@ -3,7 +3,11 @@
 proc bleed_place {} {
     global gm bleed side
     set side 1
-    set bleed(y) [expr {$gm(top) + 1.6}]
+    set bleed(y) [expr {$gm(top) + 3.0}]
+
+    # gate feed across the axis under the row, pref on the left end
+    lassign [size bleed_rg] across along
+    put bleed_rg [expr {-$along / 2.0}] [expr {$gm(top) + 0.6}] 90
 
     # the bleed sits on the collector trunk, which rises from the inner end
     # of the collector bar
@@ -49,21 +53,31 @@ proc bleed_wire {} {
     set left [x1 [bbox ntap_left]]
     rect nwell [expr {$left - 0.3}] [expr {$bleed(y) - 0.7}] [expr {-$left + 0.3}] [expr {$bleed(vdd_y) - 0.7}]
 
-    # gates and the pref diode on one Metal1 line, down to the pref bus
-    set gate [dict get $straps(bleed_m7) gate]
-    set side -1
-    set right [x1 [dict get $straps(bleed_m8) gate]]
-    set side 1
-    rect m1 [x1 $gate] [y1 $gate] [expr {-$right}] [y2 $gate]
+    # pref diode and the nref leg's gate on one Metal1 line, down to the pref bus
+    set gate [dict get $straps(bleed_md) gate]
+    set right [x2 [dict get $straps(bleed_mn) gate]]
+    rect m1 [x1 $gate] [y1 $gate] $right [y2 $gate]
     set drain [dict get $straps(bleed_md) drain]
     set x [cx $drain]
     set y [expr {[y1 $gate] - 0.6}]
     rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [y2 $gate]
     viapoint $x $y 1 2
-    rect m2 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [y2 $drain]
-    set x [x1 $gate]
-    rect m1 $x $gm(pref_y) [expr {$x + 0.4}] [y2 $gate]
-    viapoint [expr {$x + 0.2}] $gm(pref_y) 1 4
+    rect m2 [expr {$x - 0.2}] $gm(pref_y) [expr {$x + 0.2}] [y2 $drain]
+    viapoint $x $gm(pref_y) 2 4
+
+    # bleed gates on pg, a Metal4 line over the axis to the right end of Rg
+    set pg_y [expr {[y1 $gate] - 0.15}]
+    foreach side {1 -1} name {bleed_m7 bleed_m8} {
+        set x [expr {[x2 [dict get $straps($name) gate]] - 0.25}]
+        viapoint $x $pg_y 1 4
+    }
+    set side 1
+    hwire m4 $pg_y $x [expr {-$x}] 0.6
+    foreach end {0 1} y [list $gm(pref_y) $pg_y] {
+        set contact [shape bleed_rg m1 $end]
+        viapoint [cx $contact] [cy $contact] 1 4
+        vwire m4 [cx $contact] $y [cy $contact] 0.6
+    }
 
     # sources and well ties up to the vdd rail
     foreach side {1 -1} name {bleed_m7 bleed_m8} tie {ntap_left ntap_right} {

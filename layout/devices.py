@@ -26,6 +26,13 @@ PCELLS = {
 # Drawn as two halves for the quad's common-centroid rows
 HALVES = {"quad_m3", "quad_m4", "quad_m5", "quad_m6"}
 
+# Resistors too long for the core, drawn with this many bends. The PCell's l
+# is the length of one stripe, and the kit's rhigh model adds ps + 2 weff / 1.85
+# (weff = w - 0.04) for each bend, so the stripes are cut to keep the simulated
+# length at the schematic's. LVS counts a bend as ps + 2w, about 0.5 um more.
+BENDS = {"gm_rk": 2}
+BEND_SPACE = 0.18
+
 # substrate and well ties, which the schematics do not show
 TIES = {
     "ptap": ("ptap1", {"w": "1u", "l": "1u"}),
@@ -63,6 +70,12 @@ def devices():
             if values.get("m", "1") != "1":
                 sys.exit(f"{path}: {words[0]} has m={values['m']}, which the layout does not draw")
             name = f"{block}_{words[0][1:].lower()}"
+            if name in BENDS:
+                bends = BENDS[name]
+                weff = float(params["w"].rstrip("u")) - 0.04
+                extra = bends * (BEND_SPACE + 2 * weff / 1.85)
+                length = (float(params["l"].rstrip("u")) - extra) / (bends + 1)
+                params = dict(params, l=f"{round(length * 200) / 200:g}u", b=str(bends), ps=f"{BEND_SPACE:g}u")
             if name in HALVES:
                 fingers = int(params["ng"])
                 if fingers % 2:

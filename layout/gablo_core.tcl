@@ -345,7 +345,7 @@ foreach block $blocks {
 proc draw_core {} {
     global core blocks
     set core(edge) 0.0
-    set core(bottom) 5.0
+    set core(bottom) 6.0
     set core(ring_y) 1.5
     foreach block $blocks {
         ${block}_place

@@ -1,4 +1,4 @@
-# Tank capacitors along the top edge, bank switches and varactors under them
+# Tank capacitors along the top edge, bank switches, pull-ups and varactors under them
 
 # Each tank node has a TopMetal1 bus over the switch row, which the top plates
 # of its capacitors and the split pairs' drains reach.
@@ -20,6 +20,11 @@ proc tank_place {} {
     set tank(switch_y) [expr {$tank(y0) + 4.8}]
     set tank(bus_lo) [expr {$tank(switch_y) + 0.5}]
     set tank(bus_y) [expr {$tank(bus_lo) + 2.0}]
+
+    # Pull-up lines on Metal3 across the switch row, kept narrow and well
+    # above the bus, because each fF on them near the bus is a fF on the tank.
+    set tank(line,vbs) [expr {$tank(switch_y) + 4.5}]
+    set tank(line,vlo) [expr {$tank(switch_y) + 5.4}]
 
     # capacitor row, above the vss line of the switches and the varactor's gate
     set tallest 0
@@ -57,13 +62,21 @@ proc tank_place {} {
             put $tie [expr {[x1 [bbox $name]] - 2.2}] [expr {$tank(switch_y) + 1.2}]
         }
 
-        # nodes that the bias resistors reach
+        # bank pull-ups inside the inner switch, in one well with its vlo tie
+        set s [expr {$side > 0 ? "p" : "n"}]
+        set x [expr {[x2 [bbox $switch0]] + 1.3}]
+        place vco_mu0$s $x $tank(switch_y)
+        set x [expr {$x + [active_width vco_mu0$s] + 1.2}]
+        place vco_mu1$s $x $tank(switch_y)
+        dict set ::device ntap_mu$s [dict get $::device ntap]
+        place ntap_mu$s [expr {$x + [active_width vco_mu1$s] + 1.0}] $tank(switch_y)
+        set tie [shape ntap_mu$s m1 0]
+        set tank(vbs,$side) [list [cx $tie] $tank(line,vbs)]
+        set tank(vlo,$side) [list [cx $tie] $tank(line,vlo)]
+
+        # nodes that the bias columns reach
         set tank(gq,$side) [list $quad(gate_x) $tank(gq_y)]
         set tank(gv,$side) [list [cx [dict get [straps $varactor -tie 1] gate]] $tank(gv_y)]
-        foreach switch [list $switch0 $switch1] net {b0 b1} {
-            set drain [dict get [straps $switch -cuts 4] drain]
-            set tank(drain,$net,$side) [list [cx $drain] [cy $drain]]
-        }
     }
     set side 1
 }
@@ -129,6 +142,43 @@ proc tank_wire {} {
             viapoint [cx $tie] [cy $tie] 1 2
             vwire m2 [cx $tie] [cy $tie] $tank(vss_y) 0.4
         }
+
+        # pull-ups: drains to the bank drains, gates to the bank lines,
+        # sources to vbs and the well to vlo
+        set s [expr {$side > 0 ? "p" : "n"}]
+        set inner [dict get [straps $switch0 -cuts 4] drain]
+        foreach index {0 1} net {b0 b1} {
+            set straps [mos vco_mu$index$s]
+            set drain [dict get $straps drain]
+            if {$index == 0} {
+                set x [expr {[x2 $inner] - 0.2}]
+                rect m2 $x [expr {[cy $drain] - 0.2}] [x1 $drain] [expr {[cy $drain] + 0.2}]
+                vwire m2 $x [expr {[cy $drain] - 0.2}] [cy $inner] 0.4
+            } else {
+                # under the other pull-up and the inner switch on Metal2,
+                # as far below the tank bus as the row allows
+                set outer [dict get [straps $switch1 -cuts 4] drain]
+                set y $tank(switch_y)
+                set x [expr {[x2 $outer] - 0.2}]
+                vwire m2 [cx $drain] $y [cy $drain] 0.4
+                hwire m2 $y $x [cx $drain] 0.4
+                vwire m2 $x [expr {$y - 0.2}] [cy $outer] 0.4
+            }
+            set gate [dict get $straps gate]
+            set x [cx $gate]
+            rect m1 [expr {$x - 0.2}] $tank(line,$net) [expr {$x + 0.2}] [y2 $gate]
+            viapoint $x $tank(line,$net) 1 4
+            set source [dict get $straps source]
+            set x [cx $source]
+            rect m1 [expr {$x - 0.2}] [y1 $source] [expr {$x + 0.2}] $tank(line,vbs)
+            viapoint $x $tank(line,vbs) 1 3
+        }
+        set tie [shape ntap_mu$s m1 0]
+        rect m1 [expr {[cx $tie] - 0.2}] [y1 $tie] [expr {[cx $tie] + 0.2}] $tank(line,vlo)
+        viapoint [cx $tie] $tank(line,vlo) 1 3
+        set left [bbox vco_mu0$s]
+        set right [bbox ntap_mu$s]
+        rect nwell [x1 $left] [y1 $left] [x2 $right] [y2 $left]
 
         # varactor: gate to its coupler's plate, sources and drains to vtune
         set straps [mos $varactor -tie 1]
