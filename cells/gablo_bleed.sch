@@ -86,7 +86,7 @@ N 560 0 620 0 {lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 200 240 0 0 {name=Rg
 w=0.5u
-l=14.2u
+l=11.4u
 model=rppd
 body=vdd
 spiceprefix=X
@@ -96,6 +96,6 @@ N 200 210 200 190 {lab=pref}
 C {devices/lab_pin.sym} 200 190 0 1 {name=l19 sig_type=std_logic lab=pref}
 N 200 270 200 290 {lab=pg}
 C {devices/lab_pin.sym} 200 290 0 1 {name=l20 sig_type=std_logic lab=pg}
-T {Rg (7.5 kohm on 0.4 pF of gates) makes the bleed lag the
-transconductor by about 3 ns at enable, so the oscillator gets
+T {Rg (6 kohm on 0.4 pF of gates) makes the bleed lag the
+transconductor by about 2.5 ns at enable, so the oscillator gets
 most of the early current and starts sooner. It never leads.} 160 340 0 0 0.3 0.3 {}
