@@ -184,10 +184,10 @@ foreach code {0 1 2 3} {
         # current from the rail and from vlo while disabled, ibias still at
         # zero; vlo feeds the gate bias followers, so it counts as a supply
         set before [expr {$edge - 0.1e-9}]
-        set rail [expr {-[mean $time [dict get $waves i(vdd)] 0 $before]}]
-        set bias [expr {-[mean $time [dict get $waves i(vvlo)] 0 $before]}]
-        lappend standby [expr {$rail + $bias}]
-        lappend standby_vlo $bias
+        set from_rail [expr {-[mean $time [dict get $waves i(vdd)] 0 $before]}]
+        set from_vlo [expr {-[mean $time [dict get $waves i(vvlo)] 0 $before]}]
+        lappend standby [expr {$from_rail + $from_vlo}]
+        lappend standby_vlo $from_vlo
 
         # lv device voltages
         set named [dict create time $time]
