@@ -12,8 +12,10 @@ set chan [::gablo::bench::open_session s11 [::gablo::bench::stack \
     -code [dict get $start code] -vtune [dict get $start x] \
     -tones [lmap tone $tones {list $tone -40}] -save $probes]]
 
-# 20 ns holds a whole number of periods of every tone (156, 166 and 176)
-set stop 32e-9
+# 20 ns holds a whole number of periods of every tone (156, 166 and 176).
+# The window is the conversion window, 14 to 34 ns, by which the LO has
+# settled; from 12 ns it still moved by 1.4 MHz on the extracted core.
+set stop 34e-9
 set waves [::gablo::bench::run $chan s11 $stop $probes]
 ::gablo::spice::close_deck $chan
 
