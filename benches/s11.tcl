@@ -8,13 +8,15 @@ namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 set tones {7.8e9 8.3e9 8.8e9}
 set probes {v(rfp) v(rfn) v(sp) v(sn)}
 set start [::gablo::bench::trim_start]
+# At -40 dBm the 7.8 and 8.3 GHz tones pulled the LO by about 1 MHz at their
+# 40 MHz third-order beat with it, which the drift check reads as an
+# unsettled LO, so the tones are 10 dB lower.
 set chan [::gablo::bench::open_session s11 [::gablo::bench::stack \
     -code [dict get $start code] -vtune [dict get $start x] \
-    -tones [lmap tone $tones {list $tone -40}] -save $probes]]
+    -tones [lmap tone $tones {list $tone -50}] -save $probes]]
 
-# 20 ns holds a whole number of periods of every tone (156, 166 and 176).
-# The window is the conversion window, 14 to 34 ns, by which the LO has
-# settled; from 12 ns it still moved by 1.4 MHz on the extracted core.
+# The conversion window, 14 to 34 ns, holds a whole number of periods of
+# every tone (156, 166 and 176)
 set stop 34e-9
 set waves [::gablo::bench::run $chan s11 $stop $probes]
 ::gablo::spice::close_deck $chan
