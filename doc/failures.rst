@@ -113,3 +113,87 @@ switches of 90 um (bit 0) and 200 um (bit 1), a larger varactor (48 um with a
 0.54 pF coupler) and a 0.13 pF fixed capacitor, which brings both crossings
 under 15 ns (13.3 and 14.3 ns in the runs that settled the sizes) and keeps
 the band. It cost about 0.6 dB of conversion gain at the fast corner.
+
+LO drift after start-up
+-----------------------
+
+A 300 ns run at the trimmed point showed the LO still falling long after the
+conversion window. Between the 14 to 34 ns window and the last 20 ns it fell
+by 20.4, 9.3 and 14.8 MHz (typical, slow, fast). Start-up pumps the AC-coupled varactor gates about 20 mV down, and
+they came back through 54 kohm on 0.85 pF, with the 7.7 kohm divider behind
+them. The LO moves about 1.1 MHz per mV of varactor gate bias. With the gate
+feeds cut to 2 kohm the drift at typical was still 7.1 MHz, because the
+charge now had to leave through the divider. A divider of 1.5 kohm or 0.77
+kohm (160 to 330 uA from vlo) brought it to 0.3 and 0.9 MHz. We chose an
+NMOS follower from vlo instead, at about 50 uA, because the pumped charge
+always pulls the gates down and a follower sources that charge at a few
+hundred ohms. The quad gate feeds went from 57 to 10 kohm and the buffer gate
+feeds from 82 to 5 kohm for the same reason.
+
+Self-heating drift of the pref legs
+-----------------------------------
+
+With an ideal source on vbv the LO still rose by 1.2 MHz (typical), 1.5 MHz
+(fast) and 2.4 MHz (slow) over the first 100 ns. Turning off self-heating in
+every npn removed it, and turning it off in the pref legs alone left 0.07
+MHz. The single-emitter pref legs ran about 1 K hotter than D1, so the bleed
+crept up over about 15 ns, three times the device's own thermal time
+constant.
+The pref legs now have two emitters and the pref diode is twice as wide.
+The same run then gave 0.04 MHz at typical, for 0.45 mA more supply current.
+
+Bank code step on a running LO
+------------------------------
+
+Replacing the 270 kohm drain resistors with PMOS pull-ups from the varactor
+bias node gave a 3 to 0 step of 47 ns at slow (vtune 0.1 V). The drains drew
+their charge from vbv, which dipped by 21 mV, and the varactors followed it.
+The bank now has its own follower (vbs) and pull-ups of 2/0.13 um, which
+took the step to 24 ns at slow and 9 ns at fast. Wider pull-ups settle
+faster but load the off bank. At code 0 and the fast corner the tank's net
+conductance at start was -1.90 mS with the old resistors, -1.50 mS with the
+2 um pull-ups and -1.27 mS with 4 um ones.
+
+Start-up margin at the crossings
+--------------------------------
+
+With 15 fF more on each tank node, code 3 at vtune 0.1 V started in 15.2 ns
+at ff with wcs passives (1.68 V, 70 C) and 14.1 ns at ss hot (1.52 V, 70 C).
+There the mirror degeneration gives Q1 20% less current than at slow, and
+the tank loss is almost all inductor (2.02 of 2.08 mS at 6.9 GHz). With the
+bias held on from time zero the same case started in 11.9 ns, so the bias
+ramp cost over 3 ns. Wider split pairs (21 um) gave 13.6 ns for 1.2 dB of
+gain, and a smaller bleed (32 um) gave 10.5 ns for 3 dB. Instead the bleed
+gates now lag the pref diode through 6 kohm, so the oscillator carries most
+of the Q1 current for the first few ns. The base feeds were halved to 0.5
+kohm. The ff, wcs case now starts in 10.8 ns and the ss hot case in 10.5 ns.
+A longer lag (7.5 kohm) starts sooner but leaves the LO 1.5 MHz off its
+final value in the conversion window at slow.
+
+Standby current
+---------------
+
+The disabled stack draws the keep-alive current times about 40, because D1
+mirrors it into Q1, Q2, the pref legs, the bleed and the buffer. The limit
+is the pref legs: their collector sits at vdd less the pref diode's Vsg,
+which at a few uA is only 0.24 V for a hot ff PMOS. Three attempts were run
+for at most 20 uA at every corner, each judged by a short transient before
+the enable edge (supply current and node voltages).
+
+1. Keep-alive cut to 0.5 x 900 um rhigh: 7.7, 13 and 24 uA (slow, typical,
+   fast), but the pref legs sat at 1.44 V before enable at fast.
+2. The bleed pair, the pref diode and the nref leg as sg13_hv_pmos (higher
+   threshold) with the same keep-alive: 7.5, 12.7 and 22.9 uA with the pref
+   legs at 1.30 V, but their drains added enough capacitance at cp and cn to
+   cut the gain over 14 to 34 ns at typical from 11.6 to 9.6 dB.
+3. An NMOS cascode between pref and the pref legs, its gate at the middle
+   of a 0.5 x 900 um keep-alive split in two: 7.7, 13 and 24 uA, with the
+   pref legs' own collectors at 0.67 to 0.85 V before enable. Their Vce fell
+   to 0.36 V when on at slow, code 3 at the ff, wcs crossing with 15 fF more
+   per tank node started in 13.8 ns, and the lo bench, which takes the pref
+   legs' Vce at pref, would read the diode node at 1.44 V.
+
+The design keeps a 0.5 x 170 um keep-alive, the smallest that holds the pref
+legs under 1.4 V at fast and at the ff, wcs crossing (1.364 and 1.392 V).
+The disabled stack then draws 38, 64 and 115 uA (slow, typical, fast),
+against 100, 167 and 294 uA before. The 20 uA target is not met.
