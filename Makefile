@@ -35,16 +35,14 @@ $(LAYOUT_DIR)/gablo_core.gds: $(NETLISTS) layout/devices.py $(wildcard layout/*.
 		{ tail -20 $(LAYOUT_DIR)/magic.log; echo "magic did not finish the layout"; exit 1; }
 
 # LVS schematic: the core's subckt over its leaves, with the .subckt and .ends
-# lines that xschem comments out restored. The estimated wire loads (XW...
-# cparasitic) are dropped here, because the layout draws the wires.
+# lines that xschem comments out restored
 lvs-schematic: $(LVS_DIR)/gablo_core.spice
 
 $(LVS_DIR)/gablo_core.spice: spice/gablo_core.spice $(NETLISTS)
 	@mkdir -p $(LVS_DIR)
 	{ cat spice/gablo_core.spice; \
 	  for netlist in $(NETLISTS); do \
-		sed -e 's/^\*\*\(\.subckt\|\.ends\)/\1/' -e '/^\.end$$/d' \
-		    -e '/^XW[^ ]* .* cparasitic /d' $$netlist; \
+		sed -e 's/^\*\*\(\.subckt\|\.ends\)/\1/' -e '/^\.end$$/d' $$netlist; \
 	  done; } >$@
 
 # Magic's C-only extraction, through signoff, with the parallel fingers of

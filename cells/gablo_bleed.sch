@@ -8,7 +8,6 @@ T {bleed pair
 about 65% of the Q1 current
 L 0.3u for low gm/Id and noise} -420 110 0 0 0.3 0.3 {}
 T {pref diode, about 2/3 of M7} -60 110 0 0 0.3 0.3 {}
-T {wire load} 110 310 0 0 0.3 0.3 {}
 T {nref leg
 for the buffer sinks} 460 110 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -600 -300 0 0 {name=p1 lab=vdd}
@@ -61,14 +60,6 @@ N 20 -30 20 -50 {lab=vdd}
 C {devices/lab_pin.sym} 20 -50 0 1 {name=l11 sig_type=std_logic lab=vdd}
 N 20 0 80 0 {lab=vdd}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 60 240 0 0 {name=Wpref
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 60 210 60 190 {lab=pref}
-C {devices/lab_pin.sym} 60 190 0 1 {name=l13 sig_type=std_logic lab=pref}
-N 60 270 60 290 {lab=vdd}
-C {devices/lab_pin.sym} 60 290 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 0 0 0 {name=Mn
 w=2.6u
 l=0.3u

@@ -17,7 +17,6 @@ T {pref legs, a fifth of Q1 each. Two emitters halve
 the self-heating that would drift the bleed and the LO} -300 380 0 0 0.3 0.3 {}
 T {They sit behind the same base RC as Q1,
 so the bleed never leads the transconductor.} -300 420 0 0 0.3 0.3 {}
-T {wire load estimates} -610 380 0 0 0.3 0.3 {}
 T {bias diode, Re about 300 ohm
 Q1/D1 near 25 at 100 uA} -100 700 0 0 0.3 0.3 {}
 T {Rd (25x the base feed) cancels
@@ -146,38 +145,6 @@ N 170 330 170 350 {lab=vss}
 C {devices/lab_pin.sym} 170 350 0 0 {name=l27 sig_type=std_logic lab=vss}
 N 170 300 110 300 {lab=vss}
 C {devices/lab_pin.sym} 110 300 0 0 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -360 300 0 0 {name=Wcp
-model=cparasitic
-C=10f
-spiceprefix=X}
-N -360 270 -360 250 {lab=cp}
-C {devices/lab_pin.sym} -360 250 0 1 {name=l29 sig_type=std_logic lab=cp}
-N -360 330 -360 350 {lab=vss}
-C {devices/lab_pin.sym} -360 350 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 300 0 1 {name=Wcn
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 360 270 360 250 {lab=cn}
-C {devices/lab_pin.sym} 360 250 0 0 {name=l31 sig_type=std_logic lab=cn}
-N 360 330 360 350 {lab=vss}
-C {devices/lab_pin.sym} 360 350 0 0 {name=l32 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -530 300 0 0 {name=Wb1
-model=cparasitic
-C=5f
-spiceprefix=X}
-N -530 270 -530 250 {lab=bq1}
-C {devices/lab_pin.sym} -530 250 0 1 {name=l33 sig_type=std_logic lab=bq1}
-N -530 330 -530 350 {lab=vss}
-C {devices/lab_pin.sym} -530 350 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 530 300 0 1 {name=Wb2
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 530 270 530 250 {lab=bq2}
-C {devices/lab_pin.sym} 530 250 0 0 {name=l35 sig_type=std_logic lab=bq2}
-N 530 330 530 350 {lab=vss}
-C {devices/lab_pin.sym} 530 350 0 0 {name=l36 sig_type=std_logic lab=vss}
 C {sg13g2_pr/npn13G2.sym} -20 600 0 0 {name=D1
 model=npn13G2
 spiceprefix=X

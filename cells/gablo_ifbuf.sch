@@ -10,7 +10,6 @@ T {followers, about 0.9 mA each
 gain near 0.75 into the IF load} -240 -160 0 0 0.3 0.3 {}
 T {sinks mirrored 8:1 from the nref diode, wide
 for a low Vdsat under the follower output} -240 520 0 0 0.3 0.3 {}
-T {wire loads} -480 340 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -860 -400 0 0 {name=p1 lab=ip}
 C {devices/ipin.sym} -860 -370 0 0 {name=p2 lab=in}
 C {devices/opin.sym} -840 -340 0 0 {name=p3 lab=ifp}
@@ -138,19 +137,3 @@ N 20 450 20 470 {lab=vss}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 20 420 80 420 {lab=vss}
 C {devices/lab_pin.sym} 80 420 0 1 {name=l28 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -400 240 0 0 {name=Wfp
-model=cparasitic
-C=10f
-spiceprefix=X}
-N -400 210 -400 190 {lab=ifp}
-C {devices/lab_pin.sym} -400 190 0 1 {name=l29 sig_type=std_logic lab=ifp}
-N -400 270 -400 290 {lab=vss}
-C {devices/lab_pin.sym} -400 290 0 1 {name=l30 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 240 0 1 {name=Wfn
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 400 210 400 190 {lab=ifn}
-C {devices/lab_pin.sym} 400 190 0 0 {name=l31 sig_type=std_logic lab=ifn}
-N 400 270 400 290 {lab=vss}
-C {devices/lab_pin.sym} 400 290 0 0 {name=l32 sig_type=std_logic lab=vss}

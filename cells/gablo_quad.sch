@@ -8,7 +8,6 @@ T {LO couplers 0.22 pF
 pass most of the tank swing} -660 -160 0 0 0.3 0.3 {}
 T {gate bias 10 kohm
 settles in about 3 ns} -420 -160 0 0 0.3 0.3 {}
-T {wire loads} -260 -160 0 0 0.3 0.3 {}
 T {switching quad, about 0.45 mA each
 low overdrive so the LO switches them fully} -300 110 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -860 -420 0 0 {name=p1 lab=tp}
@@ -63,22 +62,6 @@ N 400 -290 400 -310 {lab=vlo}
 C {devices/lab_pin.sym} 400 -310 0 0 {name=l7 sig_type=std_logic lab=vlo}
 N 400 -230 400 -210 {lab=gqn}
 C {devices/lab_pin.sym} 400 -210 0 0 {name=l8 sig_type=std_logic lab=gqn}
-C {sg13g2_pr/cap_cpara.sym} -240 -260 0 0 {name=Wgp
-model=cparasitic
-C=5f
-spiceprefix=X}
-N -240 -290 -240 -310 {lab=gqp}
-C {devices/lab_pin.sym} -240 -310 0 1 {name=l9 sig_type=std_logic lab=gqp}
-N -240 -230 -240 -210 {lab=vss}
-C {devices/lab_pin.sym} -240 -210 0 1 {name=l10 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 -260 0 1 {name=Wgn
-model=cparasitic
-C=5f
-spiceprefix=X}
-N 240 -290 240 -310 {lab=gqn}
-C {devices/lab_pin.sym} 240 -310 0 0 {name=l11 sig_type=std_logic lab=gqn}
-N 240 -230 240 -210 {lab=vss}
-C {devices/lab_pin.sym} 240 -210 0 0 {name=l12 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -390 0 0 0 {name=M3
 w=20u
 l=0.13u

@@ -7,8 +7,7 @@ E {}
 T {split cross-coupled pairs, about 0.45 mA each
 IF load near 1/gm, wide enough to start
 the lowest code hot within 15 ns} -200 -180 0 0 0.3 0.3 {}
-T {tank and IF
-wire loads} -560 80 0 0 0.3 0.3 {}
+T {tank and IF} -560 80 0 0 0.3 0.3 {}
 T {varactors, inversion-mode NMOS with S/D at vtune} -640 610 0 0 0.3 0.3 {}
 T {The gates are AC coupled (0.54 pF) and fed from vbv through 2 kohm, so the
 shift that start-up pumps onto them is gone within a few ns.} -640 640 0 0 0.3 0.3 {}
@@ -87,38 +86,6 @@ N 110 250 110 270 {lab=in}
 C {devices/lab_pin.sym} 110 270 0 0 {name=l15 sig_type=std_logic lab=in}
 N 110 220 50 220 {lab=vss}
 C {devices/lab_pin.sym} 50 220 0 0 {name=l16 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -360 0 0 0 {name=Wtp
-model=cparasitic
-C=20f
-spiceprefix=X}
-N -360 -30 -360 -50 {lab=tp}
-C {devices/lab_pin.sym} -360 -50 0 1 {name=l17 sig_type=std_logic lab=tp}
-N -360 30 -360 50 {lab=vss}
-C {devices/lab_pin.sym} -360 50 0 1 {name=l18 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 0 0 1 {name=Wtn
-model=cparasitic
-C=20f
-spiceprefix=X}
-N 360 -30 360 -50 {lab=tn}
-C {devices/lab_pin.sym} 360 -50 0 0 {name=l19 sig_type=std_logic lab=tn}
-N 360 30 360 50 {lab=vss}
-C {devices/lab_pin.sym} 360 50 0 0 {name=l20 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -360 220 0 0 {name=Wip
-model=cparasitic
-C=10f
-spiceprefix=X}
-N -360 190 -360 170 {lab=ip}
-C {devices/lab_pin.sym} -360 170 0 1 {name=l21 sig_type=std_logic lab=ip}
-N -360 250 -360 270 {lab=vss}
-C {devices/lab_pin.sym} -360 270 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 220 0 1 {name=Win
-model=cparasitic
-C=10f
-spiceprefix=X}
-N 360 190 360 170 {lab=in}
-C {devices/lab_pin.sym} 360 170 0 0 {name=l23 sig_type=std_logic lab=in}
-N 360 250 360 270 {lab=vss}
-C {devices/lab_pin.sym} 360 270 0 0 {name=l24 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -560 500 0 0 {name=Cvp
 model=cap_cmim
 w=19u
@@ -295,15 +262,15 @@ N 110 1100 50 1100 {lab=vss}
 C {devices/lab_pin.sym} 50 1100 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 760 240 0 0 {name=Cf
 model=cap_cmim
-w=9.2u
-l=9.2u
+w=9.35u
+l=9.35u
 m=1
 spiceprefix=X}
 N 760 210 760 190 {lab=tp}
 C {devices/lab_pin.sym} 760 190 0 1 {name=l103 sig_type=std_logic lab=tp}
 N 760 270 760 290 {lab=tn}
 C {devices/lab_pin.sym} 760 290 0 1 {name=l104 sig_type=std_logic lab=tn}
-T {fixed 0.13 pF across the tank
+T {fixed 0.13 pF across the tank, sized on the extracted core,
 centres the band on 8 GHz} 780 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 840 0 0 {name=Mu0p
 w=2u
