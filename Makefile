@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle
 
 netlist: $(NETLISTS)
 
@@ -59,6 +59,15 @@ $(PEX_DIR)/gablo_core.spice: $(LAYOUT_DIR)/gablo_core.gds $(LVS_DIR)/gablo_core.
 # Every bench on the extracted core at each of its rows' corners
 extract: netlist pex
 	signoff sim signoff/gablo.toml conv lo s11 noise hop leak iip3 --out build/extract
+
+# The shortest benches at the crossings of the corners, on the extracted core
+crossings: netlist pex
+	signoff sim benches/records.toml lo conv s11 noise \
+		--corner ss_hot,ff_hot_low,ss_bcs,ff_wcs --out build/crossings
+
+# The LO over 300 ns at the trimmed point, at each corner
+settle: netlist pex
+	signoff sim benches/records.toml settle --corner typical,slow,fast --out build/settle
 
 # The stack at one corner on the schematic: trim, conversion and start-up.
 # TEMP and VDD override the corner's own.

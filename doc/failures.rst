@@ -197,3 +197,42 @@ The design keeps a 0.5 x 170 um keep-alive, the smallest that holds the pref
 legs under 1.4 V at fast and at the ff, wcs crossing (1.364 and 1.392 V).
 The disabled stack then draws 38, 64 and 115 uA (slow, typical, fast),
 against 100, 167 and 294 uA before. The 20 uA target is not met.
+
+The varactor and bank bias followers (see "LO drift after start-up") run
+from vlo and draw 87, 102 and 120 uA from it at slow, typical and fast,
+enabled or not. The lo bench counts that current in its standby figure, so
+the disabled block takes 125, 166 and 235 uA from its supplies in all
+(``make extract``, lo bench, ``standby_ua``).
+
+Gain read low over the whole record
+-----------------------------------
+
+The conv bench took its DFT over every whole IF period back from 34 ns, so
+the time before enable and the oscillator's growth counted as IF output. Over
+the 14 to 34 ns window that its comment names, the same waveforms gave 11.36
+dB at typical where the bench had printed 9.80 dB, and the noise bench's
+quad-to-IF gain rose from -8.26 to -7.30 dB, which lowered the noise figure
+from 4.55 to 4.20 dB. Earlier choices were judged on the low figure, among
+them two of the three bias-settling attempts in "Bias settling against its 3
+ns budget", whose gain losses are overstated by about 1.5 dB. Every DFT now
+takes an explicit period count.
+
+LO pulled by the S11 tones
+--------------------------
+
+With the LO settled, the s11 bench on the extracted core still saw the LO
+move by 1.2 MHz between 14 to 24 ns and 24 to 34 ns, against 0.2 MHz in the
+conv bench at the same tuning. The three -40 dBm tones pulled the LO at
+their 40 MHz third-order beat with it (2 LO less 7.8 and 8.3 GHz). At -50
+dBm the same run moved by 0.29 MHz, and the bench now uses that level.
+
+Band after extraction
+---------------------
+
+The first extraction of the drawn core put the band about 250 MHz below the
+schematic's (code 1, vtune 0.45 V at typical: 7.735 GHz against 8.0 GHz).
+The tank nodes carry 35 fF of wiring each against the 20 fF estimate, and
+the drawn devices' junctions add more. The circuit changes for the settled
+LO then raised the band again, and Cf went from 9.2 to 9.35 um to balance
+the margins on the extracted core (fast low end 7.404 GHz, slow high end
+8.597 GHz, ``make extract``).
