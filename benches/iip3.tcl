@@ -11,17 +11,23 @@ set tone2 8.32e9
 set probes {v(ifp) v(ifn)}
 set chan [::gablo::bench::open_session iip3 [::gablo::bench::stack \
     -tones [list [list $tone1 $level] [list $tone2 $level]] -save $probes]]
+# Two -30 dBm tones pull the LO by about 1 MHz in the trim's short windows,
+# so the LO is trimmed with the tones off
+::gablo::bench::tones $chan 0
 set trimmed [::gablo::bench::trimmed $chan]
+::gablo::bench::tones $chan 1
 
 # 50 ns is a whole number of periods of the 20 MHz spacing, so every tone and
 # product is orthogonal to the others whatever the LO comes to
 set window 50e-9
-set stop 66e-9
+set stop 116e-9
 set waves [::gablo::bench::run $chan iip3 $stop $probes]
 ::gablo::spice::close_deck $chan
 
+# The tones' 20 MHz envelope moves the LO by a few MHz over each of its
+# periods, so the drift check compares two whole periods
 set time [dict get $waves time]
-set steady [::gablo::bench::lo_of $waves [expr {$stop - $window}] $stop]
+set steady [::gablo::bench::lo_of $waves [expr {$stop - 2 * $window}] $stop]
 set lo [dict get $steady frequency]
 set output [difference $waves v(ifp) v(ifn)]
 

@@ -3,11 +3,14 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second review of the plan added one more
-case. Each finding is kept below with the run or test that now covers it.
-Figures come from ``signoff run signoff/gablo.toml`` in ``.ci/run`` on a clean
-clone at commit 48942d3, on the schematic netlist (values in
-``build/signoff/gablo/spec/values.csv`` and each bench's ``command.log``),
-except where another run is named.
+case. The first stack on the schematic was then reviewed in turn (R10 to
+R15 below). Each finding is kept with the run or test that now covers it.
+
+In the first table, figures come from ``signoff run signoff/gablo.toml`` in
+``.ci/run`` on a clean clone at commit 48942d3, on the schematic netlist
+(values in ``build/signoff/gablo/spec/values.csv`` and each bench's
+``command.log``), except where another run is named. Those runs predate the
+gain window fix of R10.
 
 .. list-table::
    :header-rows: 1
@@ -109,6 +112,94 @@ except where another run is named.
        before it forms the noise factor.
      - noise bench at the fast corner: 4.82 dB against the 7.5 dB limit, with
        the source referred to 290 K.
+
+Review of the first stack
+-------------------------
+
+These findings came from runs of the landed stack on the schematic. Unless
+another run is named, the figures below are on the extracted core, from
+``signoff sim signoff/gablo.toml conv lo s11 noise hop --out build/x_all -j
+8`` at commit 8614ccd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R10
+     - conv and the noise bench took their DFTs over the whole record, so
+       the time before enable and the LO's growth counted as IF output. The
+       gain read 9.80 dB at typical where the 14 to 34 ns window gives
+       11.36 dB.
+     - high
+     - Every DFT takes an explicit period count (a required argument of
+       ``gablo::meas::dft``), and conv and noise print the window they used.
+     - tcltest ``dft-*`` with a tone that starts halfway through the record.
+       conv at typical on the schematic of commit 5405d56: 9.797 dB before,
+       11.360 dB after; NF 4.547 dB before, 4.204 dB after. Extracted now:
+       gain 11.06, 11.05 and 10.47 dB (typical, slow, fast).
+   * - R11
+     - The AC-coupled varactor, bank, quad and buffer gates settled over
+       tens to hundreds of ns, so the trimmed LO fell 9 to 22 MHz after the
+       trim and conversion windows.
+     - high
+     - Varactor gates fed through 2 kohm from an NMOS follower (vbv) with
+       its own decoupling, quad and buffer gate feeds at 10 and 5 kohm,
+       two-emitter pref legs against their self-heating drift. Every run
+       that measures an LO frequency fails if the LO moves by more than
+       1 MHz between its last two windows.
+     - tcltest ``steady-*`` (a drifting tone fails, a steady one passes).
+       ``make settle`` (300 ns at the trimmed point): SETTLE_TABLE
+   * - R12
+     - Start-up at the ff, wcs crossing had 0.3 ns of margin, and 10 fF
+       more per tank node failed it.
+     - high
+     - The bleed gates lag the pref diode through 6 kohm, so the oscillator
+       carries most of the Q1 current for the first few ns, and the base
+       feeds were halved.
+     - The crossings with 15 fF more per tank node, on the schematic of
+       commit 672a3e2 (scratch copies of ``spice/gablo.spice``): start-up
+       10.46 ns (ss hot), 6.71 ns (ff hot at 1.52 V), 5.26 ns (ss with bcs
+       passives), 10.85 ns (ff with wcs passives). On the extracted core
+       see the crossing table below. Bias settling is still 6.1 to 6.8 ns
+       against its 3 ns budget and stays on the pending list.
+   * - R13
+     - A bank code step on a running LO settled through 270 kohm drain
+       resistors, 6.4 MHz off 75 ns after the step.
+     - medium
+     - The off drains are pulled up by 2/0.13 um PMOS devices gated by
+       their own bit, from a second follower (vbs) with its own
+       decoupling.
+     - hop bench (3 to 0 at 20 ns, 0 to 3 at 70 ns, vtune 0.1 V): 3 to 0
+       within 1 MHz after 13.3, 23.0 and 8.9 ns, 0 to 3 after 2.6, 4.0 and
+       1.4 ns (typical, slow, fast).
+   * - R14
+     - The disabled stack drew 100 to 294 uA, the keep-alive mirrored into
+       every branch.
+     - medium
+     - The keep-alive is the smallest that holds the pref legs under 1.4 V
+       before enable (0.5 x 170 um rhigh). Three attempts at 20 uA are in
+       the failure notes, and the row stays on the pending list.
+     - lo bench ``standby_ua``, rail and vlo together: 166, 125 and 235 uA
+       (typical, slow, fast), of which vlo supplies 102, 87 and 120 uA to
+       the bias followers. The Vce rows hold from the first time point
+       (0.444 to 1.364 V).
+   * - R15
+     - The split pairs exceed the kit's lv drain-bulk and gate-bulk limits,
+       and the bench did not compute gate-bulk.
+     - medium
+     - The lo bench takes every lv device and its nets from the netlist
+       being simulated and prints the worst of each terminal pair and the
+       largest oxide voltage while the channel is formed.
+     - lo bench, worst over corners: gate-bulk and drain-bulk 2.156 V (split
+       pairs, over the 1.6 V limit, because the tank nodes sit at vdd and
+       swing above it), drain-source 1.517 V at fast (under 1.6 V, over the
+       1.5 V in the model header), gate-source 1.336 V, source-bulk
+       1.308 V, oxide with the channel formed 1.336 V.
 
 Crossings
 ---------

@@ -346,6 +346,7 @@ proc ::gablo::bench::stack {args} {
     # Each tone's EMF is split antiphase over the two 50 ohm halves. Available
     # power into 100 ohm differential is EMF^2 / (8 * 100).
     lappend lines "* RF source, 100 ohm differential"
+    lappend lines ".param rf_on=1"
     set chainp sp
     set chainn sn
     set index 0
@@ -357,8 +358,8 @@ proc ::gablo::bench::stack {args} {
         # the first tone also carries the differential AC drive of .ac and .noise
         set ac [expr {$index == 1 ? "ac 0.5" : ""}]
         set acn [expr {$index == 1 ? "ac 0.5 180" : ""}]
-        lappend lines "vtp$index $chainp sp$index dc 0 $ac sin(0 $half $frequency)"
-        lappend lines "vtn$index $chainn sn$index dc 0 $acn sin(0 [expr {-$half}] $frequency)"
+        lappend lines "vtp$index $chainp sp$index dc 0 $ac sin(0 {$half * rf_on} $frequency)"
+        lappend lines "vtn$index $chainn sn$index dc 0 $acn sin(0 {-$half * rf_on} $frequency)"
         set chainp sp$index
         set chainn sn$index
     }
@@ -503,6 +504,11 @@ proc ::gablo::bench::value {chan expression} {
         error "no value for $expression in '$text'"
     }
     return $number
+}
+
+# The RF tones on or off, for the next run after a reset
+proc ::gablo::bench::tones {chan on} {
+    ::gablo::spice::send $chan "alterparam rf_on=[expr {$on ? 1 : 0}]\nreset"
 }
 
 # Trim, then leave the session at the trimmed code and vtune

@@ -38,53 +38,106 @@ Balanced VCO Load", IEEE Transactions on Circuits and Systems I, 2011, Section I
 | ibias | Bias current, 100 uA drawn from vdd. Enable is this current stepping on |
 | vtune | Varactor control, 0.1 to 1.1 V (frequency rises with vtune) |
 | b0, b1 | Bank code, static, 0 or the 1.2 V logic level. Code 0 is the highest band |
-| vlo | Static bias of the quad, varactor and buffer gates, 1.2 V at every corner |
+| vlo | Static bias of the quad, varactor and buffer gates, 1.2 V at every corner. It also feeds the varactor and bank bias followers, about 0.1 mA |
 
 The core (`gablo_core`) adds tp and tn (tank inductor ends), gp and gn (base
-side of Lg) and ep and en (top of Ls). The inductors are lumped models in
+side of Lg) and ep and en (top of Ls). It is the drawn block. The inductors are lumped models in
 `gablo`: a centre-tapped 1.1 nH tank with Q 12, and Lg (1.35 nH) and Ls
 (0.15 nH) with Q 10, all at 8 GHz. The testbenches fire a 1 mV differential
 kick across the tank 3 ns after the enable edge.
 
 ## Results
 
-All figures below come from one `signoff run signoff/gablo.toml` on a clean
-clone (`.ci/run` at commit 48942d3, 2026-12-20), on the schematic netlist from
-`make netlist`. Worst is the worst corner's value, and the leak row is the
-worst of ten mismatch samples at typical.
+Every row below is measured on the extracted core with its lumped inductors.
+The figures of conv, lo, s11 and noise come from `signoff sim
+signoff/gablo.toml conv lo s11 noise hop --out build/x_all -j 8` at commit
+8614ccd (the same netlists as `make extract`). Worst is the worst corner's
+value.
 
 | Row | Limit | Typical | Slow | Fast | Worst |
 |---|---|---|---|---|---|
-| Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 9.80 | 9.86 | 9.52 | 9.52 |
-| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 0.28 | 0.61 | 4.35 | 4.35 |
-| DSB noise figure, estimate (dB) | at most 7.5 | 4.55 | 4.28 | 4.82 | 4.82 |
-| Lowest LO frequency (GHz) | at most 7.5 | 7.168 | 6.957 | 7.403 | 7.403 |
-| Highest LO frequency (GHz) | at least 8.5 | 8.798 | 8.597 | 9.013 | 8.597 |
+| Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 11.06 | 11.05 | 10.47 | 10.47 |
+| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 0.23 | 1.58 | 0.05 | 1.58 |
+| DSB noise figure, estimate (dB) | at most 7.5 | 4.79 | 4.45 | 5.35 | 5.35 |
+| Lowest LO frequency (GHz) | at most 7.5 | 7.173 | 6.974 | 7.404 | 7.404 |
+| Highest LO frequency (GHz) | at least 8.5 | 8.825 | 8.597 | 9.073 | 8.597 |
 | Part of 7.5 to 8.5 GHz not covered (MHz) | at most 0 | 0 | 0 | 0 | 0 |
-| Start-up, worst code and vtune (ns) | at most 15 | 9.06 | 9.21 | 8.72 | 9.21 |
-| Least npn Vce, from before enable (V) | at least 0.3 | 0.523 | 0.454 | 0.604 | 0.454 |
-| Greatest npn Vce, from before enable (V) | at most 1.4 | 1.179 | 1.054 | 1.301 | 1.301 |
-| S11 at 7.8 GHz (dB) | at most -8 | -18.4 | -18.4 | -15.0 | -15.0 |
-| S11 at 8.3 GHz (dB) | at most -8 | -19.4 | -15.9 | -19.8 | -15.9 |
-| S11 at 8.8 GHz (dB) | at most -8 | -15.8 | -12.9 | -20.7 | -12.9 |
-| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -69.62 | | | -69.62 |
-| Supply power, bias included (mW) | at most 15 | 12.52 | | | 12.52 |
-| IIP3, stretch (dBm) | at least -10 | -18.1 | | | -18.1, missed |
+| Start-up, worst code and vtune (ns) | at most 15 | 6.77 | 6.63 | 6.97 | 6.97 |
+| Least npn Vce, from before enable (V) | at least 0.3 | 0.516 | 0.444 | 0.598 | 0.444 |
+| Greatest npn Vce, from before enable (V) | at most 1.4 | 1.228 | 1.093 | 1.364 | 1.364 |
+| S11 at 7.8 GHz (dB) | at most -8 | -17.8 | -17.1 | -15.5 | -15.5 |
+| S11 at 8.3 GHz (dB) | at most -8 | -17.3 | -14.5 | -18.9 | -14.5 |
+| S11 at 8.8 GHz (dB) | at most -8 | -14.3 | -12.0 | -17.9 | -12.0 |
+| Supply power, bias and vlo included (mW) | at most 15 | 12.93 | | | 12.93 |
+| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | LEAK_FIGURE | | | LEAK_FIGURE |
+| IIP3, stretch (dBm) | at least -10 | IIP3_FIGURE | | | IIP3_FIGURE, missed |
 | Model gain against the transistors (dB) | at most 1 | not built | | | |
 
-Every figure is on the schematic netlist from xschem, with the kit's junction
-areas and estimated wire loads, because the core is not drawn yet. The noise
-figure is an estimate from .noise and the switching gain, as ngspice has no
-periodic noise analysis. Rows that are not met, and parts that are not built,
-are listed in `signoff/pending`, which CI prints.
+The leak and iip3 rows come from LEAK_RUN. The noise figure is an
+estimate from .noise and the switching gain, as ngspice has no periodic
+noise analysis. Rows that are not met, and parts that are not built, are
+listed in `signoff/pending`, which CI prints.
+
+Other figures from the same runs:
+
+| Figure | Typical | Slow | Fast |
+|---|---|---|---|
+| Supply current while disabled, rail and vlo (uA) | 166 | 125 | 235 |
+| Of which from vlo (uA) | 102 | 87 | 120 |
+| Q1 + Q2 at 90% of their current after enable (ns) | 6.55 | 6.78 | 6.14 |
+| Bank step 3 to 0, LO within 1 MHz of settled (ns) | 13.3 | 23.0 | 8.9 |
+| Bank step 0 to 3, LO within 1 MHz of settled (ns) | 2.6 | 4.0 | 1.4 |
+| Largest gate-bulk and drain-bulk voltage of an lv device (V) | 2.15 | 2.12 | 2.16 |
+| Largest gate-source voltage of an lv device (V) | 1.22 | 1.29 | 1.34 |
+| Largest drain-source voltage of an lv device (V) | 1.38 | 1.29 | 1.52 |
+
+The disabled current misses its 20 uA target and the bias settles in about
+6.5 ns against its 3 ns budget; both are on the pending list with their
+attempts in `doc/failures.rst`. The split pairs' drains and gates swing about
+2.15 V above the substrate, over the 1.6 V that the kit's lv model parameters
+give for drain-bulk and gate-bulk. The rail and the topology force this,
+because the tank nodes sit at vdd and swing above it. No gate oxide sees
+more than 1.34 V while its channel is formed.
+
+## Layout
+
+`make layout` draws `gablo_core` from the kit's PCells in one Magic Tcl
+script (`layout/gablo_core.tcl` with a file for each block), wired by
+explicit paths. The core is symmetric about its vertical axis: Q1 and Q2
+mirrored, the quad in two common-centroid ABBA rows, the split pairs
+interleaved (M9 M11 | M10 M12), the varactors, bank halves and bias
+followers mirrored. The tank ends are on TopMetal1 at the top edge, the RF
+pins at the bottom and the IF pins at the sides.
+
+![gablo_core layout](doc/gablo_core_layout.png)
+
+The core is 185.7 um by 124.1 um (23,049 um2, `signoff run
+signoff/gablo_core.toml`). The picture comes from `layout/render.py`, and
+its caption names the commit of the layout scripts that it shows. The
+inductors are lumped models in `spice/gablo.spice` and are not drawn.
+
+Magic writes every MOS finger as a device of its own, which made a transient
+of the extracted stack about four times slower than the schematic. `make
+pex` therefore merges the parallel fingers of each device
+(`layout/merge_fingers.tcl`), with the summed width, junction areas and
+perimeters that the kit's model takes for `ng` fingers. Both sign-off
+configurations simulate this netlist, and `signoff/gablo_core.toml` checks
+it against the schematic and Magic's capacitance. On the first drawing of
+the core, the s11 bench at typical ran in 31 s on the merged netlist against
+134 s on Magic's, with the LO 19 MHz (0.25%) apart.
 
 ## Use
 
 | Command | What it does |
 |---|---|
-| `make sim` | Netlists the cells, trims the LO to 8.0 GHz and prints conversion gain, LO frequency and start-up time at the typical corner |
+| `make sim` | Netlists the cells, trims the LO to 8.0 GHz and prints conversion gain, LO frequency and start-up time at the typical corner, on the schematic |
 | `make sim CORNER=fast TEMP=70 VDD=1.68` | The same at another corner (typical, slow or fast), with temperature and supply overridden |
-| `make check` | The test command: netlists, `signoff run` on every configuration in `signoff/`, the open items, then the Tcl tests |
+| `make layout` | Draws the core (`build/layout/gablo_core.gds`) and writes the LVS schematic |
+| `make pex` | Extracts the core through `signoff extract` and merges its fingers (`build/pex/gablo_core.spice`) |
+| `make extract` | Runs every bench on the extracted core at each of its rows' corners and prints each row's figure |
+| `make crossings` | Runs lo, conv, s11 and noise on the extracted core at the four crossings of the corners |
+| `make settle` | Trims the LO and runs 300 ns at the trimmed point at each corner, on the extracted core |
+| `make check` | The test command: netlists, layout and extraction, `signoff run` on every configuration in `signoff/`, the open items, then the Tcl tests |
 
 `make check` is what `.ci/run` runs after installing Tcl and tcllib. It ends
 with the Tcl tests' `N passed, N failed` line.
@@ -95,15 +148,19 @@ with the Tcl tests' `N passed, N failed` line.
 |---|---|
 | ngspice (45, with the kit's OSDI models) | every bench |
 | xschem | leaf cell schematics and their netlists |
-| Magic | the core's layout and extraction (not built yet) |
-| KLayout | DRC of the core (not built yet) |
+| KLayout (Python module in `$PYTHON_EXE`) | the kit's PCells for every device, and the layout picture |
+| Magic | placement, wiring and extraction of the core |
 | OpenVAF | the Verilog-A model (not built yet) |
 | tclsh 8.6 with tcltest and tcllib | benches, measurement code and its tests |
 | signoff | the project's sign-off |
 
 The kit is IHP SG13G2 under `$PDK_ROOT/ihp-sg13g2`. `signoff run
-signoff/gablo.toml` runs every bench at the typical, slow and fast corners and
-holds each figure to the specification. Its last line is the verdict, and only
+signoff/gablo.toml` runs every bench on the extracted core at the typical,
+slow and fast corners and holds each figure to the specification.
+`signoff run signoff/gablo_core.toml` judges the drawn core: DRC with the
+kit's KLayout deck, LVS, the extraction, and the conversion gain on it.
+Gablo has no logic, so the specification's logic items (a self-checking
+bench, an Icarus reset test and the OpenROAD flow) do not apply. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
@@ -113,8 +170,9 @@ is on the pending list.
 |---|---|
 | `cells/` | Leaf cells as xschem schematics and symbols: `gablo_gm`, `gablo_bleed`, `gablo_quad`, `gablo_vco`, `gablo_ifbuf` |
 | `spice/` | `gablo_core` (the five leaves connected) and `gablo` (the core with its lumped inductors) |
-| `benches/` | One Tcl testbench a figure group: conv, lo, s11, noise, leak, iip3, and the trim start points |
-| `tcl/gablo/` | Measurement package, trim search, ngspice sessions and the shared testbench |
-| `tests/` | tcltest cases for the measurement and trim code, their inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and design failure notes |
+| `layout/` | The core's layout: PCell generation, the Magic script and a file a block, the finger merge and the picture |
+| `benches/` | One Tcl testbench a figure group: conv, lo, s11, noise, leak, iip3, hop, settle; the trim start points; the configuration of the runs outside CI |
+| `tcl/gablo/` | Measurement package, netlist reader, finger merge, trim search, ngspice sessions and the shared testbench |
+| `tests/` | tcltest cases, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The two sign-off configurations, the locked limits and the pending list |
+| `doc/` | Design review table, design failure notes and the layout picture |
