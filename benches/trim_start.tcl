@@ -1,6 +1,12 @@
 # Trim start points near 8.0 GHz at each corner: where the conv bench's trim
-# closed on the schematic (signoff sim signoff/gablo.toml conv --corner NAME)
+# closed on the extracted core (signoff sim signoff/gablo.toml conv --corner
+# NAME, commit 8614ccd). The crossings, run outside CI by make crossings,
+# start from the corner whose band theirs is nearest.
 dict create \
-    typical {code 1 x 0.434} \
-    slow    {code 1 x 0.480} \
-    fast    {code 2 x 0.581}
+    typical    {code 1 x 0.445} \
+    slow       {code 1 x 0.501} \
+    fast       {code 2 x 0.587} \
+    ss_hot     {code 1 x 0.501} \
+    ff_hot_low {code 2 x 0.587} \
+    ss_bcs     {code 2 x 0.587} \
+    ff_wcs     {code 1 x 0.501}
