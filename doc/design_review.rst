@@ -153,7 +153,11 @@ another run is named, the figures below are on the extracted core, from
        that measures an LO frequency fails if the LO moves by more than
        1 MHz between its last two windows.
      - tcltest ``steady-*`` (a drifting tone fails, a steady one passes).
-       ``make settle`` (300 ns at the trimmed point): SETTLE_TABLE
+       ``make settle`` at commit 3c5b3af (300 ns at the trimmed point): the
+       LO in its last 20 ns sits 0.23, 1.80 and 0.09 MHz from 8.0 GHz
+       (typical, slow, fast) and 0.02, 0.31 and 0.16 MHz from the 14 to
+       34 ns window. The schematic before the fix gave 21.7, 10.4 and
+       19.5 MHz from 8.0 GHz.
    * - R12
      - Start-up at the ff, wcs crossing had 0.3 ns of margin, and 10 fF
        more per tank node failed it.

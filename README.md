@@ -69,11 +69,13 @@ value.
 | S11 at 8.3 GHz (dB) | at most -8 | -17.3 | -14.5 | -18.9 | -14.5 |
 | S11 at 8.8 GHz (dB) | at most -8 | -14.3 | -12.0 | -17.9 | -12.0 |
 | Supply power, bias and vlo included (mW) | at most 15 | 12.93 | | | 12.93 |
-| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | LEAK_FIGURE | | | LEAK_FIGURE |
-| IIP3, stretch (dBm) | at least -10 | IIP3_FIGURE | | | IIP3_FIGURE, missed |
+| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -68.41 | | | -68.41 |
+| IIP3, stretch (dBm) | at least -10 | -16.79 | | | -16.79, missed |
 | Model gain against the transistors (dB) | at most 1 | not built | | | |
 
-The leak and iip3 rows come from LEAK_RUN. The noise figure is an
+The leak row comes from `signoff sim signoff/gablo.toml leak` (10 mismatch
+samples, worst shown) at commit 3b858be, and the iip3 row from `signoff sim
+signoff/gablo.toml iip3` at commit e768a79. The noise figure is an
 estimate from .noise and the switching gain, as ngspice has no periodic
 noise analysis. Rows that are not met, and parts that are not built, are
 listed in `signoff/pending`, which CI prints.
