@@ -208,11 +208,11 @@ another run is named, the figures below are on the extracted core, from
 Crossings
 ---------
 
-The lo, conv, s11 and noise benches were run once outside CI at the crossings
-of the corners, with the corner overrides of ``make sim`` (for example
-``CORNER=slow TEMP=70 tclsh benches/lo.tcl``), on the circuit of commit
-020d7b9. Every row that these benches measure is met there. Leak and power
-are rows at typical alone, and iip3 is a stretch row at typical.
+The lo, conv, s11 and noise benches were run once outside CI at the four
+crossings of the corners, on the extracted core, with ``make crossings``
+(configuration ``benches/records.toml``). The lo figures come from commit
+3c5b3af and the others from commit 3b858be, which added the crossings' trim
+start points. The circuit is the same in both.
 
 .. list-table::
    :header-rows: 1
@@ -225,40 +225,48 @@ are rows at typical alone, and iip3 is a stretch row at typical.
      - Gain (dB)
      - Worst S11 (dB)
      - NF (dB)
-   * - slow and hot: ss, 1.52 V, 70 C, wcs passives
-     - 6.959
-     - 8.651
-     - 13.66
-     - 0.500 to 1.090
-     - 9.61
-     - -12.1
-     - 5.66
-   * - fast and hot at low supply: ff, 1.52 V, 70 C, bcs passives
-     - 7.397
-     - 9.008
-     - 8.66
-     - 0.591 to 1.153
-     - 8.92
-     - -14.9
-     - 5.03
-   * - ss transistors with bcs passives: 1.52 V, -10 C
-     - 7.472
-     - 9.047
-     - 6.95
-     - 0.448 to 1.028
-     - 9.27
-     - -20.6
-     - 3.82
-   * - ff transistors with wcs passives: 1.68 V, 70 C
-     - 6.893
-     - 8.577
-     - 14.71
-     - 0.613 to 1.337
-     - 9.00
-     - -12.2
-     - 5.84
+   * - ss, 1.52 V, 70 C, wcs passives
+     - 6.964
+     - 8.629
+     - 11.10
+     - 0.499 to 1.142
+     - 9.91
+     - -11.2
+     - 6.20
+   * - ff, 1.52 V, 70 C, bcs passives
+     - 7.402
+     - 9.061
+     - 6.98
+     - 0.586 to 1.212
+     - 10.07
+     - -15.4
+     - 5.50
+   * - ss, 1.52 V, -10 C, bcs passives
+     - 7.486
+     - 9.046
+     - 5.35
+     - 0.435 to 1.074
+     - not measured
+     - not measured
+     - not measured
+   * - ff, 1.68 V, 70 C, wcs passives
+     - 6.900
+     - 8.609
+     - 11.65
+     - 0.609 to 1.392
+     - 9.71
+     - -11.3
+     - 6.19
 
-The first runs of the two hot crossings failed start-up at code 3, which led to
-the present pair and bank switch sizes (see the failure notes). Start-up at
-the ff and wcs crossing (14.71 ns) and the lowest LO at the ss and bcs
-crossing (7.472 GHz) have little margin.
+Start-up keeps more than 3 ns of margin at every crossing, against the 2 ns
+asked for. At the ss and bcs crossing the LO dips by about 2.5 MHz between 16
+and 26 ns after enable and recovers by 34 ns, so the trim's drift check
+stopped conv and noise, and s11 read 1.05 MHz of drift against 1 MHz. That
+crossing is on the pending list. Its lowest LO (7.486 GHz) and the npn Vce
+at the ff and wcs crossing (1.392 V) have little margin.
+
+Before layout, the same crossings were run on the schematic with 15 fF more
+on each tank node (scratch copies of ``spice/gablo.spice``, circuit of commit
+672a3e2): start-up 10.46, 6.71, 5.26 and 10.85 ns in the order of the table.
+The first stack's crossing runs (commit 020d7b9) had given 13.66, 8.66, 6.95
+and 14.71 ns without the extra capacitance.
