@@ -75,8 +75,10 @@ gain window fix of R10.
      - Each trim starts from a committed code and vtune per corner
        (``benches/trim_start.tcl``). Leak and iip3 stay at typical.
      - The whole of ``.ci/run`` timed once on 8 cores at commit 48942d3:
-       3 min 3 s wall, 20 CPU minutes. The longest bench is lo, about 2.4
-       minutes a corner.
+       3 min 3 s wall, 20 CPU minutes. On the extracted core, with the
+       fingers merged, at commit 63379a1: 9 min 32 s wall and 52 CPU
+       minutes, of which the spec check of ``signoff/gablo.toml`` took
+       413 s.
    * - R7
      - A secant trim missed 10 MHz on steep tuning curves for 59 of 200
        targets.

@@ -48,39 +48,41 @@ kick across the tank 3 ns after the enable edge.
 
 ## Results
 
-Every row below is measured on the extracted core with its lumped inductors.
-The figures of conv, lo, s11 and noise come from `signoff sim
-signoff/gablo.toml conv lo s11 noise hop --out build/x_all -j 8` at commit
-8614ccd (the same netlists as `make extract`). Worst is the worst corner's
-value.
+Every row below is measured on the extracted core with its lumped inductors,
+by `signoff run signoff/gablo.toml` in `.ci/run` on a clean clone at commit
+63379a1 (`build/signoff/gablo/spec/values.csv`). Worst is the worst corner's
+value, and the leak row is the worst of ten mismatch samples at typical.
 
 | Row | Limit | Typical | Slow | Fast | Worst |
 |---|---|---|---|---|---|
 | Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 11.06 | 11.05 | 10.47 | 10.47 |
-| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 0.23 | 1.58 | 0.05 | 1.58 |
-| DSB noise figure, estimate (dB) | at most 7.5 | 4.79 | 4.45 | 5.35 | 5.35 |
+| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 0.33 | 1.88 | 0.12 | 1.88 |
+| DSB noise figure, estimate (dB) | at most 7.5 | 4.79 | 4.46 | 5.35 | 5.35 |
 | Lowest LO frequency (GHz) | at most 7.5 | 7.173 | 6.974 | 7.404 | 7.404 |
 | Highest LO frequency (GHz) | at least 8.5 | 8.825 | 8.597 | 9.073 | 8.597 |
 | Part of 7.5 to 8.5 GHz not covered (MHz) | at most 0 | 0 | 0 | 0 | 0 |
 | Start-up, worst code and vtune (ns) | at most 15 | 6.77 | 6.63 | 6.97 | 6.97 |
 | Least npn Vce, from before enable (V) | at least 0.3 | 0.516 | 0.444 | 0.598 | 0.444 |
 | Greatest npn Vce, from before enable (V) | at most 1.4 | 1.228 | 1.093 | 1.364 | 1.364 |
-| S11 at 7.8 GHz (dB) | at most -8 | -17.8 | -17.1 | -15.5 | -15.5 |
-| S11 at 8.3 GHz (dB) | at most -8 | -17.3 | -14.5 | -18.9 | -14.5 |
-| S11 at 8.8 GHz (dB) | at most -8 | -14.3 | -12.0 | -17.9 | -12.0 |
+| S11 at 7.8 GHz (dB) | at most -8 | -17.9 | -17.1 | -15.5 | -15.5 |
+| S11 at 8.3 GHz (dB) | at most -8 | -17.4 | -14.7 | -19.0 | -14.7 |
+| S11 at 8.8 GHz (dB) | at most -8 | -14.4 | -12.0 | -17.9 | -12.0 |
 | Supply power, bias and vlo included (mW) | at most 15 | 12.93 | | | 12.93 |
 | LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -68.41 | | | -68.41 |
-| IIP3, stretch (dBm) | at least -10 | -16.79 | | | -16.79, missed |
+| IIP3, stretch (dBm) | at least -10 | -16.78 | | | -16.78, missed |
 | Model gain against the transistors (dB) | at most 1 | not built | | | |
 
-The leak row comes from `signoff sim signoff/gablo.toml leak` (10 mismatch
-samples, worst shown) at commit 3b858be, and the iip3 row from `signoff sim
-signoff/gablo.toml iip3` at commit e768a79. The noise figure is an
-estimate from .noise and the switching gain, as ngspice has no periodic
-noise analysis. Rows that are not met, and parts that are not built, are
-listed in `signoff/pending`, which CI prints.
+`signoff run signoff/gablo_core.toml` in the same run gave zero DRC errors,
+an LVS match and a conversion gain on the extracted core of 11.06, 11.05 and
+10.47 dB (typical, slow, fast). The noise figure is an estimate from .noise
+and the switching gain, as ngspice has no periodic noise analysis. Rows that
+are not met, and parts that are not built, are listed in `signoff/pending`,
+which CI prints.
 
-Other figures from the same runs:
+Other figures from the lo bench of the same run, and from the hop bench of
+`signoff sim signoff/gablo.toml conv lo s11 noise hop --out build/x_all -j
+8` at commit 8614ccd (the bank steps; hop has no row, so CI does not run
+it):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
@@ -93,8 +95,8 @@ Other figures from the same runs:
 | Largest gate-source voltage of an lv device (V) | 1.22 | 1.29 | 1.34 |
 | Largest drain-source voltage of an lv device (V) | 1.38 | 1.29 | 1.52 |
 
-The disabled current misses its 20 uA target and the bias settles in about
-6.5 ns against its 3 ns budget; both are on the pending list with their
+The disabled current misses its 20 uA target, and the bias settles in about
+6.5 ns against its 3 ns budget. Both are on the pending list, with their
 attempts in `doc/failures.rst`. The split pairs' drains and gates swing about
 2.15 V above the substrate, over the 1.6 V that the kit's lv model parameters
 give for drain-bulk and gate-bulk. The rail and the topology force this,
