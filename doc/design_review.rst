@@ -99,13 +99,14 @@ gain window fix of R10.
    * - R9
      - Bank switches at vdd saw more than the lv rating.
      - low
-     - The bank pins take the 1.2 V logic level (vlogic). The off drains sit
-       at 0.7 of vlo through 300 kohm, which keeps the tank swing on them
-       inside the rating. The split pairs' drains still swing about 2.2 V
-       above the substrate, which the rail and topology force, and this will
-       be stated in the datasheet.
-     - lo bench at all corners: largest lv gate voltage 1.337 V, drain to
-       source 1.227 V, drain junction 2.201 V (the split pairs).
+     - The bank pins take the 1.2 V logic level (vlogic). The off drains sat
+       at 0.7 of vlo through 300 kohm, and since R13 they are pulled up to
+       vbs (about 0.78 V) by PMOS devices, which keeps the tank swing on
+       them inside the rating. The split pairs' drains still swing about
+       2.2 V above the substrate, which the rail and topology force (R15).
+     - lo bench at all corners, at commit 48942d3: largest lv gate voltage
+       1.337 V, drain to source 1.227 V, drain junction 2.201 V (the split
+       pairs). The present figures are under R15.
    * - N1
      - ngspice holds the noise bench's source resistors at the corner
        temperature, so at 70 C the noise figure of a 290 K source read low.
