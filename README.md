@@ -115,7 +115,7 @@ pins at the bottom and the IF pins at the sides.
 
 ![gablo_core layout](doc/gablo_core_layout.png)
 
-The core is 185.7 um by 124.1 um (23,049 um2, `signoff run
+The core is 185.85 um by 124.02 um (23,049 um2, `signoff run
 signoff/gablo_core.toml`). The picture comes from `layout/render.py`, and
 its caption names the commit of the layout scripts that it shows. The
 inductors are lumped models in `spice/gablo.spice` and are not drawn.
