@@ -236,3 +236,60 @@ the drawn devices' junctions add more. The circuit changes for the settled
 LO then raised the band again, and Cf went from 9.2 to 9.35 um to balance
 the margins on the extracted core (fast low end 7.404 GHz, slow high end
 8.597 GHz, ``make extract``).
+
+Trim start drift at ss with bcs passives
+----------------------------------------
+
+At the ss-transistor, bcs-passive crossing (1.52 V, -10 C) the trim started
+from the fast corner's point (code 2, vtune 0.587 V), where this crossing's
+LO runs at 8.27 GHz. The conv trim's first run read -2.34 MHz between 14 to
+18 ns and 18 to 22 ns, and s11 read -1.05 MHz between 14 to 24 ns and 24 to
+34 ns, so both stopped. No bias node follows the dip. From 14 to 34 ns vbv
+and vbs hold within 0.06 mV, pref moves by 0.5 mV and the base of Q1 by 0.3
+mV.
+
+Two things add up to the dip. With no tone applied the LO falls by about 0.7
+MHz in the trim's check, which is the pref legs' self-heating: with selft=0
+in those two npns alone the run rises by 0.3 MHz instead, as it does with
+self-heating off everywhere. The rest is the solver. With a tone on, reltol
+1e-4 lets the LO wander by 1 to 1.5 MHz over 10 to 20 ns (also without the
+8.3 GHz tone), while at reltol 1e-5 the same runs stay well within the
+limit.
+
+.. list-table:: LO drift at code 2, vtune 0.587 V
+   :header-rows: 1
+
+   * - Tones
+     - reltol
+     - 14-18 / 18-22 ns
+     - 14-24 / 24-34 ns
+   * - none
+     - 1e-4
+     - -0.69 MHz
+     - -0.45 MHz
+   * - none
+     - 1e-5
+     - -0.76 MHz
+     - -0.47 MHz
+   * - 8.3 GHz at -40 dBm (conv)
+     - 1e-4
+     - -2.34 MHz
+     - -1.28 MHz
+   * - 8.3 GHz at -40 dBm (conv)
+     - 1e-5
+     - -0.41 MHz
+     - +0.53 MHz
+   * - three at -50 dBm (s11)
+     - 1e-4
+     - -1.05 MHz
+     - -1.05 MHz
+   * - three at -50 dBm (s11)
+     - 1e-5
+     - -0.56 MHz
+     - -0.32 MHz
+
+No device value was changed, because the circuit's own drift is within the
+limit and a resize would only move the solver's wander. The start point is
+the fix. From code 3 at vtune 0.587 V (7.99 GHz at this crossing) the trim
+closed in five runs, conv, noise and s11 read -0.22, -0.22 and -0.30 MHz,
+and every row at the crossing was met.
