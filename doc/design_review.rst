@@ -275,3 +275,20 @@ on each tank node (scratch copies of ``spice/gablo.spice``, circuit of commit
 672a3e2): start-up 10.46, 6.71, 5.26 and 10.85 ns in the order of the table.
 The first stack's crossing runs (commit 020d7b9) had given 13.66, 8.66, 6.95
 and 14.71 ns without the extra capacitance.
+
+Solver tolerance
+----------------
+
+Every bench runs at reltol 1e-4 (``[spice] options`` in
+``signoff/gablo.toml``). Once, outside CI, conv, lo, s11 and noise ran at
+typical on the extracted core with reltol 1e-5 in a scratch copy of that
+configuration (commit efb647b, otherwise unchanged). The gain moved from
+11.063 to 11.076 dB and the noise figure from 4.788 to 4.802 dB. S11 moved
+by at most 0.34 dB, start-up from 6.772 to 6.770 ns, and the least and
+greatest npn Vce not at all in the fourth digit. The LO at a fixed
+code and vtune read 10 to 22 MHz higher (7.1832 against 7.173 GHz at the
+bottom of the band, 8.8465 against 8.8246 GHz at the top). Every figure
+keeps its row met, and the band's margins (96 MHz at each end) cover the
+shift. The ss and bcs crossing showed the other side of this tolerance: with
+tones on, the LO wandered by 1 to 1.5 MHz over 10 to 20 ns at 1e-4 and not
+at 1e-5 (see the failure notes).
