@@ -41,9 +41,9 @@ Balanced VCO Load", IEEE Transactions on Circuits and Systems I, 2011, Section I
 | vlo | Static bias of the quad, varactor and buffer gates, 1.2 V at every corner. It also feeds the varactor and bank bias followers, about 0.1 mA |
 
 The core (`gablo_core`) adds tp and tn (tank inductor ends), gp and gn (base
-side of Lg) and ep and en (top of Ls). It is the drawn block. The inductors are lumped models in
-`gablo`: a centre-tapped 1.1 nH tank with Q 12, and Lg (1.35 nH) and Ls
-(0.15 nH) with Q 10, all at 8 GHz. The testbenches fire a 1 mV differential
+side of Lg) and ep and en (top of Ls), and it is the drawn block. The
+inductors are lumped models in `gablo`: a centre-tapped 1.1 nH tank with
+Q 12, and Lg (1.35 nH) and Ls (0.15 nH) with Q 10, all at 8 GHz. The testbenches fire a 1 mV differential
 kick across the tank 3 ns after the enable edge.
 
 ## Results
