@@ -50,7 +50,8 @@ kick across the tank 3 ns after the enable edge.
 
 Every row below is measured on the extracted core with its lumped inductors,
 by `signoff run signoff/gablo.toml` in `.ci/run` on a clean clone at commit
-63379a1 (`build/signoff/gablo/spec/values.csv`). Worst is the worst corner's
+63379a1 (`build/signoff/gablo/spec/values.csv`). The run at commit 787baa4
+gave the same figures. Worst is the worst corner's
 value, and the leak row is the worst of ten mismatch samples at typical.
 
 | Row | Limit | Typical | Slow | Fast | Worst |
