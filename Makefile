@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle rows
 
 netlist: $(NETLISTS)
 
@@ -103,6 +103,13 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym xschemrc
 		inside && /^\**\.ends/ { ended = 1 } \
 		END { exit !(found && devices && ended) }' $@ || \
 		{ echo "netlist of $* is missing or empty, see $(NETLIST_DIR)/$*.log"; rm -f $@; exit 1; }
+
+# The rows record from a signoff run's values, for example
+# make rows VALUES=build/signoff/gablo/spec/values.csv RUN="CI at commit 63379a1, extracted core"
+rows:
+	@test -n "$(VALUES)" && test -n "$(RUN)" || \
+		{ echo 'usage: make rows VALUES=path/spec/values.csv RUN="run description"'; exit 2; }
+	tclsh tools/rows.tcl -values $(VALUES) -run "$(RUN)"
 
 clean:
 	rm -rf build
