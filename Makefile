@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle rows
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle rows port
 
 netlist: $(NETLISTS)
 
@@ -110,6 +110,10 @@ rows:
 	@test -n "$(VALUES)" && test -n "$(RUN)" || \
 		{ echo 'usage: make rows VALUES=path/spec/values.csv RUN="run description"'; exit 2; }
 	tclsh tools/rows.tcl -values $(VALUES) -run "$(RUN)"
+
+# What changed from the published design, with its figures beside ours
+port: $(NETLISTS)
+	@tclsh tools/port.tcl
 
 clean:
 	rm -rf build
