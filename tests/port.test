@@ -216,6 +216,24 @@ test port-1.5 {the worst corner by the row's sense, with values in both orders} 
     }
 } -result {{{10.4 slow} {11.0 typical} {-68.4 typical}} {{10.4 slow} {11.0 typical} {-68.4 typical}}}
 
+proc ::porttest::record {lines} {
+    dict create comments {} lines [lmap line $lines {
+        lassign $line row corner value
+        dict create row $row corner $corner value $value unit dB source extracted
+    }]
+}
+
+test port-1.6 {a record that misses a row's corner or sample, or mixes built and not built, fails} -body {
+    set whole {{gain typical 11.0} {gain slow 10.4} {power typical 12.9} {leak {typical sample 1} -70.5}
+        {leak {typical sample 2} -68.4} {model_gain typical {not built}} {model_gain slow {not built}}}
+    set config [porttest::config]
+    lmap lines [list $whole [lreplace $whole 1 1] [lreplace $whole 4 4] [lreplace $whole 6 6 {model_gain slow 0.4}] \
+            [concat $whole {{gian slow 1.0}}]] {
+        catch {::port::check [porttest::record $lines] $config rows.csv} message
+        set message
+    }
+} -result {{} {rows.csv holds gain at typical, where the limits ask for typical, slow} {rows.csv holds leak at typical sample 1, where the limits ask for typical sample 1, typical sample 2} {rows.csv holds model_gain as built at some corners and not built at others} {rows.csv holds gian, which is not a row of tests/cases/rows_limits.toml}}
+
 test port-2.1 {the report fails loudly on a project with its inputs missing} -setup {
     set empty [file join [temporaryDirectory] port-empty-[pid]]
     file mkdir $empty

@@ -285,6 +285,35 @@ proc ::port::limits {config} {
     return $limits
 }
 
+# The record must hold every row of the limits where the row is measured,
+# or the row at each of its corners as not built, and nothing else
+proc ::port::check {record config path} {
+    set held {}
+    foreach line [dict get $record lines] {
+        dict lappend held [dict get $line row] $line
+    }
+    dict for {row lines} $held {
+        if {![dict exists $config rows $row]} {
+            error "$path holds $row, which is not a row of [dict get $config limits]"
+        }
+    }
+    dict for {row spec} [dict get $config rows] {
+        if {![dict exists $held $row]} {
+            error "$path has no row $row"
+        }
+        set lines [dict get $held $row]
+        set corners [lmap line $lines {dict get $line corner}]
+        set absent [llength [lsearch -all [lmap line $lines {dict get $line value}] "not built"]]
+        if {$absent && $absent != [llength $lines]} {
+            error "$path holds $row as built at some corners and not built at others"
+        }
+        set expected [expr {$absent ? [dict get $spec corners] : [::rows::places $spec]}]
+        if {[lsort $corners] ne [lsort $expected]} {
+            error "$path holds $row at [join $corners {, }], where the limits ask for [join $expected {, }]"
+        }
+    }
+}
+
 # Each row's figure at typical and at its worst corner. A mismatch row's
 # figure at a corner is its worst sample.
 proc ::port::figures {record limits} {
@@ -473,6 +502,7 @@ proc ::port::report {root} {
     set corners [corners $config]
     set limits [limits $config]
     set rows [::rows::read_record $record]
+    check $rows $config $record
     set figures [figures $rows $limits]
 
     set run {}

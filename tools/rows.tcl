@@ -286,17 +286,7 @@ proc ::rows::build {config values pending} {
 
     set lines {}
     dict for {row spec} $rows {
-        set places {}
-        foreach corner [dict get $spec corners] {
-            if {[dict get $spec samples] > 0} {
-                for {set sample 1} {$sample <= [dict get $spec samples]} {incr sample} {
-                    lappend places "$corner sample $sample"
-                }
-            } else {
-                lappend places $corner
-            }
-        }
-
+        set places [places $spec]
         if {![dict exists $found $row]} {
             set bench [dict get $spec bench]
             if {[dict exists $config benches $bench]} {
@@ -330,6 +320,21 @@ proc ::rows::build {config values pending} {
         }
     }
     return $lines
+}
+
+# Where a row is measured: each corner, or each sample at each corner
+proc ::rows::places {spec} {
+    set places {}
+    foreach corner [dict get $spec corners] {
+        if {[dict get $spec samples] > 0} {
+            for {set sample 1} {$sample <= [dict get $spec samples]} {incr sample} {
+                lappend places "$corner sample $sample"
+            }
+        } else {
+            lappend places $corner
+        }
+    }
+    return $places
 }
 
 proc ::rows::Covered {row pending} {
