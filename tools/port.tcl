@@ -10,8 +10,8 @@ namespace eval ::port {
     variable width 78
     variable netlists {}
 
-    # Published figures, measured on the chip (Section IV and Table I).
-    # Each is a row of ours or, with an empty row, a figure we have no row for.
+    # Published figures, measured on the chip (Section IV and Table I), by
+    # our row and then those we have no row for
     variable published {
         conversion_gain {11.6 {}}
         noise_figure    {4.39 least}
