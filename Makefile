@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle rows port
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle osdi rows port
 
 netlist: $(NETLISTS)
 
@@ -56,17 +56,24 @@ $(PEX_DIR)/gablo_core.spice: $(LAYOUT_DIR)/gablo_core.gds $(LVS_DIR)/gablo_core.
 	signoff extract -D pex= signoff/gablo_core.toml gablo_core
 	tclsh layout/merge_fingers.tcl build/extracted/gablo_core.spice $@
 
+# The behavioural model, compiled for ngspice
+osdi: build/model/gablo.osdi
+
+build/model/gablo.osdi: model/gablo.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # Every bench on the extracted core at each of its rows' corners
-extract: netlist pex
-	signoff sim signoff/gablo.toml conv lo s11 noise hop leak iip3 --out build/extract
+extract: netlist pex osdi
+	signoff sim signoff/gablo.toml conv lo s11 noise hop leak iip3 model --out build/extract
 
 # The shortest benches at the crossings of the corners, on the extracted core
-crossings: netlist pex
+crossings: netlist pex osdi
 	signoff sim benches/records.toml lo conv s11 noise \
 		--corner ss_hot,ff_hot_low,ss_bcs,ff_wcs --out build/crossings
 
 # The LO over 300 ns at the trimmed point, at each corner
-settle: netlist pex
+settle: netlist pex osdi
 	signoff sim benches/records.toml settle --corner typical,slow,fast --out build/settle
 
 # The stack at one corner on the schematic: trim, conversion and start-up.
@@ -79,7 +86,7 @@ test:
 
 # Netlists, every signoff configuration, the open items, then the Tcl tests,
 # whose totals line closes the output
-check: netlist pex
+check: netlist pex osdi
 	@status=0; \
 	for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \

@@ -74,15 +74,19 @@ proc ::gablo::bench::preamble {} {
     if {[info exists ::env(SIGNOFF_HEADER)] != [info exists ::env(SIGNOFF_NETLIST)]} {
         error "SIGNOFF_HEADER and SIGNOFF_NETLIST must come together"
     }
-    if {[info exists ::env(SIGNOFF_HEADER)]} {
-        set lines [list ".include \"$::env(SIGNOFF_HEADER)\""]
-    } else {
-        set lines [own_header]
-    }
+    set lines [header]
     foreach path [design_files] {
         lappend lines ".include \"$path\""
     }
     return [join $lines \n]
+}
+
+# Models and corner alone
+proc ::gablo::bench::header {} {
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        return [list ".include \"$::env(SIGNOFF_HEADER)\""]
+    }
+    own_header
 }
 
 # The cells as simulated: signoff's netlist, or our own copy of xschem's
@@ -230,6 +234,9 @@ proc ::gablo::bench::own_spiceinit {} {
     foreach path [lsort [glob [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi *.osdi]]] {
         puts $handle "osdi $path"
     }
+    if {[file exists [model_osdi]]} {
+        puts $handle "osdi [model_osdi]"
+    }
     close $handle
     set ::env(SPICE_USERINIT_DIR) $folder
 }
@@ -303,11 +310,35 @@ proc ::gablo::bench::own_cells {} {
 #   -tones     list of {frequency dBm} pairs, available power from the 100 ohm source
 #   -save      extra vectors to keep
 proc ::gablo::bench::stack {args} {
-    variable enable_ns
     variable kick_ns
-    variable vlo
     variable dut_line
     set options [dict merge {-code 0 -vtune 0.6 -hops {} -tones {} -save {}} $args]
+    set lines [list [fixture $options]]
+
+    # About 1 mV across the tank's 0.36 pF
+    lappend lines "* tank kick"
+    lappend lines "ikick [node xdut/tp] [node xdut/tn] pulse(0 24u ${kick_ns}n 5p 5p 10p 1)"
+
+    lappend lines $dut_line
+    set saves [concat [tank_probes] [dict get $options -save]]
+    lappend lines ".save [join [lsort -unique $saves] { }]"
+    return [join $lines \n]
+}
+
+# The model in the same fixture, with the corner's parameters in card
+proc ::gablo::bench::model_stack {card args} {
+    set options [dict merge {-code 0 -vtune 0.6 -hops {} -tones {} -save {}} $args]
+    set lines [list [fixture $options] $card]
+    lappend lines "nmix rfp rfn ifp ifn ibias vtune b0 b1 vlo vdd 0 gablo_model"
+    lappend lines ".save [join [lsort -unique [dict get $options -save]] { }]"
+    return [join $lines \n]
+}
+
+# Sources and load around the top cell: supply, enable, tuning pins, the RF
+# source and the IF load
+proc ::gablo::bench::fixture {options} {
+    variable enable_ns
+    variable vlo
     set code [dict get $options -code]
     set lines {}
 
@@ -371,14 +402,6 @@ proc ::gablo::bench::stack {args} {
     lappend lines "* IF load"
     lappend lines "rload ifp ifn 2k"
     lappend lines "cload ifp ifn 0.5p"
-
-    # About 1 mV across the tank's 0.36 pF
-    lappend lines "* tank kick"
-    lappend lines "ikick [node xdut/tp] [node xdut/tn] pulse(0 24u ${kick_ns}n 5p 5p 10p 1)"
-
-    lappend lines $dut_line
-    set saves [concat [tank_probes] [dict get $options -save]]
-    lappend lines ".save [join [lsort -unique $saves] { }]"
     return [join $lines \n]
 }
 
@@ -386,15 +409,29 @@ proc ::gablo::bench::tank_probes {} {
     list v([node xdut/tp]) v([node xdut/tn])
 }
 
-# Write a deck and open a session on it
-proc ::gablo::bench::open_session {bench body} {
+# The compiled model, which signoff loads through [spice] osdi
+proc ::gablo::bench::model_osdi {} {
+    variable root
+    file join $root build model gablo.osdi
+}
+
+# Write a deck and open a session on it. A model deck takes the corner's
+# header alone, with no transistor netlist.
+proc ::gablo::bench::open_session {bench body {kind stack}} {
     variable session_folder
     set folder [workdir $bench]
     set session_folder $folder
     set deck [file join $folder $bench.sp]
     set handle [open $deck w]
     puts $handle "* gablo $bench bench"
-    puts $handle [preamble]
+    if {$kind eq "model"} {
+        if {![file exists [model_osdi]]} {
+            error "[model_osdi] is missing: run make osdi first"
+        }
+        puts $handle [join [header] \n]
+    } else {
+        puts $handle [preamble]
+    }
     puts $handle $body
     puts $handle ".end"
     close $handle
