@@ -1,0 +1,366 @@
+#!/usr/bin/env tclsh
+# Model parameters at each corner from the tuning, noise and model bench runs
+
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require gablo::fit
+
+namespace eval ::modelfit {
+    variable corners {typical slow fast}
+    variable codes {0 1 2 3}
+    variable tunings {0.1 0.3 0.5 0.7 0.9 1.1}
+    # the tuning cubic is in vtune less this
+    variable centre 0.6
+    variable noise_name noise_nf_dsb_db
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+proc ::modelfit::slurp {path} {
+    if {![file isfile $path]} {
+        error "$path is missing"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc ::modelfit::finite {value} {
+    expr {[string is double -strict $value] && $value == $value && abs($value) <= 1.7976931348623157e308}
+}
+
+# Figures that a bench printed as "name = value", among its other lines.
+# Only the names asked for are read, and each must appear exactly once with
+# a finite number.
+proc ::modelfit::figures {path names} {
+    variable number
+    set text [slurp $path]
+    set found {}
+    set line 0
+    foreach row [split $text \n] {
+        incr line
+        if {![regexp {^\s*(\w+)\s*=} $row -> name] || $name ni $names} {
+            continue
+        }
+        if {![regexp "^\\s*\\w+\\s*=\\s*($number)\\s*\$" $row -> value] || ![finite $value]} {
+            error "$path line $line: $name has no plain number ($row)"
+        }
+        if {[dict exists $found $name]} {
+            error "$path line $line: $name appears twice"
+        }
+        dict set found $name $value
+    }
+    set missing [lmap name $names {expr {[dict exists $found $name] ? [continue] : $name}}]
+    if {[llength $missing]} {
+        error "$path: no [join $missing {, }]"
+    }
+    return $found
+}
+
+# Lines of "name value", as block.params and run.params hold them
+proc ::modelfit::params {path {numeric 1}} {
+    set found {}
+    set line 0
+    foreach row [split [slurp $path] \n] {
+        incr line
+        if {[string trim $row] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*([A-Za-z_]\w*)\s+(\S+)\s*$} $row -> name value]} {
+            error "$path line $line: not a line of name and value ($row)"
+        }
+        if {$numeric && ![finite $value]} {
+            error "$path line $line: $name is not a finite number ($value)"
+        }
+        if {[dict exists $found $name]} {
+            error "$path line $line: $name appears twice"
+        }
+        dict set found $name $value
+    }
+    if {[dict size $found] == 0} {
+        error "$path holds no parameters"
+    }
+    return $found
+}
+
+proc ::modelfit::point_name {code vtune} {
+    format f_c%d_v%s_ghz $code [string map {. p} [format %.2f $vtune]]
+}
+
+# The tuning bench's points of one corner: code -> list of {vtune hz}
+proc ::modelfit::tuning_points {log} {
+    variable codes
+    variable tunings
+    set names {}
+    foreach code $codes {
+        foreach vtune $tunings {
+            lappend names [point_name $code $vtune]
+        }
+    }
+    set figures [figures $log $names]
+    set points {}
+    foreach code $codes {
+        foreach vtune $tunings {
+            dict lappend points $code [list $vtune [expr {[dict get $figures [point_name $code $vtune]] * 1e9}]]
+        }
+    }
+    return $points
+}
+
+# Cubic of each code: code -> dict of coefficients, residuals, worst, points
+proc ::modelfit::tuning_fit {points} {
+    variable centre
+    set fits {}
+    dict for {code list} $points {
+        set xs [lmap point $list {expr {[lindex $point 0] - $centre}}]
+        set ys [lmap point $list {lindex $point 1}]
+        dict set fits $code [dict merge [gablo::fit::polynomial $xs $ys 3] [dict create points $list]]
+    }
+    return $fits
+}
+
+# Parameters that model/gablo.va declares, comments taken out
+proc ::modelfit::model_parameters {path} {
+    set text [slurp $path]
+    regsub -all {/\*.*?\*/} $text { } text
+    regsub -all -line {//.*$} $text {} text
+    set names {}
+    foreach {all body} [regexp -all -inline {\mparameter\s+(?:real|integer)\s+([^;]+);} $text] {
+        foreach {all name} [regexp -all -inline {(?:^|,)\s*([A-Za-z_]\w*)\s*=} $body] {
+            lappend names $name
+        }
+    }
+    if {[llength $names] == 0} {
+        error "$path declares no parameters"
+    }
+    return $names
+}
+
+# Everything read from the runs, corner by corner. Missing sources are
+# listed in the result, never filled in.
+proc ::modelfit::collect {tuning check model} {
+    variable corners
+    variable noise_name
+    set result [dict create corners {} sources {}]
+    set missing {}
+
+    # the tuning runs must come from one commit and netlist
+    set origin {}
+    foreach corner $corners {
+        set folder [file join $tuning spec tuning $corner]
+        set run [params [file join $folder run.params] 0]
+        foreach key {commit netlist} {
+            if {![dict exists $run $key]} {
+                error "[file join $folder run.params]: no $key"
+            }
+        }
+        set this [dict create commit [dict get $run commit] netlist [dict get $run netlist]]
+        if {$origin eq {}} {
+            set origin $this
+        } elseif {$this ne $origin} {
+            error "the tuning runs differ: [join [dict values $origin] {, }] at [lindex $corners 0] against [join [dict values $this] {, }] at $corner"
+        }
+        dict set result corners $corner fits [tuning_fit [tuning_points [file join $folder command.log]]]
+    }
+    dict set result origin $origin
+
+    # the parameters that the model needs beyond the tuning and noise
+    set needed {}
+    set known 0
+    if {[file isfile $model]} {
+        set known 1
+        foreach name [model_parameters $model] {
+            if {![regexp {^vco_c\d_k\d$} $name] && $name ne $noise_name} {
+                lappend needed $name
+            }
+        }
+    }
+    dict set result model_known $known
+
+    foreach corner $corners {
+        set values {}
+        set log [file join $check spec noise $corner command.log]
+        if {[file exists $log]} {
+            dict set values $noise_name [dict get [figures $log nf_dsb_db] nf_dsb_db]
+            dict set result sources noise 1
+        } else {
+            dict lappend missing $corner $noise_name
+        }
+
+        set path [file join $check spec model $corner block.params]
+        if {[file exists $path]} {
+            set block [params $path]
+            dict for {name value} $block {
+                if {[regexp {^vco_} $name] || $name eq $noise_name} {
+                    error "$path: $name comes from the tuning or noise runs, not from the block runs"
+                }
+                if {$known && $name ni $needed} {
+                    error "$path: $name is not a parameter of $model"
+                }
+            }
+            set values [dict merge $values $block]
+            dict set result sources model 1
+            if {!$known} {
+                set needed [lsort -unique [concat $needed [dict keys $block]]]
+            }
+        }
+        dict set result corners $corner block $values
+    }
+
+    # what no run gave, by corner
+    foreach corner $corners {
+        set values [dict get $result corners $corner block]
+        foreach name $needed {
+            if {![dict exists $values $name]} {
+                dict lappend missing $corner $name
+            }
+        }
+        if {![file exists [file join $check spec model $corner block.params]]} {
+            dict lappend missing $corner block.params
+        }
+    }
+    dict set result missing $missing
+    return $result
+}
+
+proc ::modelfit::number {value} {
+    format %.10g $value
+}
+
+# Comment lines naming the runs, shared by the library and the record
+proc ::modelfit::provenance {result tuning check comment} {
+    variable corners
+    set lines {}
+    set origin [dict get $result origin]
+    lappend lines "Tuning: signoff sim benches/records.toml tuning --corner [join $corners ,] --out $tuning"
+    set benches [lmap bench {model noise} {expr {[dict exists $result sources $bench] ? $bench : [continue]}}]
+    if {[llength $benches] && $comment eq "*"} {
+        lappend lines "Blocks: signoff sim signoff/gablo.toml $benches --corner [join $corners ,] --out $check"
+    }
+    lappend lines "Run: commit [dict get $origin commit], [dict get $origin netlist] netlist"
+    lmap line $lines {string cat "$comment " $line}
+}
+
+proc ::modelfit::write_lib {result path tuning check command model} {
+    variable corners
+    variable codes
+    set lines [list "* Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit"]
+    lappend lines "* Command: $command"
+    lappend lines {*}[provenance $result $tuning $check *]
+    set missing [dict get $result missing]
+    if {[dict size $missing]} {
+        set names [lsort -unique [concat {*}[dict values $missing]]]
+        if {![dict get $result model_known]} {
+            lappend lines "* Missing: $model is not there, so the block parameters that it needs are unknown"
+        }
+        foreach corner $corners {
+            if {[dict exists $missing $corner]} {
+                lappend lines "* Missing at $corner: [join [dict get $missing $corner] {, }]"
+            }
+        }
+    }
+    foreach corner $corners {
+        lappend lines "" ".lib $corner" ".model gablo_model gablo_va ("
+        set entries {}
+        dict for {code fit} [dict get $result corners $corner fits] {
+            foreach k {0 1 2 3} coefficient [dict get $fit coefficients] {
+                lappend entries "vco_c${code}_k$k=[number $coefficient]"
+            }
+        }
+        dict for {name value} [dict get $result corners $corner block] {
+            lappend entries "$name=[number $value]"
+        }
+        set last [expr {[llength $entries] - 1}]
+        set index 0
+        foreach entry $entries {
+            lappend lines "+ $entry[expr {$index == $last ? ")" : ""}]"
+            incr index
+        }
+        lappend lines ".endl $corner"
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+proc ::modelfit::write_record {result path tuning command} {
+    variable corners
+    variable centre
+    set lines [list "# LO tuning points and their cubic fit, written by model/fit.tcl (make model)"]
+    lappend lines "# Command: $command"
+    lappend lines {*}[provenance $result $tuning {} #]
+    lappend lines corner,code,vtune_v,f_ghz,fit_ghz
+    foreach corner $corners {
+        dict for {code fit} [dict get $result corners $corner fits] {
+            foreach point [dict get $fit points] {
+                lassign $point vtune hz
+                set model [gablo::fit::evaluate [dict get $fit coefficients] [expr {$vtune - $centre}]]
+                lappend lines [format %s,%d,%.2f,%.6f,%.6f $corner $code $vtune [expr {$hz / 1e9}] [expr {$model / 1e9}]]
+            }
+        }
+    }
+    set handle [open $path w]
+    puts $handle [join $lines \n]
+    close $handle
+}
+
+# Worst residual of each code's cubic, in MHz
+proc ::modelfit::report {result} {
+    variable corners
+    set lines {}
+    foreach corner $corners {
+        dict for {code fit} [dict get $result corners $corner fits] {
+            set worst [dict get $fit worst]
+            set at [lindex [dict get $fit points] [lsearch -exact -real [dict get $fit residuals] $worst] 0]
+            lappend lines [format "%-8s code %d  worst residual %+8.3f MHz at vtune %.2f V" $corner $code [expr {$worst / 1e6}] $at]
+        }
+    }
+    return $lines
+}
+
+proc ::modelfit::usage {} {
+    return "usage: tclsh model/fit.tcl ?-tuning DIR? ?-check DIR? ?-model FILE? ?-lib FILE? ?-records FILE? ?-partial?"
+}
+
+proc ::modelfit::main {argv} {
+    set options [dict create -tuning build/model/tuning -check build/model/check -model model/gablo.va \
+        -lib model/gablo_corners.lib -records doc/records/tuning.csv]
+    set partial 0
+    set rest $argv
+    while {[llength $rest]} {
+        set rest [lassign $rest option]
+        if {$option eq "-partial"} {
+            set partial 1
+        } elseif {[dict exists $options $option] && [llength $rest]} {
+            set rest [lassign $rest value]
+            dict set options $option $value
+        } else {
+            error [usage]
+        }
+    }
+    dict with options {}
+    set command [join [concat tclsh model/fit.tcl $argv] { }]
+
+    set result [collect ${-tuning} ${-check} ${-model}]
+    foreach line [report $result] {
+        puts $line
+    }
+    set missing [dict get $result missing]
+    if {[dict size $missing]} {
+        foreach corner [dict keys $missing] {
+            puts stderr "fit: missing at $corner: [join [dict get $missing $corner] {, }]"
+        }
+        if {!$partial} {
+            error "the model parameters are incomplete, so [set -lib] is left as it was (-partial writes what there is)"
+        }
+    }
+    write_lib $result ${-lib} ${-tuning} ${-check} $command ${-model}
+    write_record $result ${-records} ${-tuning} $command
+    puts "wrote ${-lib} and ${-records}"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::modelfit::main $argv} message]} {
+        puts stderr "fit: $message"
+        exit 1
+    }
+}
