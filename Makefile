@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle model
 
 netlist: $(NETLISTS)
 
@@ -68,6 +68,21 @@ crossings: netlist pex
 # The LO over 300 ns at the trimmed point, at each corner
 settle: netlist pex
 	signoff sim benches/records.toml settle --corner typical,slow,fast --out build/settle
+
+# Tuning sweep, block runs and noise at each corner on the extracted core,
+# then the fit into model/gablo_corners.lib and the model's gain error
+MODEL_DIR := build/model
+
+model: netlist pex
+	signoff sim benches/records.toml tuning --corner typical,slow,fast --out $(MODEL_DIR)/tuning
+	signoff sim signoff/gablo.toml model noise --corner typical,slow,fast --out $(MODEL_DIR)/check
+	tclsh model/fit.tcl -tuning $(MODEL_DIR)/tuning -check $(MODEL_DIR)/check \
+		-lib model/gablo_corners.lib -records doc/records/tuning.csv
+	@for corner in typical slow fast; do \
+		awk -v corner=$$corner '$$1 == "gain_error_db" && $$2 == "=" { print corner ": model.gain_error_db = " $$3; found = 1 } \
+			END { exit !found }' $(MODEL_DIR)/check/spec/model/$$corner/command.log || \
+		{ echo "no gain_error_db in the model bench's log at $$corner"; exit 1; }; \
+	done
 
 # The stack at one corner on the schematic: trim, conversion and start-up.
 # TEMP and VDD override the corner's own.
