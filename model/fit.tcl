@@ -163,19 +163,13 @@ proc ::modelfit::collect {tuning check model} {
     }
     dict set result origin $origin
 
-    # the parameters that the model needs beyond the tuning and noise
-    set needed {}
-    set known 0
+    # Block parameters are what the model bench writes, the same names at
+    # every corner. The model's other parameters keep their defaults.
+    set declared {}
     if {[file isfile $model]} {
-        set known 1
-        foreach name [model_parameters $model] {
-            if {![regexp {^vco_c\d_k\d$} $name] && $name ne $noise_name} {
-                lappend needed $name
-            }
-        }
+        set declared [model_parameters $model]
     }
-    dict set result model_known $known
-
+    set needed {}
     foreach corner $corners {
         set values {}
         set log [file join $check spec noise $corner command.log]
@@ -190,32 +184,31 @@ proc ::modelfit::collect {tuning check model} {
         if {[file exists $path]} {
             set block [params $path]
             dict for {name value} $block {
-                if {[regexp {^vco_} $name] || $name eq $noise_name} {
+                if {[regexp {^vco_c\d_k\d$} $name] || $name eq $noise_name} {
                     error "$path: $name comes from the tuning or noise runs, not from the block runs"
                 }
-                if {$known && $name ni $needed} {
+                if {[llength $declared] && $name ni $declared} {
                     error "$path: $name is not a parameter of $model"
                 }
             }
             set values [dict merge $values $block]
+            set needed [lsort -unique [concat $needed [dict keys $block]]]
             dict set result sources model 1
-            if {!$known} {
-                set needed [lsort -unique [concat $needed [dict keys $block]]]
-            }
+        } else {
+            dict lappend missing $corner block.params
         }
         dict set result corners $corner block $values
     }
 
-    # what no run gave, by corner
+    # a name that the block runs gave at one corner and not at another
     foreach corner $corners {
-        set values [dict get $result corners $corner block]
+        if {![file exists [file join $check spec model $corner block.params]]} {
+            continue
+        }
         foreach name $needed {
-            if {![dict exists $values $name]} {
+            if {![dict exists $result corners $corner block $name]} {
                 dict lappend missing $corner $name
             }
-        }
-        if {![file exists [file join $check spec model $corner block.params]]} {
-            dict lappend missing $corner block.params
         }
     }
     dict set result missing $missing
@@ -240,22 +233,18 @@ proc ::modelfit::provenance {result tuning check comment} {
     lmap line $lines {string cat "$comment " $line}
 }
 
-proc ::modelfit::write_lib {result path tuning check command model} {
+proc ::modelfit::write_lib {result path tuning check command} {
     variable corners
-    variable codes
     set lines [list "* Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit"]
     lappend lines "* Command: $command"
     lappend lines {*}[provenance $result $tuning $check *]
     set missing [dict get $result missing]
-    if {[dict size $missing]} {
-        set names [lsort -unique [concat {*}[dict values $missing]]]
-        if {![dict get $result model_known]} {
-            lappend lines "* Missing: $model is not there, so the block parameters that it needs are unknown"
-        }
-        foreach corner $corners {
-            if {[dict exists $missing $corner]} {
-                lappend lines "* Missing at $corner: [join [dict get $missing $corner] {, }]"
-            }
+    foreach corner $corners {
+        if {[dict exists $missing $corner]} {
+            set names [lmap name [dict get $missing $corner] {
+                expr {$name eq "block.params" ? "the model bench's block parameters (block.params)" : $name}
+            }]
+            lappend lines "* Missing at $corner: [join $names {, }]"
         }
     }
     foreach corner $corners {
@@ -353,7 +342,7 @@ proc ::modelfit::main {argv} {
             error "the model parameters are incomplete, so [set -lib] is left as it was (-partial writes what there is)"
         }
     }
-    write_lib $result ${-lib} ${-tuning} ${-check} $command ${-model}
+    write_lib $result ${-lib} ${-tuning} ${-check} $command
     write_record $result ${-records} ${-tuning} $command
     puts "wrote ${-lib} and ${-records}"
 }

@@ -3,10 +3,9 @@
 * Tuning: signoff sim benches/records.toml tuning --corner typical,slow,fast --out build/model/tuning
 * Blocks: signoff sim signoff/gablo.toml noise --corner typical,slow,fast --out build/model/check
 * Run: commit 76fec3ede6657db7c4508193813c5925c820018f, extracted netlist
-* Missing: model/gablo.va is not there, so the block parameters that it needs are unknown
-* Missing at typical: block.params
-* Missing at slow: block.params
-* Missing at fast: block.params
+* Missing at typical: the model bench's block parameters (block.params)
+* Missing at slow: the model bench's block parameters (block.params)
+* Missing at fast: the model bench's block parameters (block.params)
 
 .lib typical
 .model gablo_model gablo_va (

@@ -130,7 +130,7 @@ test modelfit-1.2 {library sections hold the tuning, noise and block parameters}
     set lib [file join $root gablo_corners.lib]
 } -body {
     set result [modeltest::collect $root]
-    ::modelfit::write_lib $result $lib [file join $root tuning] [file join $root check] "tclsh model/fit.tcl" model/gablo.va
+    ::modelfit::write_lib $result $lib [file join $root tuning] [file join $root check] "tclsh model/fit.tcl"
     set slow [modeltest::section $lib slow]
     list [dict size $slow] [dict get $slow vco_c2_k0] [dict get $slow vco_c3_k3] [dict get $slow noise_nf_dsb_db] \
         [dict get $slow gm_s] [dict get $slow a3_per_v2] [dict get [modeltest::section $lib fast] noise_nf_dsb_db]
@@ -143,7 +143,7 @@ test modelfit-1.3 {library layout} -setup {
     set lib [file join $root gablo_corners.lib]
 } -body {
     set result [modeltest::collect $root]
-    ::modelfit::write_lib $result $lib [file join $root tuning] [file join $root check] "tclsh model/fit.tcl" model/gablo.va
+    ::modelfit::write_lib $result $lib [file join $root tuning] [file join $root check] "tclsh model/fit.tcl"
     set lines [split [::modelfit::slurp $lib] \n]
     set starts [lsearch -all -inline -regexp $lines {^\.(lib|endl) }]
     set model [lsearch -all -inline -exact $lines {.model gablo_model gablo_va (}]
@@ -243,25 +243,43 @@ test modelfit-2.6 {a NaN figure fails} -setup {
 
 # Block parameters
 
-test modelfit-3.1 {without block runs the missing parameters are named} -setup {
+test modelfit-3.1 {without block runs the missing block.params are named} -setup {
     set root [modeltest::tree -block 0]
 } -body {
     dict get [modeltest::collect $root] missing
 } -cleanup {
     file delete -force $root
-} -result {typical {gm_s overlap load_ohm buffer_gain a3_per_v2 block.params} slow {gm_s overlap load_ohm buffer_gain a3_per_v2 block.params} fast {gm_s overlap load_ohm buffer_gain a3_per_v2 block.params}}
+} -result {typical block.params slow block.params fast block.params}
 
-test modelfit-3.2 {without the model or block runs the library says so} -setup {
+test modelfit-3.2 {without block runs the library says what is missing} -setup {
     set root [modeltest::tree -block 0]
     set lib [file join $root gablo_corners.lib]
 } -body {
     set result [modeltest::collect $root [file join $root no_model.va]]
-    ::modelfit::write_lib $result $lib [file join $root tuning] [file join $root check] "tclsh model/fit.tcl" no_model.va
-    list [dict get $result missing] [lsearch -all -inline -glob [split [::modelfit::slurp $lib] \n] {\* Missing*}] \
+    ::modelfit::write_lib $result $lib [file join $root tuning] [file join $root check] "tclsh model/fit.tcl"
+    list [lsearch -all -inline -glob [split [::modelfit::slurp $lib] \n] {\* Missing*}] \
         [dict size [modeltest::section $lib typical]]
 } -cleanup {
     file delete -force $root
-} -result {{typical block.params slow block.params fast block.params} {{* Missing: no_model.va is not there, so the block parameters that it needs are unknown} {* Missing at typical: block.params} {* Missing at slow: block.params} {* Missing at fast: block.params}} 17}
+} -result {{{* Missing at typical: the model bench's block parameters (block.params)} {* Missing at slow: the model bench's block parameters (block.params)} {* Missing at fast: the model bench's block parameters (block.params)}} 17}
+
+test modelfit-3.9 {a block parameter given at other corners but not at one is named} -setup {
+    set root [modeltest::tree -edit {check/spec/model/slow/block.params "buffer_gain 0.803\n" ""}]
+} -body {
+    dict get [modeltest::collect $root] missing
+} -cleanup {
+    file delete -force $root
+} -result {slow buffer_gain}
+
+test modelfit-3.10 {the model's own parameters need no block run} -setup {
+    set root [modeltest::tree -edit {check/spec/model/typical/block.params "a3_per_v2 -0.315\n" "" \
+        check/spec/model/slow/block.params "a3_per_v2 -0.315\n" "" check/spec/model/fast/block.params "a3_per_v2 -0.315\n" ""}]
+} -body {
+    set result [modeltest::collect $root]
+    list [dict get $result missing] [dict exists $result corners fast block a3_per_v2]
+} -cleanup {
+    file delete -force $root
+} -result {{} 0}
 
 test modelfit-3.3 {a parameter the model lacks fails} -setup {
     set root [modeltest::tree -edit {check/spec/model/slow/block.params "overlap " "overlap_factor "}]
@@ -319,7 +337,7 @@ test modelfit-4.1 {incomplete parameters write nothing without -partial} -setup 
         [string match {the model parameters are incomplete*} $message] [file exists $lib] [file exists $csv]
 } -cleanup {
     file delete -force $root
-} -match glob -output {typical  code 0*} -errorOutput {fit: missing at typical: gm_s*} -result {1 1 0 0}
+} -match glob -output {typical  code 0*} -errorOutput {fit: missing at typical: block.params*} -result {1 1 0 0}
 
 test modelfit-4.2 {complete parameters are written} -setup {
     set root [modeltest::tree]
