@@ -11,23 +11,32 @@ module gablo_va(rfp, rfn, ifp, ifn, ibias, vtune, b0, b1, vlo, vdd, vss);
     // branch current (in mA) and its capacitor voltage
     electrical lox, loy, rfi, rfc;
 
-    // VCO tuning curves: a cubic in (vtune - vco_vmid) for each bank code
+    // VCO tuning curves: a fifth-degree polynomial in (vtune - vco_vmid) for
+    // each bank code
     parameter real vco_c0_k0 = 8.6e9;
     parameter real vco_c0_k1 = 4.0e8;
     parameter real vco_c0_k2 = 0.0;
     parameter real vco_c0_k3 = 0.0;
+    parameter real vco_c0_k4 = 0.0;
+    parameter real vco_c0_k5 = 0.0;
     parameter real vco_c1_k0 = 8.2e9;
     parameter real vco_c1_k1 = 4.0e8;
     parameter real vco_c1_k2 = 0.0;
     parameter real vco_c1_k3 = 0.0;
+    parameter real vco_c1_k4 = 0.0;
+    parameter real vco_c1_k5 = 0.0;
     parameter real vco_c2_k0 = 7.9e9;
     parameter real vco_c2_k1 = 4.0e8;
     parameter real vco_c2_k2 = 0.0;
     parameter real vco_c2_k3 = 0.0;
+    parameter real vco_c2_k4 = 0.0;
+    parameter real vco_c2_k5 = 0.0;
     parameter real vco_c3_k0 = 7.6e9;
     parameter real vco_c3_k1 = 4.0e8;
     parameter real vco_c3_k2 = 0.0;
     parameter real vco_c3_k3 = 0.0;
+    parameter real vco_c3_k4 = 0.0;
+    parameter real vco_c3_k5 = 0.0;
     parameter real vco_vmid = 0.6;
     parameter real vco_vtune_min = 0.1;
     parameter real vco_vtune_max = 1.1;
@@ -64,13 +73,17 @@ module gablo_va(rfp, rfn, ifp, ifn, ibias, vtune, b0, b1, vlo, vdd, vss);
         code = (V(b0, vss) > vco_bank_threshold ? 1 : 0) + (V(b1, vss) > vco_bank_threshold ? 2 : 0);
         x = min(max(V(vtune, vss), vco_vtune_min), vco_vtune_max) - vco_vmid;
         if (code == 0)
-            f = vco_c0_k0 + x * (vco_c0_k1 + x * (vco_c0_k2 + x * vco_c0_k3));
+            f = vco_c0_k0 + x * (vco_c0_k1 + x * (vco_c0_k2 + x * (vco_c0_k3
+                + x * (vco_c0_k4 + x * vco_c0_k5))));
         else if (code == 1)
-            f = vco_c1_k0 + x * (vco_c1_k1 + x * (vco_c1_k2 + x * vco_c1_k3));
+            f = vco_c1_k0 + x * (vco_c1_k1 + x * (vco_c1_k2 + x * (vco_c1_k3
+                + x * (vco_c1_k4 + x * vco_c1_k5))));
         else if (code == 2)
-            f = vco_c2_k0 + x * (vco_c2_k1 + x * (vco_c2_k2 + x * vco_c2_k3));
+            f = vco_c2_k0 + x * (vco_c2_k1 + x * (vco_c2_k2 + x * (vco_c2_k3
+                + x * (vco_c2_k4 + x * vco_c2_k5))));
         else
-            f = vco_c3_k0 + x * (vco_c3_k1 + x * (vco_c3_k2 + x * vco_c3_k3));
+            f = vco_c3_k0 + x * (vco_c3_k1 + x * (vco_c3_k2 + x * (vco_c3_k3
+                + x * (vco_c3_k4 + x * vco_c3_k5))));
         w = 2 * `M_PI * f;
 
         // LO: d(lox + j loy)/dt = (j w + vco_growth (1 - r^2)) (lox + j loy).
