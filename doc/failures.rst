@@ -293,3 +293,65 @@ limit and a resize would only move the solver's wander. The start point is
 the fix. From code 3 at vtune 0.587 V (7.99 GHz at this crossing) the trim
 closed in five runs, conv, noise and s11 read -0.22, -0.22 and -0.30 MHz,
 and every row at the crossing was met.
+
+Model gain with the published load equation
+-------------------------------------------
+
+The first form of the model took the split-pair load as the DC term of the
+published trapezoid (Ho and Saavedra, Section II, equations (2) and (5)):
+R_max less 2 tau_r / T_LO of its step down to 1 / (2 gm_dc). The model bench
+on the extracted core at typical gives R_max = 386 ohm, 1 / (2 gm_dc) =
+114 ohm and tau_r = 30 ps, so that term is 254 ohm, and the plain mean of
+the load over the cycle is 181 ohm. With the bench's other factors
+(Gm 56.3 mS, switching 0.625, buffer 0.743 loaded) those loads put the gain
+at 16.4 and 13.5 dB against the transistors' 11.06 dB, an error of 2.4 to
+5.4 dB. These two gains were computed from the printed factors; the model
+itself was not run with them.
+
+Our split pairs swing about 0.7 V, well past their threshold, so the load
+peaks where the tank crosses zero and both pairs are nearly off, and it is
+least at the peaks of the swing. In the published Fig. 8 the peak sits at
+a swing of V_TH instead. The quad changes sides at the zero crossing, so
+the commutated IF current barely sees the peak. The model now weights the
+load by the quad's steering over the cycle (the fundamental of R(t) s(t)
+over that of s(t)), which gives 133 ohm at typical. The model then reads
+0.26 to 0.53 dB below the transistors at the three corners (model bench,
+extracted core, before the final tuning fit). The published terms are still
+printed beside it.
+
+IIP3 stretch: three attempts
+----------------------------
+
+The stretch row asks for -10 dBm and the extracted core gives -16.78 dBm
+(iip3 bench, tones 8.30 and 8.32 GHz at -30 dBm, CI at commit 63379a1).
+The model bench's two-tone run (8.30 and 8.40 GHz at -30 dBm) refers the
+third-order products to the input at four points along the chain. At
+typical they are -10.9 dBm at the current into the quad, -19.3 dBm at the
+current out of it, -19.4 dBm at the IF nodes and -19.7 dBm at the output.
+The transconductor is therefore not the limit. The products appear where
+the quad's IF current enters the split pairs, whose current is also the
+oscillator's bias, so the IF swing modulates the LO amplitude and the
+switching at the tones' beat. The intercept then moves with the split
+pairs' share of the current and with the gain ahead of them.
+
+Each attempt was run on the extracted core at typical, from commit f86f644.
+
+1. Bleed pair M7 and M8 from 40 to 32 um, so the quad and the oscillator
+   carry about 40% more current. The LO at the trim's first point moved by
+   1.37 MHz between 14 to 18 ns and 18 to 22 ns, over the 1 MHz limit, so
+   conv, iip3 and model could not trim, and lo_trim, conversion_gain and
+   power went unmeasured.
+2. Degeneration Ls from 0.15 to 0.22 nH (series resistance left at
+   0.754 ohm). IIP3 rose to -15.85 dBm and the gain fell to 9.27 dB
+   (transistors, model bench). S11 improved to -30.8, -21.8 and -15.8 dB.
+   The gain at slow and fast was not run. The fast corner's gain would
+   likely land near 8.7 dB against its 8 dB limit, for 0.9 dB of IIP3.
+3. Bleed pair at 36 um, about 20% more current. IIP3 rose to -14.26 dBm,
+   but the LO at the trim's first point moved by 1.007 MHz, so conv and
+   model could not trim and their rows went unmeasured.
+
+Reaching -10 dBm needs about 7 dB more. Trading gain for it costs about
+2 dB of gain for each dB (attempt 2), against 2.5 dB of gain margin at
+fast. Raising the oscillator's current trades with the LO settling that
+the trim and every conversion row need (attempts 1 and 3). The design is
+kept as it was, and the row stays on the pending list with its -16.78 dBm.
