@@ -30,6 +30,24 @@ only what sets the LO swing. Our gain budget is equation (4) of the paper,
 with Gm taken as the RF current into the quad's sources so that the loss at
 cp and cn is inside it.
 
+The gain equation
+-----------------
+
+Equation (5) of the paper takes the split pairs' load as the DC term of a
+trapezoid that is least (1 / (2 gm_dc)) where the tank crosses zero and
+greatest (R_max) at a swing of V_TH. Our pairs swing about 0.7 V, well past
+their threshold, and the load behaves the other way round. It peaks near
+386 ohm at the zero crossing, where both pairs are nearly off, and falls to
+about 95 ohm at the peaks of the swing (model bench, extracted core,
+typical). The trapezoid's DC term is 254 ohm, which would put the gain
+5.4 dB above the transistors'. The quad changes sides at the zero crossing,
+so the commutated IF current barely sees the peak. Our model therefore
+weights the load by the quad's steering over the LO cycle, which gives
+133 ohm, and keeps equation (4)'s switching factor with the overlap taken
+from the LO at the quad gates. The model bench prints both forms. The
+datasheet's model section and the design failures ("Model gain with the
+published load equation") give the figures at each corner.
+
 What changed
 ------------
 
@@ -214,4 +232,10 @@ least measured over the band. The published 12 mW leaves out the output
 buffers, while ours includes the IF buffer, the bias and the current that
 vlo supplies. The published LO runs above the RF and ours below it, so the
 two tuning ranges serve the same RF band from opposite sides. Our IIP3 misses its -10 dBm stretch row by 6.8 dB and sits
-8.5 dB below the published figure.
+8.5 dB below the published figure. The model bench refers the third-order
+products to the input along the chain: -10.9 dBm at the transconductor's
+output and -19.3 dBm at the quad's, at typical, so the limit is where the
+quad's IF current enters the split pairs and modulates the oscillator. The
+published design runs its pairs with a smaller swing and a larger share of
+the current, which suits linearity, while ours is set for start-up and
+gain at the slow and hot corners.
