@@ -236,6 +236,5 @@ two tuning ranges serve the same RF band from opposite sides. Our IIP3 misses it
 products to the input along the chain: -10.9 dBm at the transconductor's
 output and -19.3 dBm at the quad's, at typical, so the limit is where the
 quad's IF current enters the split pairs and modulates the oscillator. The
-published design runs its pairs with a smaller swing and a larger share of
-the current, which suits linearity, while ours is set for start-up and
-gain at the slow and hot corners.
+published design aims its LO swing at V_TH (Section II), where its load
+is greatest, while ours swings well past it.
