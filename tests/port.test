@@ -80,12 +80,26 @@ test rows-1.2 {the rows of a configuration: corners, samples at typical, benches
         [dict get $config rows leak samples] [dict keys [dict get $config benches]]
 } -result {cases tests/cases/rows_limits.toml {typical slow} typical typical 2 {conv leak}}
 
-test rows-1.3 {the project's own configuration reads, with the model bench absent} -body {
+test rows-1.3 {the project's own configuration reads, with the model bench configured} -body {
     set config [::rows::configuration [file join $porttest::root signoff gablo.toml] $porttest::root]
     list [dict size [dict get $config rows]] [dict get $config rows lo_leakage samples] \
         [dict get $config rows lo_leakage corners] [dict get $config rows startup corners] \
         [dict exists $config benches model] [dict get $config drawn gablo_core]
-} -result {17 10 typical {typical slow fast} 0 1}
+} -result {17 10 typical {typical slow fast} 1 1}
+
+test rows-1.7 {the table beside the record has a line a row and a column a corner} -setup {
+    set out [file join [temporaryDirectory] rows-[pid].csv]
+} -body {
+    porttest::run -config tests/cases/rows_config.toml -pending tests/cases/rows_pending \
+        -values tests/cases/rows_good.csv -run "cases, extracted core" -out $out
+    set handle [open [file rootname $out].rst]
+    set text [read $handle]
+    close $handle
+    list [string match "Figures from cases, extracted core, written by ``tclsh tools/rows.tcl *``.*" $text] \
+        [regexp -all -line {^   \* - } $text] [regexp -all -line {^     - } $text]
+} -cleanup {
+    file delete $out [file rootname $out].rst
+} -result {1 5 15}
 
 test rows-1.4 {the script writes '#' lines, the header and the rows} -setup {
     set out [file join [temporaryDirectory] rows-[pid].csv]
@@ -99,7 +113,7 @@ test rows-1.4 {the script writes '#' lines, the header and the rows} -setup {
     list $status $output [lrange [dict get $record comments] 1 end] [lindex $lines 5] [lindex $lines 6] \
         [llength [dict get $record lines]]
 } -cleanup {
-    file delete $out
+    file delete $out [file rootname $out].rst
 } -match glob -result [list 0 "rows: 7 lines in *, 2 not built" \
     {{generator: tools/rows.tcl} {command: tclsh tools/rows.tcl -config tests/cases/rows_config.toml -pending tests/cases/rows_pending -values tests/cases/rows_good.csv -run "cases, extracted core" -out *} {values: tests/cases/rows_good.csv} {run: cases, extracted core}} \
     row,corner,value,unit,source gain,typical,11.063,dB,extracted 7]

@@ -187,7 +187,9 @@ proc ::rows::configuration {path {root .}} {
             }
         }
         dict set rows $row [dict create figure [dict get $spec figure] unit [dict get $spec unit] \
-            corners $places samples $samples bench [lindex [split [dict get $spec figure] .] 0]]
+            corners $places samples $samples bench [lindex [split [dict get $spec figure] .] 0] \
+            about [Get $spec about $row] min [Get $spec min] max [Get $spec max] \
+            stretch [Get $spec stretch false]]
     }
 
     set benches {}
@@ -386,6 +388,53 @@ proc ::rows::format_record {lines comments} {
     return $text
 }
 
+# The record as an RST table for the datasheet: a row a line, a column a
+# corner, the worst sample where a row has mismatch samples
+proc ::rows::format_table {lines config run command} {
+    set corners [dict get $config corners]
+    set text "Figures from $run, written by ``$command``.\n\n"
+    append text ".. list-table::\n   :header-rows: 1\n\n   * - Row\n     - Limit\n"
+    foreach corner $corners {
+        append text "     - [string totitle $corner]\n"
+    }
+    dict for {row spec} [dict get $config rows] {
+        set unit [dict get $spec unit]
+        set bounds {}
+        if {[dict get $spec min] ne ""} {
+            lappend bounds "at least [dict get $spec min]"
+        }
+        if {[dict get $spec max] ne ""} {
+            lappend bounds "at most [dict get $spec max]"
+        }
+        set limit "[join $bounds {, }] $unit"
+        if {[dict get $spec stretch] eq "true"} {
+            append limit " (stretch)"
+        }
+        append text "   * - [dict get $spec about]\n     - $limit\n"
+        foreach corner $corners {
+            set values {}
+            foreach line $lines {
+                lassign $line name place value
+                if {$name eq $row && [lindex $place 0] eq $corner} {
+                    lappend values $value
+                }
+            }
+            if {![llength $values]} {
+                set cell ""
+            } elseif {"not built" in $values} {
+                set cell "not built"
+            } elseif {[llength $values] > 1} {
+                set worst [expr {[dict get $spec max] ne "" ? [tcl::mathfunc::max {*}$values] : [tcl::mathfunc::min {*}$values]}]
+                set cell "$worst (worst of [llength $values])"
+            } else {
+                set cell [lindex $values 0]
+            }
+            append text "     - $cell\n"
+        }
+    }
+    return $text
+}
+
 # The record as a header (its '#' lines without the mark) and a list of
 # dicts, one a line, for the tools that read it back
 proc ::rows::read_record {path} {
@@ -468,6 +517,10 @@ proc ::rows::main {arguments} {
     puts -nonewline $handle [format_record $lines $comments]
     close $handle
     file rename -force $partial ${-out}
+    set table [file rootname ${-out}].rst
+    set handle [open $table w]
+    puts -nonewline $handle [format_table $lines $config ${-run} $command]
+    close $handle
 
     set absent [llength [lsearch -all -index 2 $lines "not built"]]
     puts "rows: [llength $lines] lines in ${-out}, $absent not built"
