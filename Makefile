@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle records plots
 
 netlist: $(NETLISTS)
 
@@ -103,6 +103,17 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym xschemrc
 		inside && /^\**\.ends/ { ended = 1 } \
 		END { exit !(found && devices && ended) }' $@ || \
 		{ echo "netlist of $* is missing or empty, see $(NETLIST_DIR)/$*.log"; rm -f $@; exit 1; }
+
+# S11 from 7.0 to 9.6 GHz and the start-up envelope on the extracted core at
+# each corner, written to doc/records with the commit that they ran at
+records: netlist pex
+	tclsh tools/records.tcl run build/records doc/records
+
+# The datasheet's plots from doc/records. A missing record fails the target,
+# and PLOTS can name fewer (plot_s11 plot_startup).
+PLOTS ?=
+plots:
+	tclsh tools/plots.tcl doc/records doc $(PLOTS)
 
 clean:
 	rm -rf build
