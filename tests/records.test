@@ -20,7 +20,7 @@ proc ::recordstest::fake {name {kind extracted}} {
     foreach corner {typical slow fast} {
         set folder [file join $out spec s11_band $corner]
         file mkdir $folder
-        set lines {"run1_lo_ghz = 8.00077"}
+        set lines [list "run1_lo_ghz = 8.00077" "lo_raised_ghz = [expr {8.15 + 0.01 * $c}]"]
         set k 0
         foreach frequency $::records::frequencies {
             set label [string map {. p} $frequency]
@@ -67,9 +67,9 @@ proc ::recordstest::lines {path} {
 # Figures to rows
 
 test s11-1.1 {every corner and frequency, with each figure in its column} -body {
-    set rows [::records::s11_rows [recordstest::fake good]]
-    list [llength $rows] [lindex $rows 0] [lindex $rows 13] [lindex $rows 15]
-} -result {42 typical,7.0,-10,80,-7 typical,9.6,-23,93,6 slow,7.2,-31,81,-6}
+    lassign [::records::s11_rows [recordstest::fake good]] rows raised
+    list [llength $rows] [lindex $rows 0] [lindex $rows 13] [lindex $rows 15] $raised
+} -result {42 typical,7.0,-10,80,-7 typical,9.6,-23,93,6 slow,7.2,-31,81,-6 {typical 8.15 slow 8.16 fast 8.17}}
 
 test s11-1.2 {a missing figure fails and is named} -body {
     set out [recordstest::fake missing]
@@ -115,7 +115,7 @@ test write-1.1 {both records, with their notes and headers} -body {
     set startup [recordstest::lines [file join $records startup.csv]]
     list [lrange $s11 0 5] [llength $s11] [lindex $startup 3] [lindex $startup 4] \
         [expr {[llength $startup] - 5 <= 3 * $::records::points}] [lindex $startup end]
-} -result {{{# Made by tools/records.tcl from the s11_band bench} {# Command: signoff sim benches/records.toml s11_band envelope} {# Run: commit abc1234, extracted core} {# Differential S11 against 100 ohm, tones at -50 dBm, LO at the trim start point} {# At 8.0 GHz the tone's own image about the LO falls in its DFT bin} corner,f_ghz,s11_db,zin_re_ohm,zin_im_ohm} 48 {# Tank envelope from the enable edge at the trimmed point, start-up typical 5.50 ns, slow 6.50 ns, fast 7.50 ns} corner,time_ns,envelope_v 1 fast,34.9400,0.7}
+} -result {{{# Made by tools/records.tcl from the s11_band bench} {# Command: signoff sim benches/records.toml s11_band envelope} {# Run: commit abc1234, extracted core} {# Differential S11 against 100 ohm, tones at -50 dBm, LO at the trim start point} {# At 8.0 GHz the LO is raised to 8.150 GHz (typical), 8.160 GHz (slow), 8.170 GHz (fast)} corner,f_ghz,s11_db,zin_re_ohm,zin_im_ohm} 48 {# Tank envelope from the enable edge at the trimmed point, start-up typical 5.50 ns, slow 6.50 ns, fast 7.50 ns} corner,time_ns,envelope_v 1 fast,34.9400,0.7}
 
 test write-1.2 {runs on the schematic and on the extracted core do not mix} -body {
     set out [recordstest::fake mixed]

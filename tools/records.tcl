@@ -125,14 +125,16 @@ proc ::records::header {run kind bench} {
         "# Run: commit [dict get $run commit], $kind core"
 }
 
-# Rows of s11_band.csv
+# Rows of s11_band.csv, and the LO of the 8.0 GHz run at each corner
 proc ::records::s11_rows {out} {
     variable corners
     variable frequencies
     set rows {}
+    set raised {}
     foreach corner $corners {
         set path [file join [folder $out s11_band $corner] command.log]
         set figures [figures $path]
+        dict set raised $corner [figure $figures lo_raised_ghz $path]
         foreach frequency $frequencies {
             set label [string map {. p} $frequency]
             set values [lmap name [list s11_${label}_db zin_${label}_re_ohm zin_${label}_im_ohm] {
@@ -141,7 +143,7 @@ proc ::records::s11_rows {out} {
             lappend rows [join [list $corner $frequency {*}$values] ,]
         }
     }
-    return $rows
+    return [list $rows $raised]
 }
 
 # The largest peak in each of count equal bins of time, empty bins left out
@@ -199,13 +201,13 @@ proc ::records::write {out records} {
     set kind [same_kind $out]
 
     # both are read before either is written, so a bad run leaves no record
-    set s11 [s11_rows $out]
+    lassign [s11_rows $out] s11 raised
     lassign [startup_rows $out] startup times
 
     write_csv [file join $records s11_band.csv] [concat \
         [header $run $kind s11_band] \
         [list "# Differential S11 against 100 ohm, tones at -50 dBm, LO at the trim start point" \
-            "# At 8.0 GHz the tone's own image about the LO falls in its DFT bin"] \
+            "# At 8.0 GHz the LO is raised to [join [lmap {corner lo} $raised {format "%.3f GHz (%s)" $lo $corner}] {, }]"] \
         [list corner,f_ghz,s11_db,zin_re_ohm,zin_im_ohm] $s11]
     write_csv [file join $records startup.csv] [concat \
         [header $run $kind envelope] \
