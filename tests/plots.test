@@ -103,7 +103,7 @@ test script-1.1 {each corner's points sorted on frequency, with the limit over t
 EOD}} {{$s11_2 << EOD
 7.8 -15
 8.0 -16
-EOD}} {{set arrow from 7.8, -8 to 8.8, -8 nohead lw 1.5 dt 2 lc rgb "#444444"}} {{set title "Differential S11, LO running, extracted (typical, slow)" font ",10"}}}
+EOD}} {{set arrow from 7.8, -8 to 8.8, -8 nohead lw 1.5 dt 2 lc rgb "#444444"}} {{set title "Differential S11 with the LO running, extracted core at typical and slow" font ",10"}}}
 
 test script-1.2 {the notes become the footnote, quotes escaped} -body {
     set data [plotstest::s11 [plotstest::record notes.csv [list "# Made by \"a\" test" \

@@ -160,7 +160,16 @@ proc ::plots::frame {png title record} {
 }
 
 proc ::plots::title {what record corners} {
-    format "%s, %s (%s)" $what [join [netlists $record] " and "] [join $corners ", "]
+    set names [lmap name [netlists $record] {expr {$name eq "extracted" ? "extracted core" : $name}}]
+    format "%s, %s at %s" $what [Series $names] [Series $corners]
+}
+
+# a, b and c
+proc ::plots::Series {words} {
+    if {[llength $words] < 2} {
+        return [join $words]
+    }
+    return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
 # The plots
@@ -236,9 +245,9 @@ proc ::plots::plot_tuning {record png} {
 
 proc ::plots::plot_s11 {record png} {
     set corners [corners $record]
-    set text [frame $png [title "Differential S11, LO running" $record $corners] $record]
+    set text [frame $png [title "Differential S11 with the LO running" $record $corners] $record]
     append text "set xlabel \"RF (GHz)\"\nset ylabel \"S11 (dB)\"\n"
-    append text "set key bottom center horizontal font \",8\"\nset yrange \[*:0\]\n"
+    append text "set key top right horizontal font \",8\"\nset yrange \[*:0\]\nset autoscale xfix\n"
     append text "set object 1 rect from 7.8, graph 0 to 8.8, graph 1 fc rgb \"#eeeeee\" fs solid noborder behind\n"
     append text "set arrow from 7.8, -8 to 8.8, -8 nohead lw 1.5 dt 2 lc rgb \"#444444\"\n"
     append text "set label \"limit -8 dB\" at 8.3, -8 center offset 0,0.7 font \",7\"\n"
@@ -254,11 +263,11 @@ proc ::plots::plot_s11 {record png} {
 
 proc ::plots::plot_startup {record png} {
     set corners [corners $record]
-    set text [frame $png [title "Tank envelope from enable" $record $corners] $record]
+    set text [frame $png [title "Tank envelope after enable" $record $corners] $record]
     append text "set xlabel \"time from the enable edge (ns)\"\nset ylabel \"v(tp) - v(tn) envelope (V)\"\n"
-    append text "set key bottom right font \",8\"\nset yrange \[0:*\]\n"
+    append text "set key bottom right font \",8\"\nset yrange \[0:*\]\nset autoscale xfix\n"
     append text "set arrow from 15, graph 0 to 15, graph 1 nohead dt 2 lc rgb \"#888888\"\n"
-    append text "set label \"start-up limit 15 ns\" at 15, graph 0.5 offset 0.5,0 font \",7\"\n"
+    append text "set label \"start-up limit 15 ns\" at 15, graph 0.95 offset 0.5,0 font \",7\"\n"
     set series {}
     set index 0
     foreach corner $corners {
