@@ -1,0 +1,309 @@
+Gablo datasheet
+===============
+
+Gablo is a double-balanced self-oscillating downconverter for the 7.8 to
+8.8 GHz receiver of a wearable UWB ranging radio, on IHP SG13G2. It takes a
+differential RF input from a 100 ohm source and delivers a 300 MHz IF into
+2 kohm in parallel with 0.5 pF, with its own LO tuned from 7.5 to 8.5 GHz by
+a 2-bit bank and a varactor control. An npn13G2 transconductor, an sg13_lv
+switching quad and an LC oscillator share one DC current, and the
+oscillator's split cross-coupled pair is the quad's IF load. A PMOS bleed
+pair supplies most of the transconductor's current, and a source follower
+buffers the IF.
+
+::
+
+                              vdd
+                               |
+                 tank 1.1 nH, centre tap at vdd (lumped, Q 12)
+          tp o-----------------+-----------------o tn
+             |  varactors (vtune), bank (b0, b1), 0.13 pF fixed   |
+             |  pair A: M9, M10 -> ip      pair B: M11, M12 -> in |
+          ip o------+                                    +------o in ---> IF buffer ---> ifp, ifn
+                    |  quad M3..M6, gates from tp, tn    |
+                    |  through 0.22 pF, bias from vlo    |
+          cp o------+------ bleed M7, M8 from vdd -------+------o cn
+                    |                                    |
+                   Q1  npn13G2 x10                      Q2
+        rfp o-- Lg --o gp -||- base        base -||- gn o-- Lg --o rfn
+                       emitter ep -- Ls -- vss
+
+The drawn core (``gablo_core``) is everything but the inductors. The tank
+(1.1 nH differential, Q 12), Lg (1.35 nH) and Ls (0.15 nH, both Q 10) are
+lumped models in ``spice/gablo.spice``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Use
+   * - vdd, vss
+     - supply
+     - Rail, 1.52 to 1.68 V
+   * - rfp, rfn
+     - input
+     - RF, 7.8 to 8.8 GHz, from a 100 ohm differential source
+   * - ifp, ifn
+     - output
+     - IF, 300 MHz, into 2 kohm in parallel with 0.5 pF differential
+   * - ibias
+     - input
+     - Bias current, 100 uA drawn from vdd. Stepping it on enables the stack
+   * - vtune
+     - input
+     - Varactor control, 0.1 to 1.1 V. The LO rises with vtune
+   * - b0, b1
+     - input
+     - Bank code, static, 0 V or the 1.2 V logic level. Code 0 (b1 b0 = 00)
+       is the highest band
+   * - vlo
+     - input
+     - Static bias of the quad, varactor and buffer gates, 1.2 V. It draws
+       about 0.1 mA for the bias followers
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Typical
+     - Slow
+     - Fast
+   * - Process (MOS, resistors, capacitors, HBT)
+     - tt, typical
+     - ss, wcs
+     - ff, bcs
+   * - Supply (V)
+     - 1.60
+     - 1.52
+     - 1.68
+   * - Temperature (C)
+     - 27
+     - -10
+     - 70
+   * - Logic level at b0, b1 (V)
+     - 1.20
+     - 1.08
+     - 1.32
+
+The crossings of these corners (slow silicon hot, fast silicon at the low
+rail, and each process with the other extreme of the passives) are run
+outside CI by ``make crossings``. Every row was met there; the design
+review's crossing table gives the figures.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification at every corner, measured on the extracted
+core with its lumped inductors. Conversion gain is the differential IF
+amplitude over the differential RF amplitude at rfp and rfn, with an 8.3 GHz
+tone at -40 dBm and the LO trimmed to 8.0 GHz. The noise figure is an
+estimate from .noise and the switching gain, because ngspice has no
+periodic noise analysis. LO leakage is the worst of ten mismatch samples at
+typical.
+
+.. include:: records/rows.rst
+
+The lo bench of the same run also prints these figures, which have no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Supply current while disabled, rail and vlo (uA)
+     - 166
+     - 125
+     - 235
+   * - Of which from vlo (uA)
+     - 102
+     - 87
+     - 120
+   * - Q1 + Q2 at 90% of their current after enable (ns)
+     - 6.55
+     - 6.78
+     - 6.14
+   * - Largest gate-bulk and drain-bulk voltage of an lv device (V)
+     - 2.15
+     - 2.12
+     - 2.16
+   * - Largest gate-source voltage of an lv device (V)
+     - 1.22
+     - 1.29
+     - 1.34
+   * - Largest drain-source voltage of an lv device (V)
+     - 1.38
+     - 1.29
+     - 1.52
+
+Standby current
+~~~~~~~~~~~~~~~
+
+With ibias off the stack draws 125 to 235 uA from the rail and vlo
+together, against a 20 uA target. A keep-alive from vdd holds every npn
+lightly on so that no node floats and no Vce leaves its window at enable,
+and the varactor and bank bias followers draw about 0.1 mA from vlo whether
+the stack is enabled or not. The target is not met. It is on the pending
+list with its three attempts.
+
+Device voltages
+~~~~~~~~~~~~~~~
+
+Every npn keeps Vce between 0.44 and 1.36 V from before enable to steady
+state at every corner. No lv gate oxide sees more than 1.34 V while its
+channel is formed, and no lv drain-source voltage exceeds 1.52 V, which is
+inside the model's 1.6 V but over the 1.5 V of its header. The split pairs'
+drains and gates swing about 2.15 V above the substrate, over the 1.6 V
+that the kit's lv model parameters give for drain-bulk and gate-bulk. The
+tank nodes sit at vdd and swing above it, which the rail and the topology
+force.
+
+Start-up and tuning
+-------------------
+
+After ibias steps on, the bias settles in about 6.5 ns and the LO reaches
+90% of its final amplitude 6.6 to 7.0 ns after the edge at the worst bank
+code and vtune (limit 15 ns). The benches fire a 1 mV kick across the tank
+3 ns after the edge, so that start-up follows the circuit rather than the
+solver's noise. At the trimmed point the envelope settles to about 0.6 to
+0.8 V differential.
+
+.. image:: plot_startup.png
+
+The four bank codes split the 7.5 to 8.5 GHz band into overlapping
+sub-bands at every corner. The LO is trimmed to 8.0 GHz by code and vtune,
+and a receiver trims it to its own channel the same way. A step of the bank
+code on a running LO settles within 1 MHz in 1.4 to 23 ns (hop bench, not
+run in CI).
+
+.. image:: plot_tuning.png
+
+Input match
+-----------
+
+Differential S11 with the LO running, from 7.0 to 9.6 GHz:
+
+.. image:: plot_s11.png
+
+Conversion gain across the band
+-------------------------------
+
+.. image:: plot_gain_band.png
+
+The model
+---------
+
+``model/gablo.va`` is a Verilog-A model for OpenVAF with the same pins as
+``gablo``. It multiplies the RF input by a sine LO whose frequency is a
+fifth-degree polynomial in vtune for the bank code that b0 and b1 select,
+with the conversion gain built from its block factors, one cubic
+coefficient, an input-referred noise source, a series R, L and C at the RF
+port and a parallel R and C at the IF output. Build it and use it in a
+system deck as follows::
+
+    make osdi                       # build/model/gablo.osdi
+
+    .control
+    pre_osdi build/model/gablo.osdi
+    .endc
+    .lib model/gablo_corners.lib typical
+    Nmix rfp rfn ifp ifn ibias vtune b0 b1 vlo vdd vss gablo_model
+
+``model/gablo_corners.lib`` holds a section for each corner, written by
+``make model`` from the tuning sweep, the model bench and the noise bench
+at that corner. Its first lines name the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Block
+     - Meaning
+   * - vco_cC_k0 to vco_cC_k5
+     - oscillator
+     - LO tuning curve of bank code C, Hz per V^k in (vtune - 0.6 V)
+   * - gm_eff
+     - transconductor
+     - RF current into the quad's sources per volt at the RF port, with
+       the bleed and the quad attached and the LO running
+   * - gm_a3, quad_a3
+     - transconductor, quad
+     - Cubic coefficients referred to the RF port, from the two-tone
+       products at the transconductor's output and at the IF nodes
+   * - quad_switch
+     - quad
+     - Fundamental of the quad's steering over the LO cycle, from the LO at
+       its gates and its overdrive (2/pi for a hard switch)
+   * - load_r
+     - split pairs
+     - IF load per side, weighted by the steering over the LO cycle
+   * - buf_gain, buf_rout, buf_cout, buf_vcm
+     - buffer
+     - Open-circuit gain, output resistance and capacitance, and output
+       level
+   * - rf_rs, rf_ls, rf_cs
+     - RF port
+     - Series R, L and C fitted to the port's impedance at 7.8, 8.3 and
+       8.8 GHz
+   * - noise_nf_dsb_db
+     - whole stack
+     - DSB noise figure of the noise bench, set as a white input noise
+   * - supply_i, vlo_i, bias_r
+     - supplies
+     - Rail and vlo currents, and the ibias pin's resistance
+
+The model bench (``benches/model.tcl``, in CI at every corner) sets these
+parameters from block runs of the extracted core and then compares the
+model's conversion gain with the transistors' at the same tuning. The row
+holds the difference to 1 dB. The model is of the enabled, settled block.
+It does not show start-up or bias settling, its LO is not pulled by large
+inputs as the circuit's is, its noise is white and flat across the band,
+and its compression is one cubic that is flat beyond its peak. Use the
+transistor netlist for those.
+
+.. include:: records/model_check.rst
+
+Records
+-------
+
+The sweeps below are too long for CI. ``make band`` runs them on the model
+at each corner and checks at least three points of each against the
+extracted transistors. Failures are kept in the tables.
+
+.. include:: records/band_gain.rst
+
+.. include:: records/tuning_model.rst
+
+.. include:: records/iip3_model.rst
+
+.. include:: records/blocker.rst
+
+.. include:: records/band_check.rst
+
+Layout
+------
+
+The core is 185.85 by 124.02 um. It is symmetric about its vertical axis,
+with Q1 and Q2 mirrored, the quad in two common-centroid ABBA rows and the
+split pairs interleaved, so that each tank node sees the same capacitance.
+The tank ends are on TopMetal1 at the top edge, the RF pins at the bottom
+and the IF pins at the sides.
+
+.. image:: gablo_core_layout.png
+
+Port
+----
+
+Gablo ports the balanced VCO-loaded mixer of Ho and Saavedra ("A Low-Noise
+Self-Oscillating Mixer Using a Balanced VCO Load", IEEE Transactions on
+Circuits and Systems I, 2011) to IHP SG13G2. The port report says what
+changed and why, and ``make port`` prints it with our figures beside the
+published ones.
