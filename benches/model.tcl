@@ -58,9 +58,10 @@ set conductances {gm gmb gds}
 
 # Block run A: the stack at the trimmed point with the LO running and a
 # -40 dBm tone. It gives the current into the quad, the drive at its gates
-# and the split pairs' conductances over the LO cycle. Its IF output is the
-# transistors' figure and never sets a parameter.
-set probes [list v(rfp) v(rfn) v(ifp) v(ifn) v($gqp) v($gqn)]
+# and the split pairs' conductances over the LO cycle. The transistors'
+# conversion gain comes from a run of its own (run T), which sets no
+# parameter.
+set probes [list v(rfp) v(rfn) v($gqp) v($gqn)]
 foreach {side name} $quad {
     lappend probes $name
 }
@@ -69,7 +70,7 @@ foreach {side device} $pairs {
         lappend probes [::gablo::bench::probe $device $quantity]
     }
 }
-set body [::gablo::bench::stack -tones [list [list $rf $level]] -save $probes]
+set body [::gablo::bench::stack -tones [list [list $rf $level]] -save [concat $probes v(ifp) v(ifn)]]
 append body "\n* test currents for the AC runs\nitest $ip $in dc 0 ac 0\niout ifp ifn dc 0 ac 0"
 set chan [::gablo::bench::open_session model $body]
 set trimmed [::gablo::bench::trimmed $chan]
@@ -80,11 +81,21 @@ set time [dict get $waves time]
 set lo [dict get [::gablo::bench::lo_of $waves $start $stop] frequency]
 set if_frequency [expr {$rf - $lo}]
 set rf_periods [whole_periods $rf [expr {$stop - $start}]]
-set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
 set lo_periods [whole_periods $lo [expr {$stop - $start}]]
 set v_rf [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
-set v_if [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
-set transistors_db [db20 [expr {$v_if / $v_rf}]]
+
+# Run T: the transistors' conversion gain, measured as the conv bench does.
+# A second run in a session needs the reset of set_tuning, or its operating
+# point starts from the last solution (the tank came up at 29 V).
+::gablo::bench::set_tuning $chan $code $vtune
+set conversion [::gablo::bench::run $chan model_conv $stop {v(rfp) v(rfn) v(ifp) v(ifn)}]
+set conversion_time [dict get $conversion time]
+set conversion_lo [dict get [::gablo::bench::lo_of $conversion $start $stop] frequency]
+set conversion_if [expr {$rf - $conversion_lo}]
+set if_periods [whole_periods $conversion_if [expr {$stop - $start}]]
+set v_in [dict get [dft $conversion_time [difference $conversion v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
+set v_out [dict get [dft $conversion_time [difference $conversion v(ifp) v(ifn)] $conversion_if $stop $if_periods] amp]
+set transistors_db [db20 [expr {$v_out / $v_in}]]
 
 # transconductor: the RF current into the quad's sources, cp less cn
 proc quad_current {waves quad} {
@@ -334,5 +345,5 @@ say quad_sinc_switch [::gablo::model::sinc_switch $lo $t_both] %.4f
 # tuning
 say trim_code $code %d
 say trim_vtune $vtune %.4f
-say lo_ghz [expr {$lo / 1e9}] %.5f
-say model_lo_error_mhz [expr {($model_lo - $lo) / 1e6}] %.2f
+say lo_ghz [expr {$conversion_lo / 1e9}] %.5f
+say model_lo_error_mhz [expr {($model_lo - $conversion_lo) / 1e6}] %.2f
