@@ -198,6 +198,23 @@ Conversion gain across the band
 
 .. image:: plot_gain_band.png
 
+Linearity
+---------
+
+Two tones at 8.30 and 8.32 GHz and -30 dBm give an IIP3 of -16.78 dBm at
+typical on the extracted core, against the specification's stretch goal of
+-10 dBm. The model bench's two-tone run refers the third-order products to
+the input at four points of the chain. At typical the transconductor's
+output current alone would give -10.9 dBm, while the quad's output current
+gives -19.3 dBm (tones 100 MHz apart), so the limit is set where the quad's
+IF current enters the split pairs. That current is part of the
+oscillator's bias, so the IF swing modulates the LO amplitude and the
+switching at the tones' beat. Three attempts to raise the IIP3 are in the
+design failures. Each either lost the LO settling that every conversion
+row needs or traded about 2 dB of gain for each dB, so the design is kept
+and the stretch row stays unmet. Compression and blocking against level,
+on the model, are in the records below.
+
 The model
 ---------
 
