@@ -76,20 +76,22 @@ crossings: netlist pex osdi
 settle: netlist pex osdi
 	signoff sim benches/records.toml settle --corner typical,slow,fast --out build/settle
 
-# Tuning sweep, block runs and noise at each corner on the extracted core,
-# then the fit into model/gablo_corners.lib and the model's gain error
+# Tuning sweep at each corner on the extracted core, its polynomials alone
+# into model/gablo_corners.lib for the model and noise benches to read, then
+# the full fit and each corner's agreement with the transistors. Block runs
+# left from an earlier run are removed first, or the partial fit would put
+# their parameters beside the new tuning.
 MODEL_DIR := build/model
 
-model: netlist pex
-	signoff sim benches/records.toml tuning --corner typical,slow,fast --out $(MODEL_DIR)/tuning
-	signoff sim signoff/gablo.toml model noise --corner typical,slow,fast --out $(MODEL_DIR)/check
+model: netlist pex osdi
+	signoff sim -j 3 benches/records.toml tuning --corner typical,slow,fast --out $(MODEL_DIR)/tuning
+	rm -rf $(MODEL_DIR)/check
+	tclsh model/fit.tcl -tuning $(MODEL_DIR)/tuning -check $(MODEL_DIR)/check \
+		-lib model/gablo_corners.lib -records doc/records/tuning.csv -partial
+	signoff sim -j 3 signoff/gablo.toml model noise --corner typical,slow,fast --out $(MODEL_DIR)/check
 	tclsh model/fit.tcl -tuning $(MODEL_DIR)/tuning -check $(MODEL_DIR)/check \
 		-lib model/gablo_corners.lib -records doc/records/tuning.csv
-	@for corner in typical slow fast; do \
-		awk -v corner=$$corner '$$1 == "gain_error_db" && $$2 == "=" { print corner ": model.gain_error_db = " $$3; found = 1 } \
-			END { exit !found }' $(MODEL_DIR)/check/spec/model/$$corner/command.log || \
-		{ echo "no gain_error_db in the model bench's log at $$corner"; exit 1; }; \
-	done
+	tclsh model/fit.tcl -agreement -check $(MODEL_DIR)/check
 
 # The stack at one corner on the schematic: trim, conversion and start-up.
 # TEMP and VDD override the corner's own.

@@ -6,9 +6,10 @@ package require gablo::bench
 namespace import ::gablo::bench::say
 
 set codes {0 1 2 3}
-set tunings {0.1 0.3 0.5 0.7 0.9 1.1}
+set tunings {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
 
-# Commit and netlist of this run, for the records made from it
+# Commit, netlist and points of this run, for the fit and the records made
+# from it
 set folder [::gablo::bench::workdir tuning]
 set commit unknown
 if {![catch {exec git -C $::gablo::bench::root rev-parse HEAD} head]} {
@@ -20,6 +21,8 @@ if {![catch {exec git -C $::gablo::bench::root rev-parse HEAD} head]} {
 set handle [open [file join $folder run.params] w]
 puts $handle "commit $commit"
 puts $handle "netlist [::gablo::bench::netlist_kind]"
+puts $handle "codes [join $codes ,]"
+puts $handle "vtunes [join $tunings ,]"
 close $handle
 
 set chan [::gablo::bench::open_session tuning [::gablo::bench::stack]]

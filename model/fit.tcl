@@ -6,9 +6,8 @@ package require gablo::fit
 
 namespace eval ::modelfit {
     variable corners {typical slow fast}
-    variable codes {0 1 2 3}
-    variable tunings {0.1 0.3 0.5 0.7 0.9 1.1}
-    # the tuning cubic is in vtune less this
+    # the tuning polynomial is in vtune less the centre
+    variable degree 5
     variable centre 0.6
     variable noise_name noise_nf_dsb_db
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -86,36 +85,88 @@ proc ::modelfit::point_name {code vtune} {
     format f_c%d_v%s_ghz $code [string map {. p} [format %.2f $vtune]]
 }
 
-# The tuning bench's points of one corner: code -> list of {vtune hz}
-proc ::modelfit::tuning_points {log} {
-    variable codes
-    variable tunings
+# Codes and vtune points that a tuning run lists in its run.params, as
+# "codes 0,1,2,3" and "vtunes 0.1,0.2,...". The fit needs more points than
+# the polynomial has coefficients, or its residuals would say nothing.
+proc ::modelfit::tuning_grid {path} {
+    variable degree
+    set run [params $path 0]
+    foreach key {codes vtunes} {
+        if {![dict exists $run $key]} {
+            error "$path: no $key"
+        }
+    }
+    set codes [split [dict get $run codes] ,]
+    set vtunes [split [dict get $run vtunes] ,]
+    if {$codes ne {0 1 2 3}} {
+        error "$path: codes [join $codes ,] are not the bank's four codes 0,1,2,3"
+    }
+    foreach vtune $vtunes {
+        if {![finite $vtune]} {
+            error "$path: vtune $vtune is not a number"
+        }
+    }
+    set names [lmap vtune $vtunes {point_name 0 $vtune}]
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "$path: a vtune point is listed twice ([join $vtunes ,])"
+    }
+    if {[llength $vtunes] < $degree + 2} {
+        error "$path: [llength $vtunes] vtune points are too few for a check of a degree $degree fit, at least [expr {$degree + 2}] are needed"
+    }
+    return [dict create codes $codes vtunes $vtunes]
+}
+
+# The tuning bench's points of one corner: code -> list of {vtune hz}. Every
+# listed point must be in the log, and the log may hold no other.
+proc ::modelfit::tuning_points {log grid} {
+    set codes [dict get $grid codes]
+    set vtunes [dict get $grid vtunes]
     set names {}
     foreach code $codes {
-        foreach vtune $tunings {
+        foreach vtune $vtunes {
             lappend names [point_name $code $vtune]
+        }
+    }
+    set line 0
+    foreach row [split [slurp $log] \n] {
+        incr line
+        if {[regexp {^\s*(f_c\w+_ghz)\s*=} $row -> name] && $name ni $names} {
+            error "$log line $line: $name is not a point that the run lists"
         }
     }
     set figures [figures $log $names]
     set points {}
     foreach code $codes {
-        foreach vtune $tunings {
+        foreach vtune $vtunes {
             dict lappend points $code [list $vtune [expr {[dict get $figures [point_name $code $vtune]] * 1e9}]]
         }
     }
     return $points
 }
 
-# Cubic of each code: code -> dict of coefficients, residuals, worst, points
+# Polynomial of each code: code -> dict of coefficients, residuals, worst, points
 proc ::modelfit::tuning_fit {points} {
+    variable degree
     variable centre
     set fits {}
     dict for {code list} $points {
         set xs [lmap point $list {expr {[lindex $point 0] - $centre}}]
         set ys [lmap point $list {lindex $point 1}]
-        dict set fits $code [dict merge [gablo::fit::polynomial $xs $ys 3] [dict create points $list]]
+        dict set fits $code [dict merge [gablo::fit::polynomial $xs $ys $degree] [dict create points $list]]
     }
     return $fits
+}
+
+proc ::modelfit::tuning_names {fits} {
+    set names {}
+    dict for {code fit} $fits {
+        set k 0
+        foreach coefficient [dict get $fit coefficients] {
+            lappend names vco_c${code}_k$k
+            incr k
+        }
+    }
+    return $names
 }
 
 # Parameters that model/gablo.va declares, comments taken out
@@ -143,8 +194,14 @@ proc ::modelfit::collect {tuning check model} {
     set result [dict create corners {} sources {}]
     set missing {}
 
-    # the tuning runs must come from one commit and netlist
+    set declared {}
+    if {[file isfile $model]} {
+        set declared [model_parameters $model]
+    }
+
+    # the tuning runs must come from one commit and netlist, over one grid
     set origin {}
+    set first {}
     foreach corner $corners {
         set folder [file join $tuning spec tuning $corner]
         set run [params [file join $folder run.params] 0]
@@ -154,21 +211,29 @@ proc ::modelfit::collect {tuning check model} {
             }
         }
         set this [dict create commit [dict get $run commit] netlist [dict get $run netlist]]
+        set grid [tuning_grid [file join $folder run.params]]
         if {$origin eq {}} {
             set origin $this
+            set first $grid
         } elseif {$this ne $origin} {
             error "the tuning runs differ: [join [dict values $origin] {, }] at [lindex $corners 0] against [join [dict values $this] {, }] at $corner"
+        } elseif {$grid ne $first} {
+            error "the tuning runs differ in their points: codes [dict get $first codes], vtunes [dict get $first vtunes] at [lindex $corners 0] against codes [dict get $grid codes], vtunes [dict get $grid vtunes] at $corner"
         }
-        dict set result corners $corner fits [tuning_fit [tuning_points [file join $folder command.log]]]
+        set fits [tuning_fit [tuning_points [file join $folder command.log] $grid]]
+        if {[llength $declared]} {
+            foreach name [tuning_names $fits] {
+                if {$name ni $declared} {
+                    error "$name is not a parameter of $model"
+                }
+            }
+        }
+        dict set result corners $corner fits $fits
     }
     dict set result origin $origin
 
     # Block parameters are what the model bench writes, the same names at
     # every corner. The model's other parameters keep their defaults.
-    set declared {}
-    if {[file isfile $model]} {
-        set declared [model_parameters $model]
-    }
     set needed {}
     foreach corner $corners {
         set values {}
@@ -249,12 +314,9 @@ proc ::modelfit::write_lib {result path tuning check command} {
     }
     foreach corner $corners {
         lappend lines "" ".lib $corner" ".model gablo_model gablo_va ("
-        set entries {}
-        dict for {code fit} [dict get $result corners $corner fits] {
-            foreach k {0 1 2 3} coefficient [dict get $fit coefficients] {
-                lappend entries "vco_c${code}_k$k=[number $coefficient]"
-            }
-        }
+        set fits [dict get $result corners $corner fits]
+        set coefficients [concat {*}[lmap fit [dict values $fits] {dict get $fit coefficients}]]
+        set entries [lmap name [tuning_names $fits] coefficient $coefficients {string cat $name = [number $coefficient]}]
         dict for {name value} [dict get $result corners $corner block] {
             lappend entries "$name=[number $value]"
         }
@@ -274,7 +336,7 @@ proc ::modelfit::write_lib {result path tuning check command} {
 proc ::modelfit::write_record {result path tuning command} {
     variable corners
     variable centre
-    set lines [list "# LO tuning points and their cubic fit, written by model/fit.tcl (make model)"]
+    set lines [list "# LO tuning points and their fifth-degree fit, written by model/fit.tcl (make model)"]
     lappend lines "# Command: $command"
     lappend lines {*}[provenance $result $tuning {} #]
     lappend lines corner,code,vtune_v,f_ghz,fit_ghz
@@ -292,7 +354,7 @@ proc ::modelfit::write_record {result path tuning command} {
     close $handle
 }
 
-# Worst residual of each code's cubic, in MHz
+# Worst residual of each code's polynomial, in MHz
 proc ::modelfit::report {result} {
     variable corners
     set lines {}
@@ -306,28 +368,64 @@ proc ::modelfit::report {result} {
     return $lines
 }
 
+# The model bench's agreement with the transistors at each corner, one line
+# a corner. Every corner is read before a missing or garbled figure fails.
+proc ::modelfit::agreement {check} {
+    variable corners
+    set names {gain_error_db model_lo_error_mhz}
+    set lines {}
+    set failures {}
+    foreach corner $corners {
+        if {[catch {figures [file join $check spec model $corner command.log] $names} found]} {
+            lappend failures $found
+            continue
+        }
+        lappend lines [format "%-8s %s" $corner [join [lmap name $names {string cat "model.$name = " [dict get $found $name]}] {, }]]
+    }
+    if {[llength $failures]} {
+        error [join [concat $lines $failures] \n]
+    }
+    return $lines
+}
+
 proc ::modelfit::usage {} {
-    return "usage: tclsh model/fit.tcl ?-tuning DIR? ?-check DIR? ?-model FILE? ?-lib FILE? ?-records FILE? ?-partial?"
+    return "usage: tclsh model/fit.tcl ?-tuning DIR? ?-check DIR? ?-model FILE? ?-lib FILE? ?-records FILE? ?-partial? | -agreement ?-check DIR?"
 }
 
 proc ::modelfit::main {argv} {
     set options [dict create -tuning build/model/tuning -check build/model/check -model model/gablo.va \
         -lib model/gablo_corners.lib -records doc/records/tuning.csv]
     set partial 0
+    set agreement 0
+    set given {}
     set rest $argv
     while {[llength $rest]} {
         set rest [lassign $rest option]
         if {$option eq "-partial"} {
             set partial 1
+        } elseif {$option eq "-agreement"} {
+            set agreement 1
         } elseif {[dict exists $options $option] && [llength $rest]} {
             set rest [lassign $rest value]
             dict set options $option $value
+            lappend given $option
         } else {
             error [usage]
         }
     }
     dict with options {}
     set command [join [concat tclsh model/fit.tcl $argv] { }]
+
+    # the agreement alone reads the model bench's logs and writes nothing
+    if {$agreement} {
+        if {$partial || [llength [lsearch -all -inline -not -exact $given -check]]} {
+            error [usage]
+        }
+        foreach line [agreement ${-check}] {
+            puts $line
+        }
+        return
+    }
 
     set result [collect ${-tuning} ${-check} ${-model}]
     foreach line [report $result] {
