@@ -9,15 +9,17 @@ namespace eval ::modelfittest {
     variable count 0
     variable commit 0123456789abcdef0123456789abcdef01234567
     variable offsets {typical 0.0 slow -0.2e9 fast 0.2e9}
+    variable vtunes {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
 }
 source [file join $::modelfittest::here .. model fit.tcl]
 
-# Tuning cubic of a corner and code, all four coefficients distinct, so that
-# a swapped code, corner or power shows
-proc ::modelfittest::cubic {corner code} {
+# Tuning polynomial of a corner and code, all six coefficients distinct, so
+# that a swapped code, corner or power shows
+proc ::modelfittest::quintic {corner code} {
     variable offsets
     list [expr {7.9e9 + 0.25e9 * (3 - $code) + [dict get $offsets $corner]}] \
-        [expr {1.0e9 + 0.1e9 * $code}] -2.0e8 [expr {-3.0e8 + 1.0e7 * $code}]
+        [expr {1.0e9 + 0.1e9 * $code}] -2.0e8 [expr {-3.0e8 + 1.0e7 * $code}] \
+        [expr {4.0e8 - 2.0e7 * $code}] [expr {1.2e9 + 3.0e7 * $code}]
 }
 
 proc ::modelfittest::write {path text} {
@@ -27,27 +29,29 @@ proc ::modelfittest::write {path text} {
     close $handle
 }
 
-# Run folders as signoff sim leaves them: tuning logs from the cubics, noise
-# logs, and the block.params case at each corner. Options leave parts out.
+# Run folders as signoff sim leaves them: tuning logs from the polynomials
+# with their run.params, noise logs, and the block.params case at each
+# corner. Options leave parts out.
 proc ::modelfittest::tree {args} {
     variable count
     variable cases
     variable commit
+    variable vtunes
     set options [dict merge {-noise 1 -block 1 -edit {}} $args]
     set root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gablo-model-[pid]-[incr count]]
     file delete -force $root
     foreach corner {typical slow fast} {
         set log "tuning: a line of chatter that is not a figure\nlo_ghz = 8.1\n"
         foreach code {0 1 2 3} {
-            set coefficients [cubic $corner $code]
-            foreach vtune {0.1 0.3 0.5 0.7 0.9 1.1} {
+            set coefficients [quintic $corner $code]
+            foreach vtune $vtunes {
                 set f [gablo::fit::evaluate $coefficients [expr {$vtune - 0.6}]]
                 append log [format "%s = %.9f\n" [::modelfit::point_name $code $vtune] [expr {$f / 1e9}]]
             }
         }
         set folder [file join $root tuning spec tuning $corner]
         write [file join $folder command.log] $log
-        write [file join $folder run.params] "commit $commit\nnetlist extracted\n"
+        write [file join $folder run.params] "commit $commit\nnetlist extracted\ncodes 0,1,2,3\nvtunes [join $vtunes ,]\n"
         if {[dict get $options -noise]} {
             set nf [dict get {typical 5.25 slow 5.75 fast 6.5} $corner]
             write [file join $root check spec noise $corner command.log] "nf_dsb_db = $nf\nnf_front_db = 2.1\n"
@@ -103,7 +107,7 @@ customMatch near ::modelfittest::near
 
 # Known answer
 
-test modelfit-1.1 {cubic coefficients come back at every corner and code} -setup {
+test modelfit-1.1 {tuning coefficients come back at every corner and code} -setup {
     set root [modelfittest::tree]
 } -body {
     set result [modelfittest::collect $root]
@@ -111,7 +115,7 @@ test modelfit-1.1 {cubic coefficients come back at every corner and code} -setup
     foreach corner {typical slow fast} {
         foreach code {0 1 2 3} {
             set fit [dict get $result corners $corner fits $code]
-            foreach got [dict get $fit coefficients] want [modelfittest::cubic $corner $code] tolerance {0.01 0.1 1 5} {
+            foreach got [dict get $fit coefficients] want [modelfittest::quintic $corner $code] tolerance {0.01 0.1 1 5 10 50} {
                 if {abs($got - $want) > $tolerance} {
                     error "$corner code $code: $got against $want"
                 }
@@ -131,11 +135,12 @@ test modelfit-1.2 {library sections hold the tuning, noise and block parameters}
     set result [modelfittest::collect $root]
     ::modelfit::write_lib $result $lib [file join $root tuning] [file join $root check] "tclsh model/fit.tcl"
     set slow [modelfittest::section $lib slow]
-    list [dict size $slow] [dict get $slow vco_c2_k0] [dict get $slow vco_c3_k3] [dict get $slow noise_nf_dsb_db] \
-        [dict get $slow gm_s] [dict get $slow a3_per_v2] [dict get [modelfittest::section $lib fast] noise_nf_dsb_db]
+    list [dict size $slow] [dict get $slow vco_c2_k0] [dict get $slow vco_c3_k3] [dict get $slow vco_c1_k4] \
+        [dict get $slow vco_c3_k5] [dict get $slow noise_nf_dsb_db] [dict get $slow gm_s] [dict get $slow a3_per_v2] \
+        [dict get [modelfittest::section $lib fast] noise_nf_dsb_db]
 } -cleanup {
     file delete -force $root
-} -match near -result {22 0 7.95e9 0.01 -2.7e8 5 5.75 1e-12 0.0712 1e-12 -0.315 1e-12 6.5 1e-12}
+} -match near -result {30 0 7.95e9 0.01 -2.7e8 5 3.8e8 10 1.29e9 50 5.75 1e-12 0.0712 1e-12 -0.315 1e-12 6.5 1e-12}
 
 test modelfit-1.3 {library layout} -setup {
     set root [modelfittest::tree]
@@ -164,30 +169,41 @@ test modelfit-1.4 {record rows} -setup {
     set rows [lsearch -all -inline -not -glob $lines #*]
     # the first line that is not a comment is the header
     list [expr {[lsearch -not -glob $lines #*] == [llength $comments]}] [lindex $rows 0] [llength $rows] \
-        [lindex $rows 1] [lindex $rows end]
+        [lindex $rows 1] [lindex $rows end-1]
 } -cleanup {
     file delete -force $root
-} -result {1 corner,code,vtune_v,f_ghz,fit_ghz 73 typical,0,0.10,8.137500,8.137500 fast,3,1.10,8.666250,8.666250}
+} -result {1 corner,code,vtune_v,f_ghz,fit_ghz 133 typical,0,0.10,8.125000,8.125000 fast,3,1.00,8.592634,8.592634}
 
-# A 10 MHz step at one point leaves residuals of -0.873, 2.222, -0.159, -4.127,
-# +4.206 and -1.270 MHz, so the worst is the stepped point by a small margin
+# A 10 MHz step at one point leaves residuals whose largest are 5.810 MHz at
+# that point and 3.881 MHz of the other sign next to it, after it at 0.9 V
+# and before it at 0.3 V
 test modelfit-1.5 {worst residual is reported for each corner and code} -setup {
-    set root [modelfittest::tree -edit {tuning/spec/tuning/slow/command.log "f_c2_v0p90_ghz = 8.28444" "f_c2_v0p90_ghz = 8.29444"}]
+    set root [modelfittest::tree -edit {tuning/spec/tuning/slow/command.log "f_c2_v0p90_ghz = 8.2904178" "f_c2_v0p90_ghz = 8.3004178"}]
 } -body {
     set lines [::modelfit::report [modelfittest::collect $root]]
-    list [llength $lines] [lsearch -inline -glob $lines "slow *code 2*"]
+    list [llength $lines] [lsearch -inline -glob $lines "slow *code 2*"] [lsearch -inline -glob $lines "typical *code 2*"]
 } -cleanup {
     file delete -force $root
-} -result {12 {slow     code 2  worst residual   +4.206 MHz at vtune 0.90 V}}
+} -result {12 {slow     code 2  worst residual   +5.810 MHz at vtune 0.90 V} {typical  code 2  worst residual   +0.000 MHz at vtune *}} -match glob
 
-# A tuning log from the extracted core at typical. The expected cubic of code 2
-# and its residuals came from a separate least-squares fit of the same points.
-test modelfit-1.6 {cubic of a real tuning curve} -body {
-    set fits [::modelfit::tuning_fit [::modelfit::tuning_points [file join $modelfittest::cases tuning_typical.log]]]
+test modelfit-1.7 {a negative worst residual before its neighbour} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/fast/command.log "f_c1_v0p30_ghz = 8.2599191" "f_c1_v0p30_ghz = 8.2499191"}]
+} -body {
+    lsearch -inline -glob [::modelfit::report [modelfittest::collect $root]] "fast *code 1*"
+} -cleanup {
+    file delete -force $root
+} -result {fast     code 1  worst residual   -5.810 MHz at vtune 0.30 V}
+
+# A tuning log from the extracted core at typical. The expected polynomial of
+# code 2 and its residuals came from a separate least-squares fit (by SVD) of
+# the same points.
+test modelfit-1.6 {fit of a real tuning curve} -body {
+    set grid [dict create codes {0 1 2 3} vtunes $modelfittest::vtunes]
+    set fits [::modelfit::tuning_fit [::modelfit::tuning_points [file join $modelfittest::cases tuning_typical.log] $grid]]
     set fit [dict get $fits 2]
     concat [dict get $fit coefficients] [lmap residual [dict get $fit residuals] {expr {$residual / 1e6}}] \
         [expr {[dict get $fit worst] / 1e6}]
-} -match near -result {7.88028194e9 1e3 1.08813774e9 1e3 -5.74336607e8 1e3 -1.83604398e9 1e3 11.804 1e-3 -33.201 1e-3 14.766 1e-3 36.869 1e-3 -44.252 1e-3 14.014 1e-3 -44.252 1e-3}
+} -match near -result {7.9129610676e9 1e3 1.19195466084e9 1e3 -1.66650585664e9 1e3 -3.64474475524e9 1e3 4.1000495338e9 1e3 5.61807692308e9 1e3 -2.70056 1e-4 8.45991 1e-4 -4.83272 1e-4 -6.08115 1e-4 1.22789 1e-4 5.56193 1e-4 6.07208 1e-4 -7.55767 1e-4 -7.80816 1e-4 10.92029 1e-4 -3.26184 1e-4 10.92029 1e-4}
 
 # Missing and garbled runs
 
@@ -240,6 +256,75 @@ test modelfit-2.6 {a NaN figure fails} -setup {
     file delete -force $root
 } -returnCodes error -match glob -result {*fast/command.log line 1: nf_dsb_db has no plain number*}
 
+test modelfit-2.7 {a run without its vtune list fails} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/slow/run.params "vtunes " "tunings "}]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*slow/run.params: no vtunes}
+
+test modelfit-2.8 {tuning runs over different points fail} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/fast/run.params ",1.0,1.1" ",1.0,1.2"}]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {the tuning runs differ in their points: *1.0 1.1 at typical against *1.0 1.2 at fast}
+
+test modelfit-2.9 {a point that the run does not list fails} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/typical/command.log "lo_ghz = 8.1" "f_c0_v1p20_ghz = 9.2"}]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*typical/command.log line 2: f_c0_v1p20_ghz is not a point that the run lists}
+
+test modelfit-2.10 {a point missing from every code fails} -setup {
+    set edits {}
+    foreach code {0 1 2 3} {
+        lappend edits tuning/spec/tuning/slow/command.log "f_c${code}_v0p40_ghz" "f_c${code}_v0p40_mhz"
+    }
+    set root [modelfittest::tree -edit $edits]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*slow/command.log: no f_c0_v0p40_ghz, f_c1_v0p40_ghz, f_c2_v0p40_ghz, f_c3_v0p40_ghz}
+
+# six points would fit a fifth-degree polynomial exactly and leave no residual
+test modelfit-2.11 {too few vtune points fail} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params ",0.7,0.8,0.9,1.0,1.1" ""}]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*typical/run.params: 6 vtune points are too few *, at least 7 are needed}
+
+test modelfit-2.12 {a vtune listed twice fails} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params "vtunes 0.1," "vtunes 0.1,0.10,"}]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*typical/run.params: a vtune point is listed twice (0.1,0.10,0.2,*}
+
+test modelfit-2.13 {a garbled vtune fails} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params ",0.5," ",0.5V,"}]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*typical/run.params: vtune 0.5V is not a number}
+
+test modelfit-2.14 {a run over fewer codes than the bank's fails} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/fast/run.params "codes 0,1,2,3" "codes 0,1,2"}]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*fast/run.params: codes 0,1,2 are not the bank's four codes 0,1,2,3}
+
 # Block parameters
 
 test modelfit-3.1 {without block runs the missing block.params are named} -setup {
@@ -260,7 +345,7 @@ test modelfit-3.2 {without block runs the library says what is missing} -setup {
         [dict size [modelfittest::section $lib typical]]
 } -cleanup {
     file delete -force $root
-} -result {{{* Missing at typical: the model bench's block parameters (block.params)} {* Missing at slow: the model bench's block parameters (block.params)} {* Missing at fast: the model bench's block parameters (block.params)}} 17}
+} -result {{{* Missing at typical: the model bench's block parameters (block.params)} {* Missing at slow: the model bench's block parameters (block.params)} {* Missing at fast: the model bench's block parameters (block.params)}} 25}
 
 test modelfit-3.9 {a block parameter given at other corners but not at one is named} -setup {
     set root [modelfittest::tree -edit {check/spec/model/slow/block.params "buffer_gain 0.803\n" ""}]
@@ -320,9 +405,19 @@ test modelfit-3.7 {a missing noise log is named} -setup {
     file delete -force $root
 } -result {typical noise_nf_dsb_db slow noise_nf_dsb_db fast noise_nf_dsb_db}
 
+test modelfit-3.11 {a tuning coefficient that the model lacks fails} -setup {
+    set root [modelfittest::tree]
+    set model [file join $root cubic.va]
+    modelfittest::write $model [string map {", vco_c2_k5 = 0" ""} [::modelfit::slurp [file join $modelfittest::cases model_params.va]]]
+} -body {
+    modelfittest::collect $root $model
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {vco_c2_k5 is not a parameter of *cubic.va}
+
 test modelfit-3.8 {parameters declared by the model, comments left out} -body {
     ::modelfit::model_parameters [file join $modelfittest::cases model_params.va]
-} -result {vco_c0_k0 vco_c0_k1 vco_c0_k2 vco_c0_k3 vco_c1_k0 vco_c1_k1 vco_c1_k2 vco_c1_k3 vco_c2_k0 vco_c2_k1 vco_c2_k2 vco_c2_k3 vco_c3_k0 vco_c3_k1 vco_c3_k2 vco_c3_k3 noise_nf_dsb_db gm_s overlap load_ohm buffer_gain a3_per_v2}
+} -result {vco_c0_k0 vco_c0_k1 vco_c0_k2 vco_c0_k3 vco_c0_k4 vco_c0_k5 vco_c1_k0 vco_c1_k1 vco_c1_k2 vco_c1_k3 vco_c1_k4 vco_c1_k5 vco_c2_k0 vco_c2_k1 vco_c2_k2 vco_c2_k3 vco_c2_k4 vco_c2_k5 vco_c3_k0 vco_c3_k1 vco_c3_k2 vco_c3_k3 vco_c3_k4 vco_c3_k5 noise_nf_dsb_db gm_s overlap load_ohm buffer_gain a3_per_v2}
 
 # The command
 
@@ -352,6 +447,65 @@ test modelfit-4.2 {complete parameters are written} -setup {
 
 test modelfit-4.3 {an unknown option fails} -body {
     ::modelfit::main {-tunings build}
+} -returnCodes error -match glob -result {usage: tclsh model/fit.tcl *}
+
+# The model's agreement
+
+proc ::modelfittest::agreement_tree {args} {
+    variable count
+    set root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gablo-model-[pid]-[incr count]]
+    file delete -force $root
+    foreach corner {typical slow fast} error {0.21 0.87 0.43} offset {1.25 -2.5 0.75} {
+        write [file join $root check spec model $corner command.log] \
+            "gain_error_db = $error\nmodel_gain_db = 10.1\nmodel_lo_error_mhz = $offset\nlo_ghz = 8.0\n"
+    }
+    foreach {path from to} $args {
+        set text [::modelfit::slurp [file join $root $path]]
+        write [file join $root $path] [string map [list $from $to] $text]
+    }
+    return $root
+}
+
+test modelfit-5.1 {each corner's agreement is printed} -setup {
+    set root [modelfittest::agreement_tree]
+} -body {
+    ::modelfit::main [list -agreement -check [file join $root check]]
+} -cleanup {
+    file delete -force $root
+} -output {typical  model.gain_error_db = 0.21, model.model_lo_error_mhz = 1.25
+slow     model.gain_error_db = 0.87, model.model_lo_error_mhz = -2.5
+fast     model.gain_error_db = 0.43, model.model_lo_error_mhz = 0.75
+}
+
+test modelfit-5.2 {a missing figure fails after the other corners are read} -setup {
+    set root [modelfittest::agreement_tree check/spec/model/slow/command.log "model_lo_error_mhz" "lo_error_mhz"]
+} -body {
+    ::modelfit::agreement [file join $root check]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {typical  model.gain_error_db = 0.21, *
+fast     model.gain_error_db = 0.43, *
+*slow/command.log: no model_lo_error_mhz}
+
+test modelfit-5.3 {a missing model log fails} -setup {
+    set root [modelfittest::agreement_tree]
+    file delete [file join $root check spec model fast command.log]
+} -body {
+    ::modelfit::agreement [file join $root check]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*fast/command.log is missing}
+
+test modelfit-5.4 {a garbled figure fails} -setup {
+    set root [modelfittest::agreement_tree check/spec/model/typical/command.log "gain_error_db = 0.21" "gain_error_db = 0.21 dB"]
+} -body {
+    ::modelfit::agreement [file join $root check]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*typical/command.log line 1: gain_error_db has no plain number*}
+
+test modelfit-5.5 {the agreement writes nothing, so it takes no fit options} -body {
+    ::modelfit::main {-agreement -lib model/gablo_corners.lib}
 } -returnCodes error -match glob -result {usage: tclsh model/fit.tcl *}
 
 cleanupTests
