@@ -290,12 +290,10 @@ dict for {key value} $block {
 }
 close $handle
 
-# Model run: the same fixture, tone and tuning. A 1 ps step keeps the
-# model's LO within about 2 MHz of its curve.
-set vlogic [::gablo::bench::vlogic]
+# Model run: the same fixture, tone and tuning
 set chan [::gablo::bench::open_session model_run [::gablo::bench::model_stack [::gablo::model::card $params] \
     -code $code -vtune $vtune -tones [list [list $rf $level]] -save {v(rfp) v(rfn) v(ifp) v(ifn) nmix#lox}] model]
-set model_waves [::gablo::spice::tran $chan [file join $folder model_run.txt] $stop 1e-12 {v(rfp) v(rfn) v(ifp) v(ifn) nmix#lox}]
+set model_waves [::gablo::spice::tran $chan [file join $folder model_run.txt] $stop 2e-12 {v(rfp) v(rfn) v(ifp) v(ifn) nmix#lox}]
 ::gablo::spice::close_deck $chan
 set model_time [dict get $model_waves time]
 set model_lo [dict get [steady_frequency $model_time [dict get $model_waves nmix#lox] $start \

@@ -355,3 +355,16 @@ Reaching -10 dBm needs about 7 dB more. Trading gain for it costs about
 fast. Raising the oscillator's current trades with the LO settling that
 the trim and every conversion row need (attempts 1 and 3). The design is
 kept as it was, and the row stays on the pending list with its -16.78 dBm.
+
+Model LO below its tuning curve
+-------------------------------
+
+The first model made its LO as a limit-cycle oscillator, two internal nodes
+that rotate at the tuning curve's frequency with their amplitude held at 1.
+Under the gear integration that every run uses, the rotation lost phase at
+each step. With a 1 ps step the model's LO ran 6.8 MHz below its own
+polynomial at all three corners (model bench with the fifth-degree tuning
+fit), and with 2 ps about 27 MHz below. The LO's phase is now a state that
+integrates the tuning curve, and the LO is its cosine. Gear integrates a
+ramp without error, so the LO lands on its curve whatever the step (within
+70 Hz of 8.0 GHz with a 2 ps step in a lone model deck).

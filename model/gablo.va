@@ -7,9 +7,9 @@ module gablo_va(rfp, rfn, ifp, ifn, ibias, vtune, b0, b1, vlo, vdd, vss);
     inout rfp, rfn, ifp, ifn, ibias, vtune, b0, b1, vlo, vdd, vss;
     electrical rfp, rfn, ifp, ifn, ibias, vtune, b0, b1, vlo, vdd, vss;
 
-    // LO phasor (cosine, sine) with unit amplitude; the RF port's series
-    // branch current (in mA) and its capacitor voltage
-    electrical lox, loy, rfi, rfc;
+    // LO phase and its cosine; the RF port's series branch current (in mA)
+    // and its capacitor voltage
+    electrical phase, lox, rfi, rfc;
 
     // VCO tuning curves: a fifth-degree polynomial in (vtune - vco_vmid) for
     // each bank code
@@ -41,7 +41,6 @@ module gablo_va(rfp, rfn, ifp, ifn, ibias, vtune, b0, b1, vlo, vdd, vss);
     parameter real vco_vtune_min = 0.1;
     parameter real vco_vtune_max = 1.1;
     parameter real vco_bank_threshold = 0.6;
-    parameter real vco_growth = 2e9 from (0:inf);
 
     // conversion: transconductor, switching quad, split-pair load, buffer
     parameter real gm_eff = 0.056 from [0:inf);
@@ -64,11 +63,9 @@ module gablo_va(rfp, rfn, ifp, ifn, ibias, vtune, b0, b1, vlo, vdd, vss);
     parameter real vlo_i = 1e-4 from [0:inf);
     parameter real bias_r = 8.5e3 from (0:inf);
 
-    real code, x, f, w, w0, r2, a3, v, y, vmax, gain, vif, in2, i_rf;
+    real code, x, f, hold, a3, v, y, vmax, gain, vif, in2, i_rf;
 
     analog begin
-        w0 = 2 * `M_PI * 8e9;
-
         // bank code and tuning point, held to the fitted range
         code = (V(b0, vss) > vco_bank_threshold ? 1 : 0) + (V(b1, vss) > vco_bank_threshold ? 2 : 0);
         x = min(max(V(vtune, vss), vco_vtune_min), vco_vtune_max) - vco_vmid;
@@ -84,17 +81,14 @@ module gablo_va(rfp, rfn, ifp, ifn, ibias, vtune, b0, b1, vlo, vdd, vss);
         else
             f = vco_c3_k0 + x * (vco_c3_k1 + x * (vco_c3_k2 + x * (vco_c3_k3
                 + x * (vco_c3_k4 + x * vco_c3_k5))));
-        w = 2 * `M_PI * f;
 
-        // LO: d(lox + j loy)/dt = (j w + vco_growth (1 - r^2)) (lox + j loy).
-        // The amplitude settles at 1 and the frequency follows w at once. A
-        // drive that fades over the first 100 ps starts it, because the
-        // operating point is a rest state that the solver never leaves on its
-        // own. Rows are scaled by 1/w0 to keep them near 1.
-        r2 = V(lox) * V(lox) + V(loy) * V(loy);
-        I(lox) <+ (ddt(V(lox)) + w * V(loy) - vco_growth * (1 - r2) * V(lox)
-                   - 1e-3 * w0 * exp(-$abstime / 1e-10)) / w0;
-        I(loy) <+ (ddt(V(loy)) - w * V(lox) - vco_growth * (1 - r2) * V(loy)) / w0;
+        // LO: the phase, in cycles, integrates the tuning curve, so the LO
+        // frequency is exact whatever the time step. The operating point is
+        // held at zero phase by a conductance that fades over the first
+        // picoseconds, because the phase has no DC solution of its own.
+        hold = exp(-$abstime / 1e-12);
+        I(phase) <+ 1e-9 * (ddt(V(phase)) - f * (1 - hold)) + hold * V(phase);
+        I(lox) <+ V(lox) - cos(2 * `M_PI * V(phase));
 
         // compression of the transconductor and of the quad and load after
         // it, referred to the port: v - a3 v^3, flat beyond its peak
