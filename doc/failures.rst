@@ -364,7 +364,9 @@ that rotate at the tuning curve's frequency with their amplitude held at 1.
 Under the gear integration that every run uses, the rotation lost phase at
 each step. With a 1 ps step the model's LO ran 6.8 MHz below its own
 polynomial at all three corners (model bench with the fifth-degree tuning
-fit), and with 2 ps about 27 MHz below. The LO's phase is now a state that
+fit). In a lone model deck at typical it ran 6.75 MHz low with gear at
+1 ps and 1.69 MHz low at 0.5 ps, and 1.72 MHz low with trapezoidal
+integration at 1 ps. The LO's phase is now a state that
 integrates the tuning curve, and the LO is its cosine. Gear integrates a
 ramp without error, so the LO lands on its curve whatever the step (within
 70 Hz of 8.0 GHz with a 2 ps step in a lone model deck).
