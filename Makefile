@@ -92,6 +92,8 @@ model: netlist pex osdi
 	tclsh model/fit.tcl -tuning $(MODEL_DIR)/tuning -check $(MODEL_DIR)/check \
 		-lib model/gablo_corners.lib -records doc/records/tuning.csv
 	tclsh model/fit.tcl -agreement -check $(MODEL_DIR)/check
+	tclsh tools/model_check.tcl $(MODEL_DIR)/check \
+		"make model at commit $$(git rev-parse --short HEAD), extracted core"
 
 # The stack at one corner on the schematic: trim, conversion and start-up.
 # TEMP and VDD override the corner's own.
