@@ -131,6 +131,21 @@ it against the schematic and Magic's capacitance. On the first drawing of
 the core, the s11 bench at typical ran in 31 s on the merged netlist against
 134 s on Magic's, with the LO 19 MHz (0.25%) apart.
 
+## Model and datasheet
+
+`model/gablo.va` is the behavioural model for system decks, compiled by
+OpenVAF (`make osdi`), with a section of parameters for each corner in
+`model/gablo_corners.lib` (`make model`). Its LO follows a fifth-degree
+polynomial in vtune for each bank code, and its conversion gain is built
+from block runs of the extracted core: the RF current into the quad, the
+quad's steering from the LO at its gates, the split pairs' load over the LO
+cycle and the buffer. The model bench in CI sets these at each corner and
+holds the model's gain within 1 dB of the transistors'. The datasheet
+(`doc/datasheet.rst`) gives the rows, the plots, the long records that
+`make band` makes on the model with their checks against the transistors,
+and how to use the model. The port report (`doc/port_report.rst`, `make
+port`) says what changed from the published design and why.
+
 ## Use
 
 | Command | What it does |
