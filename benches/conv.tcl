@@ -5,13 +5,29 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require gablo::bench
 namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference ::gablo::bench::node
 
-set rf 8.3e9
+set options [::gablo::bench::arguments $argv {-rf 1 -lo 1 -blocker 2} \
+    [list -rf 8.3e9 -lo $::gablo::bench::lo_target -blocker {}]]
+set rf [dict get $options -rf]
+set target [dict get $options -lo]
+set blocker [dict get $options -blocker]
+set tones [list [list $rf -40]]
+if {[llength $blocker]} {
+    lappend tones $blocker
+}
 set ip v([node xdut/xcore/ip])
 set in v([node xdut/xcore/in])
 set probes [list v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vvlo) $ip $in]
-set chan [::gablo::bench::open_session conv [::gablo::bench::stack -tones [list [list $rf -40]] -save $probes]]
+set chan [::gablo::bench::open_session conv [::gablo::bench::stack -tones $tones -save $probes]]
 
-set trimmed [::gablo::bench::trimmed $chan]
+# A blocker pulls the LO, so with one the trim runs with the RF off, as in
+# iip3, and the conversion run shows the pulled LO
+if {[llength $blocker]} {
+    ::gablo::bench::tones $chan 0
+    set trimmed [::gablo::bench::trimmed $chan $target]
+    ::gablo::bench::tones $chan 1
+} else {
+    set trimmed [::gablo::bench::trimmed $chan $target]
+}
 
 # conversion run, measured over 14 to 34 ns
 set stop 34e-9
@@ -31,14 +47,23 @@ set if_frequency [expr {abs($rf - $lo)}]
 
 set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
 set rf_periods [whole_periods $rf [expr {$stop - $start}]]
-set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
-set rf_amplitude [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
+if {[llength $blocker]} {
+    # the blocker and its own IF would leak into a DFT, so they are fitted too
+    set other [lindex $blocker 0]
+    set if_amplitude [lindex [::gablo::bench::fitted $time [difference $waves v(ifp) v(ifn)] \
+        [list $if_frequency [expr {abs($other - $lo)}]] [expr {$stop - $if_periods / $if_frequency}] $stop] 0]
+    set rf_amplitude [lindex [::gablo::bench::fitted $time [difference $waves v(rfp) v(rfn)] \
+        [list $rf $other] [expr {$stop - $rf_periods / $rf}] $stop] 0]
+} else {
+    set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
+    set rf_amplitude [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
+}
 set supply [expr {-[mean $time [dict get $waves i(vdd)] $start $stop]}]
 # the gate bias followers draw their current from vlo
 set bias [expr {-[mean $time [dict get $waves i(vvlo)] $start $stop]}]
 
 say gain_db [db20 [expr {$if_amplitude / $rf_amplitude}]] %.3f
-say lo_offset_mhz [expr {abs($lo - $::gablo::bench::lo_target) / 1e6}] %.3f
+say lo_offset_mhz [expr {abs($lo - $target) / 1e6}] %.3f
 say power_mw [expr {([::gablo::bench::supply_volts] * $supply + $::gablo::bench::vlo * $bias) * 1e3}] %.3f
 
 # diagnostics

@@ -5,7 +5,7 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require gablo::bench
 namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 
-set level -30.0
+set level [dict get [::gablo::bench::arguments $argv {-level 1} {-level -30.0}] -level]
 set tone1 8.30e9
 set tone2 8.32e9
 set probes {v(ifp) v(ifn)}

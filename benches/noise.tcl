@@ -16,7 +16,8 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require gablo::bench
 namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference ::gablo::bench::node
 
-set rf 8.3e9
+set options [::gablo::bench::arguments $argv {-rf 1 -lo 1} [list -rf 8.3e9 -lo $::gablo::bench::lo_target]]
+set rf [dict get $options -rf]
 set cp [node xdut/xcore/cp]
 set cn [node xdut/xcore/cn]
 set gqp [node xdut/xcore/xquad/gqp]
@@ -25,7 +26,7 @@ set probes [list v($cp) v($cn) v(ifp) v(ifn) v($gqp) v($gqn)]
 set chan [::gablo::bench::open_session noise [::gablo::bench::stack -tones [list [list $rf -40]] -save $probes]]
 
 # trim and the conversion gain from the quad input to the IF
-set trimmed [::gablo::bench::trimmed $chan]
+set trimmed [::gablo::bench::trimmed $chan [dict get $options -lo]]
 set stop 34e-9
 set start [expr {$stop - 20e-9}]
 set waves [::gablo::bench::run $chan noise $stop $probes]

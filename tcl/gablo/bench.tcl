@@ -5,6 +5,7 @@ package require gablo::meas
 package require gablo::spice
 package require gablo::trim
 package require gablo::netlist
+package require gablo::model
 package provide gablo::bench 1.0
 
 namespace eval ::gablo::bench {
@@ -41,6 +42,30 @@ namespace eval ::gablo::bench {
         sg13_lv_pmos {n nsg13_lv_pmos}
         npn13g2 {q qnpn13g2}
     }
+}
+
+# Command-line options of a bench over their defaults. counts gives the
+# number of numbers that each option takes.
+proc ::gablo::bench::arguments {arguments counts defaults} {
+    set options $defaults
+    if {[llength $arguments] % 2} {
+        error "options must come in pairs: $arguments"
+    }
+    foreach {key value} $arguments {
+        if {![dict exists $counts $key]} {
+            error "unknown option $key, expected one of [join [dict keys $counts] {, }]"
+        }
+        if {[catch {llength $value} length] || $length != [dict get $counts $key]} {
+            error "$key takes [dict get $counts $key] number(s), not '$value'"
+        }
+        foreach number $value {
+            if {![string is double -strict $number] || $number != $number || abs($number) > 1e300} {
+                error "$key: '$number' is not a finite number"
+            }
+        }
+        dict set options $key $value
+    }
+    return $options
 }
 
 proc ::gablo::bench::say {name value {format %.4f}} {
@@ -468,6 +493,216 @@ proc ::gablo::bench::lo_frequency {chan file} {
     return [dict get $steady frequency]
 }
 
+# Amplitudes of known frequencies in uniform samples, fitted together with
+# a constant by least squares. A DFT over a window that is whole periods of
+# one tone lets every other tone, and its negative-frequency image, leak
+# into that bin: a blocker's IF beside the wanted one, or two-tone IF tones
+# off the window's 20 MHz grid, which put a floor near -45 dBc under the
+# third-order products for an LO 1.7 MHz off. The joint fit has no floor.
+proc ::gablo::bench::tone_fit {samples interval frequencies} {
+    set count [llength $samples]
+    set size [expr {2 * [llength $frequencies] + 1}]
+    if {$count < $size} {
+        error "tone_fit: $count samples for [llength $frequencies] frequencies"
+    }
+    set pi2 [expr {2.0 * acos(-1.0)}]
+    for {set i 0} {$i < $size} {incr i} {
+        set vector($i) 0.0
+        for {set j 0} {$j < $size} {incr j} {
+            set matrix($i,$j) 0.0
+        }
+    }
+
+    # normal equations, one sample at a time
+    set k 0
+    foreach value $samples {
+        set t [expr {$k * $interval}]
+        set basis [list 1.0]
+        foreach frequency $frequencies {
+            set phase [expr {$pi2 * $frequency * $t}]
+            lappend basis [expr {cos($phase)}] [expr {sin($phase)}]
+        }
+        for {set i 0} {$i < $size} {incr i} {
+            set bi [lindex $basis $i]
+            set vector($i) [expr {$vector($i) + $bi * $value}]
+            for {set j $i} {$j < $size} {incr j} {
+                set matrix($i,$j) [expr {$matrix($i,$j) + $bi * [lindex $basis $j]}]
+            }
+        }
+        incr k
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set j 0} {$j < $i} {incr j} {
+            set matrix($i,$j) $matrix($j,$i)
+        }
+    }
+
+    # Gaussian elimination with partial pivoting
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            if {abs($matrix($row,$column)) > abs($matrix($pivot,$column))} {
+                set pivot $row
+            }
+        }
+        if {abs($matrix($pivot,$column)) < 1e-9 * $count} {
+            error "tone_fit: the frequencies cannot be told apart in this record ($frequencies)"
+        }
+        if {$pivot != $column} {
+            for {set j 0} {$j < $size} {incr j} {
+                lassign [list $matrix($pivot,$j) $matrix($column,$j)] matrix($column,$j) matrix($pivot,$j)
+            }
+            lassign [list $vector($pivot) $vector($column)] vector($column) vector($pivot)
+        }
+        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
+            set factor [expr {$matrix($row,$column) / $matrix($column,$column)}]
+            for {set j $column} {$j < $size} {incr j} {
+                set matrix($row,$j) [expr {$matrix($row,$j) - $factor * $matrix($column,$j)}]
+            }
+            set vector($row) [expr {$vector($row) - $factor * $vector($column)}]
+        }
+    }
+    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
+        set sum $vector($row)
+        for {set j [expr {$row + 1}]} {$j < $size} {incr j} {
+            set sum [expr {$sum - $matrix($row,$j) * $solution($j)}]
+        }
+        set solution($row) [expr {$sum / $matrix($row,$row)}]
+    }
+
+    set amplitudes {}
+    set index 1
+    foreach frequency $frequencies {
+        lappend amplitudes [expr {hypot($solution($index), $solution([expr {$index + 1}]))}]
+        incr index 2
+    }
+    return $amplitudes
+}
+
+# Amplitudes of known frequencies in a wave over t0 .. t1, fitted together
+# on a grid of at most 2.5 ps
+proc ::gablo::bench::fitted {time values frequencies t0 t1} {
+    set count [expr {max(2000, int(ceil(($t1 - $t0) / 2.5e-12)))}]
+    set samples [lrange [::gablo::meas::resample $time $values $t0 $t1 [expr {$count + 1}]] 0 end-1]
+    tone_fit $samples [expr {($t1 - $t0) / $count}] $frequencies
+}
+
+# Tuning curves of the model
+
+proc ::gablo::bench::polynomial {coefficients x} {
+    set value 0.0
+    foreach k [lreverse $coefficients] {
+        set value [expr {$value * $x + $k}]
+    }
+    return $value
+}
+
+# Every x in low .. high where the polynomial meets the target, from a scan
+# closed by bisection
+proc ::gablo::bench::roots {coefficients target low high {intervals 400}} {
+    if {$high <= $low} {
+        error "roots: empty range $low .. $high"
+    }
+    set found {}
+    set step [expr {($high - $low) / double($intervals)}]
+    set x0 $low
+    set r0 [expr {[polynomial $coefficients $x0] - $target}]
+    if {$r0 == 0} {
+        lappend found $x0
+    }
+    for {set i 1} {$i <= $intervals} {incr i} {
+        set x1 [expr {$i == $intervals ? $high : $low + $i * $step}]
+        set r1 [expr {[polynomial $coefficients $x1] - $target}]
+        if {$r1 == 0} {
+            lappend found $x1
+        } elseif {$r0 != 0 && ($r0 < 0) != ($r1 < 0)} {
+            set a $x0
+            set b $x1
+            set ra $r0
+            for {set k 0} {$k < 60} {incr k} {
+                set middle [expr {0.5 * ($a + $b)}]
+                set rm [expr {[polynomial $coefficients $middle] - $target}]
+                if {$rm == 0} {
+                    break
+                }
+                if {($rm < 0) == ($ra < 0)} {
+                    set a $middle
+                    set ra $rm
+                } else {
+                    set b $middle
+                }
+            }
+            lappend found [expr {0.5 * ($a + $b)}]
+        }
+        set x0 $x1
+        set r0 $r1
+    }
+    return $found
+}
+
+# The cubic of each bank code, from the model's parameters
+proc ::gablo::bench::curves {params} {
+    set curves {}
+    foreach code {0 1 2 3} {
+        set coefficients {}
+        foreach k {0 1 2 3} {
+            set name vco_c${code}_k$k
+            if {![dict exists $params $name]} {
+                error "curves: no parameter $name"
+            }
+            lappend coefficients [dict get $params $name]
+        }
+        dict set curves $code $coefficients
+    }
+    return $curves
+}
+
+# Bank code and vtune for an LO frequency. Of every code whose curve meets
+# the target inside the vtune range, we take the one whose vtune sits
+# farthest from both ends.
+proc ::gablo::bench::choose_code {params target} {
+    foreach name {vco_vmid vco_vtune_min vco_vtune_max} {
+        if {![dict exists $params $name]} {
+            error "choose_code: no parameter $name"
+        }
+    }
+    set middle [dict get $params vco_vmid]
+    set low [dict get $params vco_vtune_min]
+    set high [dict get $params vco_vtune_max]
+    set best {}
+    dict for {code coefficients} [curves $params] {
+        foreach x [roots $coefficients $target [expr {$low - $middle}] [expr {$high - $middle}]] {
+            set vtune [expr {$x + $middle}]
+            set margin [expr {min($vtune - $low, $high - $vtune)}]
+            if {$best eq {} || $margin > [dict get $best margin]} {
+                set best [dict create code $code vtune $vtune margin $margin]
+            }
+        }
+    }
+    if {$best eq {}} {
+        error [format "choose_code: no bank code reaches %.4f GHz with vtune %g to %g V" \
+            [expr {$target / 1e9}] $low $high]
+    }
+    return $best
+}
+
+# Start of a trim to an LO other than 8.0 GHz: where the tuning curve of
+# model/gablo_corners.lib meets the target at this corner. Without a section
+# for the corner, or a curve that reaches the target, the trim starts from
+# the committed 8.0 GHz point.
+proc ::gablo::bench::curve_start {target} {
+    variable root
+    set lib [file join $root model gablo_corners.lib]
+    if {[catch {::gablo::model::read_lib $lib [corner_name]} params]} {
+        return [trim_start]
+    }
+    set params [dict merge {vco_vmid 0.6 vco_vtune_min 0.1 vco_vtune_max 1.1} $params]
+    if {[catch {choose_code $params $target} point]} {
+        return [trim_start]
+    }
+    return [dict create code [dict get $point code] x [format %.4f [dict get $point vtune]]]
+}
+
 # Committed start points of the trim, one per corner
 proc ::gablo::bench::trim_start {} {
     variable root
@@ -480,18 +715,24 @@ proc ::gablo::bench::trim_start {} {
     return [dict get $table $name]
 }
 
-# Trim the LO to 8.0 GHz by bank code and vtune, within one session so that a
-# mismatch sample stays the same. The trim closes to 3 MHz, under a third of
-# the specification's limit, because the longer measurement run that follows
-# lands a few MHz lower than the trim run. Returns {code x value runs}.
-proc ::gablo::bench::trim {chan} {
+# Trim the LO to 8.0 GHz, or to a bench's own target, by bank code and vtune,
+# within one session so that a mismatch sample stays the same. The trim
+# closes to 3 MHz, under a third of the specification's limit, because the
+# longer measurement run that follows lands a few MHz lower than the trim
+# run. Returns {code x value runs}.
+proc ::gablo::bench::trim {chan {target {}}} {
     variable lo_target
     set start [trim_start]
+    if {$target eq {}} {
+        set target $lo_target
+    } elseif {$target != $lo_target} {
+        set start [curve_start $target]
+    }
     set codes {}
     foreach code {0 1 2 3} {
         dict set codes $code {0.1 1.1}
     }
-    set result [::gablo::trim::search [list ::gablo::bench::trial $chan] $lo_target $codes $start 3e6 8]
+    set result [::gablo::trim::search [list ::gablo::bench::trial $chan] $target $codes $start 3e6 8]
     return $result
 }
 
@@ -549,8 +790,8 @@ proc ::gablo::bench::tones {chan on} {
 }
 
 # Trim, then leave the session at the trimmed code and vtune
-proc ::gablo::bench::trimmed {chan} {
-    set result [trim $chan]
+proc ::gablo::bench::trimmed {chan {target {}}} {
+    set result [trim $chan $target]
     set_tuning $chan [dict get $result code] [dict get $result x]
     return $result
 }
