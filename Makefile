@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle osdi rows port model records plots
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle osdi rows port model records plots band
 
 netlist: $(NETLISTS)
 
@@ -151,6 +151,14 @@ records: netlist pex osdi
 PLOTS ?=
 plots:
 	tclsh tools/plots.tcl doc/records doc $(PLOTS)
+
+# The model's band, tuning, two-tone and blocker sweeps into doc/records,
+# each checked against the extracted core. CHECKS=reuse takes the extracted
+# runs of the last make band from build/band/check.
+CHECKS ?= run
+
+band: osdi pex
+	tclsh tools/band.tcl -checks $(CHECKS)
 
 clean:
 	rm -rf build
