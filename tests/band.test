@@ -110,9 +110,21 @@ test code-1.5 {a target that no code reaches fails} -body {
     ::gablo::bench::choose_code $::bandtest::params 9.0e9
 } -returnCodes error -match glob -result {*no bank code reaches 9.0000 GHz*}
 
-test code-1.6 {a missing coefficient fails} -body {
-    ::gablo::bench::choose_code [dict remove $::bandtest::params vco_c2_k3] 8.0e9
-} -returnCodes error -match glob -result {*no parameter vco_c2_k3*}
+test code-1.6 {a coefficient missing below the highest one fails} -body {
+    ::gablo::bench::choose_code [dict remove $::bandtest::params vco_c2_k2] 8.0e9
+} -returnCodes error -match glob -result {*no parameter vco_c2_k2*}
+
+test code-1.8 {a code without its polynomial fails} -body {
+    ::gablo::bench::choose_code [dict remove $::bandtest::params vco_c3_k0 vco_c3_k1 vco_c3_k2 vco_c3_k3] 8.0e9
+} -returnCodes error -match glob -result {*code 3 has no tuning polynomial*}
+
+test code-1.9 {a fifth-degree curve is inverted with all its terms} -body {
+    # only code 0 reaches it: 8.6 GHz + 0.4 GHz/V x + 2 GHz/V^5 x^5 at x = 0.45
+    set params [dict merge $::bandtest::params {vco_c0_k4 0 vco_c0_k5 2e9}]
+    set target [expr {8.6e9 + 4e8 * 0.45 + 2e9 * pow(0.45, 5)}]
+    set choice [::gablo::bench::choose_code $params $target]
+    list [dict get $choice code] [::bandtest::near [dict get $choice vtune] 1.05 1e-9]
+} -result {0 1}
 
 test code-1.7 {the vtune range comes from the parameters} -body {
     set params [dict merge $::bandtest::params {vco_vtune_min 0.3 vco_vtune_max 0.9}]

@@ -640,12 +640,22 @@ proc ::gablo::bench::roots {coefficients target low high {intervals 400}} {
     return $found
 }
 
-# The cubic of each bank code, from the model's parameters
+# The tuning polynomial of each bank code, k0 upwards, from the model's
+# parameters. Every coefficient up to the highest one given must be there.
 proc ::gablo::bench::curves {params} {
     set curves {}
     foreach code {0 1 2 3} {
+        set degree -1
+        foreach name [dict keys $params vco_c${code}_k*] {
+            if {[regexp "^vco_c${code}_k(\\d+)\$" $name -> k]} {
+                set degree [expr {max($degree, $k)}]
+            }
+        }
+        if {$degree < 1} {
+            error "curves: code $code has no tuning polynomial (vco_c${code}_k0, _k1, ...)"
+        }
         set coefficients {}
-        foreach k {0 1 2 3} {
+        for {set k 0} {$k <= $degree} {incr k} {
             set name vco_c${code}_k$k
             if {![dict exists $params $name]} {
                 error "curves: no parameter $name"
