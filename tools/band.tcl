@@ -347,7 +347,8 @@ proc ::band::revision {} {
     return "commit $commit"
 }
 
-# The corner library as the model runs read it
+# The corner library as the model runs read it. One that is not committed
+# is named by its first line too.
 proc ::band::library {} {
     variable root
     set path model/gablo_corners.lib
@@ -355,17 +356,17 @@ proc ::band::library {} {
         error "$path is missing"
     }
     set state [git status --porcelain -- $path]
-    if {[string match "??*" $state]} {
-        set how "untracked"
-    } elseif {[string trim $state] ne ""} {
-        set how "modified since commit [git log -1 --format=%h -- $path]"
-    } else {
-        set how "as committed at [git log -1 --format=%h -- $path]"
+    if {[string trim $state] eq ""} {
+        return "$path as committed at [git log -1 --format=%h -- $path]"
     }
     set handle [open [file join $root $path]]
     gets $handle first
     close $handle
-    return "$path ($how, first line: [string trim [string trimleft $first *]])"
+    set first [string trim [string trimleft $first *]]
+    if {[string match "??*" $state]} {
+        return "$path, untracked, whose first line reads '$first'"
+    }
+    return "$path, modified since commit [git log -1 --format=%h -- $path], whose first line reads '$first'"
 }
 
 # The model in the benches' fixture at a corner, with the corner's own
@@ -891,7 +892,7 @@ proc ::band::record {name title header rows sentence table_header table_rows pre
     variable stamp
     set comments [concat [list $title] [dict get $stamp lines]]
     foreach failure $failures {
-        if {$prefix ne {} && [string match "$prefix *" $failure]} {
+        if {$prefix eq {} || [string match "$prefix *" $failure]} {
             lappend comments "failed: $failure"
         }
     }
@@ -993,7 +994,7 @@ proc ::band::main {arguments} {
     set command [string trimright "make band (tclsh tools/band.tcl [join $arguments]"]
     append command ")"
     set stamp [dict create run $run library $library command $command \
-        lines [list "generator: tools/band.tcl" "command: $command" "run: $run, model netlist (model/gablo.va with $library)"]]
+        lines [list "generator: tools/band.tcl" "command: $command" "run: model at $run, model/gablo.va with $library"]]
     puts "band: $run, model/gablo.va with $library"
 
     set tuning_path [file join $records tuning.csv]
