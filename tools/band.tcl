@@ -13,12 +13,8 @@ namespace eval ::band {
     variable records doc/records
     variable check_folder build/band/check
 
-    # Model runs. The model's LO is an ODE that the gear solver integrates
-    # with a phase lag, about 7 MHz low at a 1 ps step, 1.7 MHz at 0.5 ps
-    # and 0.4 MHz at 0.25 ps near 8 GHz. The tuning record therefore takes
-    # the finest step, and the gain runs measure the LO they actually got.
-    variable step 0.5e-12
-    variable tuning_step 0.25e-12
+    # model runs
+    variable step 1e-12
     variable stop 34e-9
     variable window 20e-9
 
@@ -435,10 +431,10 @@ proc ::band::band_point {corner rf} {
 
 # The LO of one code at every vtune point, in one run: vtune steps along the
 # points and each is held long enough for two measured windows. The model's
-# frequency follows vtune at once and its amplitude is already settled.
+# LO runs from the first picosecond and follows vtune at once.
 proc ::band::tuning_run {corner code points} {
-    variable tuning_step
-    set first 6.5e-9
+    variable step
+    set first 1.5e-9
     set hold 1.5e-9
     set measure 1.3e-9
     set edge 10e-12
@@ -459,7 +455,7 @@ proc ::band::tuning_run {corner code points} {
     }
     set ::env(CORNER) $corner
     set chan [::gablo::bench::open_session tuning_model $body model]
-    set waves [transient $chan tuning_model $time $tuning_step $probes]
+    set waves [transient $chan tuning_model $time $step $probes]
     ::gablo::spice::close_deck $chan
     set frequencies {}
     foreach end $ends {
@@ -919,10 +915,8 @@ proc ::band::model_records {tables} {
     record band_gain "Conversion gain and DSB noise figure of the model across the RF band, LO 300 MHz below the RF" \
         {corner rf_ghz lo_ghz gain_db nf_dsb_db source} $band \
         "Conversion gain and DSB noise figure of the Verilog-A model for a -40 dBm tone, with the LO 300 MHz\
-below it at the bank code and vtune where the model's own tuning curve meets it. At the 0.5 ps step of\
-these runs the solver puts the LO 1 to 2 MHz below that curve, and the gain is taken at the IF that the\
-model actually gives. The model's noise is white and referred to its input, so its noise figure is the\
-same at every RF." \
+below it at the bank code and vtune where the model's own tuning curve meets it. The model's noise is\
+white and referred to its input, so its noise figure is the same at every RF." \
         {{RF (GHz)} {Gain, typical (dB)} {Gain, slow (dB)} {Gain, fast (dB)} {NF, typical (dB)} {NF, slow (dB)} {NF, fast (dB)}} \
         [lmap gain $gains figure $figures {concat $gain [lrange $figure 1 end]}] band
 
@@ -931,8 +925,8 @@ same at every RF." \
     }]
     record tuning_model "LO frequency of the model at every bank code and vtune point" \
         {corner code vtune_v f_ghz} $grid \
-        "LO frequency (GHz) of the Verilog-A model at each bank code and vtune, simulated with a 0.25 ps\
-step, at which the solver runs the model's LO about 0.5 MHz below its tuning curve." \
+        "LO frequency (GHz) of the Verilog-A model at each bank code and vtune, measured in a simulation\
+of the model." \
         {Code {Vtune (V)} Typical Slow Fast} [Pivot $grid {1 2} 0 3 $corners] tuning
 
     record iip3_model "Two-tone IIP3 of the model, tones at 8.30 and 8.32 GHz, IF powers into the 2 kohm load" \
