@@ -933,7 +933,9 @@ of the model." \
         {corner pin_dbm if_dbm im3_dbm iip3_dbm} [dict get $tables iip3] \
         "Two equal tones at 8.30 and 8.32 GHz on the Verilog-A model at typical, with the LO at 8.0 GHz.\
 The IF and third-order powers are those into the 2 kohm load, and the tone power is the available power\
-of each tone." \
+of each tone. Where the two tones together pass the peak of the model's cubic, beyond which it is flat,\
+the third-order product no longer rises three times as fast as the tones, and the IIP3 there is no\
+extrapolation." \
         {{Tone (dBm)} {IF (dBm)} {IM3 (dBm)} {IIP3 (dBm)}} [lmap row [dict get $tables iip3] {lrange $row 1 end}] iip3
 
     set gain failed
@@ -946,7 +948,8 @@ against $gain dB without a blocker" \
         "Desensitisation (dB) of the 8.3 GHz, -40 dBm wanted tone by one blocker, on the Verilog-A model at\
 typical with the LO at 8.0 GHz. It is the loss of gain against the $gain dB without a blocker. Note that\
 the model's LO is not pulled by a blocker, unlike the circuit's, so only the model's compression\
-desensitises it." \
+desensitises it. The model refers all of its compression, the quad's and the load's included, to the RF\
+port, so a blocker far outside the band compresses it as much as one inside." \
         [concat {{Blocker (GHz)}} [lmap level $blocker_levels {string cat $level " dBm"}]] \
         [Pivot [dict get $tables blocker] {1} 2 4 $blocker_levels] blocker
 }
