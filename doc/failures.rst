@@ -370,3 +370,27 @@ integration at 1 ps. The LO's phase is now a state that
 integrates the tuning curve, and the LO is its cosine. Gear integrates a
 ramp without error, so the LO lands on its curve whatever the step (within
 70 Hz of 8.0 GHz with a 2 ps step in a lone model deck).
+
+Model records against the transistors
+-------------------------------------
+
+``make band`` checks the model against the extracted core at three or more
+points of each sweep (doc/records/band_check.rst). Three of its sweeps miss.
+
+- Gain across the band. The model's block factors are taken at 8.3 GHz
+  with the LO at 8.0 GHz, so its gain is flat across the band, while the
+  transistors' falls as the LO rises: at slow from 11.76 dB at 7.8 GHz to
+  8.71 dB at 8.8 GHz. The model is 1.35 dB low at 7.8 GHz and 1.69 dB high
+  at 8.8 GHz at slow, and within 0.86 dB elsewhere. Block runs at the band
+  edges would give the factors a frequency dependence; they are not built.
+- Blockers. The model refers all of its compression, the quad's included,
+  to the RF port, so a blocker far from the band compresses it as an
+  in-band tone would. A 6.5 GHz blocker at -27 dBm desensitises the model
+  by 6.0 dB and the transistors by 0.47 dB. The transconductor's own cubic
+  alone would give about 0.6 dB, close to the transistors', which suggests
+  that the quad's compression acts on the IF near the band only.
+- IIP3 against level. The extracted core's IM3 does not grow as a cube
+  between -35 and -30 dBm (IIP3 -10.2 and -16.8 dBm), and the model, with
+  one cubic from tones 100 MHz apart, reads -19.5 to -18.5 dBm.
+
+The datasheet gives these limits of the model beside its use.

@@ -120,6 +120,13 @@ test draw-1.1 {a missing record fails the run before any picture is drawn} -body
 } -match glob -result {1 {plots: *s11_band.csv is missing
 plots: *startup.csv is missing} 0}
 
+test checks-1.1 {extracted gain and noise points join the band record, failed and partial points left out} -body {
+    set record [::plots::read_record [file join $plotstest::cases band_gain.csv] \
+        {corner rf_ghz lo_ghz gain_db nf_dsb_db source} {corner source}]
+    set merged [::plots::with_checks $record [file join $plotstest::cases band_check.csv]]
+    list [lmap row [::plots::select $merged source extracted] {dict values $row}] [lindex [dict get $merged notes] end]
+} -result {{{typical 7.8 7.5 11.2 4.7 extracted}} {points: run: extracted at commit 0000000, a test}}
+
 test draw-1.2 {an unknown plot fails} -body {
     ::plots::draw $plotstest::cases [file join $plotstest::scratch pictures] plot_gain
 } -returnCodes error -match glob -result {plots: no plot plot_gain *}

@@ -172,6 +172,61 @@ proc ::plots::Series {words} {
     return "[join [lrange $words 0 end-1] {, }] and [lindex $words end]"
 }
 
+# The extracted checks of the band sweep as rows of source "extracted", where
+# both gain and noise figure were measured at a corner and RF, with the
+# check record's run among the notes
+proc ::plots::with_checks {record path} {
+    if {![file isfile $path]} {
+        error "plots: $path is missing"
+    }
+    set handle [open $path]
+    set lines [split [string trimright [read $handle] \n] \n]
+    close $handle
+    set notes {}
+    set header {}
+    set found {}
+    foreach line $lines {
+        if {$header eq {} && [string match #* $line]} {
+            lappend notes [string trim [string range $line 1 end]]
+            continue
+        }
+        if {$header eq {}} {
+            set header $line
+            if {$header ne "sweep,corner,point,model,extracted,error,unit"} {
+                error "plots: $path: columns '$header', expected sweep,corner,point,model,extracted,error,unit"
+            }
+            continue
+        }
+        set fields [split $line ,]
+        if {[llength $fields] != 7} {
+            error "plots: $path: not seven fields: '$line'"
+        }
+        lassign $fields sweep corner point model extracted
+        # a failed check has no figure and stays out of the plot
+        if {$sweep ni {gain nf} || ![regexp {^rf ([0-9.]+) GHz$} $point -> rf]
+                || ![string is double -strict $extracted]} {
+            continue
+        }
+        dict set found [list $corner $rf] $sweep $extracted
+    }
+    set checks [dict create notes $notes]
+    set rows [dict get $record rows]
+    dict for {key values} $found {
+        lassign $key corner rf
+        if {[dict exists $values gain] && [dict exists $values nf]} {
+            lappend rows [dict create corner $corner rf_ghz $rf lo_ghz [expr {$rf - 0.3}] \
+                gain_db [dict get $values gain] nf_dsb_db [dict get $values nf] source extracted]
+        }
+    }
+    set notes [dict get $record notes]
+    foreach note [dict get $checks notes] {
+        if {[string match "run: extracted*" $note]} {
+            lappend notes "points: $note"
+        }
+    }
+    dict create notes $notes rows $rows
+}
+
 # The plots
 
 proc ::plots::plot_gain_band {record png} {
@@ -188,6 +243,11 @@ proc ::plots::plot_gain_band {record png} {
     append text "set arrow from graph 0, first 7.5 to graph 1, first 7.5 nohead dt 3 lc rgb \"#888888\"\n"
     append text "set label \"gain limit 8 dB\" at graph 0.02, first 8 offset 0,0.6 font \",7\"\n"
     append text "set label \"NF limit 7.5 dB\" at graph 0.02, first 7.5 offset 0,-0.7 font \",7\"\n"
+    append text "set label \"gain above, noise figure below\" at graph 0.02, graph 0.04 font \",7\"\n"
+    set frequencies [lmap row [dict get $record rows] {dict get $row rf_ghz}]
+    set low [expr {[tcl::mathfunc::min {*}$frequencies] - 0.05}]
+    set high [expr {[tcl::mathfunc::max {*}$frequencies] + 0.05}]
+    append text "set xrange \[$low:$high\]\n"
     set series {}
     set index 0
     foreach corner $corners {
@@ -200,9 +260,9 @@ proc ::plots::plot_gain_band {record png} {
             incr index
             append text [block gain$index $rows {rf_ghz gain_db nf_dsb_db}]
             set tag [expr {[llength $sources] > 1 ? " $source" : ""}]
-            set style [expr {$source eq [lindex $sources 0] ? "lines lw 2" : "points pt 7 ps 0.7"}]
-            lappend series "\$gain$index using 1:2 with $style lc rgb \"$color\" title [quote "gain $corner$tag"]"
-            lappend series "\$gain$index using 1:3 with $style dt 2 lc rgb \"$color\" title [quote "NF $corner$tag"]"
+            set style [expr {$source eq "model" ? "lines lw 2" : "points pt 7 ps 0.7"}]
+            lappend series "\$gain$index using 1:2 with $style lc rgb \"$color\" title [quote "$corner$tag"]"
+            lappend series "\$gain$index using 1:3 with $style dt 2 lc rgb \"$color\" notitle"
         }
     }
     append text "plot [join $series ", \\\n    "]\n"
@@ -295,6 +355,9 @@ proc ::plots::draw {records out names} {
         set path [file join $records $record.csv]
         if {[catch {
             set data [read_record $path $columns $texts]
+            if {$name eq "plot_gain_band"} {
+                set data [with_checks $data [file join $records band_check.csv]]
+            }
             dict set scripts $name [$name $data [file join $out $name.png]]
         } message]} {
             lappend problems $message
