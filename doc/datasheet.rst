@@ -283,8 +283,10 @@ model's conversion gain with the transistors' at the same tuning. The row
 holds the difference to 1 dB. The model is of the enabled, settled block.
 It does not show start-up or bias settling, its LO is not pulled by large
 inputs as the circuit's is, its noise is white and flat across the band,
-and its compression is one cubic that is flat beyond its peak. Use the
-transistor netlist for those.
+and its compression is one cubic that is flat beyond its peak, referred
+to the RF port. Its gain is that of 8.3 GHz with the LO at 8.0 GHz across
+the whole band. Use the transistor netlist for those, and for blocker
+budgets.
 
 .. include:: records/model_check.rst
 
@@ -293,7 +295,14 @@ Records
 
 The sweeps below are too long for CI. ``make band`` runs them on the model
 at each corner and checks at least three points of each against the
-extracted transistors. Failures are kept in the tables.
+extracted transistors. Failures are kept in the tables. Three sweeps miss
+(design failures, "Model records against the transistors"). The model's
+gain is flat across the band while the transistors' falls by up to 3 dB
+from 7.8 to 8.8 GHz at slow, the model overstates desensitisation by far
+blockers (6.0 dB against 0.47 dB for -27 dBm at 6.5 GHz), and its IIP3
+does not follow the transistors' against level. The tuning check compares
+the model with the same extracted points that its polynomials were fitted
+to, so its errors are the fit's residuals (at most 12.8 MHz).
 
 .. include:: records/band_gain.rst
 
