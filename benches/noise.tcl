@@ -75,38 +75,8 @@ proc contributions {chan output frequency} {
     set low [expr {$frequency - 1e6}]
     set high [expr {$frequency + 1e6}]
     set text [::gablo::spice::send $chan "reset\ndelete all\ndestroy all\nnoise $output vtp1 lin 2 $low $high 1\nprint all"]
-    set found {}
-    set total {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*onoise_total\s*=\s*(\S+)\s*$} $line -> number]} {
-            set total [expr {$number * $number}]
-        } elseif {[regexp {^\s*onoise_total_(.+?)\s*=\s*(\S+)\s*$} $line -> name number]} {
-            dict set found $name [expr {$number * $number}]
-        }
-    }
-    if {$total eq {} || [dict size $found] == 0} {
-        error "noise: .noise at $frequency Hz gave no contributions"
-    }
-
-    # Keep the parts, not the device totals (a part is a total's name plus
-    # _suffix). ngspice 45 prints wrong totals for OSDI devices, while their
-    # parts add up to the circuit's total.
-    set parts {}
-    dict for {name power} $found {
-        set whole 0
-        foreach other [dict keys $found] {
-            if {$other ne $name && [string first "${name}_" $other] == 0} {
-                set whole 1
-                break
-            }
-        }
-        if {!$whole} {
-            dict set parts $name $power
-        }
-    }
-    set sum [tcl::mathop::+ {*}[dict values $parts]]
-    if {abs($sum - $total) > 0.01 * $total} {
-        error "noise: the parts at $frequency Hz add up to $sum V^2, not to the total $total V^2"
+    if {[catch {::gablo::spice::noise_parts $text} parts]} {
+        error "noise: .noise at $frequency Hz: $parts"
     }
     return $parts
 }

@@ -3,56 +3,19 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::fit
+package require gablo::logs
 
 namespace eval ::modelfit {
+    namespace import ::gablo::logs::slurp ::gablo::logs::figures
     variable corners {typical slow fast}
     # the tuning polynomial is in vtune less the centre
     variable degree 5
     variable centre 0.6
     variable noise_name noise_nf_dsb_db
-    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-}
-
-proc ::modelfit::slurp {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc ::modelfit::finite {value} {
     expr {[string is double -strict $value] && $value == $value && abs($value) <= 1.7976931348623157e308}
-}
-
-# Figures that a bench printed as "name = value", among its other lines.
-# Only the names asked for are read, and each must appear exactly once with
-# a finite number.
-proc ::modelfit::figures {path names} {
-    variable number
-    set text [slurp $path]
-    set found {}
-    set line 0
-    foreach row [split $text \n] {
-        incr line
-        if {![regexp {^\s*(\w+)\s*=} $row -> name] || $name ni $names} {
-            continue
-        }
-        if {![regexp "^\\s*\\w+\\s*=\\s*($number)\\s*\$" $row -> value] || ![finite $value]} {
-            error "$path line $line: $name has no plain number ($row)"
-        }
-        if {[dict exists $found $name]} {
-            error "$path line $line: $name appears twice"
-        }
-        dict set found $name $value
-    }
-    set missing [lmap name $names {expr {[dict exists $found $name] ? [continue] : $name}}]
-    if {[llength $missing]} {
-        error "$path: no [join $missing {, }]"
-    }
-    return $found
 }
 
 # Lines of "name value", as block.params and run.params hold them

@@ -42,7 +42,13 @@ set passed [dict get $totals Passed]
 set failed [dict get $totals Failed]
 set skipped [dict get $totals Skipped]
 
-# A test file that stops with an error is counted as one failure.
+# A test file that stops with an error while it loads runs none of its
+# tests, so each such file counts as a failure and fails the suite
+set broken [regexp -all -line -inline {^Test file error: .*$} $report]
+foreach error $broken {
+    puts "broken test file: $error"
+}
+incr failed [llength $broken]
 if {$troubled && $failed == 0} {
     set failed 1
 }
@@ -55,4 +61,4 @@ if {[llength $stale]} {
     puts "passing now, take off the misses list: [join $stale {, }]"
 }
 puts $line
-exit [expr {[llength $unlisted] > 0 || [llength $stale] > 0 || ($troubled && [llength $missed] == 0) || $passed == 0}]
+exit [expr {[llength $unlisted] > 0 || [llength $stale] > 0 || [llength $broken] > 0 || ($troubled && [llength $missed] == 0) || $passed == 0}]

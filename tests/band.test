@@ -185,15 +185,15 @@ onoise_total_rsrcp = 6.4374036169716747e-07
 onoise_total_rsrcp_thermal = 6.4374036169716747e-07}
 
 test noise-1.1 {the parts replace the totals that have them, the wrong OSDI total too} -body {
-    lsort [dict keys [::band::noise_parts $noise_text]]
+    lsort [dict keys [::gablo::spice::noise_parts $noise_text]]
 } -result {nmix_input rload_thermal rsrcn_thermal rsrcp_thermal}
 
 test noise-1.2 {parts that miss the circuit's total fail} -body {
-    ::band::noise_parts [string map {1.3158657203958796e-06 2.3158657203958796e-06} $noise_text]
+    ::gablo::spice::noise_parts [string map {1.3158657203958796e-06 2.3158657203958796e-06} $noise_text]
 } -returnCodes error -match glob -result {*add up to*}
 
 test noise-1.3 {text with no noise lines fails} -body {
-    ::band::noise_parts "Error: no such vector onoise_total"
+    ::gablo::spice::noise_parts "Error: no such vector onoise_total"
 } -returnCodes error -match glob -result {*no onoise_total*}
 
 test nf-1.1 {added noise equal to the source's at 290 K is 3 dB} -body {
@@ -208,7 +208,7 @@ test nf-1.2 {the source is scaled from the corner temperature to 290 K} -body {
 } -result 1
 
 test nf-1.3 {the ngspice print of the model gives its NF, not the source's temperature} -body {
-    format %.3f [::band::noise_figure [::band::noise_parts $noise_text] 27]
+    format %.3f [::band::noise_figure [::gablo::spice::noise_parts $noise_text] 27]
 } -result 5.000
 
 test nf-1.4 {no noise from the source fails} -body {
@@ -216,7 +216,7 @@ test nf-1.4 {no noise from the source fails} -body {
 } -returnCodes error -match glob -result {*no noise from the source*}
 
 test log-1.1 {a bench log gives its figures and skips its other lines} -body {
-    ::band::read_log [file join $::bandtest::cases band_command.log]
+    ::band::read_log [file join $::bandtest::cases band_command.txt]
 } -result {gain_db 11.063 lo_offset_mhz 0.329 trim_code 1 lo_ghz 7.9997}
 
 test log-1.2 {a missing log fails} -body {
@@ -224,11 +224,11 @@ test log-1.2 {a missing log fails} -body {
 } -returnCodes error -match glob -result {*is missing}
 
 test message-1.1 {a failed bench's message is the first line of its error} -body {
-    ::band::log_message [file join $::bandtest::cases band_failed.log]
+    ::band::log_message [file join $::bandtest::cases band_failed.txt]
 } -result {no convergence after 8 runs: the best point (code 2, x = 0.2716) gives 7495080798.5 against the target 7.5e9 (tolerance 3e6)}
 
 test message-1.2 {a note a bench printed on stderr is taken as its message} -body {
-    ::band::log_message [file join $::bandtest::cases band_command.log]
+    ::band::log_message [file join $::bandtest::cases band_command.txt]
 } -result {conv: start-up not measured: envelope never reaches 90 % of 0.1 V}
 
 test fail-1.1 {signoff's failure lines give the bench, corner and message} -body {

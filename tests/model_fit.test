@@ -199,7 +199,7 @@ test modelfit-1.7 {a negative worst residual before its neighbour} -setup {
 # the same points.
 test modelfit-1.6 {fit of a real tuning curve} -body {
     set grid [dict create codes {0 1 2 3} vtunes $modelfittest::vtunes]
-    set fits [::modelfit::tuning_fit [::modelfit::tuning_points [file join $modelfittest::cases tuning_typical.log] $grid]]
+    set fits [::modelfit::tuning_fit [::modelfit::tuning_points [file join $modelfittest::cases tuning_typical.txt] $grid]]
     set fit [dict get $fits 2]
     concat [dict get $fit coefficients] [lmap residual [dict get $fit residuals] {expr {$residual / 1e6}}] \
         [expr {[dict get $fit worst] / 1e6}]

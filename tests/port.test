@@ -175,7 +175,7 @@ test rows-2.10 {not-a-number values, a wrong header, a doubled row and an absent
     foreach file {nan.csv word.csv swapped.csv twice.csv netlist.csv} {
         removeFile $file
     }
-} -result {{nan.csv line 2: 'nan' is not a number} {word.csv line 2: '11 dB' is not a number} {swapped.csv line 1: expected the header row,where,value,unit,netlist} {twice.csv line 3: gain at typical given twice} {netlist.csv line 2: 'model' is not a netlist that signoff names} absent.csv}
+} -result {{nan.csv line 2: 'nan' is not a number} {word.csv line 2: '11 dB' is not a number} {swapped.csv line 1: expected the header row,where,value,unit,netlist} {twice.csv line 3: gain at typical given twice} {netlist.csv line 2: 'model' is not a netlist that signoff names} {absent.csv is missing}}
 
 test rows-2.11 {the script needs its values and a run description} -body {
     lindex [porttest::run -values tests/cases/rows_good.csv] 0
@@ -256,6 +256,6 @@ test port-2.1 {the report fails loudly on a project with its inputs missing} -se
     regsub {^.*/} $message {}
 } -cleanup {
     file delete -force $empty
-} -result gablo.toml
+} -result {gablo.toml is missing}
 
 cleanupTests

@@ -4,6 +4,7 @@
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
 package require gablo::model
+package require gablo::logs
 
 namespace eval ::band {
     namespace import ::gablo::meas::* ::gablo::bench::difference
@@ -91,42 +92,6 @@ proc ::band::parameters {corner} {
 }
 
 # Measurements
-
-# .noise parts by name, from print all. ngspice 45 prints wrong device totals
-# for OSDI devices, so a total that has parts is replaced by them, and the
-# parts must add up to the circuit's total.
-proc ::band::noise_parts {text} {
-    set found {}
-    set total {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*onoise_total\s*=\s*(\S+)\s*$} $line -> number]} {
-            set total [expr {$number * $number}]
-        } elseif {[regexp {^\s*onoise_total_(.+?)\s*=\s*(\S+)\s*$} $line -> name number]} {
-            dict set found $name [expr {$number * $number}]
-        }
-    }
-    if {$total eq {} || [dict size $found] == 0} {
-        error "noise_parts: no onoise_total lines"
-    }
-    set parts {}
-    dict for {name power} $found {
-        set whole 0
-        foreach other [dict keys $found] {
-            if {$other ne $name && [string first "${name}_" $other] == 0} {
-                set whole 1
-                break
-            }
-        }
-        if {!$whole} {
-            dict set parts $name $power
-        }
-    }
-    set sum [tcl::mathop::+ {*}[dict values $parts]]
-    if {abs($sum - $total) > 0.01 * $total} {
-        error "noise_parts: the parts add up to $sum V^2, not to the total $total V^2"
-    }
-    return $parts
-}
 
 # DSB noise figure from the parts at the port. The source resistors sit at
 # the corner temperature in ngspice, so they are scaled to 290 K, and the IF
@@ -425,7 +390,7 @@ proc ::band::band_point {corner rf} {
     set text [::gablo::spice::send $chan \
         "reset\ndelete all\ndestroy all\nnoise v(rfp,rfn) vtp1 lin 2 [expr {$rf - 1e6}] [expr {$rf + 1e6}] 1\nprint all"]
     ::gablo::spice::close_deck $chan
-    dict set result nf [noise_figure [noise_parts $text] [::gablo::bench::temperature]]
+    dict set result nf [noise_figure [::gablo::spice::noise_parts $text] [::gablo::bench::temperature]]
     return $result
 }
 
@@ -679,7 +644,7 @@ proc ::band::run_checks {} {
 proc ::band::check_results {} {
     variable checks
     variable check_folder
-    set failed [signoff_failures [split [read_text [file join $check_folder signoff.log]] \n]]
+    set failed [signoff_failures [split [::gablo::logs::slurp [file join $check_folder signoff.log]] \n]]
     set results {}
     dict for {bench check} $checks {
         foreach corner [dict get $check corners] {
@@ -702,16 +667,6 @@ proc ::band::check_results {} {
         }
     }
     return $results
-}
-
-proc ::band::read_text {path} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # The model's figure at a check's point, from the sweeps' rows
@@ -1023,7 +978,7 @@ proc ::band::main {arguments} {
     if {[dict get $options -checks] eq "run"} {
         run_checks
     }
-    set check_run [string trim [read_text [file join $check_folder run.txt]]]
+    set check_run [string trim [::gablo::logs::slurp [file join $check_folder run.txt]]]
     set results [check_results]
     dict set times "extracted checks" [elapsed $start]
     puts "band: extracted checks took [dict get $times "extracted checks"] s"

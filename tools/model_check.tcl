@@ -5,6 +5,9 @@
 #
 # RUNS is a signoff --out folder holding spec/model/CORNER/command.log.
 
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require gablo::logs
+
 namespace eval ::modelcheck {
     variable corners {typical slow fast}
     # figure, format, words for the table
@@ -27,36 +30,6 @@ namespace eval ::modelcheck {
     }
 }
 
-# "name = value" lines of a bench log; each wanted name once, as a number
-proc ::modelcheck::read_log {path names} {
-    if {![file isfile $path]} {
-        error "$path is missing"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || $name ni $names} {
-            continue
-        }
-        if {![string is double -strict $value] || $value != $value} {
-            error "$path: $name is not a number ($value)"
-        }
-        if {[dict exists $found $name]} {
-            error "$path: $name appears twice"
-        }
-        dict set found $name $value
-    }
-    foreach name $names {
-        if {![dict exists $found $name]} {
-            error "$path has no $name"
-        }
-    }
-    return $found
-}
-
-# corner -> figures, from a signoff --out folder
 proc ::modelcheck::names {} {
     variable figures
     lmap {name format words} $figures {set name}
@@ -67,7 +40,7 @@ proc ::modelcheck::collect {runs} {
     set names [names]
     set table {}
     foreach corner $corners {
-        dict set table $corner [read_log [file join $runs spec model $corner command.log] $names]
+        dict set table $corner [::gablo::logs::figures [file join $runs spec model $corner command.log] $names]
     }
     return $table
 }

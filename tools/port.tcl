@@ -93,7 +93,7 @@ proc ::port::kit {} {
         cornerRES.lib res_typ {rsh_rppd rsh_rhigh}
         cornerCAP.lib cap_typ {cap_carea}
     } {
-        set text [::rows::Slurp [file join $models $file]]
+        set text [::rows::slurp [file join $models $file]]
         if {![regexp -nocase "\\.lib\\s+$section\\s*\n(.*?)\\.endl" $text -> body]} {
             error "$file has no section $section"
         }
@@ -175,7 +175,7 @@ proc ::port::Significant {number digits} {
 # The lumped inductors of the top cell: inductance and Q at a frequency,
 # with a coupled pair read as one differential inductor
 proc ::port::inductors {path frequency} {
-    set text [::rows::Slurp $path]
+    set text [::rows::slurp $path]
     set inside 0
     set inductors {}
     set resistors {}

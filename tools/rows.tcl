@@ -2,8 +2,11 @@
 # rows: a signoff run's spec/values.csv as the rows record
 
 package require Tcl 8.6
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require gablo::logs
 
 namespace eval ::rows {
+    namespace import ::gablo::logs::slurp
     variable usage {usage: tclsh tools/rows.tcl -values VALUES.csv -run DESCRIPTION [-config signoff/gablo.toml] [-pending FILE] [-out doc/records/rows.csv]}
     variable values_header {row where value unit netlist}
     variable record_header {row corner value unit source}
@@ -15,7 +18,7 @@ namespace eval ::rows {
 # out of the record unseen. Returns a dict: top (keys before the first
 # header) and tables (a list of dicts: name, array, keys).
 proc ::rows::read_toml {path} {
-    set text [Slurp $path]
+    set text [slurp $path]
     set top {}
     set tables {}
     set current {}
@@ -120,16 +123,6 @@ proc ::rows::Value {text where} {
     }
 }
 
-proc ::rows::Slurp {path} {
-    if {![file isfile $path]} {
-        error "no such file: $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 proc ::rows::Tables {toml name} {
     lmap table [dict get $toml tables] {
         expr {[dict get $table name] eq $name ? [dict get $table keys] : [continue]}
@@ -211,7 +204,7 @@ proc ::rows::pending {path name} {
         return {}
     }
     set covered {}
-    foreach line [split [Slurp $path] \n] {
+    foreach line [split [slurp $path] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
@@ -226,7 +219,7 @@ proc ::rows::pending {path name} {
 # values.csv rows as a list of dicts. Every line must be a whole row.
 proc ::rows::read_values {path} {
     variable values_header
-    set lines [split [string trimright [Slurp $path] \n] \n]
+    set lines [split [string trimright [slurp $path] \n] \n]
     if {[lindex $lines 0] ne [join $values_header ,]} {
         error "$path line 1: expected the header [join $values_header ,]"
     }
@@ -443,7 +436,7 @@ proc ::rows::read_record {path} {
     set lines {}
     set number 0
     set header 0
-    foreach line [split [string trimright [Slurp $path] \n] \n] {
+    foreach line [split [string trimright [slurp $path] \n] \n] {
         incr number
         if {!$header && [string index $line 0] eq "#"} {
             lappend comments [string trim [string range $line 1 end]]

@@ -106,3 +106,39 @@ proc ::gablo::spice::real_errors {output stop} {
         expr {[regexp {Timestep too small|simulation\(s\) aborted} $line] ? [continue] : $line}
     }
 }
+
+# .noise parts by name, from print all. ngspice 45 prints wrong device totals
+# for OSDI devices, so a total that has parts is replaced by them, and the
+# parts must add up to the circuit's total.
+proc ::gablo::spice::noise_parts {text} {
+    set found {}
+    set total {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*onoise_total\s*=\s*(\S+)\s*$} $line -> number]} {
+            set total [expr {$number * $number}]
+        } elseif {[regexp {^\s*onoise_total_(.+?)\s*=\s*(\S+)\s*$} $line -> name number]} {
+            dict set found $name [expr {$number * $number}]
+        }
+    }
+    if {$total eq {} || [dict size $found] == 0} {
+        error "noise_parts: no onoise_total lines"
+    }
+    set parts {}
+    dict for {name power} $found {
+        set whole 0
+        foreach other [dict keys $found] {
+            if {$other ne $name && [string first "${name}_" $other] == 0} {
+                set whole 1
+                break
+            }
+        }
+        if {!$whole} {
+            dict set parts $name $power
+        }
+    }
+    set sum [tcl::mathop::+ {*}[dict values $parts]]
+    if {abs($sum - $total) > 0.01 * $total} {
+        error "noise_parts: the parts add up to $sum V^2, not to the total $total V^2"
+    }
+    return $parts
+}
