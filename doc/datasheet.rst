@@ -110,7 +110,7 @@ typical.
 
 .. include:: records/rows.rst
 
-The lo bench of the same run also prints these figures, which have no row.
+The lo bench of the same run (CI at commit 243ba4f) also prints these figures, which have no row.
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +169,10 @@ force.
 Start-up and tuning
 -------------------
 
-After ibias steps on, the bias settles in about 6.5 ns and the LO reaches
+After ibias steps on, the bias settles in 6.1 to 6.8 ns and the LO reaches
 90% of its final amplitude 6.6 to 7.0 ns after the edge at the worst bank
-code and vtune (limit 15 ns). The benches fire a 1 mV kick across the tank
+code and vtune (limit 15 ns, lo bench, CI at commit 243ba4f). At the
+trimmed point it takes 5.3 to 6.0 ns (``make records``). The benches fire a 1 mV kick across the tank
 3 ns after the edge, so that start-up follows the circuit rather than the
 solver's noise. At the trimmed point the envelope settles to about 0.6 to
 0.8 V differential.
@@ -181,8 +182,8 @@ solver's noise. At the trimmed point the envelope settles to about 0.6 to
 The four bank codes split the 7.5 to 8.5 GHz band into overlapping
 sub-bands at every corner. The LO is trimmed to 8.0 GHz by code and vtune,
 and a receiver trims it to its own channel the same way. A step of the bank
-code on a running LO settles within 1 MHz in 1.4 to 23 ns (hop bench, not
-run in CI).
+code on a running LO settles within 1 MHz in 1.4 to 23 ns (hop bench at
+commit 8614ccd, outside CI).
 
 .. image:: plot_tuning.png
 

@@ -65,10 +65,15 @@ gain window fix of R10.
      - A model built from collector current and the load left out the loss at
        cp and cn and the overlap factor, about 2 dB in all.
      - high
-     - Not built yet. The plan takes Gm as the RF current into the quad with
-       the bleed and quad attached, and the overlap factor from the LO at the
-       quad gates.
-     - Pending (model bench).
+     - The model bench takes Gm as the RF channel current of the quad's four
+       devices, with the bleed and quad attached and the LO running, and the
+       switching factor from the LO at the quad gates and the quad's
+       overdrive. The load is the split pairs' over the LO cycle, weighted
+       by that switching, because the published trapezoid overstates it by
+       5.4 dB at our swing (design failures). The transistors' gain comes
+       from a run of its own.
+     - model bench in CI at commit 243ba4f: gain_error_db 0.33, 0.63 and
+       0.20 dB (typical, slow, fast), against 1 dB.
    * - R6
      - Benches that share no results made CI three times the planned cost.
      - medium
@@ -78,7 +83,9 @@ gain window fix of R10.
        3 min 3 s wall, 20 CPU minutes. On the extracted core, with the
        fingers merged, at commit 63379a1: 9 min 32 s wall and 52 CPU
        minutes, of which the spec check of ``signoff/gablo.toml`` took
-       413 s.
+       413 s. With the model bench and its fault, at commit 243ba4f:
+       16 min 9 s wall and 73 CPU minutes, of which that spec check took
+       612 s and its faults 250 s.
    * - R7
      - A secant trim missed 10 MHz on steep tuning curves for 59 of 200
        targets.

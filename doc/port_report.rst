@@ -168,7 +168,7 @@ Figures
 The table sets our figures beside the published ones. The published figures
 were measured on the chip (Section IV and Table I) and are context only.
 Every limit is the specification's. Our figures come from the rows record
-(``doc/records/rows.csv``), which holds the CI run at commit 787baa4 on the
+(``doc/records/rows.csv``), which holds the CI run at commit 243ba4f on the
 extracted core. Worst is over the three corners, and over the ten samples
 for LO leakage.
 

@@ -50,9 +50,10 @@ kick across the tank 3 ns after the enable edge.
 
 Every row below is measured on the extracted core with its lumped inductors,
 by `signoff run signoff/gablo.toml` in `.ci/run` on a clean clone at commit
-63379a1 (`build/signoff/gablo/spec/values.csv`). The run at commit 787baa4
-gave the same figures. Worst is the worst corner's
-value, and the leak row is the worst of ten mismatch samples at typical.
+243ba4f (`build/signoff/gablo/spec/values.csv`, kept as the rows record
+`doc/records/rows.csv`). Worst is the worst corner's value, and the leak row
+is the worst of ten mismatch samples at typical. Both configurations end
+`SIGNOFF PASS`.
 
 | Row | Limit | Typical | Slow | Fast | Worst |
 |---|---|---|---|---|---|
@@ -71,14 +72,14 @@ value, and the leak row is the worst of ten mismatch samples at typical.
 | Supply power, bias and vlo included (mW) | at most 15 | 12.93 | | | 12.93 |
 | LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -68.41 | | | -68.41 |
 | IIP3, stretch (dBm) | at least -10 | -16.78 | | | -16.78, missed |
-| Model gain against the transistors (dB) | at most 1 | not built | | | |
+| Model gain against the transistors (dB) | at most 1 | 0.33 | 0.63 | 0.20 | 0.63 |
 
 `signoff run signoff/gablo_core.toml` in the same run gave zero DRC errors,
 an LVS match and a conversion gain on the extracted core of 11.06, 11.05 and
 10.47 dB (typical, slow, fast). The noise figure is an estimate from .noise
-and the switching gain, as ngspice has no periodic noise analysis. Rows that
-are not met, and parts that are not built, are listed in `signoff/pending`,
-which CI prints.
+and the switching gain, as ngspice has no periodic noise analysis. The
+stretch row gates nothing. Figures that miss without a gating row are listed
+in `signoff/pending`, which CI prints.
 
 Other figures from the lo bench of the same run, and from the hop bench of
 `signoff sim signoff/gablo.toml conv lo s11 noise hop --out build/x_all -j
@@ -158,7 +159,7 @@ port`) says what changed from the published design and why.
 | `make crossings` | Runs lo, conv, s11 and noise on the extracted core at the four crossings of the corners |
 | `make settle` | Trims the LO and runs 300 ns at the trimmed point at each corner, on the extracted core |
 | `make osdi` | Compiles the Verilog-A model with OpenVAF (`build/model/gablo.osdi`) |
-| `make model` | Sweeps the LO of every bank code over vtune at each corner, fits the tuning polynomials and prints the worst residual, runs the model and noise benches, writes `model/gablo_corners.lib` and prints the model's gain error at each corner |
+| `make model` | Sweeps the LO of every bank code over vtune at each corner, fits the tuning polynomials and prints the worst residual, runs the model and noise benches, writes `model/gablo_corners.lib` and prints the model's gain and LO error at each corner |
 | `make band` | The long records on the model (gain and noise figure across the band, tuning curves, two-tone IIP3 against level, blockers), each checked at three or more points against the extracted transistors, into `doc/records/` |
 | `make port` | Prints what changed from the published design and why, with our figures beside the published ones |
 | `make rows VALUES=... RUN=...` | Writes the rows record (`doc/records/rows.csv` and its table) from a sign-off run's `spec/values.csv` |
