@@ -85,7 +85,8 @@ gain window fix of R10.
        minutes, of which the spec check of ``signoff/gablo.toml`` took
        413 s. With the model bench and its fault, at commit 243ba4f:
        16 min 9 s wall and 73 CPU minutes, of which that spec check took
-       612 s and its faults 250 s.
+       612 s and its faults 250 s. At commit d22bb49: 14 min 27 s wall and
+       74 CPU minutes (spec 528 s, faults 240 s).
    * - R7
      - A secant trim missed 10 MHz on steep tuning curves for 59 of 200
        targets.
