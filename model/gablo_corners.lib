@@ -2,7 +2,7 @@
 * Command: tclsh model/fit.tcl -tuning build/model/tuning -check build/model/check -lib model/gablo_corners.lib -records doc/records/tuning.csv
 * Tuning: signoff sim benches/records.toml tuning --corner typical,slow,fast --out build/model/tuning
 * Blocks: signoff sim signoff/gablo.toml model noise --corner typical,slow,fast --out build/model/check
-* Run: commit 2081b6a1b9be4e8990c64654008c09e82508cf35, extracted netlist
+* Run: commit dd74731fb9ce65d124cfa338e8eba3cc17ebc274, extracted netlist
 
 .lib typical
 .model gablo_model gablo_va (

@@ -1,4 +1,4 @@
-The Verilog-A model beside the extracted core at the points of the extracted runs, with the error as the model's figure less the extracted one, in the row's unit (MHz for the tuning rows). The extracted runs come from ``signoff sim benches/records.toml`` at commit 2556d9d on the extracted core. Their blocker runs trim the LO with the RF off, so their LO shows the blocker's pull, and their desensitisation is taken against the conv bench's gain at typical. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit cb5dded, with model/gablo_corners.lib as committed at 38fc785.
+The Verilog-A model beside the extracted core at the points of the extracted runs, with the error as the model's figure less the extracted one, in the row's unit (MHz for the tuning rows). The extracted runs come from ``signoff sim benches/records.toml`` at commit dd74731 on the extracted core. Their blocker runs trim the LO with the RF off, so their LO shows the blocker's pull, and their desensitisation is taken against the conv bench's gain at typical. The figures come from ``make band (tclsh tools/band.tcl -checks run)`` at commit dd74731, with model/gablo_corners.lib as committed at 38fc785.
 
 =======  =======  ==========================  =======  =========  ======  ====
 Sweep    Corner   Point                       Model    Extracted  Error   Unit

@@ -1,4 +1,4 @@
-Conversion gain and DSB noise figure of the Verilog-A model for a -40 dBm tone, with the LO 300 MHz below it at the bank code and vtune where the model's own tuning curve meets it. The model's noise is white and referred to its input, so its noise figure is the same at every RF. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit cb5dded, with model/gablo_corners.lib as committed at 38fc785.
+Conversion gain and DSB noise figure of the Verilog-A model for a -40 dBm tone, with the LO 300 MHz below it at the bank code and vtune where the model's own tuning curve meets it. The model's noise is white and referred to its input, so its noise figure is the same at every RF. The figures come from ``make band (tclsh tools/band.tcl -checks run)`` at commit dd74731, with model/gablo_corners.lib as committed at 38fc785.
 
 ========  ==================  ===============  ===============  ================  =============  =============
 RF (GHz)  Gain, typical (dB)  Gain, slow (dB)  Gain, fast (dB)  NF, typical (dB)  NF, slow (dB)  NF, fast (dB)

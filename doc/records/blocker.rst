@@ -1,4 +1,4 @@
-Desensitisation (dB) of the 8.3 GHz, -40 dBm wanted tone by one blocker, on the Verilog-A model at typical with the LO at 8.0 GHz. It is the loss of gain against the 10.726 dB without a blocker. Note that the model's LO is not pulled by a blocker, unlike the circuit's, so only the model's compression desensitises it. The model refers all of its compression, the quad's and the load's included, to the RF port, so a blocker far outside the band compresses it as much as one inside. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit cb5dded, with model/gablo_corners.lib as committed at 38fc785.
+Desensitisation (dB) of the 8.3 GHz, -40 dBm wanted tone by one blocker, on the Verilog-A model at typical with the LO at 8.0 GHz. It is the loss of gain against the 10.726 dB without a blocker. Note that the model's LO is not pulled by a blocker, unlike the circuit's, so only the model's compression desensitises it. The model refers all of its compression, the quad's and the load's included, to the RF port, so a blocker far outside the band compresses it as much as one inside. The figures come from ``make band (tclsh tools/band.tcl -checks run)`` at commit dd74731, with model/gablo_corners.lib as committed at 38fc785.
 
 =============  =======  =======  =======  =======  =======  =======
 Blocker (GHz)  -40 dBm  -35 dBm  -30 dBm  -27 dBm  -25 dBm  -20 dBm

@@ -1,4 +1,4 @@
-LO frequency (GHz) of the Verilog-A model at each bank code and vtune, measured in a simulation of the model. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit cb5dded, with model/gablo_corners.lib as committed at 38fc785.
+LO frequency (GHz) of the Verilog-A model at each bank code and vtune, measured in a simulation of the model. The figures come from ``make band (tclsh tools/band.tcl -checks run)`` at commit dd74731, with model/gablo_corners.lib as committed at 38fc785.
 
 ====  =========  =======  =======  =======
 Code  Vtune (V)  Typical  Slow     Fast
