@@ -160,7 +160,7 @@ Device voltages
 Every npn keeps Vce between 0.44 and 1.36 V from before enable to steady
 state at every corner. No lv gate oxide sees more than 1.34 V while its
 channel is formed, and no lv drain-source voltage exceeds 1.52 V, which is
-inside the model's 1.6 V but over the 1.5 V of its header. The split pairs'
+inside the kit's 1.6 V but over the 1.5 V of its model header. The split pairs'
 drains and gates swing about 2.15 V above the substrate, over the 1.6 V
 that the kit's lv model parameters give for drain-bulk and gate-bulk. The
 tank nodes sit at vdd and swing above it, which the rail and the topology
@@ -169,7 +169,8 @@ force.
 Start-up and tuning
 -------------------
 
-After ibias steps on, the bias settles in 6.1 to 6.8 ns and the LO reaches
+After ibias steps on, the bias settles in 6.1 to 6.8 ns (against a 3 ns
+budget, on the pending list) and the LO reaches
 90% of its final amplitude 6.6 to 7.0 ns after the edge at the worst bank
 code and vtune (limit 15 ns, lo bench, CI at commit 243ba4f). At the
 trimmed point it takes 5.3 to 6.0 ns (``make records``). The benches fire a 1 mV kick across the tank
@@ -190,12 +191,19 @@ commit 8614ccd, outside CI).
 Input match
 -----------
 
-Differential S11 with the LO running, from 7.0 to 9.6 GHz:
+Differential S11 with the LO running, from 7.0 to 9.6 GHz (``make
+records``). Across 7.8 to 8.8 GHz it stays below -12.0 dB at every corner,
+and below -8.9 dB over the whole sweep.
 
 .. image:: plot_s11.png
 
 Conversion gain across the band
 -------------------------------
+
+The lines are the model from ``make band`` and the points are the extracted
+core at 7.8, 8.3 and 8.8 GHz with the LO 300 MHz below. The transistors'
+gain falls as the LO rises, most at slow, while the model keeps its
+8.3 GHz gain across the band.
 
 .. image:: plot_gain_band.png
 
