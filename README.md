@@ -51,7 +51,7 @@ kick across the tank 3 ns after the enable edge.
 Every row below is measured on the extracted core with its lumped inductors,
 by `signoff run signoff/gablo.toml` in `.ci/run` on a clean clone at commit
 243ba4f (`build/signoff/gablo/spec/values.csv`, kept as the rows record
-`doc/records/rows.csv`). The run at commit d22bb49 gave the same figures.
+`doc/records/rows.csv`). The runs at commits d22bb49 and aaccda4 gave the same figures.
 Worst is the worst corner's value, and the leak row is the worst of ten
 mismatch samples at typical. Both configurations end `SIGNOFF PASS`.
 
