@@ -61,9 +61,7 @@ proc ::band::va_defaults {path} {
     if {![file isfile $path]} {
         error "va_defaults: $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::gablo::logs::slurp $path]
     set defaults [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -118,9 +116,7 @@ proc ::band::read_log {path} {
     if {![file isfile $path]} {
         error "read_log: $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::gablo::logs::slurp $path]
     set figures {}
     foreach line [split $text \n] {
         if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
@@ -136,9 +132,7 @@ proc ::band::log_message {path} {
     if {![file isfile $path]} {
         return {}
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::gablo::logs::slurp $path]
     foreach line [split $text \n] {
         if {[string trim $line] eq "" || [regexp {^[A-Za-z_][A-Za-z0-9_]* = \S+$} $line]
                 || [string match "trial code *" $line]} {
@@ -188,9 +182,7 @@ proc ::band::read_csv {path header} {
     if {![file isfile $path]} {
         error "read_csv: $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::gablo::logs::slurp $path]
     set comments {}
     set rows {}
     set seen 0

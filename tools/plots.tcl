@@ -1,6 +1,9 @@
 #!/usr/bin/env tclsh
 # Datasheet plots from the records, drawn by gnuplot
 
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require gablo::logs
+
 namespace eval ::plots {
     variable size {640 400}
     variable order {typical slow fast}
@@ -26,9 +29,7 @@ proc ::plots::read_record {path columns texts} {
     if {![file isfile $path]} {
         error "plots: $path is missing"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::gablo::logs::slurp $path]
 
     set notes {}
     set header {}
@@ -179,9 +180,7 @@ proc ::plots::with_checks {record path} {
     if {![file isfile $path]} {
         error "plots: $path is missing"
     }
-    set handle [open $path]
-    set lines [split [string trimright [read $handle] \n] \n]
-    close $handle
+    set lines [split [string trimright [::gablo::logs::slurp $path] \n] \n]
     set notes {}
     set header {}
     set found {}

@@ -3,6 +3,7 @@
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::meas
+package require gablo::logs
 
 namespace eval ::records {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -36,9 +37,7 @@ proc ::records::figures {path} {
     if {![file isfile $path]} {
         error "records: $path: no such file"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::gablo::logs::slurp $path]
     set figures {}
     foreach line [split $text \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
@@ -74,9 +73,7 @@ proc ::records::netlist_kind {folder} {
     if {![file isfile $path]} {
         error "records: $path: no such file"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::gablo::logs::slurp $path]
     expr {[regexp -nocase -line {^\s*\.subckt\s+gablo_core\s} $text] ? "extracted" : "schematic"}
 }
 
@@ -102,9 +99,7 @@ proc ::records::read_run {out} {
     if {![file isfile $path]} {
         error "records: $path is missing, so the commit of the runs is unknown"
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [::gablo::logs::slurp $path]
     set run {}
     foreach line [split $text \n] {
         if {[regexp {^(\w+) (.+)$} $line -> key value]} {

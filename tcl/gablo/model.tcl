@@ -1,6 +1,7 @@
 # Model parameters: the corner library, model cards and the block factors
 
 package require Tcl 8.6
+package require gablo::logs
 package provide gablo::model 1.0
 
 namespace eval ::gablo::model {
@@ -12,9 +13,7 @@ proc ::gablo::model::read_lib {path corner} {
     if {![file isfile $path]} {
         error "read_lib: $path is missing"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [::gablo::logs::slurp $path] \n]
 
     set inside 0
     set found 0
