@@ -38,16 +38,16 @@ proc ::bandtest::tones {pairs window count} {
 }
 
 test poly-1.1 {the polynomial is k0 + k1 x + k2 x^2 + k3 x^3} -body {
-    ::gablo::bench::polynomial {1 2 3 4} 2.0
+    ::gablo::fit::evaluate {1 2 3 4} 2.0
 } -result 49.0
 
 test poly-1.2 {a negative x keeps the sign of each odd term} -body {
-    ::gablo::bench::polynomial {1 2 3 4} -2.0
+    ::gablo::fit::evaluate {1 2 3 4} -2.0
 } -result -23.0
 
 test roots-1.1 {a rising cubic meets its target at the x it came from} -body {
     set curve {8.0e9 4e8 -5e7 1e8}
-    set target [::gablo::bench::polynomial $curve 0.237]
+    set target [::gablo::fit::evaluate $curve 0.237]
     set found [::gablo::bench::roots $curve $target -0.5 0.5]
     list [llength $found] [::bandtest::near [lindex $found 0] 0.237 1e-9]
 } -result {1 1}

@@ -125,4 +125,16 @@ test fit-5.8 {columns that are dependent in floating point} -body {
     gablo::fit::polynomial {1 1e-9 2e-9 3e-9 4e-9} {1 2 3 4 5} 3
 } -returnCodes error -result {polynomial: the points do not determine a polynomial of degree 3}
 
+test lsq-1.1 {a plane through three exact points comes back} -body {
+    lmap c [::gablo::fit::least_squares {{1 0 0} {1 1 0} {1 0 1} {1 1 1}} {2 5 -1 2}] {format %.9f $c}
+} -result {2.000000000 3.000000000 -3.000000000}
+
+test lsq-1.2 {rows of unequal length fail} -body {
+    ::gablo::fit::least_squares {{1 0} {1 1 0} {1 2}} {1 2 3}
+} -returnCodes error -match glob -result {least_squares: row 1 has 3 coefficients, not 2}
+
+test lsq-1.3 {dependent columns fail} -body {
+    ::gablo::fit::least_squares {{1 2} {2 4} {3 6}} {1 2 3}
+} -returnCodes error -match glob -result {least_squares: the columns are dependent}
+
 cleanupTests

@@ -6,6 +6,7 @@ package require gablo::spice
 package require gablo::trim
 package require gablo::netlist
 package require gablo::model
+package require gablo::fit
 package provide gablo::bench 1.0
 
 namespace eval ::gablo::bench {
@@ -500,83 +501,27 @@ proc ::gablo::bench::lo_frequency {chan file} {
 # off the window's 20 MHz grid, which put a floor near -45 dBc under the
 # third-order products for an LO 1.7 MHz off. The joint fit has no floor.
 proc ::gablo::bench::tone_fit {samples interval frequencies} {
-    set count [llength $samples]
     set size [expr {2 * [llength $frequencies] + 1}]
-    if {$count < $size} {
-        error "tone_fit: $count samples for [llength $frequencies] frequencies"
+    if {[llength $samples] < $size} {
+        error "tone_fit: [llength $samples] samples for [llength $frequencies] frequencies"
     }
     set pi2 [expr {2.0 * acos(-1.0)}]
-    for {set i 0} {$i < $size} {incr i} {
-        set vector($i) 0.0
-        for {set j 0} {$j < $size} {incr j} {
-            set matrix($i,$j) 0.0
-        }
-    }
-
-    # normal equations, one sample at a time
+    set rows {}
     set k 0
     foreach value $samples {
         set t [expr {$k * $interval}]
-        set basis [list 1.0]
+        set row [list 1.0]
         foreach frequency $frequencies {
             set phase [expr {$pi2 * $frequency * $t}]
-            lappend basis [expr {cos($phase)}] [expr {sin($phase)}]
+            lappend row [expr {cos($phase)}] [expr {sin($phase)}]
         }
-        for {set i 0} {$i < $size} {incr i} {
-            set bi [lindex $basis $i]
-            set vector($i) [expr {$vector($i) + $bi * $value}]
-            for {set j $i} {$j < $size} {incr j} {
-                set matrix($i,$j) [expr {$matrix($i,$j) + $bi * [lindex $basis $j]}]
-            }
-        }
+        lappend rows $row
         incr k
     }
-    for {set i 0} {$i < $size} {incr i} {
-        for {set j 0} {$j < $i} {incr j} {
-            set matrix($i,$j) $matrix($j,$i)
-        }
+    if {[catch {::gablo::fit::least_squares $rows $samples} solution]} {
+        error "tone_fit: the frequencies cannot be told apart in $k samples"
     }
-
-    # Gaussian elimination with partial pivoting
-    for {set column 0} {$column < $size} {incr column} {
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs($matrix($row,$column)) > abs($matrix($pivot,$column))} {
-                set pivot $row
-            }
-        }
-        if {abs($matrix($pivot,$column)) < 1e-9 * $count} {
-            error "tone_fit: the frequencies cannot be told apart in this record ($frequencies)"
-        }
-        if {$pivot != $column} {
-            for {set j 0} {$j < $size} {incr j} {
-                lassign [list $matrix($pivot,$j) $matrix($column,$j)] matrix($column,$j) matrix($pivot,$j)
-            }
-            lassign [list $vector($pivot) $vector($column)] vector($column) vector($pivot)
-        }
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set factor [expr {$matrix($row,$column) / $matrix($column,$column)}]
-            for {set j $column} {$j < $size} {incr j} {
-                set matrix($row,$j) [expr {$matrix($row,$j) - $factor * $matrix($column,$j)}]
-            }
-            set vector($row) [expr {$vector($row) - $factor * $vector($column)}]
-        }
-    }
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum $vector($row)
-        for {set j [expr {$row + 1}]} {$j < $size} {incr j} {
-            set sum [expr {$sum - $matrix($row,$j) * $solution($j)}]
-        }
-        set solution($row) [expr {$sum / $matrix($row,$row)}]
-    }
-
-    set amplitudes {}
-    set index 1
-    foreach frequency $frequencies {
-        lappend amplitudes [expr {hypot($solution($index), $solution([expr {$index + 1}]))}]
-        incr index 2
-    }
-    return $amplitudes
+    lmap {cosine sine} [lrange $solution 1 end] {expr {hypot($cosine, $sine)}}
 }
 
 # Amplitudes of known frequencies in a wave over t0 .. t1, fitted together
@@ -589,14 +534,6 @@ proc ::gablo::bench::fitted {time values frequencies t0 t1} {
 
 # Tuning curves of the model
 
-proc ::gablo::bench::polynomial {coefficients x} {
-    set value 0.0
-    foreach k [lreverse $coefficients] {
-        set value [expr {$value * $x + $k}]
-    }
-    return $value
-}
-
 # Every x in low .. high where the polynomial meets the target, from a scan
 # closed by bisection
 proc ::gablo::bench::roots {coefficients target low high {intervals 400}} {
@@ -606,13 +543,13 @@ proc ::gablo::bench::roots {coefficients target low high {intervals 400}} {
     set found {}
     set step [expr {($high - $low) / double($intervals)}]
     set x0 $low
-    set r0 [expr {[polynomial $coefficients $x0] - $target}]
+    set r0 [expr {[::gablo::fit::evaluate $coefficients $x0] - $target}]
     if {$r0 == 0} {
         lappend found $x0
     }
     for {set i 1} {$i <= $intervals} {incr i} {
         set x1 [expr {$i == $intervals ? $high : $low + $i * $step}]
-        set r1 [expr {[polynomial $coefficients $x1] - $target}]
+        set r1 [expr {[::gablo::fit::evaluate $coefficients $x1] - $target}]
         if {$r1 == 0} {
             lappend found $x1
         } elseif {$r0 != 0 && ($r0 < 0) != ($r1 < 0)} {
@@ -621,7 +558,7 @@ proc ::gablo::bench::roots {coefficients target low high {intervals 400}} {
             set ra $r0
             for {set k 0} {$k < 60} {incr k} {
                 set middle [expr {0.5 * ($a + $b)}]
-                set rm [expr {[polynomial $coefficients $middle] - $target}]
+                set rm [expr {[::gablo::fit::evaluate $coefficients $middle] - $target}]
                 if {$rm == 0} {
                     break
                 }

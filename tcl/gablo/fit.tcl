@@ -4,7 +4,7 @@ package require Tcl 8.6
 package provide gablo::fit 1.0
 
 namespace eval ::gablo::fit {
-    namespace export polynomial evaluate
+    namespace export polynomial evaluate least_squares
 }
 
 proc ::gablo::fit::CheckNumbers {caller name values} {
@@ -49,13 +49,46 @@ proc ::gablo::fit::polynomial {xs ys degree} {
         error "polynomial: $distinct distinct x values are too few for degree $degree, at least $n are needed"
     }
 
-    # Vandermonde matrix and right-hand side
-    for {set i 0} {$i < $m} {incr i} {
-        set x [lindex $xs $i]
+    set rows {}
+    foreach x $xs {
+        set row {}
         set power 1.0
         for {set j 0} {$j < $n} {incr j} {
-            set a($i,$j) $power
+            lappend row $power
             set power [expr {$power * $x}]
+        }
+        lappend rows $row
+    }
+    if {[catch {least_squares $rows $ys} coefficients]} {
+        error "polynomial: the points do not determine a polynomial of degree $degree"
+    }
+
+    set residuals [lmap x $xs y $ys {expr {$y - [evaluate $coefficients $x]}}]
+    set worst [lindex $residuals 0]
+    foreach residual $residuals {
+        if {abs($residual) > abs($worst)} {
+            set worst $residual
+        }
+    }
+    return [dict create coefficients $coefficients residuals $residuals worst $worst]
+}
+
+# Least-squares solution c of rows . c = ys by Householder QR, which keeps
+# the accuracy that the normal equations lose to squaring the condition
+# number. Each row is one equation, as a list of its n coefficients.
+proc ::gablo::fit::least_squares {rows ys} {
+    set m [llength $rows]
+    set n [llength [lindex $rows 0]]
+    if {$m != [llength $ys] || $m < $n || $n == 0} {
+        error "least_squares: $m rows of [llength [lindex $rows 0]] against [llength $ys] values"
+    }
+    for {set i 0} {$i < $m} {incr i} {
+        set row [lindex $rows $i]
+        if {[llength $row] != $n} {
+            error "least_squares: row $i has [llength $row] coefficients, not $n"
+        }
+        for {set j 0} {$j < $n} {incr j} {
+            set a($i,$j) [lindex $row $j]
         }
         set b($i) [lindex $ys $i]
     }
@@ -104,10 +137,10 @@ proc ::gablo::fit::polynomial {xs ys degree} {
     }
 
     # A diagonal that is lost against its column's size means the columns
-    # are dependent in floating point, even with enough distinct x values
+    # are dependent in floating point
     for {set k 0} {$k < $n} {incr k} {
         if {abs($a($k,$k)) <= 1e-12 * $size($k)} {
-            error "polynomial: the points do not determine a polynomial of degree $degree"
+            error "least_squares: the columns are dependent"
         }
     }
 
@@ -123,13 +156,5 @@ proc ::gablo::fit::polynomial {xs ys degree} {
     for {set k 0} {$k < $n} {incr k} {
         lappend coefficients $c($k)
     }
-
-    set residuals [lmap x $xs y $ys {expr {$y - [evaluate $coefficients $x]}}]
-    set worst [lindex $residuals 0]
-    foreach residual $residuals {
-        if {abs($residual) > abs($worst)} {
-            set worst $residual
-        }
-    }
-    return [dict create coefficients $coefficients residuals $residuals worst $worst]
+    return $coefficients
 }
