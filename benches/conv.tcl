@@ -5,12 +5,13 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require gablo::bench
 namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference ::gablo::bench::node
 
-set options [::gablo::bench::arguments $argv {-rf 1 -lo 1 -blocker 2} \
-    [list -rf 8.3e9 -lo $::gablo::bench::lo_target -blocker {}]]
+set options [::gablo::bench::arguments $argv {-rf 1 -lo 1 -level 1 -blocker 2} \
+    [list -rf 8.3e9 -lo $::gablo::bench::lo_target -level -40 -blocker {}]]
 set rf [dict get $options -rf]
 set target [dict get $options -lo]
 set blocker [dict get $options -blocker]
-set tones [list [list $rf -40]]
+set level [dict get $options -level]
+set tones [list [list $rf $level]]
 if {[llength $blocker]} {
     lappend tones $blocker
 }
@@ -19,9 +20,9 @@ set in v([node xdut/xcore/in])
 set probes [list v(ifp) v(ifn) v(rfp) v(rfn) i(vdd) i(vvlo) $ip $in]
 set chan [::gablo::bench::open_session conv [::gablo::bench::stack -tones $tones -save $probes]]
 
-# A blocker pulls the LO, so with one the trim runs with the RF off, as in
-# iip3, and the conversion run shows the pulled LO
-if {[llength $blocker]} {
+# A blocker or a stated level pulls the LO, so with either the trim runs
+# with the RF off, as in iip3, and the conversion run shows the pulled LO
+if {[llength $blocker] || "-level" in $argv} {
     ::gablo::bench::tones $chan 0
     set trimmed [::gablo::bench::trimmed $chan $target]
     ::gablo::bench::tones $chan 1
@@ -75,6 +76,9 @@ say window_stop_ns [expr {$stop * 1e9}] %.3f
 say trim_code [dict get $trimmed code] %d
 say trim_vtune [dict get $trimmed x] %.4f
 say trim_runs [dict get $trimmed runs] %d
+say trim_lo_ghz [expr {[dict get $trimmed value] / 1e9}] %.6f
+say lo_shift_mhz [expr {($lo - [dict get $trimmed value]) / 1e6}] %.3f
+say level_dbm $level %.1f
 set if_min [dict get [extremes $time [dict get $waves v(ifp)] $start $stop] min]
 say if_min_v $if_min %.4f
 say sink_margin_v [expr {$if_min - $sink_vdsat}] %.4f
