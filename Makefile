@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle osdi rows port model records plots band
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle osdi rows port model records edges large-signal plots band
 
 netlist: $(NETLISTS)
 
@@ -67,10 +67,11 @@ build/model/gablo.osdi: model/gablo.va
 extract: netlist pex osdi
 	signoff sim signoff/gablo.toml conv lo s11 noise hop leak iip3 model --out build/extract
 
-# The shortest benches at the crossings of the corners, on the extracted core
+# The shortest benches at the crossings of the corners, and conversion at
+# both band edges, on the extracted core
 crossings: netlist pex osdi
-	signoff sim benches/records.toml lo conv s11 noise \
-		--corner ss_hot,ff_hot_low,ss_bcs,ff_wcs --out build/crossings
+	signoff sim benches/records.toml lo conv conv_7g8 conv_8g8 s11 noise \
+		--corner ss_hot,ff_hot_low,ss_bcs,ff_wcs -j 2 --out build/crossings
 
 # The LO over 300 ns at the trimmed point, at each corner
 settle: netlist pex osdi
@@ -145,6 +146,16 @@ port: $(NETLISTS)
 # each corner, written to doc/records with the commit that they ran at
 records: netlist pex osdi
 	tclsh tools/records.tcl run build/records doc/records
+
+# Conversion at 7.8 and 8.8 GHz at the three corners and four crossings.
+# A run that stops in its trim is recorded as failed, with its reason.
+edges: netlist pex
+	tclsh tools/records.tcl run_edges build/edges doc/records
+
+# Gain and LO against the level of the 8.3 GHz tone at typical, on the
+# extracted core and on the model
+large-signal: netlist pex osdi
+	tclsh tools/records.tcl run_levels build/large_signal doc/records
 
 # The datasheet's plots from doc/records. A missing record fails the target,
 # and PLOTS can name fewer (plot_s11 plot_startup).

@@ -118,7 +118,8 @@ test draw-1.1 {a missing record fails the run before any picture is drawn} -body
     set out [file join $plotstest::scratch pictures]
     list [catch {::plots::draw $records $out {}} message] $message [file exists $out]
 } -match glob -result {1 {plots: *s11_band.csv is missing
-plots: *startup.csv is missing} 0}
+plots: *startup.csv is missing
+plots: *large_signal.csv is missing} 0}
 
 test checks-1.1 {extracted gain and noise points join the band record, failed and partial points left out} -body {
     set record [::plots::read_record [file join $plotstest::cases band_gain.csv] \
@@ -130,6 +131,25 @@ test checks-1.1 {extracted gain and noise points join the band record, failed an
 test draw-1.2 {an unknown plot fails} -body {
     ::plots::draw $plotstest::cases [file join $plotstest::scratch pictures] plot_gain
 } -returnCodes error -match glob -result {plots: no plot plot_gain *}
+
+# Large-signal plot
+
+proc ::plotstest::levels {path} {
+    ::plots::read_record $path {source level_dbm gain_db lo_ghz lo_shift_mhz} source
+}
+
+test levels-1.1 {gain on the left axis and LO shift on the right, a pair of lines for each source} -body {
+    set path [plotstest::record levels.csv [concat $plotstest::notes \
+        {source,level_dbm,gain_db,lo_ghz,lo_shift_mhz extracted,-30,10.9,8.001,0.4 extracted,-40,11.0,8.000,0.00 model,-40,10.5,8.001,0}]]
+    set script [::plots::plot_large_signal [plotstest::levels $path] out.png]
+    list [regexp -all {using 1:3 axes x1y2} $script] [regexp {\$level1 << EOD\n-40 11.0 0.00\n-30 10.9 0.4\nEOD} $script] \
+        [regexp {title "extracted gain"} $script] [regexp {title "model LO shift"} $script]
+} -result {2 1 1 1}
+
+test levels-1.2 {a level that is not a number fails} -body {
+    plotstest::levels [plotstest::record levels_bad.csv [concat $plotstest::notes \
+        {source,level_dbm,gain_db,lo_ghz,lo_shift_mhz extracted,high,10.9,8.001,0.4}]]
+} -returnCodes error -match glob -result {*level_dbm is not a number (high)}
 
 file delete -force $::plotstest::scratch
 cleanupTests

@@ -150,5 +150,128 @@ test write-2.3 {an envelope file that is missing fails} -body {
     ::records::write $out [file join $recordstest::scratch no_envelope_records]
 } -returnCodes error -match glob -result {*tank_envelope.txt: no such file}
 
+# Band edges
+
+# conv_7g8 and conv_8g8 runs at every corner: the gain is 10 + c + e dB at
+# the c-th corner and e-th edge, and ss_bcs stops its 8.8 GHz trim
+proc ::recordstest::edges {name} {
+    variable scratch
+    set out [file join $scratch $name]
+    file delete -force $out
+    set c 0
+    foreach corner $::records::edge_corners {
+        set e 0
+        foreach bench [dict keys $::records::edges] {
+            set folder [file join $out spec $bench $corner]
+            file mkdir $folder
+            Cells $folder extracted
+            if {$corner eq "ss_bcs" && $bench eq "conv_8g8"} {
+                Write [file join $folder command.log] "conv: trim run at code 1, vtune 0.6000: the LO moves"
+            } else {
+                Write [file join $folder command.log] [join [list "gain_db = [expr {10 + $c + $e}].123" \
+                    "lo_ghz = 7.5012" "lo_drift_mhz = -0.25" "trim_code = 2" "trim_vtune = 0.5"] \n]
+            }
+            incr e
+        }
+        incr c
+    }
+    Write [file join $out run.txt] "commit abc1234\ncommand signoff sim benches/records.toml conv_7g8 conv_8g8"
+    return $out
+}
+
+test edges-1.1 {every corner and edge, a stopped trim kept as failed with its reason} -body {
+    lassign [::records::edge_rows [recordstest::edges rows]] rows failures
+    list [llength $rows] [lindex $rows 0] [lindex $rows 11] $failures
+} -result {14 {typical 7.8 7.5 10.12 7.5012 -0.250 2 0.5000} {ss_bcs 8.8 8.5 failed failed failed failed failed} {{conv_8g8 at ss_bcs: conv: trim run at code 1, vtune 0.6000: the LO moves}}}
+
+test edges-1.2 {both records name their run and the failure} -body {
+    set records [file join $recordstest::scratch edge_records]
+    ::records::write_edges [recordstest::edges write] $records
+    set csv [recordstest::lines [file join $records band_edges.csv]]
+    set rst [recordstest::lines [file join $records band_edges.rst]]
+    list [lindex $csv 0] [lindex $csv 2] [llength $csv] [string match "*at commit abc1234.*" [join $rst]] [lindex $rst end]
+} -result {{# Made by tools/records.tcl from the conv_7g8 and conv_8g8 benches} {# Run: commit abc1234, extracted core} 21 1 {- Failed: conv_8g8 at ss_bcs: conv: trim run at code 1, vtune 0.6000: the LO moves}}
+
+test edges-2.1 {a garbled figure fails} -body {
+    set out [recordstest::edges garbled]
+    recordstest::Write [file join $out spec conv_7g8 fast command.log] "gain_db = 9.1\nlo_ghz = 7.5\nlo_drift_mhz = x\ntrim_code = 1\ntrim_vtune = 0.4"
+    ::records::edge_rows $out
+} -returnCodes error -match glob -result {records: lo_drift_mhz in *fast* is not a number (x)}
+
+test edges-2.2 {a log with neither figures nor a reason fails} -body {
+    set out [recordstest::edges empty]
+    recordstest::Write [file join $out spec conv_8g8 slow command.log] ""
+    ::records::edge_rows $out
+} -returnCodes error -match glob -result {*slow*has no gain_db and no reason}
+
+test edges-2.3 {a crossing that was not run fails} -body {
+    set out [recordstest::edges missing]
+    file delete -force [file join $out spec conv_7g8 ff_wcs]
+    ::records::edge_rows $out
+} -returnCodes error -match glob -result {records: no run of conv_7g8 at ff_wcs*}
+
+# Large-signal sweep
+
+test compression-1.1 {interpolated where the gain is 1 dB below the first} -body {
+    ::records::compression {-40 -35 -30 -25 -20} {10 10 9.8 9.5 8.5}
+} -result -22.5
+
+test compression-1.2 {not reached} -body {
+    ::records::compression {-40 -35 -30} {10 9.9 9.2}
+} -result {}
+
+test compression-1.3 {levels that do not rise fail} -body {
+    ::records::compression {-40 -40 -30} {10 8 7}
+} -returnCodes error -match glob -result {*must rise*}
+
+test compression-1.4 {unequal lists fail} -body {
+    ::records::compression {-40 -35} {10}
+} -returnCodes error -match glob -result {*equal lists*}
+
+# Level runs at typical: gain 11 - 0.1 k dB at the k-th level, the LO pulled
+# up by k MHz from the trim at 8.0004 GHz
+proc ::recordstest::levels {name} {
+    variable scratch
+    set out [file join $scratch $name]
+    file delete -force $out
+    set k 0
+    foreach level $::records::levels {
+        set folder [file join $out spec [::records::level_bench $level] typical]
+        file mkdir $folder
+        Cells $folder extracted
+        Write [file join $folder command.log] [join [list "gain_db = [expr {11 - 0.1 * $k}]" \
+            "trim_lo_ghz = 8.000400" "lo_shift_mhz = $k.000" "trim_code = 1" "trim_vtune = 0.4450"] \n]
+        incr k
+    }
+    Write [file join $out run.txt] "commit abc1234\ncommand signoff sim benches/records.toml level_m40"
+    return $out
+}
+
+test levels-1.1 {gain and LO at every level, with the trimmed point} -body {
+    lassign [::records::level_rows [recordstest::levels rows]] rows point
+    lmap row [list [lindex $rows 0] [lindex $rows end]] {format "%g %.2f %.3f" {*}$row}
+} -result {{-40 11.00 8000.400} {-10 10.40 8006.400}}
+
+test levels-1.2 {both records, the shift taken from the lowest level} -body {
+    set records [file join $recordstest::scratch level_records]
+    set model [lmap level $::records::levels {list $level 10.5 8001.0}]
+    ::records::write_levels [recordstest::levels write] $records $model
+    set csv [recordstest::lines [file join $records large_signal.csv]]
+    list [lindex $csv 5] [lindex $csv 7] [lindex $csv 13] [lindex $csv 14] [llength $csv]
+} -result {{# Input 1 dB compression: not reached by -10 dBm (extracted), not reached by -10 dBm (model)} extracted,-40,11.00,8.000,0.00 extracted,-10,10.40,8.006,6.00 model,-40,10.50,8.001,0.00 21}
+
+test levels-2.1 {a level trimmed to another point fails} -body {
+    set out [recordstest::levels moved]
+    recordstest::Write [file join $out spec level_m25 typical command.log] \
+        "gain_db = 10.5\ntrim_lo_ghz = 8.0004\nlo_shift_mhz = 1\ntrim_code = 2\ntrim_vtune = 0.4450"
+    ::records::level_rows $out
+} -returnCodes error -match glob -result {*trimmed to code 2, vtune 0.4450, not 1, vtune 0.4450}
+
+test levels-2.2 {a level without its shift fails} -body {
+    set out [recordstest::levels short]
+    recordstest::Write [file join $out spec level_m10 typical command.log] "gain_db = 10.5\ntrim_lo_ghz = 8.0004"
+    ::records::level_rows $out
+} -returnCodes error -match glob -result {*level_m10*has no lo_shift_mhz}
+
 file delete -force $::recordstest::scratch
 cleanupTests

@@ -17,6 +17,7 @@ namespace eval ::plots {
         plot_tuning {tuning {corner code vtune_v f_ghz fit_ghz} corner}
         plot_s11 {s11_band {corner f_ghz s11_db zin_re_ohm zin_im_ohm} corner}
         plot_startup {startup {corner time_ns envelope_v} corner}
+        plot_large_signal {large_signal {source level_dbm gain_db lo_ghz lo_shift_mhz} source}
     }
 }
 
@@ -333,6 +334,24 @@ proc ::plots::plot_startup {record png} {
         incr index
         append text [block envelope$index [select $record corner $corner] {time_ns envelope_v}]
         lappend series "\$envelope$index using 1:2 with lines lw 2 lc rgb \"[color $corner $corners]\" title [quote $corner]"
+    }
+    append text "plot [join $series ", \\\n    "]\n"
+}
+
+proc ::plots::plot_large_signal {record png} {
+    set sources [lsort -unique [lmap row [dict get $record rows] {dict get $row source}]]
+    set text [frame $png "Gain and LO shift against the 8.3 GHz tone's level, [Series $sources] at typical" $record]
+    append text "set xlabel \"available RF power (dBm)\"\nset ylabel \"gain (dB)\"\n"
+    append text "set y2label \"LO shift (MHz)\"\nset y2tics\nset ytics nomirror\nset rmargin at screen 0.88\n"
+    append text "set key bottom left font \",8\"\nset autoscale xfix\nset offsets 1, 1, 0, 0\n"
+    set series {}
+    set index 0
+    foreach source $sources {
+        incr index
+        append text [block level$index [select $record source $source] {level_dbm gain_db lo_shift_mhz}]
+        set style [expr {$source eq "model" ? "lines lw 2" : "linespoints lw 2 pt 7 ps 0.7"}]
+        lappend series "\$level$index using 1:2 with $style lc rgb \"#1f5fa8\" title [quote "$source gain"]"
+        lappend series "\$level$index using 1:3 axes x1y2 with $style dt 2 lc rgb \"#c8321e\" title [quote "$source LO shift"]"
     }
     append text "plot [join $series ", \\\n    "]\n"
 }

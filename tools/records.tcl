@@ -14,6 +14,15 @@ namespace eval ::records {
     variable frequencies {7.0 7.2 7.4 7.6 7.8 8.0 8.2 8.4 8.6 8.8 9.0 9.2 9.4 9.6}
     # start-up points kept per corner
     variable points 300
+
+    # band-edge conversion: bench, RF and LO (GHz)
+    variable edge_corners {typical slow fast ss_hot ff_hot_low ss_bcs ff_wcs}
+    variable edges {conv_7g8 {7.8 7.5} conv_8g8 {8.8 8.5}}
+
+    # large-signal sweep of the 8.3 GHz tone at typical, LO at 8.0 GHz
+    variable levels {-40 -35 -30 -25 -20 -15 -10}
+    variable level_rf 8.3e9
+    variable level_lo 8.0e9
 }
 
 # The signoff command that makes the runs
@@ -115,7 +124,8 @@ proc ::records::read_run {out} {
 }
 
 proc ::records::header {run kind bench} {
-    list "# Made by tools/records.tcl from the $bench bench" \
+    set noun [expr {[string match "* and *" $bench] ? "benches" : "bench"}]
+    list "# Made by tools/records.tcl from the $bench $noun" \
         "# Command: [dict get $run command]" \
         "# Run: commit [dict get $run commit], $kind core"
 }
@@ -227,8 +237,253 @@ proc ::records::run {out records} {
     write $out $records
 }
 
+# Band-edge conversion
+
+# Why a run stopped: the first line of its log that is not a figure
+proc ::records::reason {path} {
+    foreach line [split [::gablo::logs::slurp $path] \n] {
+        if {[string trim $line] ne "" && ![regexp {^\s*\w+\s*=\s*\S+\s*$} $line]} {
+            return [string trim $line]
+        }
+    }
+    return {}
+}
+
+# One row of band_edges.csv, or a failed row with the reason of the run
+proc ::records::edge_row {out bench corner} {
+    variable edges
+    lassign [dict get $edges $bench] rf lo
+    set path [file join [folder $out $bench $corner] command.log]
+    set figures [figures $path]
+    if {![dict exists $figures gain_db]} {
+        set why [reason $path]
+        if {$why eq ""} {
+            error "records: $path has no gain_db and no reason"
+        }
+        return [list [list $corner $rf $lo failed failed failed failed failed] $why]
+    }
+    set row [list $corner $rf $lo]
+    foreach {name format} {gain_db %.2f lo_ghz %.4f lo_drift_mhz %.3f trim_code %d trim_vtune %.4f} {
+        lappend row [format $format [figure $figures $name $path]]
+    }
+    return [list $row {}]
+}
+
+proc ::records::edge_rows {out} {
+    variable edges
+    variable edge_corners
+    set rows {}
+    set failures {}
+    foreach corner $edge_corners {
+        foreach bench [dict keys $edges] {
+            lassign [edge_row $out $bench $corner] row why
+            lappend rows $row
+            if {$why ne ""} {
+                lappend failures "$bench at $corner: $why"
+            }
+        }
+    }
+    return [list $rows $failures]
+}
+
+proc ::records::rst_table {header rows} {
+    set widths [lmap label $header {string length $label}]
+    foreach row $rows {
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set line {{cells widths} {string trimright [join [lmap cell $cells width $widths {format %-*s $width $cell}] "  "]}}
+    set lines [list $rule [apply $line $header $widths] $rule]
+    foreach row $rows {
+        lappend lines [apply $line $row $widths]
+    }
+    lappend lines $rule
+    join $lines \n
+}
+
+proc ::records::write_edges {out records} {
+    variable edges
+    variable edge_corners
+    set run [read_run $out]
+    set kinds [lsort -unique [concat {*}[lmap corner $edge_corners {
+        lmap bench [dict keys $edges] {netlist_kind [folder $out $bench $corner]}
+    }]]]
+    if {[llength $kinds] != 1} {
+        error "records: the band-edge runs in $out mix netlists ([join $kinds {, }])"
+    }
+    lassign [edge_rows $out] rows failures
+
+    set notes [concat [header $run $kinds "conv_7g8 and conv_8g8"] \
+        [list "# Conversion of a -40 dBm tone at the band edges, LO trimmed 300 MHz below it" \
+            "# lo_drift_mhz is the LO's move between the halves of the 14 to 34 ns window"] \
+        [lmap failure $failures {string cat "# failed: " $failure}]]
+    write_csv [file join $records band_edges.csv] [concat $notes \
+        [list corner,rf_ghz,lo_ghz,gain_db,lo_measured_ghz,lo_drift_mhz,trim_code,trim_vtune] \
+        [lmap row $rows {join $row ,}]]
+
+    set table [lmap row $rows {
+        lassign $row corner rf lo gain measured drift code vtune
+        list $corner $rf $gain $drift $code $vtune
+    }]
+    set text "Conversion gain of a -40 dBm tone at the band edges on the $kinds core, with the LO trimmed\
+300 MHz below it (7.5 and 8.5 GHz). The drift is the LO's move between the halves of the 14 to 34 ns\
+window, which the bench holds within 1 MHz. The figures come from ``[dict get $run command]`` at commit\
+[dict get $run commit].\n\n"
+    append text [rst_table {Corner {RF (GHz)} {Gain (dB)} {LO drift (MHz)} Code {Vtune (V)}} $table] \n
+    foreach failure $failures {
+        append text "\n- Failed: $failure"
+    }
+    write_csv [file join $records band_edges.rst] [list [string trimright $text]]
+}
+
+proc ::records::run_edges {out records} {
+    variable root
+    variable edges
+    variable edge_corners
+    set commit [commit]
+    set command [list signoff sim $::records::config {*}[dict keys $edges] \
+        --corner [join $edge_corners ,] -j 2 --out $out]
+    cd $root
+    # a run that fails its trim is recorded with its reason
+    catch {exec {*}$command >@ stdout 2>@ stderr}
+    set handle [open [file join $out run.txt] w]
+    puts $handle "commit $commit\ncommand [join $command]"
+    close $handle
+    write_edges $out $records
+}
+
+# Large-signal sweep
+
+# Input level where the gain has fallen 1 dB below its value at the lowest
+# level, interpolated between the levels around it, or {} if it never does
+proc ::records::compression {levels gains} {
+    if {[llength $levels] != [llength $gains] || [llength $levels] < 2} {
+        error "records: compression needs equal lists of at least two levels"
+    }
+    set target [expr {[lindex $gains 0] - 1.0}]
+    foreach x0 [lrange $levels 0 end-1] x1 [lrange $levels 1 end] \
+            g0 [lrange $gains 0 end-1] g1 [lrange $gains 1 end] {
+        if {$x1 <= $x0} {
+            error "records: compression levels must rise ($x0, $x1)"
+        }
+        if {$g1 <= $target} {
+            return [expr {$x0 + ($x1 - $x0) * ($g0 - $target) / ($g0 - $g1)}]
+        }
+    }
+    return {}
+}
+
+proc ::records::level_bench {level} {
+    return level_m[expr {-int($level)}]
+}
+
+# Extracted rows at typical: level, gain, LO and the trimmed point, which
+# must be the same for every level
+proc ::records::level_rows {out} {
+    variable levels
+    set rows {}
+    set point {}
+    foreach level $levels {
+        set path [file join [folder $out [level_bench $level] typical] command.log]
+        set figures [figures $path]
+        set values [lmap name {gain_db trim_lo_ghz lo_shift_mhz trim_code trim_vtune} {figure $figures $name $path}]
+        lassign $values gain trimmed shift code vtune
+        if {$point eq {}} {
+            set point [list $code $vtune]
+        } elseif {$point ne [list $code $vtune]} {
+            error "records: $path was trimmed to code $code, vtune $vtune, not [join $point {, vtune }]"
+        }
+        lappend rows [list $level $gain [expr {$trimmed * 1e3 + $shift}]]
+    }
+    return [list $rows $point]
+}
+
+# The model at one level, as the band records run it
+proc ::records::model_level {level} {
+    variable root
+    variable level_rf
+    variable level_lo
+    if {[namespace exists ::band] == 0} {
+        uplevel #0 [list source [file join $root tools band.tcl]]
+    }
+    set tuning [::gablo::bench::choose_code [::band::parameters typical] $level_lo]
+    set probes {v(rfp) v(rfn) v(ifp) v(ifn) nmix#lox}
+    set chan [::band::open_model level_model typical [list -code [dict get $tuning code] \
+        -vtune [dict get $tuning vtune] -tones [list [list $level_rf $level]] -save $probes]]
+    set waves [::band::transient $chan level_model $::band::stop $::band::step $probes]
+    ::gablo::spice::close_deck $chan
+    set result [::band::conversion $waves $level_rf $::band::stop $::band::window]
+    list $level [dict get $result gain] [expr {[dict get $result lo] / 1e6}]
+}
+
+# Record rows: source, level, gain, LO and its shift from the lowest level
+proc ::records::shifted {source rows} {
+    set first [lindex $rows 0 2]
+    lmap row $rows {
+        lassign $row level gain lo
+        list $source $level [format %.2f $gain] [format %.3f [expr {$lo / 1e3}]] [format %.2f [expr {$lo - $first}]]
+    }
+}
+
+proc ::records::p1db_text {value} {
+    expr {$value eq {} ? "not reached by -10 dBm" : [format "%.1f dBm" $value]}
+}
+
+proc ::records::write_levels {out records model} {
+    variable levels
+    set run [read_run $out]
+    set kind [netlist_kind [folder $out [level_bench [lindex $levels 0]] typical]]
+    lassign [level_rows $out] extracted point
+    set rows [concat [shifted $kind $extracted] [shifted model $model]]
+    set p1db [dict create]
+    foreach source [list $kind model] {
+        set gains [lmap row $rows {expr {[lindex $row 0] eq $source ? [lindex $row 2] : [continue]}}]
+        dict set p1db $source [compression $levels $gains]
+    }
+
+    set notes [concat [header $run $kind conv] \
+        [list "# Gain and LO of an 8.3 GHz tone against its level at typical, LO 8.0 GHz trimmed with the RF off\
+to code [lindex $point 0], vtune [lindex $point 1] V for every level" \
+            "# lo_shift_mhz is the LO less the LO at [lindex $levels 0] dBm; the model does not pull its LO" \
+            "# Input 1 dB compression: [p1db_text [dict get $p1db $kind]] ($kind), [p1db_text [dict get $p1db model]] (model)"]]
+    write_csv [file join $records large_signal.csv] [concat $notes \
+        [list source,level_dbm,gain_db,lo_ghz,lo_shift_mhz] [lmap row $rows {join $row ,}]]
+
+    set table {}
+    set half [llength $levels]
+    foreach circuit [lrange $rows 0 $half-1] behaviour [lrange $rows $half end] {
+        lappend table [list [lindex $circuit 1] [lindex $circuit 2] [lindex $circuit 4] [lindex $behaviour 2] [lindex $behaviour 4]]
+    }
+    set text "Gain and LO of an 8.3 GHz tone against its available power at typical, on the $kind core and on\
+the behavioural model. The LO is trimmed to 8.0 GHz with the RF off (code [lindex $point 0], vtune\
+[lindex $point 1] V) and the same point is kept at every level, so the LO shift is the tone's pull\
+against the [lindex $levels 0] dBm run. The model's LO follows its tuning curve and is not pulled. The\
+input 1 dB compression point, interpolated between levels, is [p1db_text [dict get $p1db $kind]] on the\
+$kind core and [p1db_text [dict get $p1db model]] on the model. The figures come from\
+``[dict get $run command]`` at commit [dict get $run commit], and the model runs from\
+model/gablo.va with model/gablo_corners.lib in ngspice.\n\n"
+    append text [rst_table {{Level (dBm)} {Gain (dB)} {LO shift (MHz)} {Model gain (dB)} {Model LO shift (MHz)}} $table]
+    write_csv [file join $records large_signal.rst] [list $text]
+}
+
+proc ::records::run_levels {out records} {
+    variable root
+    variable levels
+    set commit [commit]
+    set command [list signoff sim $::records::config {*}[lmap level $levels {level_bench $level}] \
+        --corner typical -j 2 --out $out]
+    cd $root
+    if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
+        error "records: [join $command] failed: $message"
+    }
+    set handle [open [file join $out run.txt] w]
+    puts $handle "commit $commit\ncommand [join $command]"
+    close $handle
+    write_levels $out $records [lmap level $levels {model_level $level}]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tools/records.tcl run|write \[OUT\] \[RECORDS\]"
+    set usage "usage: tclsh tools/records.tcl run|write|run_edges|write_edges|run_levels \[OUT\] \[RECORDS\]"
     lassign $argv action out records
     if {$out eq ""} {
         set out build/records
@@ -236,7 +491,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$records eq ""} {
         set records doc/records
     }
-    if {$action ni {run write} || [llength $argv] > 3} {
+    if {$action ni {run write run_edges write_edges run_levels} || [llength $argv] > 3} {
         puts stderr $usage
         exit 2
     }
