@@ -146,7 +146,13 @@ test levels-1.1 {gain on the left axis and LO shift on the right, a pair of line
         [regexp {title "extracted gain"} $script] [regexp {title "model LO shift"} $script]
 } -result {2 1 1 1}
 
-test levels-1.2 {a level that is not a number fails} -body {
+test levels-1.2 {the rows of failed runs are left out} -body {
+    set path [plotstest::record levels_failed.csv [concat $plotstest::notes \
+        {source,level_dbm,gain_db,lo_ghz,lo_shift_mhz extracted,-40,11.0,8.000,0.00 extracted,-20,failed,failed,failed}]]
+    llength [dict get [::plots::read_record $path {source level_dbm gain_db lo_ghz lo_shift_mhz} source failed] rows]
+} -result 1
+
+test levels-1.3 {a level that is not a number fails} -body {
     plotstest::levels [plotstest::record levels_bad.csv [concat $plotstest::notes \
         {source,level_dbm,gain_db,lo_ghz,lo_shift_mhz extracted,high,10.9,8.001,0.4}]]
 } -returnCodes error -match glob -result {*level_dbm is not a number (high)}

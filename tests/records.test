@@ -248,9 +248,9 @@ proc ::recordstest::levels {name} {
 }
 
 test levels-1.1 {gain and LO at every level, with the trimmed point} -body {
-    lassign [::records::level_rows [recordstest::levels rows]] rows point
-    lmap row [list [lindex $rows 0] [lindex $rows end]] {format "%g %.2f %.3f" {*}$row}
-} -result {{-40 11.00 8000.400} {-10 10.40 8006.400}}
+    lassign [::records::level_rows [recordstest::levels rows]] rows point failures
+    list {*}[lmap row [list [lindex $rows 0] [lindex $rows end]] {format "%g %.2f %.3f" {*}$row}] $point $failures
+} -result {{-40 11.00 8000.400} {-10 10.40 8006.400} {1 0.4450} {}}
 
 test levels-1.2 {both records, the shift taken from the lowest level} -body {
     set records [file join $recordstest::scratch level_records]
@@ -258,7 +258,20 @@ test levels-1.2 {both records, the shift taken from the lowest level} -body {
     ::records::write_levels [recordstest::levels write] $records $model
     set csv [recordstest::lines [file join $records large_signal.csv]]
     list [lindex $csv 5] [lindex $csv 7] [lindex $csv 13] [lindex $csv 14] [llength $csv]
-} -result {{# Input 1 dB compression: not reached by -10 dBm (extracted), not reached by -10 dBm (model)} extracted,-40,11.00,8.000,0.00 extracted,-10,10.40,8.006,6.00 model,-40,10.50,8.001,0.00 21}
+} -result {{# Input 1 dB compression: not reached by -10 dBm (extracted), not reached by -10 dBm (model)} extracted,-40,11.00,8.0004,0.00 extracted,-10,10.40,8.0064,6.00 model,-40,10.50,8.0010,0.00 21}
+
+test levels-1.3 {a level whose LO does not settle is kept as failed, and the compression point is not taken across it} -body {
+    set out [recordstest::levels unsettled]
+    recordstest::Write [file join $out spec level_m20 typical command.log] "conv: steady_frequency: the LO moves by +1.008 MHz"
+    recordstest::Write [file join $out spec level_m15 typical command.log] "conv: steady_frequency: the LO moves by +2.764 MHz"
+    recordstest::Write [file join $out spec level_m10 typical command.log] \
+        "gain_db = 2.5\ntrim_lo_ghz = 8.000400\nlo_shift_mhz = -6.4\ntrim_code = 1\ntrim_vtune = 0.4450"
+    set records [file join $recordstest::scratch unsettled_records]
+    set model [lmap level $::records::levels {list $level 10.5 8001.0}]
+    ::records::write_levels $out $records $model
+    set csv [recordstest::lines [file join $records large_signal.csv]]
+    list [lindex $csv 5] [lindex $csv 6] [lindex $csv 13]
+} -result {{# Input 1 dB compression: between -25 and -10 dBm, not interpolated across the failed levels (extracted), not reached by -10 dBm (model)} {# failed: extracted at -20 dBm: conv: steady_frequency: the LO moves by +1.008 MHz} extracted,-20,failed,failed,failed}
 
 test levels-2.1 {a level trimmed to another point fails} -body {
     set out [recordstest::levels moved]

@@ -11,13 +11,14 @@ namespace eval ::plots {
     variable spare {"#7a3fa0" "#b8860b" "#008b8b" "#555555"}
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
-    # plot, record, its columns and those of them that hold names
+    # plot, record, its columns, those of them that hold names, and whether
+    # rows of failed runs are left out
     variable plots {
         plot_gain_band {band_gain {corner rf_ghz lo_ghz gain_db nf_dsb_db source} {corner source}}
         plot_tuning {tuning {corner code vtune_v f_ghz fit_ghz} corner}
         plot_s11 {s11_band {corner f_ghz s11_db zin_re_ohm zin_im_ohm} corner}
         plot_startup {startup {corner time_ns envelope_v} corner}
-        plot_large_signal {large_signal {source level_dbm gain_db lo_ghz lo_shift_mhz} source}
+        plot_large_signal {large_signal {source level_dbm gain_db lo_ghz lo_shift_mhz} source failed}
     }
 }
 
@@ -25,7 +26,7 @@ namespace eval ::plots {
 
 # A record: '#' lines, one header row, then data rows. Returns a dict of
 # notes (the '#' lines without their mark) and rows (a dict per row).
-proc ::plots::read_record {path columns texts} {
+proc ::plots::read_record {path columns texts {failed {}}} {
     variable number
     if {![file isfile $path]} {
         error "plots: $path is missing"
@@ -55,6 +56,9 @@ proc ::plots::read_record {path columns texts} {
         set fields [split $row ,]
         if {[llength $fields] != [llength $header]} {
             error "plots: $path line $line: [llength $fields] fields, the header has [llength $header]"
+        }
+        if {$failed ne {} && "failed" in $fields} {
+            continue
         }
         set values {}
         foreach name $header field $fields {
@@ -349,7 +353,7 @@ proc ::plots::plot_large_signal {record png} {
     foreach source $sources {
         incr index
         append text [block level$index [select $record source $source] {level_dbm gain_db lo_shift_mhz}]
-        set style [expr {$source eq "model" ? "lines lw 2" : "linespoints lw 2 pt 7 ps 0.7"}]
+        set style [expr {$source eq "model" ? "lines lw 2" : "points pt 7 ps 0.9"}]
         lappend series "\$level$index using 1:2 with $style lc rgb \"#1f5fa8\" title [quote "$source gain"]"
         lappend series "\$level$index using 1:3 axes x1y2 with $style dt 2 lc rgb \"#c8321e\" title [quote "$source LO shift"]"
     }
@@ -369,10 +373,10 @@ proc ::plots::draw {records out names} {
         if {![dict exists $plots $name]} {
             error "plots: no plot $name (known: [join [dict keys $plots] {, }])"
         }
-        lassign [dict get $plots $name] record columns texts
+        lassign [dict get $plots $name] record columns texts failed
         set path [file join $records $record.csv]
         if {[catch {
-            set data [read_record $path $columns $texts]
+            set data [read_record $path $columns $texts $failed]
             if {$name eq "plot_gain_band"} {
                 set data [with_checks $data [file join $records band_check.csv]]
             }

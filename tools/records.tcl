@@ -377,15 +377,25 @@ proc ::records::level_bench {level} {
     return level_m[expr {-int($level)}]
 }
 
-# Extracted rows at typical: level, gain, LO and the trimmed point, which
-# must be the same for every level
+# Extracted rows at typical: level, gain and LO (MHz), or failed with the
+# reason of the run. The trimmed point must be the same for every level.
 proc ::records::level_rows {out} {
     variable levels
     set rows {}
     set point {}
+    set failures {}
     foreach level $levels {
         set path [file join [folder $out [level_bench $level] typical] command.log]
         set figures [figures $path]
+        if {![dict exists $figures gain_db]} {
+            set why [reason $path]
+            if {$why eq ""} {
+                error "records: $path has no gain_db and no reason"
+            }
+            lappend rows [list $level failed failed]
+            lappend failures "$level dBm: $why"
+            continue
+        }
         set values [lmap name {gain_db trim_lo_ghz lo_shift_mhz trim_code trim_vtune} {figure $figures $name $path}]
         lassign $values gain trimmed shift code vtune
         if {$point eq {}} {
@@ -395,7 +405,10 @@ proc ::records::level_rows {out} {
         }
         lappend rows [list $level $gain [expr {$trimmed * 1e3 + $shift}]]
     }
-    return [list $rows $point]
+    if {$point eq {}} {
+        error "records: no level in $out has a figure"
+    }
+    return [list $rows $point $failures]
 }
 
 # The model at one level, as the band records run it
@@ -403,7 +416,7 @@ proc ::records::model_level {level} {
     variable root
     variable level_rf
     variable level_lo
-    if {[namespace exists ::band] == 0} {
+    if {![namespace exists ::band]} {
         uplevel #0 [list source [file join $root tools band.tcl]]
     }
     set tuning [::gablo::bench::choose_code [::band::parameters typical] $level_lo]
@@ -417,53 +430,101 @@ proc ::records::model_level {level} {
 }
 
 # Record rows: source, level, gain, LO and its shift from the lowest level
+# that has a figure
 proc ::records::shifted {source rows} {
-    set first [lindex $rows 0 2]
+    set first {}
+    foreach row $rows {
+        if {[lindex $row 2] ne "failed"} {
+            set first [lindex $row 2]
+            break
+        }
+    }
     lmap row $rows {
         lassign $row level gain lo
-        list $source $level [format %.2f $gain] [format %.3f [expr {$lo / 1e3}]] [format %.2f [expr {$lo - $first}]]
+        if {$gain eq "failed"} {
+            list $source $level failed failed failed
+        } else {
+            list $source $level [format %.2f $gain] [format %.4f [expr {$lo / 1e3}]] [format %.2f [expr {$lo - $first}]]
+        }
     }
 }
 
-proc ::records::p1db_text {value} {
-    expr {$value eq {} ? "not reached by -10 dBm" : [format "%.1f dBm" $value]}
+# The input 1 dB compression point of the rows that have a figure. It is
+# not interpolated across a level that failed.
+proc ::records::p1db_text {rows} {
+    set measured [lmap row $rows {expr {[lindex $row 2] eq "failed" ? [continue] : $row}}]
+    set levels [lmap row $measured {lindex $row 1}]
+    set gains [lmap row $measured {lindex $row 2}]
+    if {[llength $measured] < 2} {
+        return "not measured"
+    }
+    set value [compression $levels $gains]
+    if {$value eq {}} {
+        return "not reached by [lindex $levels end] dBm"
+    }
+    set all [lmap row $rows {lindex $row 1}]
+    foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] {
+        if {$value >= $low && $value <= $high} {
+            if {[lsearch -exact $all $high] - [lsearch -exact $all $low] > 1} {
+                return "between $low and $high dBm, not interpolated across the failed levels"
+            }
+        }
+    }
+    format "%.1f dBm" $value
 }
 
-proc ::records::write_levels {out records model} {
+proc ::records::write_levels {out records model {model_failures {}}} {
     variable levels
     set run [read_run $out]
     set kind [netlist_kind [folder $out [level_bench [lindex $levels 0]] typical]]
-    lassign [level_rows $out] extracted point
-    set rows [concat [shifted $kind $extracted] [shifted model $model]]
-    set p1db [dict create]
-    foreach source [list $kind model] {
-        set gains [lmap row $rows {expr {[lindex $row 0] eq $source ? [lindex $row 2] : [continue]}}]
-        dict set p1db $source [compression $levels $gains]
-    }
+    lassign [level_rows $out] extracted point failures
+    set circuit [shifted $kind $extracted]
+    set behaviour [shifted model $model]
+    set p1db [list [p1db_text $circuit] [p1db_text $behaviour]]
+    set failed [concat [lmap failure $failures {string cat "$kind at " $failure}] \
+        [lmap failure $model_failures {string cat "model at " $failure}]]
 
     set notes [concat [header $run $kind conv] \
         [list "# Gain and LO of an 8.3 GHz tone against its level at typical, LO 8.0 GHz trimmed with the RF off\
 to code [lindex $point 0], vtune [lindex $point 1] V for every level" \
-            "# lo_shift_mhz is the LO less the LO at [lindex $levels 0] dBm; the model does not pull its LO" \
-            "# Input 1 dB compression: [p1db_text [dict get $p1db $kind]] ($kind), [p1db_text [dict get $p1db model]] (model)"]]
+            "# lo_shift_mhz is the LO less the LO at the lowest level; the model does not pull its LO" \
+            "# Input 1 dB compression: [lindex $p1db 0] ($kind), [lindex $p1db 1] (model)"] \
+        [lmap failure $failed {string cat "# failed: " $failure}]]
     write_csv [file join $records large_signal.csv] [concat $notes \
-        [list source,level_dbm,gain_db,lo_ghz,lo_shift_mhz] [lmap row $rows {join $row ,}]]
+        [list source,level_dbm,gain_db,lo_ghz,lo_shift_mhz] [lmap row [concat $circuit $behaviour] {join $row ,}]]
 
-    set table {}
-    set half [llength $levels]
-    foreach circuit [lrange $rows 0 $half-1] behaviour [lrange $rows $half end] {
-        lappend table [list [lindex $circuit 1] [lindex $circuit 2] [lindex $circuit 4] [lindex $behaviour 2] [lindex $behaviour 4]]
-    }
+    set table [lmap a $circuit b $behaviour {
+        list [lindex $a 1] [lindex $a 2] [lindex $a 4] [lindex $b 2] [lindex $b 4]
+    }]
     set text "Gain and LO of an 8.3 GHz tone against its available power at typical, on the $kind core and on\
 the behavioural model. The LO is trimmed to 8.0 GHz with the RF off (code [lindex $point 0], vtune\
 [lindex $point 1] V) and the same point is kept at every level, so the LO shift is the tone's pull\
-against the [lindex $levels 0] dBm run. The model's LO follows its tuning curve and is not pulled. The\
-input 1 dB compression point, interpolated between levels, is [p1db_text [dict get $p1db $kind]] on the\
-$kind core and [p1db_text [dict get $p1db model]] on the model. The figures come from\
-``[dict get $run command]`` at commit [dict get $run commit], and the model runs from\
-model/gablo.va with model/gablo_corners.lib in ngspice.\n\n"
-    append text [rst_table {{Level (dBm)} {Gain (dB)} {LO shift (MHz)} {Model gain (dB)} {Model LO shift (MHz)}} $table]
-    write_csv [file join $records large_signal.rst] [list $text]
+against the lowest level. A level fails where the pulled LO still moves by more than 1 MHz between the\
+halves of the 14 to 34 ns window. The model's LO follows its tuning curve and is not pulled. The input\
+1 dB compression point is [lindex $p1db 0] on the $kind core and [lindex $p1db 1] on the model. The\
+figures come from ``[dict get $run command]`` at commit [dict get $run commit], and the model runs\
+from model/gablo.va with model/gablo_corners.lib in ngspice.\n\n"
+    append text [rst_table {{Level (dBm)} {Gain (dB)} {LO shift (MHz)} {Model gain (dB)} {Model LO shift (MHz)}} $table] \n
+    foreach failure $failed {
+        append text "\n- Failed: $failure"
+    }
+    write_csv [file join $records large_signal.rst] [list [string trimright $text]]
+}
+
+# The model at every level, a failed run kept with its message
+proc ::records::model_levels {} {
+    variable levels
+    set rows {}
+    set failures {}
+    foreach level $levels {
+        if {[catch {model_level $level} row]} {
+            lappend rows [list $level failed failed]
+            lappend failures "$level dBm: [lindex [split $row \n] 0]"
+        } else {
+            lappend rows $row
+        }
+    }
+    list $rows $failures
 }
 
 proc ::records::run_levels {out records} {
@@ -473,17 +534,21 @@ proc ::records::run_levels {out records} {
     set command [list signoff sim $::records::config {*}[lmap level $levels {level_bench $level}] \
         --corner typical -j 2 --out $out]
     cd $root
-    if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
-        error "records: [join $command] failed: $message"
-    }
+    # a level whose pulled LO does not settle is recorded with its reason
+    catch {exec {*}$command >@ stdout 2>@ stderr}
     set handle [open [file join $out run.txt] w]
     puts $handle "commit $commit\ncommand [join $command]"
     close $handle
-    write_levels $out $records [lmap level $levels {model_level $level}]
+    write_levels $out $records {*}[model_levels]
+}
+
+# The records again from a finished level run, with new model runs
+proc ::records::write_levels_again {out records} {
+    write_levels $out $records {*}[model_levels]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tools/records.tcl run|write|run_edges|write_edges|run_levels \[OUT\] \[RECORDS\]"
+    set usage "usage: tclsh tools/records.tcl run|write|run_edges|write_edges|run_levels|write_levels_again \[OUT\] \[RECORDS\]"
     lassign $argv action out records
     if {$out eq ""} {
         set out build/records
@@ -491,7 +556,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$records eq ""} {
         set records doc/records
     }
-    if {$action ni {run write run_edges write_edges run_levels} || [llength $argv] > 3} {
+    if {$action ni {run write run_edges write_edges run_levels write_levels_again} || [llength $argv] > 3} {
         puts stderr $usage
         exit 2
     }
