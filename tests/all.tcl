@@ -4,8 +4,13 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-set log [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gablo-tests-[pid].log]
-configure -testdir $here -singleproc 1 -outfile $log {*}$argv
+# Every file that a test makes goes into a scratch folder of this run, never
+# into the working directory, which is tcltest's default
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gablo-tests-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+set log [file join $scratch tests.log]
+configure -testdir $here -tmpdir $scratch -singleproc 1 -outfile $log {*}$argv
 
 # With -singleproc the counts add up over the files and are cleared by the
 # last cleanupTests, so we take a copy each time it is entered.
@@ -19,7 +24,7 @@ set troubled [runAllTests]
 
 set report [read [set handle [open $log]]]
 close $handle
-file delete $log
+file delete -force $scratch
 puts -nonewline $report
 
 # Listed misses stay in the count but do not fail the suite
