@@ -52,9 +52,13 @@ proc metal {level} {
 
 # Via stack from metal level 'from' up to 'to' on the cut area x1 y1 x2 y2,
 # which Magic fills with as many cuts as fit. Pads reach 0.1 past the area
-# (TopMetal1 0.42 past the cut and at least 1.64 wide).
-proc via {x1 y1 x2 y2 from to} {
+# (TopMetal1 0.42 past the cut and at least 1.64 wide). A named stack is
+# listed among the connection sites.
+proc via {x1 y1 x2 y2 from to {name ""}} {
     lassign [grow [list $x1 $y1 $x2 $y2] 0] x1 y1 x2 y2
+    if {$name ne ""} {
+        site $name $x1 $y1 $x2 $y2 $from $to
+    }
     for {set level $from} {$level < $to} {incr level} {
         if {$level < 5} {
             set cut [grow [list $x1 $y1 $x2 $y2] 0]
@@ -93,6 +97,32 @@ proc via {x1 y1 x2 y2 from to} {
             rect via5 {*}$cut
         }
     }
+}
+
+# Connection sites: each named via stack with its levels and cut area in
+# GDS coordinates, written to build/layout/vias.txt for the via count test
+set sites {}
+
+proc site {name x1 y1 x2 y2 from to} {
+    set xa [expr {$::side * $x1}]
+    set xb [expr {$::side * $x2}]
+    lappend ::sites [list $name $from $to [snap [expr {min($xa, $xb)}]] [snap [expr {min($y1, $y2)}]] \
+        [snap [expr {max($xa, $xb)}]] [snap [expr {max($y1, $y2)}]]]
+}
+
+# A cut area for columns x rows cuts of a level (Via1 to Via4 on a 0.41
+# pitch, TopVia1 on 0.84), centred on a point. It is 0.02 larger than the
+# array, so that snapping never drops a row.
+proc cuts {x y columns rows {level 1}} {
+    if {$level < 5} {
+        set width [expr {0.41 * $columns - 0.19}]
+        set height [expr {0.41 * $rows - 0.19}]
+    } else {
+        set width [expr {0.84 * $columns - 0.20}]
+        set height [expr {0.84 * $rows - 0.20}]
+    }
+    return [list [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]]
 }
 
 # single stack centred on a point
@@ -370,5 +400,10 @@ set side 1
 select top cell
 puts "core box [box values]"
 gds write $build/gablo_core.gds
+set handle [open $build/vias.txt w]
+foreach row $sites {
+    puts $handle [join $row " "]
+}
+close $handle
 puts "layout done"
 quit -noprompt

@@ -37,14 +37,16 @@ proc gm_half {q cx cin qp rb} {
     rect m1 [x1 $upper] [y1 $upper] [x2 $upper] [y2 $base]
 
     # base to the couplers: Metal5 of Cin, TopMetal1 of Cx
+    set net [expr {$::side > 0 ? "bq1" : "bq2"}]
     set gap [expr {([x1 [bbox $cx]] + [x2 [bbox $cin]]) / 2.0}]
-    rect m1 [expr {$gap - 0.2}] $gm(stack_y) [expr {$gap + 0.2}] [y2 $base]
-    viapoint $gap $gm(stack_y) 1 5
+    lassign [cuts $gap $gm(stack_y) 3 3] left low right high
+    rect m1 [expr {$left - 0.1}] $gm(stack_y) [expr {$right + 0.1}] [y2 $base]
+    via $left $low $right $high 1 5 $net.stack
     set plate [bbox $cin]
     set middle [cy [shape $cx tm1]]
-    rect m5 [expr {[x2 $plate] - 1.0}] [expr {$middle - 1.0}] [expr {$gap + 0.6}] [expr {$gm(stack_y) + 0.2}]
-    rect m6 [expr {$gap - 0.82}] [expr {$middle - 1.0}] [x1 [shape $cx tm1]] [expr {$middle + 1.0}]
-    via [expr {$gap - 0.31}] [expr {$middle - 0.31}] [expr {$gap + 0.31}] [expr {$middle + 0.31}] 5 6
+    rect m5 [expr {[x2 $plate] - 1.0}] [expr {$middle - 1.0}] [expr {$gap + 0.6}] [expr {$high + 0.1}]
+    rect m6 $gap [expr {$middle - 1.0}] [x1 [shape $cx tm1]] [expr {$middle + 1.0}]
+    via {*}[cuts $gap $middle 3 3 5] 5 6 $net.cx
 
     # feed resistor to the ibias bus
     set lower [shape $rb m1 0]

@@ -106,8 +106,11 @@ proc ifbuf_wire {} {
         set low [expr {$quad(drain,2,$net) + 0.6}]
         set high [expr {$quad(track,$net) - 0.6}]
         set y [expr {min(max([cy $plate], $low), $high)}]
-        rect m6 [x2 $plate] [expr {$y - 1.0}] [expr {$quad(if_x) + 0.82}] [expr {$y + 1.0}]
-        via [expr {$quad(if_x) - 0.31}] [expr {$y - 0.31}] [expr {$quad(if_x) + 0.31}] [expr {$y + 0.31}] 5 6
+        # The TopVia1 array sits off the trunk's centre, away from the
+        # coupler, to keep its pads clear of the coupler's plates.
+        set x [expr {$quad(if_x) + 0.35}]
+        rect m6 [x2 $plate] [expr {$y - 1.48}] $x [expr {$y + 1.48}]
+        via {*}[cuts $x $y 3 3 5] 5 6 $net.coupler
     }
     set side 1
 }

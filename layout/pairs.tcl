@@ -37,36 +37,39 @@ proc pairs_wire {} {
             set straps [mos $name]
             set x $pairs(column,$column)
 
-            # source down to its IF track
+            # Source down to its IF track. The strip keeps to the outer half
+            # of the column, clear of the quad's source strip beside it.
             set bar [dict get $straps source]
             set y $quad(track,$source)
-            rect m1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [y2 $bar]
-            viapoint $x $y 1 2
+            lassign [cuts [expr {$x - 0.36}] $y 3 1] left low right high
+            rect m1 [expr {$left - 0.1}] $y [expr {$right + 0.1}] [y2 $bar]
+            via $left $low $right $high 1 2 $source.pair
 
             # gate up to the track of the other tank node
             set bar [dict get $straps gate]
             set y $pairs(track,$gate)
-            rect m1 [expr {$x - 0.15}] [y1 $bar] [expr {$x + 0.15}] $y
-            viapoint $x $y 1 2
+            lassign [cuts $x $y 3 1] left low right high
+            rect m1 [expr {$left - 0.1}] [y1 $bar] [expr {$right + 0.1}] $y
+            via $left $low $right $high 1 2 $gate.pair_gate
 
             # drain up to TopMetal1
             set y [cy [dict get $straps drain]]
-            via [expr {$x - 0.8}] [expr {$y - 0.3}] [expr {$x + 0.8}] [expr {$y + 0.3}] 2 5
+            via {*}[cuts $x $y 3 3] 2 5 $drain.drain
             set pairs(drain_y) $y
 
             # the inner unit's drain feeds the other side's gates
             if {$column == 2} {
                 set y $pairs(track,$drain)
                 vwire m3 $x [cy [dict get $straps drain]] [expr {$y + 0.2}] 0.6
-                viapoint $x $y 2 3
+                via {*}[cuts $x $y 3 1] 2 3 $drain.cross
             }
         }
 
         # both drains of a side meet on Metal5 and rise on one TopMetal1 strip
         set y $pairs(drain_y)
-        rect m5 [expr {$pairs(column,1) - 0.9}] [expr {$y - 0.4}] [expr {$pairs(column,2) + 0.9}] [expr {$y + 0.4}]
+        rect m5 [expr {$pairs(column,1) - 0.9}] [expr {$y - 0.62}] [expr {$pairs(column,2) + 0.9}] [expr {$y + 0.62}]
         set x [expr {($pairs(column,1) + $pairs(column,2)) / 2.0}]
-        via [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}] 5 6
+        via {*}[cuts $x $y 3 3 5] 5 6 $drain.top
         rect m6 [expr {$x - 1.0}] [expr {$y - 0.82}] [expr {$x + 1.0}] $tank(bus_y)
     }
     set side 1

@@ -89,28 +89,33 @@ proc quad_wire {} {
             set straps [mos $name]
             set x [expr {$quad(column,$column)}]
 
-            # source to its track in channel A (row 1) or C (row 2)
+            # Source to its track in channel A (row 1) or C (row 2). The strip
+            # keeps to the inner half of the column, clear of the split pair's
+            # source strip beside it.
             set channel [expr {$row == 1 ? "A" : "C"}]
             set bar [dict get $straps source]
             set y $quad(track,$channel,$source)
-            rect m1 [expr {$x - 0.15}] [expr {min($y, [y1 $bar])}] [expr {$x + 0.15}] [expr {max($y, [y2 $bar])}]
-            viapoint $x $y 1 2
+            lassign [cuts [expr {$x + 0.36}] $y 3 1] left low right high
+            rect m1 [expr {$left - 0.1}] [expr {min($y, [y1 $bar])}] [expr {$right + 0.1}] [expr {max($y, [y2 $bar])}]
+            via $left $low $right $high 1 2 $source.quad
 
             # gate to its track between the rows
             set bar [dict get $straps gate]
             set y $quad(track,$gate)
-            rect m1 [expr {$x - 0.15}] [expr {min($y, [y1 $bar])}] [expr {$x + 0.15}] [expr {max($y, [y2 $bar])}]
-            viapoint $x $y 1 2
+            lassign [cuts $x $y 3 1] left low right high
+            rect m1 [expr {$left - 0.1}] [expr {min($y, [y1 $bar])}] [expr {$right + 0.1}] [expr {max($y, [y2 $bar])}]
+            via $left $low $right $high 1 2 $gate.gate
 
-            # drain up to the Metal4 tracks over the rows
+            # drain up to the Metal4 tracks over the rows, as many cuts as the
+            # drain bar's width takes
             set bar [dict get $straps drain]
             if {$row == 1} {
-                via [expr {$x - 0.3}] [expr {[cy $bar] - 0.3}] [expr {$x + 0.3}] [expr {[cy $bar] + 0.3}] 2 4
+                via {*}[cuts $x [cy $bar] 1 3] 2 4 $drain.row1
             } else {
                 set y $quad(drain,2,$drain)
-                via [expr {$x - 0.3}] [expr {[cy $bar] - 0.3}] [expr {$x + 0.3}] [expr {[cy $bar] + 0.3}] 2 3
+                via {*}[cuts $x [cy $bar] 1 3] 2 3 $drain.row2
                 vwire m3 $x [cy $bar] $y 0.6
-                via [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}] 3 4
+                via {*}[cuts $x $y 3 2] 3 4 $drain.track2
             }
         }
 
@@ -118,7 +123,7 @@ proc quad_wire {} {
         set net [expr {$side > 0 ? "cp" : "cn"}]
         foreach channel {A C} {
             set y $quad(track,$channel,$net)
-            via [expr {$bleed(cp_x) - 1.3}] [expr {$y - 0.1}] [expr {$bleed(cp_x) + 1.3}] [expr {$y + 0.1}] 2 3
+            via [expr {$bleed(cp_x) - 1.3}] [expr {$y - 0.1}] [expr {$bleed(cp_x) + 1.3}] [expr {$y + 0.1}] 2 3 $net.trunk
         }
     }
 
@@ -140,14 +145,18 @@ proc quad_wire {} {
     vwire m3 0 [cy $return] [cy $tie] 0.4
     hwire m3 [cy $return] 0 [cx $return] 0.4
 
-    # IF trunks on Metal5 beside the quad, ip on the left and in on the right
+    # IF trunks on Metal5 beside the quad, ip on the left and in on the
+    # right. The Metal2 track takes one row of Via2, the rest are 3 x 3.
     foreach side {1 -1} net {ip in} {
         set x $quad(if_x)
         set low $quad(drain,2,$net)
-        foreach {y from} [list $quad(track,$net) 2 $quad(drain,1) 4 $low 4] {
-            via [expr {$x - 0.3}] [expr {$y - 0.1}] [expr {$x + 0.3}] [expr {$y + 0.1}] $from 5
+        set y $quad(track,$net)
+        via {*}[cuts $x $y 3 1] 2 3 $net.trunk_track
+        via {*}[cuts $x $y 3 3] 3 5 $net.trunk_stack
+        foreach y [list $quad(drain,1) $low] {
+            via {*}[cuts $x $y 3 3] 4 5 $net.trunk_drain
         }
-        vwire m5 $x [expr {$low - 0.4}] [expr {$quad(track,$net) + 0.4}] 1.0
+        vwire m5 $x [expr {$low - 0.62}] [expr {$quad(track,$net) + 0.62}] 1.24
     }
     set side 1
 }

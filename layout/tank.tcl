@@ -107,13 +107,16 @@ proc tank_wire {} {
         rect m6 [expr {$x - 1.0}] $tank(bus_lo) [expr {$x + 1.0}] $core(top)
         set tank(pin,$side) $x
 
-        # quad coupler down to the gate track between the quad rows
+        # Quad coupler down to the gate track between the quad rows. The
+        # array sits 0.25 below the gate node to keep its Metal4 clear of b0.
         set x $quad(gate_x)
-        rect m5 [expr {$x - 0.5}] [expr {$tank(gq_y) - 0.4}] [expr {$x + 0.5}] [y1 [bbox $cq]]
-        via [expr {$x - 0.3}] [expr {$tank(gq_y) - 0.3}] [expr {$x + 0.3}] [expr {$tank(gq_y) + 0.3}] 3 5
-        set track $quad(track,[expr {$side > 0 ? "gqp" : "gqn"}])
+        set net [expr {$side > 0 ? "gqp" : "gqn"}]
+        lassign [cuts $x [expr {$tank(gq_y) - 0.25}] 3 3] left low right high
+        rect m5 [expr {$left - 0.1}] [expr {$low - 0.1}] [expr {$right + 0.1}] [y1 [bbox $cq]]
+        via $left $low $right $high 3 5 $net.plate
+        set track $quad(track,$net)
         vwire m3 $x $track $tank(gq_y) 0.6
-        viapoint $x $track 2 3
+        via {*}[cuts $x $track 3 1] 2 3 $net.track
 
         # bank switches: drain to the capacitor's plate, gate to its line,
         # source and substrate tie to the vss line
@@ -123,11 +126,14 @@ proc tank_wire {} {
             set drain [dict get $straps drain]
             set x [cx $drain]
             set y [cy $drain]
-            via [expr {$x - 0.8}] [expr {$y - 0.3}] [expr {$x + 0.8}] [expr {$y + 0.3}] 2 5
+            set columns [expr {min(7, int(([x2 $drain] - [x1 $drain] - 0.2) / 0.41))}]
+            lassign [cuts $x $y $columns 3] left low right high
+            via $left $low $right $high 2 5 [regsub {^vco_ms} $switch d]
             set plate [bbox $cap]
-            set tab [expr {min(max($x, [x1 $plate] + 1.0), [x2 $plate] - 1.0)}]
-            rect m5 [expr {$tab - 0.6}] [expr {$y - 0.4}] [expr {$tab + 0.6}] [y1 $plate]
-            rect m5 [expr {min($x, $tab) - 0.6}] [expr {$y - 0.4}] [expr {max($x, $tab) + 0.6}] [expr {$y + 0.4}]
+            set half [expr {($right - $left) / 2.0 + 0.1}]
+            set tab [expr {min(max($x, [x1 $plate] + $half), [x2 $plate] - $half)}]
+            rect m5 [expr {$tab - $half}] [expr {$low - 0.1}] [expr {$tab + $half}] [y1 $plate]
+            rect m5 [expr {min($x, $tab) - $half}] [expr {$low - 0.1}] [expr {max($x, $tab) + $half}] [expr {$high + 0.1}]
 
             set gate [dict get $straps gate]
             set y $tank(line,$net)
@@ -180,14 +186,23 @@ proc tank_wire {} {
         set right [bbox ntap_mu$s]
         rect nwell [x1 $left] [y1 $left] [x2 $right] [y2 $left]
 
-        # varactor: gate to its coupler's plate, sources and drains to vtune
+        # Varactor: gate to its coupler's plate through one array along the
+        # whole gate bar, so the bar is fed at both ends and between them.
+        # Sources and drains go to vtune.
         set straps [mos $varactor -tie 1]
         set gate [dict get $straps gate]
         set x [cx $gate]
         set y $tank(gv_y)
-        rect m1 [expr {$x - 0.2}] [y1 $gate] [expr {$x + 0.2}] $y
-        via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] 1 5
-        rect m5 [expr {$x - 0.6}] [expr {$y - 0.4}] [expr {$x + 0.6}] [y1 [bbox $cv]]
+        lassign [cuts $x $y 1 3] - low - high
+        set left [expr {[x1 $gate] + 0.1}]
+        set right [expr {[x2 $gate] - 0.1}]
+        rect m1 [x1 $gate] [y1 $gate] [x2 $gate] $y
+        via $left $low $right $high 1 5
+        set net [expr {$side > 0 ? "gvp" : "gvn"}]
+        foreach end [list $left [expr {$right - 1.43}]] {
+            site $net.end $end $low [expr {$end + 1.43}] $high 1 5
+        }
+        rect m5 [x1 $gate] [expr {$low - 0.1}] [x2 $gate] [y1 [bbox $cv]]
         set tie [dict get $straps source]
         set y $tank(line,vtune)
         rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [y2 $tie]
@@ -202,10 +217,12 @@ proc tank_wire {} {
     }
     set side 1
 
-    # Cf: top plate to the tp bus, bottom plate up to the tn bus
+    # Cf: top plate to the tp bus, bottom plate up to the tn bus. The
+    # TopVia1 array hangs below the bus, because its pad is taller than the
+    # bus and must keep 1.64 from the plate above.
     set plate [shape vco_cf tm1]
     rect m6 -3.4 $tank(bus_lo) -1.4 [expr {[y1 $plate] + 1.0}]
-    set middle [expr {($tank(bus_lo) + $tank(bus_y)) / 2.0}]
-    rect m5 1.6 [expr {$middle - 0.5}] 3.6 [y1 [bbox vco_cf]]
-    via 2.29 [expr {$middle - 0.31}] 2.91 [expr {$middle + 0.31}] 5 6
+    set middle [expr {$tank(bus_y) - 1.5}]
+    rect m5 1.6 $middle 3.6 [y1 [bbox vco_cf]]
+    via {*}[cuts 2.6 $middle 3 3 5] 5 6 tn.cf
 }

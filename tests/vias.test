@@ -1,0 +1,246 @@
+# Via arrays on the core's RF, LO and tank connections, counted in the built GDS
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+namespace eval ::viatest {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable cases [file join $root tests cases]
+
+    # Connection sites that the layout script lists in build/layout/vias.txt,
+    # as label, number of sites, lowest and highest metal level, and the least
+    # cuts on each via level between them. Nine is a 3 x 3 array. A site on a
+    # Metal2 gate, source or IF track takes one row of three, and a quad drain
+    # bar a column of three, because the track or bar is no wider.
+    variable required {
+        gvp.end         2 1 5 9
+        gvn.end         2 1 5 9
+        bq1.stack       1 1 5 9
+        bq2.stack       1 1 5 9
+        bq1.cx          1 5 6 9
+        bq2.cx          1 5 6 9
+        gqp.plate       1 3 5 9
+        gqn.plate       1 3 5 9
+        gqp.track       1 2 3 3
+        gqn.track       1 2 3 3
+        gqp.gate        4 1 2 3
+        gqn.gate        4 1 2 3
+        d0p             1 2 5 9
+        d0n             1 2 5 9
+        d1p             1 2 5 9
+        d1n             1 2 5 9
+        tp.drain        2 2 5 9
+        tn.drain        2 2 5 9
+        tp.top          1 5 6 9
+        tn.top          1 5 6 9
+        tp.cross        1 2 3 3
+        tn.cross        1 2 3 3
+        tp.pair_gate    2 1 2 3
+        tn.pair_gate    2 1 2 3
+        tn.cf           1 5 6 9
+        ip.pair         2 1 2 3
+        in.pair         2 1 2 3
+        ip.row1         2 2 4 3
+        in.row1         2 2 4 3
+        ip.row2         2 2 3 3
+        in.row2         2 2 3 3
+        ip.track2       2 3 4 6
+        in.track2       2 3 4 6
+        ip.trunk_track  1 2 3 3
+        in.trunk_track  1 2 3 3
+        ip.trunk_stack  1 3 5 9
+        in.trunk_stack  1 3 5 9
+        ip.trunk_drain  2 4 5 9
+        in.trunk_drain  2 4 5 9
+        ip.coupler      1 5 6 9
+        in.coupler      1 5 6 9
+        cp.quad         4 1 2 3
+        cn.quad         4 1 2 3
+        cp.trunk        2 2 3 6
+        cn.trunk        2 2 3 6
+    }
+}
+
+proc ::viatest::lines {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    lmap line [split $text \n] {
+        set line [string trim $line]
+        expr {$line eq "" || [string match #* $line] ? [continue] : $line}
+    }
+}
+
+proc ::viatest::number {text path} {
+    if {![string is double -strict $text]} {
+        error "$path: '$text' is not a number"
+    }
+    return $text
+}
+
+# cuts as {level x1 y1 x2 y2}, from the dump of layout/cuts.py
+proc ::viatest::read_cuts {path} {
+    set cuts {}
+    foreach line [lines $path] {
+        if {[llength $line] != 5 || [lindex $line 0] ni {1 2 3 4 5}} {
+            error "$path: '$line' is not a cut"
+        }
+        lappend cuts [lmap word $line {number $word $path}]
+    }
+    if {[llength $cuts] == 0} {
+        error "$path: no cuts"
+    }
+    return $cuts
+}
+
+# sites as {label from to x1 y1 x2 y2}
+proc ::viatest::read_sites {path} {
+    set sites {}
+    foreach line [lines $path] {
+        lassign $line label from to
+        if {[llength $line] != 7 || ![string is integer -strict $from] || ![string is integer -strict $to]
+                || $from < 1 || $to > 6 || $from >= $to} {
+            error "$path: '$line' is not a site"
+        }
+        lappend sites [list $label $from $to {*}[lmap word [lrange $line 3 end] {number $word $path}]]
+    }
+    if {[llength $sites] == 0} {
+        error "$path: no sites"
+    }
+    return $sites
+}
+
+# cuts wholly inside a site's area, for each via level from its lowest metal up
+proc ::viatest::count {cuts site} {
+    lassign $site label from to x1 y1 x2 y2
+    set counts {}
+    for {set level $from} {$level < $to} {incr level} {
+        set inside 0
+        foreach cut $cuts {
+            lassign $cut cut_level u1 v1 u2 v2
+            if {$cut_level == $level && $u1 >= $x1 - 0.001 && $u2 <= $x2 + 0.001
+                    && $v1 >= $y1 - 0.001 && $v2 <= $y2 + 0.001} {
+                incr inside
+            }
+        }
+        lappend counts $inside
+    }
+    return $counts
+}
+
+# Every miss against the required table: a label with too few or too many
+# sites, other levels, or a level with fewer cuts than its array
+proc ::viatest::judge {cuts sites required} {
+    set misses {}
+    set names {- Via1 Via2 Via3 Via4 TopVia1}
+    foreach {label number from to least} $required {
+        set found [lsearch -all -inline -index 0 -exact $sites $label]
+        if {[llength $found] != $number} {
+            lappend misses "$label: [llength $found] sites, $number expected"
+        }
+        foreach site $found {
+            lassign $site - site_from site_to x1 y1
+            if {$site_from != $from || $site_to != $to} {
+                lappend misses "$label at $x1 $y1: levels $site_from to $site_to, $from to $to expected"
+                continue
+            }
+            foreach inside [count $cuts $site] level [lrange $names $from [expr {$to - 1}]] {
+                if {$inside < $least} {
+                    lappend misses "$label at $x1 $y1: $inside $level cuts, $least expected"
+                }
+            }
+        }
+    }
+    set labels [lmap {label - - - -} $required {set label}]
+    foreach site $sites {
+        if {[lindex $site 0] ni $labels} {
+            lappend misses "[lindex $site 0]: site not in the required table"
+        }
+    }
+    return $misses
+}
+
+# the cut dump of a GDS, through the kit's Python with KLayout
+proc ::viatest::dump {gds folder} {
+    variable root
+    if {![file exists $gds]} {
+        error "$gds is missing"
+    }
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set"
+    }
+    set out [file join $folder [file rootname [file tail $gds]].cuts]
+    exec $::env(PYTHON_EXE) [file join $root layout cuts.py] $gds >$out 2>@1
+    return $out
+}
+
+proc ::viatest::folder {} {
+    set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set folder [file join $base gablo-vias-[pid]]
+    file mkdir $folder
+    return $folder
+}
+
+test vias-1.1 {every RF, LO and tank connection of the built core has its via array} -setup {
+    set folder [viatest::folder]
+} -body {
+    set gds [file join $viatest::root build layout gablo_core.gds]
+    set table [file join $viatest::root build layout vias.txt]
+    set cuts [viatest::read_cuts [viatest::dump $gds $folder]]
+    if {![file exists $table] || [file mtime $table] < [file mtime $gds]} {
+        error "$table is missing or older than the GDS"
+    }
+    viatest::judge $cuts [viatest::read_sites $table] $viatest::required
+} -cleanup {
+    file delete -force $folder
+} -result {}
+
+test vias-1.2 {a single-cut stack from Metal1 to a Metal5 plate is refused} -setup {
+    set folder [viatest::folder]
+} -body {
+    set cuts [viatest::read_cuts [viatest::dump [file join $viatest::cases vias_single.gds] $folder]]
+    set sites [viatest::read_sites [file join $viatest::cases vias_single.txt]]
+    list [llength $cuts] [viatest::judge $cuts $sites {gvp.end 1 1 5 9}]
+} -cleanup {
+    file delete -force $folder
+} -result {4 {{gvp.end at -0.51 -0.51: 1 Via1 cuts, 9 expected} {gvp.end at -0.51 -0.51: 1 Via2 cuts, 9 expected} {gvp.end at -0.51 -0.51: 1 Via3 cuts, 9 expected} {gvp.end at -0.51 -0.51: 1 Via4 cuts, 9 expected}}}
+
+test vias-1.3 {a connection whose site is missing fails} -body {
+    set sites {{gvp.end 1 5 -0.51 -0.51 0.51 0.51}}
+    set cuts {}
+    foreach level {1 2 3 4} {
+        lappend cuts [list $level -0.095 -0.095 0.095 0.095]
+    }
+    viatest::judge $cuts $sites {gvp.end 2 1 5 1 bq1.stack 1 1 5 9}
+} -result {{gvp.end: 1 sites, 2 expected} {bq1.stack: 0 sites, 1 expected}}
+
+test vias-1.4 {a full 3 x 3 array passes and a cut outside the site does not count} -body {
+    set cuts {}
+    foreach u {-0.41 0 0.41} {
+        foreach v {-0.41 0 0.41} {
+            lappend cuts [list 1 [expr {$u - 0.095}] [expr {$v - 0.095}] [expr {$u + 0.095}] [expr {$v + 0.095}]]
+        }
+    }
+    set sites {{bq1.stack 1 2 -0.52 -0.52 0.52 0.52}}
+    set full [viatest::judge $cuts $sites {bq1.stack 1 1 2 9}]
+    lset cuts 0 {1 -1.5 -1.5 -1.31 -1.31}
+    list $full [viatest::judge $cuts $sites {bq1.stack 1 1 2 9}]
+} -result {{} {{bq1.stack at -0.52 -0.52: 8 Via1 cuts, 9 expected}}}
+
+test vias-1.5 {a garbled site table or cut dump is an error} -body {
+    set folder [viatest::folder]
+    set path [file join $folder sites.txt]
+    set handle [open $path w]
+    puts $handle "gvp.end 1 5 -0.51 -0.51 0.51"
+    close $handle
+    set site [catch {viatest::read_sites $path} message]
+    set handle [open $path w]
+    puts $handle "7 0 0 0.19 0.19"
+    close $handle
+    set cut [catch {viatest::read_cuts $path}]
+    file delete -force $folder
+    list $site $cut [catch {viatest::read_cuts [file join $viatest::cases empty.txt]}] \
+        [catch {viatest::dump [file join $folder missing.gds] $folder} missing] $missing
+} -match glob -result {1 1 1 1 {*missing.gds is missing}}
+
+cleanupTests
