@@ -174,6 +174,28 @@ proc ::viatest::dump {gds folder} {
     return $out
 }
 
+# A Metal1 bar reaching a Metal5 plate through one cut of each of Via1 to
+# Via4, written by KLayout into the test's folder, since no GDS is committed
+proc ::viatest::single_stack {folder} {
+    set gds [file join $folder single.gds]
+    set script {
+import sys
+import pya
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("single")
+def box(layer, half):
+    top.shapes(layout.layer(*layer)).insert(pya.DBox(-half, -half, half, half))
+for layer in [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]:
+    box(layer, 0.5)
+for layer in [(19, 0), (29, 0), (49, 0), (66, 0)]:
+    box(layer, 0.095)
+layout.write(sys.argv[1])
+}
+    exec $::env(PYTHON_EXE) -c $script $gds 2>@1
+    return $gds
+}
+
 proc ::viatest::folder {} {
     set base [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
     set folder [file join $base gablo-vias-[pid]]
@@ -198,7 +220,8 @@ test vias-1.1 {every RF, LO and tank connection of the built core has its via ar
 test vias-1.2 {a single-cut stack from Metal1 to a Metal5 plate is refused} -setup {
     set folder [viatest::folder]
 } -body {
-    set cuts [viatest::read_cuts [viatest::dump [file join $viatest::cases vias_single.gds] $folder]]
+    set gds [viatest::single_stack $folder]
+    set cuts [viatest::read_cuts [viatest::dump $gds $folder]]
     set sites [viatest::read_sites [file join $viatest::cases vias_single.txt]]
     list [llength $cuts] [viatest::judge $cuts $sites {gvp.end 1 1 5 9}]
 } -cleanup {
