@@ -394,3 +394,39 @@ points of each sweep (doc/records/band_check.rst). Three of its sweeps miss.
   one cubic from tones 100 MHz apart, reads -19.5 to -18.5 dBm.
 
 The datasheet gives these limits of the model beside its use.
+
+Via arrays against the kit's DRC
+--------------------------------
+
+The first drawing of the via arrays on the RF, LO and tank nets failed
+three rules at the IF couplers' TopVia1 pads (MIM.e, M5.b and TM1.b),
+because the pad sat against the coupler's plate. The array now sits
+0.35 um off the trunk, away from the coupler, with its TopMetal1 strip as
+tall as the pad. Cf's 3 x 3 TopVia1 pad is taller than the 2 um tank bus
+and must keep 1.64 um from Cf's top plate, so it hangs below the bus. The
+quad couplers' Metal4 pads came 0.18 um from the b0 line and moved 0.25 um
+down, and the source risers of in and cn would have shorted at full width,
+so each is offset 0.36 um towards its own side.
+
+Trim start after the via arrays
+-------------------------------
+
+The arrays add about 2.5 fF to each varactor gate and 1.2 fF to each tank
+node, which lowered the LO by 12 to 24 MHz. At typical the committed trim
+start (code 1, vtune 0.445 V) then gave 7.984 GHz, the trim stepped to
+vtune 1.1 V, where the LO moved 1.2 MHz over 14 to 22 ns, and conv and
+noise stopped in their trim. The start points now sit where the trim
+closes on the new core (code 1 at 0.456 and 0.515 V at typical and slow,
+code 2 at 0.596 V at fast), and conv at typical closes in one run.
+
+Resistance extraction of the core
+---------------------------------
+
+Magic's RC extraction works on this core, varactors included (3.5 s,
+1,718 resistors), but it leaves every finger on wire nodes of its own, so
+the finger merge of ``make pex`` joins none of them (232 devices against
+29). The first of the lo bench's eight runs then took 4.3 CPU minutes and
+wrote a 272 MB waveform file, where the C-only netlist runs all eight in
+2 min 28 s. The core stays C-only, and the wiring resistance that remains
+on the RF, LO and tank nets after the via arrays is bounded by hand in the
+design review table.
