@@ -76,19 +76,20 @@ crossings: netlist pex osdi
 settle: netlist pex osdi
 	signoff sim benches/records.toml settle --corner typical,slow,fast --out build/settle
 
-# Tuning sweep at each corner on the extracted core, its polynomials alone
-# into model/gablo_corners.lib for the model and noise benches to read, then
-# the full fit and each corner's agreement with the transistors. Block runs
-# left from an earlier run are removed first, or the partial fit would put
-# their parameters beside the new tuning.
+# Tuning sweep at each corner on the extracted core, its curves alone into
+# model/gablo_corners.lib for the model and noise benches to read, then the
+# full fit and each corner's agreement with the transistors. Block runs left
+# from an earlier run are removed first, or the partial fit would put their
+# parameters beside the new tuning. Two simulations at a time, as the
+# machine is shared.
 MODEL_DIR := build/model
 
 model: netlist pex osdi
-	signoff sim -j 3 benches/records.toml tuning --corner typical,slow,fast --out $(MODEL_DIR)/tuning
+	signoff sim -j 2 benches/records.toml tuning --corner typical,slow,fast --out $(MODEL_DIR)/tuning
 	rm -rf $(MODEL_DIR)/check
 	tclsh model/fit.tcl -tuning $(MODEL_DIR)/tuning -check $(MODEL_DIR)/check \
 		-lib model/gablo_corners.lib -records doc/records/tuning.csv -partial
-	signoff sim -j 3 signoff/gablo.toml model noise --corner typical,slow,fast --out $(MODEL_DIR)/check
+	signoff sim -j 2 signoff/gablo.toml model noise --corner typical,slow,fast --out $(MODEL_DIR)/check
 	tclsh model/fit.tcl -tuning $(MODEL_DIR)/tuning -check $(MODEL_DIR)/check \
 		-lib model/gablo_corners.lib -records doc/records/tuning.csv
 	tclsh model/fit.tcl -agreement -check $(MODEL_DIR)/check

@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # model: block runs set the model at this corner, then the model runs against
-# the transistors at the same tuning
+# the transistors at the same tuning, alone and beside a blocker
 
 lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
 package require gablo::bench
@@ -9,6 +9,8 @@ namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference
 
 set rf 8.3e9
 set level -40.0
+set band {7.8e9 8.8e9}
+set blocker {6.5e9 -27.0}
 set stop 34e-9
 set start [expr {$stop - 20e-9}]
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -56,11 +58,8 @@ if {[llength $pairs] != 8} {
 }
 set conductances {gm gmb gds}
 
-# Block run A: the stack at the trimmed point with the LO running and a
-# -40 dBm tone. It gives the current into the quad, the drive at its gates
-# and the split pairs' conductances over the LO cycle. The transistors'
-# conversion gain comes from a run of its own (run T), which sets no
-# parameter.
+# The stack at the trimmed point with the -40 dBm tone. The band edges'
+# tones and the blocker have switches of their own, off for the trim.
 set probes [list v(rfp) v(rfn) v($gqp) v($gqn)]
 foreach {side name} $quad {
     lappend probes $name
@@ -70,19 +69,39 @@ foreach {side device} $pairs {
         lappend probes [::gablo::bench::probe $device $quantity]
     }
 }
-set body [::gablo::bench::stack -tones [list [list $rf $level]] -save [concat $probes v(ifp) v(ifn)]]
+lappend probes v($ip) v($in)
+foreach {side name} $quad_out {
+    lappend probes $name
+}
+set probes [lsort -unique $probes]
+set tones [list [list $rf $level]]
+foreach edge $band {
+    lappend tones [list $edge $level]
+}
+lappend tones $blocker
+set body [::gablo::bench::stack -tones $tones -save [concat $probes v(ifp) v(ifn)]]
+set switched 0
+set lines {}
+foreach line [split $body \n] {
+    foreach {index switch} {2 band_on 3 band_on 4 blocker_on} {
+        if {[regexp "^vt\[pn\]$index " $line] && [string first "* rf_on" $line] > 0} {
+            set line [string map [list "* rf_on" "* $switch"] $line]
+            incr switched
+        }
+    }
+    lappend lines $line
+}
+if {$switched != 6} {
+    error "model: $switched of the six band and blocker tone sources were found to switch"
+}
+set body [join $lines \n]
+append body "\n.param band_on=0 blocker_on=0"
 append body "\n* test currents for the AC runs\nitest $ip $in dc 0 ac 0\niout ifp ifn dc 0 ac 0"
 set chan [::gablo::bench::open_session model $body]
 set trimmed [::gablo::bench::trimmed $chan]
 set code [dict get $trimmed code]
 set vtune [dict get $trimmed x]
-set waves [::gablo::bench::run $chan model $stop $probes]
-set time [dict get $waves time]
-set lo [dict get [::gablo::bench::lo_of $waves $start $stop] frequency]
-set if_frequency [expr {$rf - $lo}]
 set rf_periods [whole_periods $rf [expr {$stop - $start}]]
-set lo_periods [whole_periods $lo [expr {$stop - $start}]]
-set v_rf [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
 
 # Run T: the transistors' conversion gain, measured as the conv bench does.
 # A second run in a session needs the reset of set_tuning, or its operating
@@ -97,6 +116,41 @@ set v_in [dict get [dft $conversion_time [difference $conversion v(rfp) v(rfn)] 
 set v_out [dict get [dft $conversion_time [difference $conversion v(ifp) v(ifn)] $conversion_if $stop $if_periods] amp]
 set transistors_db [db20 [expr {$v_out / $v_in}]]
 
+# Gain of the wanted tone beside the blocker, as the conv bench takes it:
+# the blocker and its own IF are fitted with the wanted ones
+proc blocked_gain {waves rf blocker lo start stop} {
+    set time [dict get $waves time]
+    set if_frequency [expr {abs($rf - $lo)}]
+    set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
+    set rf_periods [whole_periods $rf [expr {$stop - $start}]]
+    set other [lindex $blocker 0]
+    set if_amplitude [lindex [::gablo::bench::fitted $time [difference $waves v(ifp) v(ifn)] \
+        [list $if_frequency [expr {abs($other - $lo)}]] [expr {$stop - $if_periods / $if_frequency}] $stop] 0]
+    set rf_amplitude [lindex [::gablo::bench::fitted $time [difference $waves v(rfp) v(rfn)] \
+        [list $rf $other] [expr {$stop - $rf_periods / $rf}] $stop] 0]
+    db20 [expr {$if_amplitude / $rf_amplitude}]
+}
+
+# Run D: the same with the blocker on, which pulls the LO
+::gablo::spice::send $chan "alterparam blocker_on=1"
+::gablo::bench::set_tuning $chan $code $vtune
+set blocked [::gablo::bench::run $chan model_blocked $stop [concat $probes v(ifp) v(ifn)]]
+set blocked_lo [dict get [::gablo::bench::lo_of $blocked $start $stop] frequency]
+set transistors_desense [expr {$transistors_db - [blocked_gain $blocked $rf $blocker $blocked_lo $start $stop]}]
+set blocker_points [list [expr {$rf - $blocked_lo}] [expr {abs([lindex $blocker 0] - $blocked_lo)}] [expr {$rf + $blocked_lo}] [expr {[lindex $blocker 0] + $blocked_lo}]]
+
+
+# Block run A: the wanted tone and the band edges' tones together, with the
+# LO running. It gives the current into the quad at each tone, the drive at
+# the quad's gates and the split pairs' conductances over the LO cycle.
+::gablo::spice::send $chan "alterparam blocker_on=0\nalterparam band_on=1"
+::gablo::bench::set_tuning $chan $code $vtune
+set waves [::gablo::bench::run $chan model $stop $probes]
+set time [dict get $waves time]
+set lo [dict get [::gablo::bench::lo_of $waves $start $stop] frequency]
+set if_frequency [expr {$rf - $lo}]
+set lo_periods [whole_periods $lo [expr {$stop - $start}]]
+
 # transconductor: the RF current into the quad's sources, cp less cn
 proc quad_current {waves quad} {
     set total [lrepeat [llength [dict get $waves time]] 0.0]
@@ -106,22 +160,49 @@ proc quad_current {waves quad} {
     }
     return $total
 }
-set i_rf [dict get [dft $time [quad_current $waves $quad] $rf $stop $rf_periods] amp]
-set gm_eff [expr {$i_rf / $v_rf}]
+set frequencies [concat $rf $band $lo]
+set v_tones [::gablo::bench::fitted $time [difference $waves v(rfp) v(rfn)] $frequencies $start $stop]
+set i_tones [::gablo::bench::fitted $time [quad_current $waves $quad] $frequencies $start $stop]
+set transconductance {}
+foreach frequency [lrange $frequencies 0 end-1] v_tone [lrange $v_tones 0 end-1] i_tone [lrange $i_tones 0 end-1] {
+    dict set transconductance $frequency [expr {$i_tone / $v_tone}]
+}
+set gm_rf [dict get $transconductance $rf]
+lassign [::gablo::model::input_network [lmap frequency [lsort -real [dict keys $transconductance]] {
+    list $frequency [dict get $transconductance $frequency]
+}]] gm_eff gm_f0 gm_q gm_fit_db
+set network_rf [::gablo::model::lowpass $gm_f0 $gm_q $rf]
+
+# IF nodes: ip less in over the quad's output current into them, at the IF
+# of each tone and at its sum frequency, the LO and its second harmonic
+# fitted beside them
+proc if_impedance {waves quad_out ip in frequencies lo start stop} {
+    set time [dict get $waves time]
+    set all [concat $frequencies $lo [expr {2.0 * $lo}]]
+    set v [::gablo::bench::fitted $time [difference $waves v($ip) v($in)] $all $start $stop]
+    set i [::gablo::bench::fitted $time [quad_current $waves $quad_out] $all $start $stop]
+    lmap frequency $frequencies a [lrange $v 0 [llength $frequencies]-1] b [lrange $i 0 [llength $frequencies]-1] {expr {$a / $b}}
+}
+set if_points [concat [lmap tone [concat $rf $band] {expr {abs($tone - $lo)}}] [lmap tone [concat $rf $band] {expr {$tone + $lo}}]]
+set if_z [if_impedance $waves $quad_out $ip $in $if_points $lo $start $stop]
+set blocker_z [if_impedance $blocked $quad_out $ip $in $blocker_points $blocked_lo $start $stop]
 
 # split-pair load at each IF node over the cycle, 1 / (gm + gmb + gds)
-set load {}
-foreach side [list $ip $in] {
-    set sum [lrepeat [llength $time] 0.0]
-    foreach {where device} $pairs {
-        if {$where ne $side} continue
-        foreach quantity $conductances {
-            set sum [lmap a $sum b [dict get $waves [::gablo::bench::probe $device $quantity]] {expr {$a + $b}}]
+proc split_load {waves pairs conductances ip in} {
+    set load {}
+    foreach side [list $ip $in] {
+        set sum [lrepeat [llength [dict get $waves time]] 0.0]
+        foreach {where device} $pairs {
+            if {$where ne $side} continue
+            foreach quantity $conductances {
+                set sum [lmap a $sum b [dict get $waves [::gablo::bench::probe $device $quantity]] {expr {$a + $b}}]
+            }
         }
+        lappend load [lmap g $sum {expr {1.0 / $g}}]
     }
-    lappend load [lmap g $sum {expr {1.0 / $g}}]
+    lmap a [lindex $load 0] b [lindex $load 1] {expr {0.5 * ($a + $b)}}
 }
-set load [lmap a [lindex $load 0] b [lindex $load 1] {expr {0.5 * ($a + $b)}}]
+set load [split_load $waves $pairs $conductances $ip $in]
 set drive [difference $waves v($gqp) v($gqn)]
 
 # Block run B: the operating point with the bias on, for the quad's
@@ -212,12 +293,63 @@ lassign [::gablo::model::series_port $port_points] rf_rs rf_ls rf_cs
 # drive, and the load weighted by it, which is what the commutated current
 # sees. The split pairs' load peaks where the tank crosses zero, just as the
 # quad changes sides, so the plain mean of the load overstates it.
-set steer [::gablo::model::steering $drive $overdrive]
-set steer_lo [dict get [dft $time $steer $lo $stop $lo_periods] amp]
-set weighted [lmap r $load s $steer {expr {$r * $s}}]
-set weighted_lo [dict get [dft $time $weighted $lo $stop $lo_periods] amp]
-set quad_switch [expr {0.5 * $steer_lo}]
-set load_r [expr {$weighted_lo / $steer_lo}]
+proc switching {time drive load overdrive lo stop periods} {
+    set steer [::gablo::model::steering $drive $overdrive]
+    set steer_lo [dict get [dft $time $steer $lo $stop $periods] amp]
+    set weighted [lmap r $load s $steer {expr {$r * $s}}]
+    set weighted_lo [dict get [dft $time $weighted $lo $stop $periods] amp]
+    list [expr {0.5 * $steer_lo}] [expr {$weighted_lo / $steer_lo}]
+}
+lassign [switching $time $drive $load $overdrive $lo $stop $lo_periods] quad_switch load_r
+
+# IF nodes' pole: the wanted tone's transimpedance at its sum frequency
+# against that at its IF, as a single pole, and the capacitance beside the
+# load that puts it there
+set z_if [lindex $if_z 0]
+set z_sum [lindex $if_z [llength [concat $rf $band]]]
+set f_if [lindex $if_points 0]
+set f_sum [lindex $if_points [llength [concat $rf $band]]]
+set z_ratio [expr {$z_sum / $z_if}]
+set if_c 0.0
+if {$z_ratio < 1 && $z_ratio * $f_sum > $f_if} {
+    set if_pole [expr {sqrt(($z_ratio ** 2 * $f_sum ** 2 - $f_if ** 2) / (1.0 - $z_ratio ** 2))}]
+    set if_c [expr {1.0 / (2.0 * acos(-1.0) * $if_pole * $load_r)}]
+}
+
+# Block runs E: the LO 300 MHz below each band edge, with no tone, for the
+# switching and the load there. Each starts where the committed tuning
+# curves put that LO, or from a trim where they have none, and is taken at
+# the LO that it runs at.
+set edge_stop 24e-9
+set edge_start [expr {$edge_stop - 10e-9}]
+set edge_probes [concat v($gqp) v($gqn) [lmap {side device} $pairs {
+    lmap quantity $conductances {::gablo::bench::probe $device $quantity}
+}]]
+set edge_probes [concat {*}$edge_probes]
+set chan [::gablo::bench::open_session model_edges [::gablo::bench::stack -code $code -vtune $vtune -save $edge_probes]]
+set edges {}
+foreach edge $band {
+    set target [expr {$edge - 0.3e9}]
+    if {[catch {::gablo::bench::choose_code [dict merge {vco_vtune_min 0.1 vco_vtune_max 1.1} $tuning] $target} point]} {
+        set point [::gablo::bench::trimmed $chan $target]
+        dict set point vtune [dict get $point x]
+    }
+    ::gablo::bench::set_tuning $chan [dict get $point code] [format %.4f [dict get $point vtune]]
+    set edge_waves [::gablo::bench::run $chan model_edge $edge_stop $edge_probes]
+    set edge_time [dict get $edge_waves time]
+    set edge_lo [dict get [::gablo::bench::lo_of $edge_waves $edge_start $edge_stop] frequency]
+    set edge_load [split_load $edge_waves $pairs $conductances $ip $in]
+    set edge_drive [difference $edge_waves v($gqp) v($gqn)]
+    dict set edges $edge [concat $edge_lo [switching $edge_time $edge_drive $edge_load $overdrive $edge_lo \
+        $edge_stop [whole_periods $edge_lo [expr {$edge_stop - $edge_start}]]]]
+}
+::gablo::spice::close_deck $chan
+lassign [dict get $edges [lindex $band 0]] lo_low quad_switch_low load_r_low
+lassign [dict get $edges [lindex $band 1]] lo_high quad_switch_high load_r_high
+if {!($lo_low < $lo && $lo < $lo_high)} {
+    error [format "model: the band edges' LO (%.4f and %.4f GHz) do not lie either side of %.4f GHz" \
+        [expr {$lo_low / 1e9}] [expr {$lo_high / 1e9}] [expr {$lo / 1e9}]]
+}
 
 # The published gain equation's terms, printed beside them
 set window_start [expr {$stop - $lo_periods / $lo}]
@@ -227,24 +359,12 @@ set r_max [dict get [extremes $time $load $window_start $stop] max]
 set t_rise [::gablo::model::rise_time $time $load $window_start $stop $lo]
 set r_trapezoid [::gablo::model::trapezoid_load $r_max $r_balance $t_rise [expr {1.0 / $lo}]]
 
-# Block run C: two -30 dBm tones at the same tuning. The third-order
+# Block runs C: two -30 dBm tones at the same tuning. The third-order
 # products, referred to the input, at the current into the quad, the current
 # out of it, the IF nodes and the output tell which block sets the IIP3. At
 # 100 MHz apart each 10 ns half of the window holds one whole period of the
-# tones' beat, which moves the LO by about 1 MHz either way.
-set tones {8.30e9 8.40e9}
-set products {8.20e9 8.50e9}
-set two_level -30.0
-set currents [lmap {side name} $quad {set name}]
-set two_probes [concat v(rfp) v(rfn) v($ip) v($in) v(ifp) v(ifn) $currents]
-set chan [::gablo::bench::open_session model_two [::gablo::bench::stack -code $code -vtune $vtune \
-    -tones [lmap tone $tones {list $tone $two_level}] -save $two_probes]]
-set two [::gablo::bench::run $chan model_two $stop $two_probes]
-::gablo::spice::close_deck $chan
-set two_time [dict get $two time]
-set two_lo [dict get [::gablo::bench::lo_of $two $start $stop] frequency]
-
-# mean amplitude of the two tones and of the two products at a point
+# tones' beat, which moves the LO by about 1 MHz either way. A second pair
+# 500 MHz apart shows how fast the quad's products fall with their IF.
 proc pair_amplitude {time wave frequencies stop span} {
     set sum 0.0
     foreach frequency $frequencies {
@@ -253,32 +373,81 @@ proc pair_amplitude {time wave frequencies stop span} {
     }
     return $sum
 }
-set span [expr {$stop - $start}]
-set amplitude [pair_amplitude $two_time [difference $two v(rfp) v(rfn)] $tones $stop $span]
-set if_tones [lmap tone $tones {expr {$tone - $two_lo}}]
-set if_products [lmap third $products {expr {$third - $two_lo}}]
-set points [list \
-    gm [quad_current $two $quad] $tones $products \
-    quad [quad_current $two $quad_out] $if_tones $if_products \
-    load [difference $two v($ip) v($in)] $if_tones $if_products \
-    out [difference $two v(ifp) v(ifn)] $if_tones $if_products]
-set cubics {}
-set iip3 {}
-foreach {name wave at_tones at_products} $points {
-    set ratio [expr {[pair_amplitude $two_time $wave $at_products $stop $span] \
-        / [pair_amplitude $two_time $wave $at_tones $stop $span]}]
-    dict set cubics $name [::gablo::model::cubic $ratio $amplitude]
-    dict set iip3 $name [expr {$two_level - 0.5 * [db20 $ratio]}]
+proc two_tone {name tones level} {
+    global code vtune ip in quad quad_out stop start
+    lassign $tones f1 f2
+    set products [list [expr {2 * $f1 - $f2}] [expr {2 * $f2 - $f1}]]
+    set currents [lmap {side probe} $quad {set probe}]
+    set probes [concat v(rfp) v(rfn) v($ip) v($in) v(ifp) v(ifn) $currents]
+    set chan [::gablo::bench::open_session $name [::gablo::bench::stack -code $code -vtune $vtune \
+        -tones [lmap tone $tones {list $tone $level}] -save $probes]]
+    set two [::gablo::bench::run $chan $name $stop $probes]
+    ::gablo::spice::close_deck $chan
+    set time [dict get $two time]
+    set lo [dict get [::gablo::bench::lo_of $two $start $stop] frequency]
+    set span [expr {$stop - $start}]
+    set amplitude [pair_amplitude $time [difference $two v(rfp) v(rfn)] $tones $stop $span]
+    set if_tones [lmap tone $tones {expr {abs($tone - $lo)}}]
+    set if_products [lmap third $products {expr {abs($third - $lo)}}]
+    set points [list \
+        gm [quad_current $two $quad] $tones $products \
+        quad [quad_current $two $quad_out] $if_tones $if_products \
+        load [difference $two v($ip) v($in)] $if_tones $if_products \
+        out [difference $two v(ifp) v(ifn)] $if_tones $if_products]
+    set result [dict create if_tones $if_tones]
+    foreach {point wave at_tones at_products} $points {
+        set ratio [expr {[pair_amplitude $time $wave $at_products $stop $span] \
+            / [pair_amplitude $time $wave $at_tones $stop $span]}]
+        dict set result cubic $point [::gablo::model::cubic $ratio $amplitude]
+        dict set result iip3 $point [expr {$level - 0.5 * [db20 $ratio]}]
+    }
+    return $result
 }
+set two_level -30.0
+set narrow [two_tone model_two {8.30e9 8.40e9} $two_level]
+set wide [two_tone model_wide {8.30e9 8.80e9} $two_level]
+set cubics [dict get $narrow cubic]
+set iip3 [dict get $narrow iip3]
 
-# The model's compression is the transconductor's, plus what the quad and
-# the split-pair load add to it, all referred to the RF port
-set gm_a3 [dict get $cubics gm]
-set quad_a3 [expr {max([dict get $cubics load] - $gm_a3, 0.0)}]
+# The transconductor's cubic acts on its drive, the port voltage through
+# the input network, and the quad's on the IF nodes, so each measured one
+# is referred there from the port at 8.3 GHz
+set gm_a3 [expr {[dict get $cubics gm] / $network_rf ** 2}]
+set if_per_port [expr {$gm_rf * $quad_switch * $load_r}]
+
+# The quad's products fall with their IF faster than the IF nodes do, so
+# its cubic acts behind a pole of its own, set from the two pairs: each
+# pair sees the cubic through the pole at its two IF tones.
+proc quad_share {tones pole} {
+    lassign [lmap f $tones {expr {1.0 / hypot(1.0, $f / $pole)}}] p1 p2
+    expr {$p1 * $p2 * 0.5 * ($p1 + $p2)}
+}
+set quad_narrow [expr {max([dict get $narrow cubic load] - [dict get $narrow cubic gm], 0.0)}]
+set quad_wide [expr {max([dict get $wide cubic load] - [dict get $wide cubic gm], 0.0)}]
+set quad_fp 1e12
+if {$quad_narrow > 0 && $quad_wide < $quad_narrow} {
+    set target [expr {$quad_wide / $quad_narrow}]
+    set low 1e7
+    set high 1e12
+    for {set k 0} {$k < 80} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        set ratio [expr {[quad_share [dict get $wide if_tones] $middle] / [quad_share [dict get $narrow if_tones] $middle]}]
+        if {$ratio > $target} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    set quad_fp [expr {sqrt($low * $high)}]
+}
+set quad_a3 [expr {$quad_narrow / [quad_share [dict get $narrow if_tones] $quad_fp] / $if_per_port ** 2}]
 
 # The model at this corner: block parameters and the committed tuning curves
 set block [dict create \
-    gm_eff $gm_eff gm_a3 $gm_a3 quad_a3 $quad_a3 quad_switch $quad_switch load_r $load_r \
+    gm_eff $gm_eff gm_f0 $gm_f0 gm_q $gm_q gm_a3 $gm_a3 \
+    lo_low $lo_low lo_mid $lo lo_high $lo_high \
+    quad_switch_low $quad_switch_low quad_switch_mid $quad_switch quad_switch_high $quad_switch_high \
+    load_r_low $load_r_low load_r_mid $load_r load_r_high $load_r_high if_c $if_c quad_a3 $quad_a3 quad_fp $quad_fp \
     buf_gain $open_gain buf_rout $buf_rout buf_cout $buf_cout buf_vcm $if_common \
     rf_rs $rf_rs rf_ls $rf_ls rf_cs $rf_cs supply_i $supply vlo_i $vlo_current \
     bias_r [expr {$v_ibias / 100e-6}]]
@@ -304,14 +473,48 @@ set model_rf [dict get [dft $model_time [difference $model_waves v(rfp) v(rfn)] 
 set model_out [dict get [dft $model_time [difference $model_waves v(ifp) v(ifn)] $model_if $stop $model_periods] amp]
 set model_db [db20 [expr {$model_out / $model_rf}]]
 
+# Model run with the blocker beside the wanted tone
+set chan [::gablo::bench::open_session model_blocked_run [::gablo::bench::model_stack [::gablo::model::card $params] \
+    -code $code -vtune $vtune -tones [list [list $rf $level] $blocker] -save {v(rfp) v(rfn) v(ifp) v(ifn)}] model]
+set model_blocked [::gablo::spice::tran $chan [file join $folder model_blocked_run.txt] $stop 2e-12 {v(rfp) v(rfn) v(ifp) v(ifn)}]
+::gablo::spice::close_deck $chan
+set model_desense [expr {$model_db - [blocked_gain $model_blocked $rf $blocker $model_lo $start $stop]}]
+
 say gain_error_db [expr {abs($model_db - $transistors_db)}] %.3f
+say desense_error_db [expr {abs($model_desense - $transistors_desense)}] %.3f
 
 # the two gains and each factor
 say model_gain_db $model_db %.3f
 say transistors_gain_db $transistors_db %.3f
-say block_gain_db [db20 [expr {$gm_eff * $quad_switch * $load_r * [magnitude $loaded_gain]}]] %.3f
-say gm_eff_ms [expr {$gm_eff * 1e3}] %.3f
+say model_desense_db $model_desense %.3f
+say transistors_desense_db $transistors_desense %.3f
+say blocked_lo_ghz [expr {$blocked_lo / 1e9}] %.5f
+say block_gain_db [db20 [expr {$gm_rf * $quad_switch * $load_r * [magnitude $loaded_gain]}]] %.3f
+say gm_eff_ms [expr {$gm_rf * 1e3}] %.3f
+foreach frequency [lsort -real [dict keys $transconductance]] {
+    say gm_[string map {. g} [format %.1f [expr {$frequency / 1e9}]]]_ms [expr {[dict get $transconductance $frequency] * 1e3}] %.3f
+}
+say gm_dc_ms [expr {$gm_eff * 1e3}] %.3f
+say gm_f0_ghz [expr {$gm_f0 / 1e9}] %.3f
+say gm_q $gm_q %.3f
+say gm_fit_error_db $gm_fit_db %.3f
 say quad_switch $quad_switch %.4f
+say quad_switch_low $quad_switch_low %.4f
+say quad_switch_high $quad_switch_high %.4f
+say load_r_low_ohm $load_r_low %.2f
+say load_r_high_ohm $load_r_high %.2f
+say lo_low_ghz [expr {$lo_low / 1e9}] %.4f
+say lo_high_ghz [expr {$lo_high / 1e9}] %.4f
+foreach frequency $if_points z $if_z {
+    say z_if_[string map {. g} [format %.1f [expr {$frequency / 1e9}]]]_ohm $z %.2f
+}
+foreach frequency $blocker_points z $blocker_z {
+    say z_blocked_[string map {. g} [format %.1f [expr {$frequency / 1e9}]]]_ohm $z %.2f
+}
+say if_c_ff [expr {$if_c * 1e15}] %.1f
+say quad_fp_ghz [expr {$quad_fp / 1e9}] %.4f
+say quad_wide_iip3_dbm [expr {[dict get $wide iip3 load]}] %.2f
+say if_pole_ghz [expr {$if_c > 0 ? 1.0 / (2.0 * acos(-1.0) * $load_r * $if_c) / 1e9 : 0.0}] %.3f
 say quad_overdrive_v $overdrive %.4f
 say load_r_ohm $load_r %.2f
 say buf_gain_loaded [magnitude $loaded_gain] %.4f

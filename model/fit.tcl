@@ -8,9 +8,6 @@ package require gablo::logs
 namespace eval ::modelfit {
     namespace import ::gablo::logs::slurp ::gablo::logs::figures
     variable corners {typical slow fast}
-    # the tuning polynomial is in vtune less the centre
-    variable degree 5
-    variable centre 0.6
     variable noise_name noise_nf_dsb_db
 }
 
@@ -49,10 +46,10 @@ proc ::modelfit::point_name {code vtune} {
 }
 
 # Codes and vtune points that a tuning run lists in its run.params, as
-# "codes 0,1,2,3" and "vtunes 0.1,0.2,...". The fit needs more points than
-# the polynomial has coefficients, or its residuals would say nothing.
+# "codes 0,1,2,3" and "vtunes 0.1,0.2,...". The model's curve has a knot at
+# each point, evenly spaced, and the left-out check needs an inner point
+# beside each inner point.
 proc ::modelfit::tuning_grid {path} {
-    variable degree
     set run [params $path 0]
     foreach key {codes vtunes} {
         if {![dict exists $run $key]} {
@@ -73,8 +70,16 @@ proc ::modelfit::tuning_grid {path} {
     if {[llength [lsort -unique $names]] != [llength $names]} {
         error "$path: a vtune point is listed twice ([join $vtunes ,])"
     }
-    if {[llength $vtunes] < $degree + 2} {
-        error "$path: [llength $vtunes] vtune points are too few for a check of a degree $degree fit, at least [expr {$degree + 2}] are needed"
+    if {[llength $vtunes] < 4} {
+        error "$path: [llength $vtunes] vtune points are too few for a curve with a left-out check, at least 4 are needed"
+    }
+    set step [expr {([lindex $vtunes end] - [lindex $vtunes 0]) / ([llength $vtunes] - 1)}]
+    set index 0
+    foreach vtune $vtunes {
+        if {$step <= 0 || abs($vtune - [lindex $vtunes 0] - $index * $step) > 1e-6} {
+            error "$path: the vtune points [join $vtunes ,] are not evenly spaced and rising"
+        }
+        incr index
     }
     return [dict create codes $codes vtunes $vtunes]
 }
@@ -107,29 +112,59 @@ proc ::modelfit::tuning_points {log grid} {
     return $points
 }
 
-# Polynomial of each code: code -> dict of coefficients, residuals, worst, points
+# Curve of each code: code -> dict of values and slopes at the points,
+# least slope {Hz/V vtune}, left-out errors {vtune Hz}, worst of them and
+# the points. Each inner point is checked against the curve through the
+# others, which is what the curve can say between the points.
 proc ::modelfit::tuning_fit {points} {
-    variable degree
-    variable centre
     set fits {}
     dict for {code list} $points {
-        set xs [lmap point $list {expr {[lindex $point 0] - $centre}}]
+        set xs [lmap point $list {lindex $point 0}]
         set ys [lmap point $list {lindex $point 1}]
-        dict set fits $code [dict merge [gablo::fit::polynomial $xs $ys $degree] [dict create points $list]]
+        if {[catch {gablo::fit::monotone $xs $ys} slopes]} {
+            error "code $code: the sweep does not rise, so no rising curve goes through it ($slopes)"
+        }
+        set least [gablo::fit::least_slope $xs $ys $slopes]
+        if {[lindex $least 0] <= 0} {
+            error [format "code %d: the curve's slope falls to %.3g Hz/V at vtune %.3f V" $code {*}$least]
+        }
+        set left_out {}
+        set worst {0 0.0}
+        for {set k 1} {$k < [llength $xs] - 1} {incr k} {
+            set others_x [lreplace $xs $k $k]
+            set others_y [lreplace $ys $k $k]
+            set curve [gablo::fit::hermite $others_x $others_y [gablo::fit::monotone $others_x $others_y] [lindex $xs $k]]
+            set error [expr {$curve - [lindex $ys $k]}]
+            lappend left_out [list [lindex $xs $k] $error]
+            if {abs($error) > abs([lindex $worst 1])} {
+                set worst [list [lindex $xs $k] $error]
+            }
+        }
+        dict set fits $code [dict create values $ys slopes $slopes least $least left_out $left_out \
+            worst $worst points $list]
     }
     return $fits
 }
 
 proc ::modelfit::tuning_names {fits} {
-    set names {}
+    set names {vco_vtune_min vco_vtune_max}
     dict for {code fit} $fits {
-        set k 0
-        foreach coefficient [dict get $fit coefficients] {
-            lappend names vco_c${code}_k$k
-            incr k
+        foreach kind {f d} {
+            for {set k 0} {$k < [llength [dict get $fit values]]} {incr k} {
+                lappend names vco_c${code}_$kind$k
+            }
         }
     }
     return $names
+}
+
+proc ::modelfit::tuning_values {fits} {
+    set first [lindex [dict values $fits] 0]
+    set values [list [lindex [dict get $first points] 0 0] [lindex [dict get $first points] end 0]]
+    dict for {code fit} $fits {
+        lappend values {*}[dict get $fit values] {*}[dict get $fit slopes]
+    }
+    return $values
 }
 
 # Parameters that model/gablo.va declares, comments taken out
@@ -183,11 +218,19 @@ proc ::modelfit::collect {tuning check model} {
         } elseif {$grid ne $first} {
             error "the tuning runs differ in their points: codes [dict get $first codes], vtunes [dict get $first vtunes] at [lindex $corners 0] against codes [dict get $grid codes], vtunes [dict get $grid vtunes] at $corner"
         }
-        set fits [tuning_fit [tuning_points [file join $folder command.log] $grid]]
+        if {[catch {tuning_fit [tuning_points [file join $folder command.log] $grid]} fits]} {
+            error "[file join $folder command.log]: $fits"
+        }
         if {[llength $declared]} {
-            foreach name [tuning_names $fits] {
+            set names [tuning_names $fits]
+            foreach name $names {
                 if {$name ni $declared} {
-                    error "$name is not a parameter of $model"
+                    error "$name is not a parameter of $model, whose curves need one knot at each vtune point"
+                }
+            }
+            foreach name $declared {
+                if {[regexp {^vco_c\d_[fd]\d+$} $name] && $name ni $names} {
+                    error "$model has a knot $name that the tuning run has no point for"
                 }
             }
         }
@@ -212,7 +255,7 @@ proc ::modelfit::collect {tuning check model} {
         if {[file exists $path]} {
             set block [params $path]
             dict for {name value} $block {
-                if {[regexp {^vco_c\d_k\d$} $name] || $name eq $noise_name} {
+                if {[string match vco_* $name] || $name eq $noise_name} {
                     error "$path: $name comes from the tuning or noise runs, not from the block runs"
                 }
                 if {[llength $declared] && $name ni $declared} {
@@ -278,8 +321,7 @@ proc ::modelfit::write_lib {result path tuning check command} {
     foreach corner $corners {
         lappend lines "" ".lib $corner" ".model gablo_model gablo_va ("
         set fits [dict get $result corners $corner fits]
-        set coefficients [concat {*}[lmap fit [dict values $fits] {dict get $fit coefficients}]]
-        set entries [lmap name [tuning_names $fits] coefficient $coefficients {string cat $name = [number $coefficient]}]
+        set entries [lmap name [tuning_names $fits] value [tuning_values $fits] {string cat $name = [number $value]}]
         dict for {name value} [dict get $result corners $corner block] {
             lappend entries "$name=[number $value]"
         }
@@ -298,17 +340,24 @@ proc ::modelfit::write_lib {result path tuning check command} {
 
 proc ::modelfit::write_record {result path tuning command} {
     variable corners
-    variable centre
-    set lines [list "# LO tuning points and their fifth-degree fit, written by model/fit.tcl (make model)"]
+    set lines [list "# LO tuning points, the model's curve there, and at each inner point the curve through the others, written by model/fit.tcl (make model)"]
     lappend lines "# Command: $command"
     lappend lines {*}[provenance $result $tuning {} #]
-    lappend lines corner,code,vtune_v,f_ghz,fit_ghz
+    lappend lines corner,code,vtune_v,f_ghz,fit_ghz,left_out_ghz
     foreach corner $corners {
         dict for {code fit} [dict get $result corners $corner fits] {
+            set xs [lmap point [dict get $fit points] {lindex $point 0}]
+            set left_out [dict get $fit left_out]
             foreach point [dict get $fit points] {
                 lassign $point vtune hz
-                set model [gablo::fit::evaluate [dict get $fit coefficients] [expr {$vtune - $centre}]]
-                lappend lines [format %s,%d,%.2f,%.6f,%.6f $corner $code $vtune [expr {$hz / 1e9}] [expr {$model / 1e9}]]
+                set curve [gablo::fit::hermite $xs [dict get $fit values] [dict get $fit slopes] $vtune]
+                set others ""
+                set found [lsearch -exact -real -index 0 $left_out $vtune]
+                if {$found >= 0} {
+                    set others [format %.6f [expr {($hz + [lindex $left_out $found 1]) / 1e9}]]
+                }
+                lappend lines [format %s,%d,%.2f,%.6f,%.6f,%s $corner $code $vtune [expr {$hz / 1e9}] \
+                    [expr {$curve / 1e9}] $others]
             }
         }
     }
@@ -317,15 +366,16 @@ proc ::modelfit::write_record {result path tuning command} {
     close $handle
 }
 
-# Worst residual of each code's polynomial, in MHz
+# Least slope of each code's curve and its worst error at a left-out point
 proc ::modelfit::report {result} {
     variable corners
     set lines {}
     foreach corner $corners {
         dict for {code fit} [dict get $result corners $corner fits] {
-            set worst [dict get $fit worst]
-            set at [lindex [dict get $fit points] [lsearch -exact -real [dict get $fit residuals] $worst] 0]
-            lappend lines [format "%-8s code %d  worst residual %+8.3f MHz at vtune %.2f V" $corner $code [expr {$worst / 1e6}] $at]
+            lassign [dict get $fit least] slope at
+            lassign [dict get $fit worst] left_at error
+            lappend lines [format "%-8s code %d  least slope %8.1f MHz/V at vtune %.3f V  left-out error %+7.2f MHz at vtune %.2f V" \
+                $corner $code [expr {$slope / 1e6}] $at [expr {$error / 1e6}] $left_at]
         }
     }
     return $lines
@@ -335,7 +385,7 @@ proc ::modelfit::report {result} {
 # a corner. Every corner is read before a missing or garbled figure fails.
 proc ::modelfit::agreement {check} {
     variable corners
-    set names {gain_error_db model_lo_error_mhz}
+    set names {gain_error_db desense_error_db model_lo_error_mhz}
     set lines {}
     set failures {}
     foreach corner $corners {
@@ -391,6 +441,7 @@ proc ::modelfit::main {argv} {
     }
 
     set result [collect ${-tuning} ${-check} ${-model}]
+    puts "Tuning curves: least slope over the sweep, and the worst error at an inner point left out of the curve in turn"
     foreach line [report $result] {
         puts $line
     }

@@ -9,14 +9,36 @@ source [file join $here .. tools band.tcl]
 namespace eval ::bandtest {
     variable cases [file join [file dirname [file normalize [info script]]] cases]
 
-    # Four bank codes, falling by code, each rising 400 MHz over 1 V
-    variable params {
-        vco_vmid 0.6 vco_vtune_min 0.1 vco_vtune_max 1.1
-        vco_c0_k0 8.6e9 vco_c0_k1 4e8 vco_c0_k2 0 vco_c0_k3 0
-        vco_c1_k0 8.3e9 vco_c1_k1 4e8 vco_c1_k2 0 vco_c1_k3 0
-        vco_c2_k0 8.0e9 vco_c2_k1 4e8 vco_c2_k2 0 vco_c2_k3 0
-        vco_c3_k0 7.7e9 vco_c3_k1 4e8 vco_c3_k2 0 vco_c3_k3 0
+    variable knots {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
+}
+
+# Tuning curves as the corner library gives them: at each knot the value
+# of f(vtune) and its slope, for each code
+proc ::bandtest::curve_params {curves} {
+    variable knots
+    set params {vco_vtune_min 0.1 vco_vtune_max 1.1}
+    dict for {code body} $curves {
+        set k 0
+        foreach vtune $knots {
+            set step 1e-6
+            set value [apply [list v $body] $vtune]
+            set slope [expr {([apply [list v $body] [expr {$vtune + $step}]] - [apply [list v $body] [expr {$vtune - $step}]]) / (2 * $step)}]
+            dict set params vco_c${code}_f$k $value
+            dict set params vco_c${code}_d$k $slope
+            incr k
+        }
     }
+    return $params
+}
+
+namespace eval ::bandtest {
+    # Four bank codes, falling by code, each rising 400 MHz over 1 V
+    variable params [curve_params {
+        0 {expr {8.6e9 + 4e8 * ($v - 0.6)}}
+        1 {expr {8.3e9 + 4e8 * ($v - 0.6)}}
+        2 {expr {8.0e9 + 4e8 * ($v - 0.6)}}
+        3 {expr {7.7e9 + 4e8 * ($v - 0.6)}}
+    }]
 }
 
 proc ::bandtest::near {a b {tolerance 1e-9}} {
@@ -37,43 +59,36 @@ proc ::bandtest::tones {pairs window count} {
     return $samples
 }
 
-test poly-1.1 {the polynomial is k0 + k1 x + k2 x^2 + k3 x^3} -body {
-    ::gablo::fit::evaluate {1 2 3 4} 2.0
-} -result 49.0
-
-test poly-1.2 {a negative x keeps the sign of each odd term} -body {
-    ::gablo::fit::evaluate {1 2 3 4} -2.0
-} -result -23.0
-
-test roots-1.1 {a rising cubic meets its target at the x it came from} -body {
-    set curve {8.0e9 4e8 -5e7 1e8}
-    set target [::gablo::fit::evaluate $curve 0.237]
-    set found [::gablo::bench::roots $curve $target -0.5 0.5]
-    list [llength $found] [::bandtest::near [lindex $found 0] 0.237 1e-9]
+test roots-1.1 {a rising curve meets its target at the vtune it came from} -body {
+    set curve [dict get [::gablo::bench::curves $::bandtest::params] 2]
+    set target [expr {8.0e9 + 4e8 * (0.737 - 0.6)}]
+    set found [::gablo::bench::roots $curve $target 0.1 1.1]
+    list [llength $found] [::bandtest::near [lindex $found 0] 0.737 1e-9]
 } -result {1 1}
 
-test roots-1.2 {a falling curve gives the mirrored x} -body {
-    set found [::gablo::bench::roots {8.0e9 -4e8 0 0} 7.9e9 -0.5 0.5]
-    ::bandtest::near [lindex $found 0] 0.25 1e-9
-} -result 1
-
-test roots-1.3 {a target beyond the curve's range has no root} -body {
-    ::gablo::bench::roots {8.0e9 4e8 0 0} 8.3e9 -0.5 0.5
+test roots-1.2 {a target beyond the curve's range has no root} -body {
+    ::gablo::bench::roots [dict get [::gablo::bench::curves $::bandtest::params] 0] 8.9e9 0.1 1.1
 } -result {}
 
-test roots-1.4 {a curve that folds back meets the target twice, in order} -body {
-    # 8 GHz + 1e9 (x^2 - 0.04): equal to 8 GHz at x = -0.2 and 0.2
-    set found [::gablo::bench::roots {7.96e9 0 1e9 0} 8.0e9 -0.5 0.5]
-    list [llength $found] [::bandtest::near [lindex $found 0] -0.2 1e-9] [::bandtest::near [lindex $found 1] 0.2 1e-9]
-} -result {2 1 1}
+test roots-1.3 {a root at the end of the range is found once} -body {
+    ::gablo::bench::roots [dict get [::gablo::bench::curves $::bandtest::params] 0] 8.8e9 0.1 1.1
+} -result 1.1
 
-test roots-1.5 {a root at the end of the range is found once} -body {
-    ::gablo::bench::roots {8.0e9 4e8 0 0} 8.2e9 -0.5 0.5
-} -result 0.5
-
-test roots-1.6 {an empty range fails} -body {
-    ::gablo::bench::roots {8.0e9 4e8 0 0} 8.0e9 0.5 0.5
+test roots-1.4 {an empty range fails} -body {
+    ::gablo::bench::roots [dict get [::gablo::bench::curves $::bandtest::params] 0] 8.0e9 0.5 0.5
 } -returnCodes error -match glob -result {*empty range*}
+
+test roots-1.5 {a saturating curve is inverted between its knots} -body {
+    set params [::bandtest::curve_params {
+        0 {expr {8.3e9 + 3e8 * tanh(($v - 0.5) / 0.15)}}
+        1 {expr {7.0e9 + 1e8 * $v}}
+        2 {expr {6.8e9 + 1e8 * $v}}
+        3 {expr {6.6e9 + 1e8 * $v}}
+    }]
+    set target [expr {8.3e9 + 3e8 * tanh((0.43 - 0.5) / 0.15)}]
+    set found [::gablo::bench::roots [dict get [::gablo::bench::curves $params] 0] $target 0.1 1.1]
+    list [llength $found] [::bandtest::near [lindex $found 0] 0.43 1e-2]
+} -result {1 1}
 
 test code-1.1 {a target that one code covers gives that code and its vtune} -body {
     set choice [::gablo::bench::choose_code $::bandtest::params 8.76e9]
@@ -89,52 +104,44 @@ test code-1.2 {in an overlap the code with vtune farther from the ends wins} -bo
 
 test code-1.3 {the same overlap with the codes' curves exchanged picks the other code} -body {
     set params $::bandtest::params
-    foreach k {0 1 2 3} {
-        set one [dict get $params vco_c1_k$k]
-        dict set params vco_c1_k$k [dict get $params vco_c2_k$k]
-        dict set params vco_c2_k$k $one
+    foreach k {0 1 2 3 4 5 6 7 8 9 10} {
+        foreach kind {f d} {
+            set one [dict get $params vco_c1_$kind$k]
+            dict set params vco_c1_$kind$k [dict get $params vco_c2_$kind$k]
+            dict set params vco_c2_$kind$k $one
+        }
     }
     dict get [::gablo::bench::choose_code $params 8.1e9] code
 } -result 1
-
-test code-1.4 {falling curves are inverted the other way} -body {
-    set params $::bandtest::params
-    foreach code {0 1 2 3} {
-        dict set params vco_c${code}_k1 -4e8
-    }
-    set choice [::gablo::bench::choose_code $params 8.76e9]
-    list [dict get $choice code] [::bandtest::near [dict get $choice vtune] 0.2 1e-9]
-} -result {0 1}
 
 test code-1.5 {a target that no code reaches fails} -body {
     ::gablo::bench::choose_code $::bandtest::params 9.0e9
 } -returnCodes error -match glob -result {*no bank code reaches 9.0000 GHz*}
 
-test code-1.6 {a coefficient missing below the highest one fails} -body {
-    ::gablo::bench::choose_code [dict remove $::bandtest::params vco_c2_k2] 8.0e9
-} -returnCodes error -match glob -result {*no parameter vco_c2_k2*}
+test code-1.6 {a knot missing below the last one fails} -body {
+    ::gablo::bench::choose_code [dict remove $::bandtest::params vco_c2_d4] 8.0e9
+} -returnCodes error -match glob -result {*no parameter vco_c2_d4*}
 
-test code-1.8 {a code without its polynomial fails} -body {
-    ::gablo::bench::choose_code [dict remove $::bandtest::params vco_c3_k0 vco_c3_k1 vco_c3_k2 vco_c3_k3] 8.0e9
-} -returnCodes error -match glob -result {*code 3 has no tuning polynomial*}
+test code-1.8 {a code without its curve fails} -body {
+    ::gablo::bench::choose_code [dict filter $::bandtest::params script {name value} {
+        expr {![string match vco_c3_* $name]}
+    }] 8.0e9
+} -returnCodes error -match glob -result {*code 3 has no tuning curve*}
 
-test code-1.9 {a fifth-degree curve is inverted with all its terms} -body {
-    # only code 0 reaches it: 8.6 GHz + 0.4 GHz/V x + 2 GHz/V^5 x^5 at x = 0.45
-    set params [dict merge $::bandtest::params {vco_c0_k4 0 vco_c0_k5 2e9}]
-    set target [expr {8.6e9 + 4e8 * 0.45 + 2e9 * pow(0.45, 5)}]
-    set choice [::gablo::bench::choose_code $params $target]
-    list [dict get $choice code] [::bandtest::near [dict get $choice vtune] 1.05 1e-9]
+test code-1.7 {the knots span the vtune range of the parameters} -body {
+    set params [dict merge $::bandtest::params {vco_vtune_min 0.3 vco_vtune_max 0.9}]
+    # the same knot values over 0.3 to 0.9 V: 8.76 GHz is code 0's tenth knot, now at 0.84 V
+    set choice [::gablo::bench::choose_code $params 8.76e9]
+    list [dict get $choice code] [::bandtest::near [dict get $choice vtune] 0.84 1e-9]
 } -result {0 1}
 
-test code-1.7 {the vtune range comes from the parameters} -body {
-    set params [dict merge $::bandtest::params {vco_vtune_min 0.3 vco_vtune_max 0.9}]
-    # 8.76 GHz needs 1.0 V on code 0, now out of range
-    ::gablo::bench::choose_code $params 8.76e9
-} -returnCodes error -match glob -result {*no bank code reaches*}
+test code-1.9 {a range without its vtune limits fails} -body {
+    ::gablo::bench::choose_code [dict remove $::bandtest::params vco_vtune_max] 8.0e9
+} -returnCodes error -match glob -result {*no parameter vco_vtune_max*}
 
 test va-1.1 {the model's defaults are read from its parameter lines} -body {
     ::band::va_defaults [file join $::bandtest::cases band_model.va]
-} -result {vco_c0_k0 8.6e9 vco_c0_k1 4.0e8 vco_vmid 0.6 vco_growth 2e9 quad_switch 0.6 buf_vcm -0.5}
+} -result {vco_c0_f0 8.6e9 vco_c0_f1 8.64e9 vco_c0_d0 4.0e8 vco_vtune_min 0.1 vco_growth 2e9 quad_switch 0.6 buf_vcm -0.5}
 
 test va-1.2 {a parameter line that does not read fails with its line} -body {
     ::band::va_defaults [file join $::bandtest::cases band_garbled.va]

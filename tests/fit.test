@@ -137,4 +137,95 @@ test lsq-1.3 {dependent columns fail} -body {
     ::gablo::fit::least_squares {{1 2} {2 4} {3 6}} {1 2 3}
 } -returnCodes error -match glob -result {least_squares: the columns are dependent}
 
+
+
+# Monotone cubic curves
+
+# A varactor sweep that saturates: a tanh S-curve over 0.1 to 1.1 V
+proc ::fittest::saturating {vtunes} {
+    lmap vtune $vtunes {expr {8.0e9 + 4.0e8 * tanh(($vtune - 0.55) / 0.12) + 1.0e7 * $vtune}}
+}
+
+# Least slope from a scan at 1 mV, the curve read at each step
+proc ::fittest::scanned_slope {xs ys ds} {
+    set least {}
+    for {set i 0} {$i < 1000} {incr i} {
+        set x0 [expr {0.1 + $i * 1e-3}]
+        set x1 [expr {$x0 + 1e-3}]
+        set slope [expr {([gablo::fit::hermite $xs $ys $ds $x1] - [gablo::fit::hermite $xs $ys $ds $x0]) / 1e-3}]
+        if {$least eq {} || $slope < $least} {
+            set least $slope
+        }
+    }
+    return $least
+}
+
+test monotone-1.1 {a saturating sweep gives a curve that rises everywhere} -body {
+    set xs {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
+    set ys [fittest::saturating $xs]
+    set ds [gablo::fit::monotone $xs $ys]
+    set scanned [fittest::scanned_slope $xs $ys $ds]
+    lassign [gablo::fit::least_slope $xs $ys $ds] least at
+    list [expr {$scanned > 0}] [expr {$least > 0}] [expr {abs($least - $scanned) < 0.02 * $scanned + 1e5}] \
+        [expr {[tcl::mathfunc::min {*}$ds] > 0}]
+} -result {1 1 1 1}
+
+test monotone-1.2 {the curve goes through every point} -body {
+    set xs {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
+    set ys [fittest::saturating $xs]
+    set ds [gablo::fit::monotone $xs $ys]
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs([gablo::fit::hermite $xs $ys $ds $x] - $y))}]
+    }
+    expr {$worst < 1e-3}
+} -result 1
+
+test monotone-1.3 {halfway between the points the curve is within 6 MHz of the sweep} -body {
+    set xs {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
+    set ys [fittest::saturating $xs]
+    set ds [gablo::fit::monotone $xs $ys]
+    set worst 0.0
+    foreach x {0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95 1.05} y [fittest::saturating {0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95 1.05}] {
+        set worst [expr {max($worst, abs([gablo::fit::hermite $xs $ys $ds $x] - $y))}]
+    }
+    expr {$worst < 6e6}
+} -result 1
+
+test monotone-1.4 {a sweep flat at its top end keeps a rising end} -body {
+    set xs {0.1 0.2 0.3 0.4}
+    set ys {7.0e9 7.3e9 7.3001e9 7.30011e9}
+    set ds [gablo::fit::monotone $xs $ys]
+    expr {[lindex [gablo::fit::least_slope $xs $ys $ds] 0] > 0}
+} -result 1
+
+test monotone-1.5 {the curve is held beyond its end points} -body {
+    list [gablo::fit::hermite {0 1 2} {1.0 2.0 4.0} {1 1.5 2} -1] [gablo::fit::hermite {0 1 2} {1.0 2.0 4.0} {1 1.5 2} 3]
+} -result {1.0 4.0}
+
+test monotone-2.1 {a sweep that falls anywhere is refused} -body {
+    gablo::fit::monotone {0.1 0.2 0.3 0.4} {7.0e9 7.2e9 7.19e9 7.3e9}
+} -returnCodes error -match glob -result {monotone: y does not rise from x = 0.2 to 0.3*}
+
+test monotone-2.2 {a flat step is refused} -body {
+    gablo::fit::monotone {0.1 0.2 0.3 0.4} {7.0e9 7.2e9 7.2e9 7.3e9}
+} -returnCodes error -match glob -result {monotone: y does not rise from x = 0.2 to 0.3*}
+
+test monotone-2.3 {a garbled point is refused} -body {
+    gablo::fit::monotone {0.1 0.2 0.3 0.4} {7.0e9 7.2e9 7.2x9 7.3e9}
+} -returnCodes error -match glob -result {monotone: y holds a value that is not a finite number (7.2x9)}
+
+test monotone-2.4 {a missing point is refused} -body {
+    gablo::fit::monotone {0.1 0.2 0.3 0.4} {7.0e9 7.2e9 7.3e9}
+} -returnCodes error -result {monotone: 4 x values against 3 y values}
+
+test monotone-2.5 {x must rise} -body {
+    gablo::fit::monotone {0.1 0.3 0.2 0.4} {7.0e9 7.1e9 7.2e9 7.3e9}
+} -returnCodes error -match glob -result {monotone: x does not rise from 0.3 to 0.2}
+
+test monotone-3.1 {least slope of a known cubic piece} -body {
+    # slopes 3 and 3 over a unit rise of 1 put the least slope, 0, at t = 0.5
+    lmap value [gablo::fit::least_slope {0 1} {0 1} {3 3}] {format %.6f $value}
+} -result {0.000000 0.500000}
+
 cleanupTests

@@ -137,4 +137,30 @@ test port-1.3 {one point is not enough} -body {
     ::gablo::model::series_port {{1e10 50 0}}
 } -returnCodes error -match glob -result {*at least two points*}
 
+# Input network of the transconductor
+
+test network-1.1 {three points of a low-pass give it back} -body {
+    set points [lmap hz {7.8e9 8.3e9 8.8e9} {list $hz [expr {0.05 * [::gablo::model::lowpass 9.5e9 2.0 $hz]}]}]
+    lassign [::gablo::model::input_network $points] gm f0 q worst
+    list [::modeltest::near $gm 0.05 1e-6] [::modeltest::near $f0 9.5e9 1e-6] [::modeltest::near $q 2.0 1e-6] [expr {$worst < 1e-9}]
+} -result {1 1 1 1}
+
+test network-1.2 {points that no low-pass meets get the nearest one from the grid} -body {
+    # a dip in the middle of the band
+    lassign [::gablo::model::input_network {{7.8e9 0.06} {8.3e9 0.05} {8.8e9 0.06}}] gm f0 q worst
+    list [expr {$gm > 0 && $f0 > 0 && $q > 0}] [expr {$worst > 0.1 && $worst < 2.0}]
+} -result {1 1}
+
+test network-1.3 {a low-pass has unit gain at DC and 20 log Q at its corner} -body {
+    list [::gablo::model::lowpass 9e9 2.5 1.0] [::modeltest::near [::gablo::model::lowpass 9e9 2.5 9e9] 2.5 1e-12]
+} -result {1.0 1}
+
+test network-1.4 {two points are not enough} -body {
+    ::gablo::model::input_network {{7.8e9 0.06} {8.8e9 0.05}}
+} -returnCodes error -match glob -result {*at least 3 are needed}
+
+test network-1.5 {a garbled point fails} -body {
+    ::gablo::model::input_network {{7.8e9 0.06} {8.3e9 x} {8.8e9 0.05}}
+} -returnCodes error -match glob -result {*'8.3e9 x' is not a positive frequency and transconductance}
+
 cleanupTests

@@ -13,13 +13,12 @@ namespace eval ::modelfittest {
 }
 source [file join $::modelfittest::here .. model fit.tcl]
 
-# Tuning polynomial of a corner and code, all six coefficients distinct, so
-# that a swapped code, corner or power shows
-proc ::modelfittest::quintic {corner code} {
+# Tuning sweep of a corner and code, a tanh S-curve with a slope whose
+# terms differ by code and corner, so that a swapped code or corner shows
+proc ::modelfittest::sweep {corner code vtune} {
     variable offsets
-    list [expr {7.9e9 + 0.25e9 * (3 - $code) + [dict get $offsets $corner]}] \
-        [expr {1.0e9 + 0.1e9 * $code}] -2.0e8 [expr {-3.0e8 + 1.0e7 * $code}] \
-        [expr {4.0e8 - 2.0e7 * $code}] [expr {1.2e9 + 3.0e7 * $code}]
+    expr {7.9e9 + 0.25e9 * (3 - $code) + [dict get $offsets $corner]
+        + (2.0e8 + 1.0e7 * $code) * tanh(($vtune - 0.5 - 0.02 * $code) / 0.18) + 3.0e7 * $vtune}
 }
 
 proc ::modelfittest::write {path text} {
@@ -43,9 +42,8 @@ proc ::modelfittest::tree {args} {
     foreach corner {typical slow fast} {
         set log "tuning: a line of chatter that is not a figure\nlo_ghz = 8.1\n"
         foreach code {0 1 2 3} {
-            set coefficients [quintic $corner $code]
             foreach vtune $vtunes {
-                set f [gablo::fit::evaluate $coefficients [expr {$vtune - 0.6}]]
+                set f [sweep $corner $code $vtune]
                 append log [format "%s = %.9f\n" [::modelfit::point_name $code $vtune] [expr {$f / 1e9}]]
             }
         }
@@ -107,26 +105,25 @@ customMatch near ::modelfittest::near
 
 # Known answer
 
-test modelfit-1.1 {tuning coefficients come back at every corner and code} -setup {
+test modelfit-1.1 {the curves go through every point and rise at every corner and code} -setup {
     set root [modelfittest::tree]
 } -body {
     set result [modelfittest::collect $root]
     set worst 0.0
+    set least {}
     foreach corner {typical slow fast} {
         foreach code {0 1 2 3} {
             set fit [dict get $result corners $corner fits $code]
-            foreach got [dict get $fit coefficients] want [modelfittest::quintic $corner $code] tolerance {0.01 0.1 1 5 10 50} {
-                if {abs($got - $want) > $tolerance} {
-                    error "$corner code $code: $got against $want"
-                }
+            foreach value [dict get $fit values] vtune $modelfittest::vtunes {
+                set worst [expr {max($worst, abs($value - [modelfittest::sweep $corner $code $vtune]))}]
             }
-            set worst [expr {max($worst, abs([dict get $fit worst]))}]
+            lappend least [expr {[lindex [dict get $fit least] 0] > 0}]
         }
     }
-    expr {$worst < 0.01}
+    list [expr {$worst < 1.0}] [lsort -unique $least]
 } -cleanup {
     file delete -force $root
-} -result 1
+} -result {1 1}
 
 test modelfit-1.2 {library sections hold the tuning, noise and block parameters} -setup {
     set root [modelfittest::tree]
@@ -135,12 +132,16 @@ test modelfit-1.2 {library sections hold the tuning, noise and block parameters}
     set result [modelfittest::collect $root]
     ::modelfit::write_lib $result $lib [file join $root tuning] [file join $root check] "tclsh model/fit.tcl"
     set slow [modelfittest::section $lib slow]
-    list [dict size $slow] [dict get $slow vco_c2_k0] [dict get $slow vco_c3_k3] [dict get $slow vco_c1_k4] \
-        [dict get $slow vco_c3_k5] [dict get $slow noise_nf_dsb_db] [dict get $slow gm_s] [dict get $slow a3_per_v2] \
+    set fit [dict get $result corners slow fits 3]
+    list [dict size $slow] [dict get $slow vco_vtune_min] [dict get $slow vco_vtune_max] \
+        [dict get $slow vco_c2_f0] [dict get $slow vco_c3_f4] [dict get $slow vco_c1_f10] \
+        [expr {[dict get $slow vco_c3_d7] / [lindex [dict get $fit slopes] 7]}] \
+        [dict get $slow noise_nf_dsb_db] [dict get $slow gm_s] [dict get $slow a3_per_v2] \
         [dict get [modelfittest::section $lib fast] noise_nf_dsb_db]
 } -cleanup {
     file delete -force $root
-} -match near -result {30 0 7.95e9 0.01 -2.7e8 5 3.8e8 10 1.29e9 50 5.75 1e-12 0.0712 1e-12 -0.315 1e-12 6.5 1e-12}
+} -match near -result [list 96 0 0.1 1e-12 1.1 1e-12 [modelfittest::sweep slow 2 0.1] 1 [modelfittest::sweep slow 3 0.5] 1 \
+    [modelfittest::sweep slow 1 1.1] 1 1.0 1e-9 5.75 1e-12 0.0712 1e-12 -0.315 1e-12 6.5 1e-12]
 
 test modelfit-1.3 {library layout} -setup {
     set root [modelfittest::tree]
@@ -172,38 +173,49 @@ test modelfit-1.4 {record rows} -setup {
         [lindex $rows 1] [lindex $rows end-1]
 } -cleanup {
     file delete -force $root
-} -result {1 corner,code,vtune_v,f_ghz,fit_ghz 133 typical,0,0.10,8.125000,8.125000 fast,3,1.00,8.592634,8.592634}
+} -result {1 corner,code,vtune_v,f_ghz,fit_ghz,left_out_ghz 133 typical,0,0.10,8.457643,8.457643, fast,3,1.00,8.356562,8.356562,8.356817}
 
-# A 10 MHz step at one point leaves residuals whose largest are 5.810 MHz at
-# that point and 3.881 MHz of the other sign next to it, after it at 0.9 V
-# and before it at 0.3 V
-test modelfit-1.5 {worst residual is reported for each corner and code} -setup {
-    set root [modelfittest::tree -edit {tuning/spec/tuning/slow/command.log "f_c2_v0p90_ghz = 8.2904178" "f_c2_v0p90_ghz = 8.3004178"}]
+# A 10 MHz step at 0.5 V in a sweep that still rises shows as the worst
+# left-out error beside it, at 0.4 V, whose curve runs through the step
+test modelfit-1.5 {least slope and worst left-out error are reported for each corner and code} -setup {
+    set root [modelfittest::tree -edit [list tuning/spec/tuning/slow/command.log \
+        [format "f_c2_v0p50_ghz = %.9f" [expr {[modelfittest::sweep slow 2 0.5] / 1e9}]] \
+        [format "f_c2_v0p50_ghz = %.9f" [expr {[modelfittest::sweep slow 2 0.5] / 1e9 + 0.01}]]]]
 } -body {
     set lines [::modelfit::report [modelfittest::collect $root]]
     list [llength $lines] [lsearch -inline -glob $lines "slow *code 2*"] [lsearch -inline -glob $lines "typical *code 2*"]
 } -cleanup {
     file delete -force $root
-} -result {12 {slow     code 2  worst residual   +5.810 MHz at vtune 0.90 V} {typical  code 2  worst residual   +0.000 MHz at vtune *}} -match glob
+} -result {12 {slow     code 2  least slope * MHz/V at vtune * V  left-out error  +12.89 MHz at vtune 0.40 V} {typical  code 2  least slope * MHz/V at vtune * V  left-out error   +7.71 MHz at vtune 0.40 V}} -match glob
 
-test modelfit-1.7 {a negative worst residual before its neighbour} -setup {
-    set root [modelfittest::tree -edit {tuning/spec/tuning/fast/command.log "f_c1_v0p30_ghz = 8.2599191" "f_c1_v0p30_ghz = 8.2499191"}]
+test modelfit-1.7 {a sweep that falls at one point is refused} -setup {
+    set root [modelfittest::tree -edit [list tuning/spec/tuning/fast/command.log \
+        [format "f_c1_v1p00_ghz = %.9f" [expr {[modelfittest::sweep fast 1 1.0] / 1e9}]] \
+        [format "f_c1_v1p00_ghz = %.9f" [expr {[modelfittest::sweep fast 1 1.1] / 1e9 + 0.001}]]]]
 } -body {
-    lsearch -inline -glob [::modelfit::report [modelfittest::collect $root]] "fast *code 1*"
+    modelfittest::collect $root
 } -cleanup {
     file delete -force $root
-} -result {fast     code 1  worst residual   -5.810 MHz at vtune 0.30 V}
+} -returnCodes error -match glob -result {*fast/command.log: code 1: the sweep does not rise, so no rising curve goes through it (monotone: y does not rise from x = 1.0 to 1.1*}
 
-# A tuning log from the extracted core at typical. The expected polynomial of
-# code 2 and its residuals came from a separate least-squares fit (by SVD) of
-# the same points.
-test modelfit-1.6 {fit of a real tuning curve} -body {
+# A tuning log from the extracted core at typical: every code's curve goes
+# through its points and rises, though its top end is nearly flat
+test modelfit-1.6 {curves of a real tuning sweep} -body {
     set grid [dict create codes {0 1 2 3} vtunes $modelfittest::vtunes]
-    set fits [::modelfit::tuning_fit [::modelfit::tuning_points [file join $modelfittest::cases tuning_typical.txt] $grid]]
-    set fit [dict get $fits 2]
-    concat [dict get $fit coefficients] [lmap residual [dict get $fit residuals] {expr {$residual / 1e6}}] \
-        [expr {[dict get $fit worst] / 1e6}]
-} -match near -result {7.9129610676e9 1e3 1.19195466084e9 1e3 -1.66650585664e9 1e3 -3.64474475524e9 1e3 4.1000495338e9 1e3 5.61807692308e9 1e3 -2.70056 1e-4 8.45991 1e-4 -4.83272 1e-4 -6.08115 1e-4 1.22789 1e-4 5.56193 1e-4 6.07208 1e-4 -7.55767 1e-4 -7.80816 1e-4 10.92029 1e-4 -3.26184 1e-4 10.92029 1e-4}
+    set points [::modelfit::tuning_points [file join $modelfittest::cases tuning_typical.txt] $grid]
+    set fits [::modelfit::tuning_fit $points]
+    set result {}
+    dict for {code fit} $fits {
+        set xs [lmap point [dict get $points $code] {lindex $point 0}]
+        set worst 0.0
+        foreach point [dict get $points $code] {
+            lassign $point vtune hz
+            set worst [expr {max($worst, abs([gablo::fit::hermite $xs [dict get $fit values] [dict get $fit slopes] $vtune] - $hz))}]
+        }
+        lappend result [expr {$worst < 1e-3}] [expr {[lindex [dict get $fit least] 0] > 1e6}]
+    }
+    return $result
+} -result {1 1 1 1 1 1 1 1}
 
 # Missing and garbled runs
 
@@ -265,12 +277,12 @@ test modelfit-2.7 {a run without its vtune list fails} -setup {
 } -returnCodes error -match glob -result {*slow/run.params: no vtunes}
 
 test modelfit-2.8 {tuning runs over different points fail} -setup {
-    set root [modelfittest::tree -edit {tuning/spec/tuning/fast/run.params ",1.0,1.1" ",1.0,1.2"}]
+    set root [modelfittest::tree -edit {tuning/spec/tuning/fast/run.params "vtunes 0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1" "vtunes 0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2"}]
 } -body {
     modelfittest::collect $root
 } -cleanup {
     file delete -force $root
-} -returnCodes error -match glob -result {the tuning runs differ in their points: *1.0 1.1 at typical against *1.0 1.2 at fast}
+} -returnCodes error -match glob -result {the tuning runs differ in their points: *1.0 1.1 at typical against *1.1 1.2 at fast}
 
 test modelfit-2.9 {a point that the run does not list fails} -setup {
     set root [modelfittest::tree -edit {tuning/spec/tuning/typical/command.log "lo_ghz = 8.1" "f_c0_v1p20_ghz = 9.2"}]
@@ -292,14 +304,30 @@ test modelfit-2.10 {a point missing from every code fails} -setup {
     file delete -force $root
 } -returnCodes error -match glob -result {*slow/command.log: no f_c0_v0p40_ghz, f_c1_v0p40_ghz, f_c2_v0p40_ghz, f_c3_v0p40_ghz}
 
-# six points would fit a fifth-degree polynomial exactly and leave no residual
 test modelfit-2.11 {too few vtune points fail} -setup {
-    set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params ",0.7,0.8,0.9,1.0,1.1" ""}]
+    set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params ",0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1" ""}]
 } -body {
     modelfittest::collect $root
 } -cleanup {
     file delete -force $root
-} -returnCodes error -match glob -result {*typical/run.params: 6 vtune points are too few *, at least 7 are needed}
+} -returnCodes error -match glob -result {*typical/run.params: 3 vtune points are too few *, at least 4 are needed}
+
+test modelfit-2.15 {unevenly spaced vtune points fail} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params ",0.5," ",0.55,"}]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*typical/run.params: the vtune points 0.1,*,0.55,* are not evenly spaced and rising}
+
+test modelfit-2.16 {an empty tuning log fails} -setup {
+    set root [modelfittest::tree]
+    modelfittest::write [file join $root tuning spec tuning fast command.log] ""
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*fast/command.log*}
 
 test modelfit-2.12 {a vtune listed twice fails} -setup {
     set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params "vtunes 0.1," "vtunes 0.1,0.10,"}]
@@ -345,7 +373,7 @@ test modelfit-3.2 {without block runs the library says what is missing} -setup {
         [dict size [modelfittest::section $lib typical]]
 } -cleanup {
     file delete -force $root
-} -result {{{* Missing at typical: the model bench's block parameters (block.params)} {* Missing at slow: the model bench's block parameters (block.params)} {* Missing at fast: the model bench's block parameters (block.params)}} 25}
+} -result {{{* Missing at typical: the model bench's block parameters (block.params)} {* Missing at slow: the model bench's block parameters (block.params)} {* Missing at fast: the model bench's block parameters (block.params)}} 91}
 
 test modelfit-3.9 {a block parameter given at other corners but not at one is named} -setup {
     set root [modelfittest::tree -edit {check/spec/model/slow/block.params "buffer_gain 0.803\n" ""}]
@@ -390,12 +418,12 @@ test modelfit-3.5 {a block parameter that is not a number fails} -setup {
 } -returnCodes error -match glob -result {*fast/block.params line 1: gm_s is not a finite number (inf)}
 
 test modelfit-3.6 {block runs may not set the tuning} -setup {
-    set root [modelfittest::tree -edit {check/spec/model/fast/block.params "gm_s 0.0712" "vco_c0_k0 8e9"}]
+    set root [modelfittest::tree -edit {check/spec/model/fast/block.params "gm_s 0.0712" "vco_c0_f0 8e9"}]
 } -body {
     modelfittest::collect $root
 } -cleanup {
     file delete -force $root
-} -returnCodes error -match glob -result {*fast/block.params: vco_c0_k0 comes from the tuning or noise runs, not from the block runs}
+} -returnCodes error -match glob -result {*fast/block.params: vco_c0_f0 comes from the tuning or noise runs, not from the block runs}
 
 test modelfit-3.7 {a missing noise log is named} -setup {
     set root [modelfittest::tree -noise 0]
@@ -405,19 +433,34 @@ test modelfit-3.7 {a missing noise log is named} -setup {
     file delete -force $root
 } -result {typical noise_nf_dsb_db slow noise_nf_dsb_db fast noise_nf_dsb_db}
 
-test modelfit-3.11 {a tuning coefficient that the model lacks fails} -setup {
+test modelfit-3.11 {a knot that the model lacks fails} -setup {
     set root [modelfittest::tree]
-    set model [file join $root cubic.va]
-    modelfittest::write $model [string map {", vco_c2_k5 = 0" ""} [::modelfit::slurp [file join $modelfittest::cases model_params.va]]]
+    set model [file join $root short.va]
+    modelfittest::write $model [string map {", vco_c2_d10 = 0" ""} [::modelfit::slurp [file join $modelfittest::cases model_params.va]]]
 } -body {
     modelfittest::collect $root $model
 } -cleanup {
     file delete -force $root
-} -returnCodes error -match glob -result {vco_c2_k5 is not a parameter of *cubic.va}
+} -returnCodes error -match glob -result {vco_c2_d10 is not a parameter of *short.va, *}
+
+test modelfit-3.12 {a knot that the sweep has no point for fails} -setup {
+    set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params ",1.0,1.1" ",1.0" \
+        tuning/spec/tuning/slow/run.params ",1.0,1.1" ",1.0" tuning/spec/tuning/fast/run.params ",1.0,1.1" ",1.0"}]
+    foreach corner {typical slow fast} {
+        set log [file join $root tuning spec tuning $corner command.log]
+        modelfittest::write $log [join [lsearch -all -inline -not -glob [split [::modelfit::slurp $log] \n] f_c?_v1p10_ghz*] \n]
+    }
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*model_params.va has a knot vco_c0_f10 that the tuning run has no point for}
 
 test modelfit-3.8 {parameters declared by the model, comments left out} -body {
     ::modelfit::model_parameters [file join $modelfittest::cases model_params.va]
-} -result {vco_c0_k0 vco_c0_k1 vco_c0_k2 vco_c0_k3 vco_c0_k4 vco_c0_k5 vco_c1_k0 vco_c1_k1 vco_c1_k2 vco_c1_k3 vco_c1_k4 vco_c1_k5 vco_c2_k0 vco_c2_k1 vco_c2_k2 vco_c2_k3 vco_c2_k4 vco_c2_k5 vco_c3_k0 vco_c3_k1 vco_c3_k2 vco_c3_k3 vco_c3_k4 vco_c3_k5 noise_nf_dsb_db gm_s overlap load_ohm buffer_gain a3_per_v2}
+} -result [list vco_vtune_min vco_vtune_max {*}[concat {*}[lmap code {0 1 2 3} {
+    concat [lmap k {0 1 2 3 4 5 6 7 8 9 10} {string cat vco_c${code}_f$k}] [lmap k {0 1 2 3 4 5 6 7 8 9 10} {string cat vco_c${code}_d$k}]
+}]] noise_nf_dsb_db gm_s overlap load_ohm buffer_gain a3_per_v2]
 
 # The command
 
@@ -431,7 +474,8 @@ test modelfit-4.1 {incomplete parameters write nothing without -partial} -setup 
         [string match {the model parameters are incomplete*} $message] [file exists $lib] [file exists $csv]
 } -cleanup {
     file delete -force $root
-} -match glob -output {typical  code 0*} -errorOutput {fit: missing at typical: block.params*} -result {1 1 0 0}
+} -match glob -output {Tuning curves: *
+typical  code 0*} -errorOutput {fit: missing at typical: block.params*} -result {1 1 0 0}
 
 test modelfit-4.2 {complete parameters are written} -setup {
     set root [modelfittest::tree]
@@ -457,7 +501,7 @@ proc ::modelfittest::agreement_tree {args} {
     file delete -force $root
     foreach corner {typical slow fast} error {0.21 0.87 0.43} offset {1.25 -2.5 0.75} {
         write [file join $root check spec model $corner command.log] \
-            "gain_error_db = $error\nmodel_gain_db = 10.1\nmodel_lo_error_mhz = $offset\nlo_ghz = 8.0\n"
+            "gain_error_db = $error\ndesense_error_db = 0.12\nmodel_gain_db = 10.1\nmodel_lo_error_mhz = $offset\nlo_ghz = 8.0\n"
     }
     foreach {path from to} $args {
         set text [::modelfit::slurp [file join $root $path]]
@@ -472,9 +516,9 @@ test modelfit-5.1 {each corner's agreement is printed} -setup {
     ::modelfit::main [list -agreement -check [file join $root check]]
 } -cleanup {
     file delete -force $root
-} -output {typical  model.gain_error_db = 0.21, model.model_lo_error_mhz = 1.25
-slow     model.gain_error_db = 0.87, model.model_lo_error_mhz = -2.5
-fast     model.gain_error_db = 0.43, model.model_lo_error_mhz = 0.75
+} -output {typical  model.gain_error_db = 0.21, model.desense_error_db = 0.12, model.model_lo_error_mhz = 1.25
+slow     model.gain_error_db = 0.87, model.desense_error_db = 0.12, model.model_lo_error_mhz = -2.5
+fast     model.gain_error_db = 0.43, model.desense_error_db = 0.12, model.model_lo_error_mhz = 0.75
 }
 
 test modelfit-5.2 {a missing figure fails after the other corners are read} -setup {

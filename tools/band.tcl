@@ -66,14 +66,16 @@ proc ::band::va_defaults {path} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {![regexp {^\s*parameter\s+(\S+)\s+(.*)$} $line -> type rest]} {
+        if {![regexp {^\s*parameter\s+(\S+)\s+([^;]*);\s*(//.*)?$} $line -> type rest]} {
             continue
         }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([^\s;]+)(\s+from\s+[^;]*)?\s*;} $rest -> name value]
-                || ![string is double -strict $value]} {
-            error "va_defaults: $path line $number: cannot read '[string trim $line]'"
+        foreach declaration [split $rest ,] {
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+from\s+.*)?\s*$} $declaration -> name value]
+                    || ![string is double -strict $value]} {
+                error "va_defaults: $path line $number: cannot read '[string trim $line]'"
+            }
+            dict set defaults $name $value
         }
-        dict set defaults $name $value
     }
     if {[dict size $defaults] == 0} {
         error "va_defaults: $path declares no parameter"
@@ -895,8 +897,9 @@ against $gain dB without a blocker" \
         "Desensitisation (dB) of the 8.3 GHz, -40 dBm wanted tone by one blocker, on the Verilog-A model at\
 typical with the LO at 8.0 GHz. It is the loss of gain against the $gain dB without a blocker. Note that\
 the model's LO is not pulled by a blocker, unlike the circuit's, so only the model's compression\
-desensitises it. The model refers all of its compression, the quad's and the load's included, to the RF\
-port, so a blocker far outside the band compresses it as much as one inside." \
+desensitises it. The transconductor's cubic acts behind the input network, and the quad's on the IF\
+nodes behind their pole, so a blocker far from the band reaches the quad's cubic only at its own IF,\
+filtered by that pole." \
         [concat {{Blocker (GHz)}} [lmap level $blocker_levels {string cat $level " dBm"}]] \
         [Pivot [dict get $tables blocker] {1} 2 4 $blocker_levels] blocker
 }
@@ -944,7 +947,7 @@ proc ::band::main {arguments} {
     set tuning_path [file join $records tuning.csv]
     set tuning_records {}
     if {[file exists $tuning_path]} {
-        set tuning_records [read_csv $tuning_path {corner code vtune_v f_ghz fit_ghz}]
+        set tuning_records [read_csv $tuning_path {corner code vtune_v f_ghz}]
     } else {
         puts "band: $tuning_path is not there, so the tuning curves have no extracted check"
     }

@@ -16,7 +16,13 @@ namespace eval ::modelcheck {
         model_gain_db %.2f {Conversion gain, model (dB)}
         gain_error_db %.2f {Difference (dB, at most 1)}
         model_lo_error_mhz %.1f {Model LO less the transistors' at the trimmed point (MHz)}
+        transistors_desense_db %.2f {Desensitisation by -27 dBm at 6.5 GHz, transistors (dB)}
+        model_desense_db %.2f {Desensitisation by -27 dBm at 6.5 GHz, model (dB)}
+        desense_error_db %.2f {Difference (dB, at most 1)}
         gm_eff_ms %.1f {Transconductor, current into the quad (mS)}
+        gm_7g8_ms %.1f {Transconductor at 7.8 GHz (mS)}
+        gm_8g8_ms %.1f {Transconductor at 8.8 GHz (mS)}
+        if_pole_ghz %.2f {IF nodes' pole (GHz)}
         quad_switch %.3f {Quad switching factor}
         quad_sinc_switch %.3f {Published switching factor from the overlap time}
         load_r_ohm %.1f {Split-pair load, weighted by the steering (ohm)}
@@ -91,6 +97,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         exit 1
     }
     foreach corner $::modelcheck::corners {
-        puts [format "%s: model.gain_error_db = %.3f" $corner [dict get $table $corner gain_error_db]]
+        puts [format "%s: model.gain_error_db = %.3f, model.desense_error_db = %.3f" $corner \
+            [dict get $table $corner gain_error_db] [dict get $table $corner desense_error_db]]
     }
 }

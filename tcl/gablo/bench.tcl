@@ -534,22 +534,23 @@ proc ::gablo::bench::fitted {time values frequencies t0 t1} {
 
 # Tuning curves of the model
 
-# Every x in low .. high where the polynomial meets the target, from a scan
-# closed by bisection
-proc ::gablo::bench::roots {coefficients target low high {intervals 400}} {
+# Every vtune in low .. high where a curve {xs ys ds} meets the target, from
+# a scan closed by bisection
+proc ::gablo::bench::roots {curve target low high {intervals 400}} {
     if {$high <= $low} {
         error "roots: empty range $low .. $high"
     }
+    lassign $curve xs ys ds
     set found {}
     set step [expr {($high - $low) / double($intervals)}]
     set x0 $low
-    set r0 [expr {[::gablo::fit::evaluate $coefficients $x0] - $target}]
+    set r0 [expr {[::gablo::fit::hermite $xs $ys $ds $x0] - $target}]
     if {$r0 == 0} {
         lappend found $x0
     }
     for {set i 1} {$i <= $intervals} {incr i} {
         set x1 [expr {$i == $intervals ? $high : $low + $i * $step}]
-        set r1 [expr {[::gablo::fit::evaluate $coefficients $x1] - $target}]
+        set r1 [expr {[::gablo::fit::hermite $xs $ys $ds $x1] - $target}]
         if {$r1 == 0} {
             lappend found $x1
         } elseif {$r0 != 0 && ($r0 < 0) != ($r1 < 0)} {
@@ -558,7 +559,7 @@ proc ::gablo::bench::roots {coefficients target low high {intervals 400}} {
             set ra $r0
             for {set k 0} {$k < 60} {incr k} {
                 set middle [expr {0.5 * ($a + $b)}]
-                set rm [expr {[::gablo::fit::evaluate $coefficients $middle] - $target}]
+                set rm [expr {[::gablo::fit::hermite $xs $ys $ds $middle] - $target}]
                 if {$rm == 0} {
                     break
                 }
@@ -577,29 +578,43 @@ proc ::gablo::bench::roots {coefficients target low high {intervals 400}} {
     return $found
 }
 
-# The tuning polynomial of each bank code, k0 upwards, from the model's
-# parameters. Every coefficient up to the highest one given must be there.
+# The tuning curve of each bank code from the model's parameters, as its
+# knots' vtunes, frequencies and slopes. The knots are evenly spaced from
+# vco_vtune_min to vco_vtune_max, and every knot up to the last one given
+# must be there.
 proc ::gablo::bench::curves {params} {
+    foreach name {vco_vtune_min vco_vtune_max} {
+        if {![dict exists $params $name]} {
+            error "curves: no parameter $name"
+        }
+    }
     set curves {}
     foreach code {0 1 2 3} {
-        set degree -1
-        foreach name [dict keys $params vco_c${code}_k*] {
-            if {[regexp "^vco_c${code}_k(\\d+)\$" $name -> k]} {
-                set degree [expr {max($degree, $k)}]
+        set last -1
+        foreach name [dict keys $params vco_c${code}_f*] {
+            if {[regexp "^vco_c${code}_f(\\d+)\$" $name -> k]} {
+                set last [expr {max($last, $k)}]
             }
         }
-        if {$degree < 1} {
-            error "curves: code $code has no tuning polynomial (vco_c${code}_k0, _k1, ...)"
+        if {$last < 1} {
+            error "curves: code $code has no tuning curve (vco_c${code}_f0, _f1, ... and _d0, _d1, ...)"
         }
-        set coefficients {}
-        for {set k 0} {$k <= $degree} {incr k} {
-            set name vco_c${code}_k$k
-            if {![dict exists $params $name]} {
-                error "curves: no parameter $name"
+        set low [dict get $params vco_vtune_min]
+        set step [expr {([dict get $params vco_vtune_max] - $low) / $last}]
+        set xs {}
+        set ys {}
+        set ds {}
+        for {set k 0} {$k <= $last} {incr k} {
+            foreach kind {f d} {
+                if {![dict exists $params vco_c${code}_$kind$k]} {
+                    error "curves: no parameter vco_c${code}_$kind$k"
+                }
             }
-            lappend coefficients [dict get $params $name]
+            lappend xs [expr {$low + $k * $step}]
+            lappend ys [dict get $params vco_c${code}_f$k]
+            lappend ds [dict get $params vco_c${code}_d$k]
         }
-        dict set curves $code $coefficients
+        dict set curves $code [list $xs $ys $ds]
     }
     return $curves
 }
@@ -608,18 +623,12 @@ proc ::gablo::bench::curves {params} {
 # the target inside the vtune range, we take the one whose vtune sits
 # farthest from both ends.
 proc ::gablo::bench::choose_code {params target} {
-    foreach name {vco_vmid vco_vtune_min vco_vtune_max} {
-        if {![dict exists $params $name]} {
-            error "choose_code: no parameter $name"
-        }
-    }
-    set middle [dict get $params vco_vmid]
+    set curves [curves $params]
     set low [dict get $params vco_vtune_min]
     set high [dict get $params vco_vtune_max]
     set best {}
-    dict for {code coefficients} [curves $params] {
-        foreach x [roots $coefficients $target [expr {$low - $middle}] [expr {$high - $middle}]] {
-            set vtune [expr {$x + $middle}]
+    dict for {code curve} $curves {
+        foreach vtune [roots $curve $target $low $high] {
             set margin [expr {min($vtune - $low, $high - $vtune)}]
             if {$best eq {} || $margin > [dict get $best margin]} {
                 set best [dict create code $code vtune $vtune margin $margin]
@@ -643,7 +652,7 @@ proc ::gablo::bench::curve_start {target} {
     if {[catch {::gablo::model::read_lib $lib [corner_name]} params]} {
         return [trim_start]
     }
-    set params [dict merge {vco_vmid 0.6 vco_vtune_min 0.1 vco_vtune_max 1.1} $params]
+    set params [dict merge {vco_vtune_min 0.1 vco_vtune_max 1.1} $params]
     if {[catch {choose_code $params $target} point]} {
         return [trim_start]
     }

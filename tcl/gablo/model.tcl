@@ -2,6 +2,7 @@
 
 package require Tcl 8.6
 package require gablo::logs
+package require gablo::fit
 package provide gablo::model 1.0
 
 namespace eval ::gablo::model {
@@ -201,4 +202,72 @@ proc ::gablo::model::series_port {points} {
         return [list $r 0.0 [expr {$d > 0 ? 1.0 / $d : 1.0}]]
     }
     list $r $l [expr {1.0 / $d}]
+}
+
+# Input network of the transconductor from its magnitude at three or more
+# frequencies, points {hz siemens}: a DC transconductance behind a unity
+# second-order low-pass, |gm|^-2 = a + b w^2 + c w^4. Three points fix a, b
+# and c. Where they give no low-pass (c or 1/Q^2 not positive), the
+# low-pass of least worst error in dB is taken from a grid instead.
+# Returns {gm f0 q worst_db}.
+proc ::gablo::model::input_network {points} {
+    variable pi
+    if {[llength $points] < 3} {
+        error "input_network: [llength $points] points, at least 3 are needed"
+    }
+    foreach point $points {
+        lassign $point hz gm
+        if {![string is double -strict $hz] || ![string is double -strict $gm] || $hz <= 0 || $gm <= 0} {
+            error "input_network: '$point' is not a positive frequency and transconductance"
+        }
+    }
+    set rows [lmap point $points {
+        set x [expr {(2.0 * $pi * [lindex $point 0] / 1e10) ** 2}]
+        list 1.0 $x [expr {$x * $x}]
+    }]
+    set ys [lmap point $points {expr {1.0 / [lindex $point 1] ** 2}}]
+    set fit {}
+    if {![catch {::gablo::fit::least_squares $rows $ys} solution]} {
+        lassign $solution a b c
+        if {$a > 0 && $c > 0 && 2.0 + $b / sqrt($a * $c) > 0} {
+            set w0 [expr {1e10 * ($a / $c) ** 0.25}]
+            set fit [list [expr {1.0 / sqrt($a)}] [expr {$w0 / (2.0 * $pi)}] [expr {1.0 / sqrt(2.0 + $b / sqrt($a * $c))}]]
+        }
+    }
+    if {$fit eq {}} {
+        set best {}
+        for {set i 0} {$i <= 120} {incr i} {
+            set f0 [expr {4e9 * 10.0 ** ($i / 60.0)}]
+            for {set j 0} {$j <= 80} {incr j} {
+                set q [expr {0.3 * 10.0 ** ($j / 40.0)}]
+                set logs [lmap point $points {
+                    expr {log([lindex $point 1] / [lowpass $f0 $q [lindex $point 0]])}
+                }]
+                set gm [expr {exp(0.5 * ([tcl::mathfunc::max {*}$logs] + [tcl::mathfunc::min {*}$logs]))}]
+                set worst [NetworkError $points $gm $f0 $q]
+                if {$best eq {} || $worst < [lindex $best 3]} {
+                    set best [list $gm $f0 $q $worst]
+                }
+            }
+        }
+        return $best
+    }
+    lappend fit [NetworkError $points {*}$fit]
+    return $fit
+}
+
+# Magnitude of the unity second-order low-pass at hz
+proc ::gablo::model::lowpass {f0 q hz} {
+    set x [expr {$hz / $f0}]
+    expr {1.0 / hypot(1.0 - $x * $x, $x / $q)}
+}
+
+proc ::gablo::model::NetworkError {points gm f0 q} {
+    set worst 0.0
+    foreach point $points {
+        lassign $point hz measured
+        set error [expr {abs(20.0 * log10($gm * [lowpass $f0 $q $hz] / $measured))}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
 }
