@@ -24,7 +24,7 @@ test check-1.1 {a corner's log gives every figure} -body {
     set figures [::gablo::logs::figures [file join $::checktest::cases model_check_typical.txt] \
         [::modelcheck::names]]
     list [dict size $figures] [dict get $figures gain_error_db] [dict get $figures load_r_ohm]
-} -result {15 0.326 132.71}
+} -result {21 0.326 132.71}
 
 test check-1.2 {a corner whose log lacks a figure fails the record} -setup {
     set runs [checktest::runs]
@@ -58,6 +58,6 @@ test check-1.4 {the table has a line a figure and a column a corner} -setup {
         [string match "The model bench at each corner (case run, written by ``a command``).*" $text]
 } -cleanup {
     file delete -force $out
-} -result {16 48 1}
+} -result {22 66 1}
 
 cleanupTests

@@ -447,8 +447,8 @@ test modelfit-3.12 {a knot that the sweep has no point for fails} -setup {
     set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params ",1.0,1.1" ",1.0" \
         tuning/spec/tuning/slow/run.params ",1.0,1.1" ",1.0" tuning/spec/tuning/fast/run.params ",1.0,1.1" ",1.0"}]
     foreach corner {typical slow fast} {
-        set log [file join $root tuning spec tuning $corner command.log]
-        modelfittest::write $log [join [lsearch -all -inline -not -glob [split [::modelfit::slurp $log] \n] f_c?_v1p10_ghz*] \n]
+        set sweep [file join $root tuning spec tuning $corner command.log]
+        modelfittest::write $sweep [join [lsearch -all -inline -not -glob [split [::modelfit::slurp $sweep] \n] f_c?_v1p10_ghz*] \n]
     }
 } -body {
     modelfittest::collect $root
