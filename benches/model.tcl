@@ -163,15 +163,9 @@ proc quad_current {waves quad} {
 set frequencies [concat $rf $band $lo]
 set v_tones [::gablo::bench::fitted $time [difference $waves v(rfp) v(rfn)] $frequencies $start $stop]
 set i_tones [::gablo::bench::fitted $time [quad_current $waves $quad] $frequencies $start $stop]
-set transconductance {}
 foreach frequency [lrange $frequencies 0 end-1] v_tone [lrange $v_tones 0 end-1] i_tone [lrange $i_tones 0 end-1] {
     dict set transconductance $frequency [expr {$i_tone / $v_tone}]
 }
-set gm_rf [dict get $transconductance $rf]
-lassign [::gablo::model::input_network [lmap frequency [lsort -real [dict keys $transconductance]] {
-    list $frequency [dict get $transconductance $frequency]
-}]] gm_eff gm_f0 gm_q gm_fit_db
-set network_rf [::gablo::model::lowpass $gm_f0 $gm_q $rf]
 
 # IF nodes: ip less in over the quad's output current into them, at the IF
 # of each tone and at its sum frequency, the LO and its second harmonic
@@ -186,6 +180,20 @@ proc if_impedance {waves quad_out ip in frequencies lo start stop} {
 set if_points [concat [lmap tone [concat $rf $band] {expr {abs($tone - $lo)}}] [lmap tone [concat $rf $band] {expr {$tone + $lo}}]]
 set if_z [if_impedance $waves $quad_out $ip $in $if_points $lo $start $stop]
 set blocker_z [if_impedance $blocked $quad_out $ip $in $blocker_points $blocked_lo $start $stop]
+
+# The blocker's own current into the quad adds a point below the band to
+# the input network's fit, where the blocker meets the transconductor
+set blocker_frequencies [list $rf [lindex $blocker 0] $blocked_lo]
+set v_blocker [lindex [::gablo::bench::fitted [dict get $blocked time] [difference $blocked v(rfp) v(rfn)] \
+    $blocker_frequencies $start $stop] 1]
+set i_blocker [lindex [::gablo::bench::fitted [dict get $blocked time] [quad_current $blocked $quad] \
+    $blocker_frequencies $start $stop] 1]
+dict set transconductance [lindex $blocker 0] [expr {$i_blocker / $v_blocker}]
+set gm_rf [dict get $transconductance $rf]
+lassign [::gablo::model::input_network [lmap frequency [lsort -real [dict keys $transconductance]] {
+    list $frequency [dict get $transconductance $frequency]
+}]] gm_eff gm_f0 gm_q gm_fit_db
+set network_rf [::gablo::model::lowpass $gm_f0 $gm_q $rf]
 
 # split-pair load at each IF node over the cycle, 1 / (gm + gmb + gds)
 proc split_load {waves pairs conductances ip in} {
@@ -278,11 +286,11 @@ set buf_rout [expr {1.0 / [lindex $y_out 0]}]
 set buf_cout [expr {max([lindex $y_out 1] / $w_if, 0.0)}]
 set open_gain [magnitude [divide $loaded_gain [divide $y_out [list [expr {[lindex $y_out 0] + [lindex $y_load 0]}] [expr {[lindex $y_out 1] + [lindex $y_load 1]}]]]]]
 
-# RF port across the band, from the source's 50 ohm halves, as a series R,
-# L and C: R the mean resistance, L and 1/C a least-squares fit of the
-# reactance X = w L - 1 / (w C)
+# RF port across the band and at the blocker, from the source's 50 ohm
+# halves, as a series R, L and C: R the mean resistance, L and 1/C a
+# least-squares fit of the reactance X = w L - 1 / (w C)
 set port_points {}
-foreach frequency {7.8e9 8.3e9 8.8e9} {
+foreach frequency [concat [lindex $blocker 0] 7.8e9 8.3e9 8.8e9] {
     lassign [ac_point $chan {vtp1 vtn1} $frequency [list "v(rfp)-v(rfn)" "(v(sp)-v(rfp)-v(sn)+v(rfn))/100"]] v_port i_port
     lappend port_points [list [expr {2.0 * acos(-1.0) * $frequency}] {*}[divide $v_port $i_port]]
 }
@@ -479,6 +487,8 @@ set chan [::gablo::bench::open_session model_blocked_run [::gablo::bench::model_
 set model_blocked [::gablo::spice::tran $chan [file join $folder model_blocked_run.txt] $stop 2e-12 {v(rfp) v(rfn) v(ifp) v(ifn)}]
 ::gablo::spice::close_deck $chan
 set model_desense [expr {$model_db - [blocked_gain $model_blocked $rf $blocker $model_lo $start $stop]}]
+set model_v_blocker [lindex [::gablo::bench::fitted [dict get $model_blocked time] [difference $model_blocked v(rfp) v(rfn)] \
+    $blocker_frequencies $start $stop] 1]
 
 say gain_error_db [expr {abs($model_db - $transistors_db)}] %.3f
 say desense_error_db [expr {abs($model_desense - $transistors_desense)}] %.3f
@@ -489,6 +499,8 @@ say transistors_gain_db $transistors_db %.3f
 say model_desense_db $model_desense %.3f
 say transistors_desense_db $transistors_desense %.3f
 say blocked_lo_ghz [expr {$blocked_lo / 1e9}] %.5f
+say blocker_port_mv [expr {$v_blocker * 1e3}] %.3f
+say model_blocker_port_mv [expr {$model_v_blocker * 1e3}] %.3f
 say block_gain_db [db20 [expr {$gm_rf * $quad_switch * $load_r * [magnitude $loaded_gain]}]] %.3f
 say gm_eff_ms [expr {$gm_rf * 1e3}] %.3f
 foreach frequency [lsort -real [dict keys $transconductance]] {
