@@ -898,8 +898,8 @@ against $gain dB without a blocker" \
 typical with the LO at 8.0 GHz. It is the loss of gain against the $gain dB without a blocker. Note that\
 the model's LO is not pulled by a blocker, unlike the circuit's, so only the model's compression\
 desensitises it. The transconductor's cubic acts behind the input network, and the quad's on the IF\
-nodes behind their pole, so a blocker far from the band reaches the quad's cubic only at its own IF,\
-filtered by that pole." \
+nodes behind the pole at which its third-order products fall, so a blocker converted far from the IF\
+hardly reaches the quad's cubic." \
         [concat {{Blocker (GHz)}} [lmap level $blocker_levels {string cat $level " dBm"}]] \
         [Pivot [dict get $tables blocker] {1} 2 4 $blocker_levels] blocker
 }

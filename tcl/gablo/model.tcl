@@ -206,9 +206,10 @@ proc ::gablo::model::series_port {points} {
 
 # Input network of the transconductor from its magnitude at three or more
 # frequencies, points {hz siemens}: a DC transconductance behind a unity
-# second-order low-pass, |gm|^-2 = a + b w^2 + c w^4. Three points fix a, b
-# and c. Where they give no low-pass (c or 1/Q^2 not positive), the
-# low-pass of least worst error in dB is taken from a grid instead.
+# second-order low-pass, |gm|^-2 = a + b w^2 + c w^4, with a, b and c from
+# the points by least squares. Where they give no low-pass (c or 1/Q^2 not
+# positive), the low-pass of least worst error in dB is taken from a grid
+# instead.
 # Returns {gm f0 q worst_db}.
 proc ::gablo::model::input_network {points} {
     variable pi
