@@ -1,13 +1,13 @@
-Two equal tones at 8.30 and 8.32 GHz on the Verilog-A model at typical, with the LO at 8.0 GHz. The IF and third-order powers are those into the 2 kohm load, and the tone power is the available power of each tone. Where the two tones together pass the peak of the model's cubic, beyond which it is flat, the third-order product no longer rises three times as fast as the tones, and the IIP3 there is no extrapolation. The figures come from ``make band (tclsh tools/band.tcl -checks run)`` at commit dd74731, with model/gablo_corners.lib as committed at 38fc785.
+Two equal tones at 8.30 and 8.32 GHz on the Verilog-A model at typical, with the LO at 8.0 GHz. The IF and third-order powers are those into the 2 kohm load, and the tone power is the available power of each tone. Where the two tones together pass the peak of the model's cubic, beyond which it is flat, the third-order product no longer rises three times as fast as the tones, and the IIP3 there is no extrapolation. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit 4a89c52 with uncommitted changes, with model/gablo_corners.lib, untracked, whose first line reads 'Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit'.
 
 ==========  ========  =========  ==========
 Tone (dBm)  IF (dBm)  IM3 (dBm)  IIP3 (dBm)
 ==========  ========  =========  ==========
--45         -48.585   -100.156   -19.214
--40         -43.735   -85.156    -19.289
--35         -39.227   -70.156    -19.535
--30         -35.970   -55.365    -20.303
--25         -34.744   -47.698    -18.523
--20         -34.311   -45.123    -14.594
--15         -34.153   -44.177    -9.988
+-45         -48.556   -99.396    -19.580
+-40         -43.700   -84.538    -19.581
+-35         -39.150   -69.845    -19.653
+-30         -35.523   -56.029    -19.747
+-25         -32.908   -48.991    -16.959
+-20         -31.171   -44.889    -13.141
+-15         -30.519   -41.855    -9.332
 ==========  ========  =========  ==========

@@ -1,4 +1,4 @@
-The model bench at each corner (CI at commit 243ba4f, extracted core, written by ``tclsh tools/model_check.tcl /work/ci/build/signoff/gablo "CI at commit 243ba4f, extracted core" doc/records``).
+The model bench at each corner (make model steps at commit 4a89c52, extracted core, written by ``tclsh tools/model_check.tcl build/model/check "make model steps at commit 4a89c52, extracted core" doc/records``).
 
 .. list-table::
    :header-rows: 1
@@ -9,24 +9,48 @@ The model bench at each corner (CI at commit 243ba4f, extracted core, written by
      - Fast
    * - Conversion gain, transistors (dB)
      - 11.06
-     - 11.04
+     - 11.05
      - 10.47
    * - Conversion gain, model (dB)
-     - 10.73
-     - 10.41
-     - 10.68
+     - 10.66
+     - 10.36
+     - 10.63
    * - Difference (dB, at most 1)
-     - 0.33
-     - 0.63
-     - 0.20
+     - 0.40
+     - 0.68
+     - 0.16
    * - Model LO less the transistors' at the trimmed point (MHz)
+     - 0.4
+     - -2.6
      - 1.0
-     - -0.3
-     - 0.3
+   * - Desensitisation by -27 dBm at 6.5 GHz, transistors (dB)
+     - 0.47
+     - 0.38
+     - 0.57
+   * - Desensitisation by -27 dBm at 6.5 GHz, model (dB)
+     - 1.15
+     - 0.72
+     - 0.97
+   * - Difference (dB, at most 1)
+     - 0.68
+     - 0.34
+     - 0.40
    * - Transconductor, current into the quad (mS)
-     - 56.3
-     - 55.4
-     - 54.9
+     - 56.0
+     - 55.2
+     - 54.6
+   * - Transconductor at 7.8 GHz (mS)
+     - 59.7
+     - 60.9
+     - 55.7
+   * - Transconductor at 8.8 GHz (mS)
+     - 50.4
+     - 48.3
+     - 51.3
+   * - IF nodes' pole (GHz)
+     - 6.61
+     - 6.40
+     - 7.17
    * - Quad switching factor
      - 0.625
      - 0.626
@@ -36,17 +60,17 @@ The model bench at each corner (CI at commit 243ba4f, extracted core, written by
      - 0.623
      - 0.619
    * - Split-pair load, weighted by the steering (ohm)
-     - 132.7
-     - 127.6
-     - 138.0
+     - 133.2
+     - 128.1
+     - 138.4
    * - Split-pair load, published trapezoid (ohm)
-     - 253.8
-     - 328.4
-     - 196.6
+     - 282.2
+     - 410.1
+     - 205.1
    * - Split-pair load, mean over the cycle (ohm)
-     - 181.1
-     - 191.2
-     - 165.3
+     - 182.4
+     - 193.2
+     - 166.1
    * - Buffer gain into the IF load
      - 0.743
      - 0.757

@@ -1,50 +1,50 @@
-LO frequency (GHz) of the Verilog-A model at each bank code and vtune, measured in a simulation of the model. The figures come from ``make band (tclsh tools/band.tcl -checks run)`` at commit dd74731, with model/gablo_corners.lib as committed at 38fc785.
+LO frequency (GHz) of the Verilog-A model at each bank code and vtune, measured in a simulation of the model. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit 4a89c52 with uncommitted changes, with model/gablo_corners.lib, untracked, whose first line reads 'Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit'.
 
 ====  =========  =======  =======  =======
 Code  Vtune (V)  Typical  Slow     Fast
 ====  =========  =======  =======  =======
-0     0.1        8.02957  7.88647  8.21328
-0     0.2        8.06339  7.98112  8.23357
-0     0.3        8.15742  8.10971  8.26079
-0     0.4        8.29467  8.24904  8.34282
-0     0.5        8.45111  8.37915  8.48477
-0     0.6        8.60066  8.48465  8.66319
-0     0.7        8.72027  8.55613  8.84031
-0     0.8        8.79491  8.59149  8.97817
-0     0.9        8.82264  8.59731  9.05287
-0     1.0        8.81965  8.59025  9.06875
-0     1.1        8.82525  8.59834  9.07257
-1     0.1        7.70551  7.53779  7.90650
-1     0.2        7.72895  7.60955  7.92649
-1     0.3        7.81030  7.73584  7.94651
-1     0.4        7.93584  7.87555  8.01715
-1     0.5        8.08207  8.00045  8.14530
-1     0.6        8.22188  8.09396  8.30869
-1     0.7        8.33084  8.14994  8.47045
-1     0.8        8.39333  8.17145  8.59367
-1     0.9        8.40879  8.16954  8.65597
-1     1.0        8.39791  8.16203  8.66403
-1     1.1        8.40885  8.17224  8.66820
-2     0.1        7.43664  7.25044  7.65074
-2     0.2        7.45023  7.30441  7.67152
-2     0.3        7.52336  7.42842  7.68346
-2     0.4        7.64183  7.56647  7.74478
-2     0.5        7.78110  7.68435  7.86500
-2     0.6        7.91296  7.76574  8.02128
-2     0.7        8.01231  7.80836  8.17481
-2     0.8        8.06389  7.82008  8.28710
-2     0.9        8.06902  7.81503  8.33634
-2     1.0        8.05233  7.80977  8.33375
-2     1.1        8.06854  7.81937  8.33991
-3     0.1        7.17643  6.97659  7.40285
-3     0.2        7.18367  7.01592  7.42261
-3     0.3        7.24960  7.13630  7.43113
-3     0.4        7.35945  7.27021  7.48529
-3     0.5        7.48883  7.37942  7.59486
-3     0.6        7.61019  7.44873  7.73837
-3     0.7        7.69946  7.47963  7.87892
-3     0.8        7.74257  7.48411  7.98007
-3     0.9        7.74198  7.47832  8.02171
-3     1.0        7.72331  7.47632  8.01587
-3     1.1        7.74182  7.48383  8.02260
+0     0.1        8.02896  7.88637  8.21354
+0     0.2        8.06587  7.98094  8.23187
+0     0.3        8.15412  8.11086  8.26501
+0     0.4        8.29515  8.24926  8.33861
+0     0.5        8.45372  8.37584  8.48462
+0     0.6        8.59835  8.48469  8.66662
+0     0.7        8.72009  8.56210  8.83857
+0     0.8        8.79789  8.58897  8.97752
+0     0.9        8.81859  8.59263  9.05343
+0     1.0        8.82210  8.59486  9.06882
+0     1.1        8.82470  8.59715  9.07250
+1     0.1        7.70400  7.53636  7.90717
+1     0.2        7.73395  7.61369  7.92337
+1     0.3        7.80651  7.73435  7.95160
+1     0.4        7.93354  7.87226  8.01467
+1     0.5        8.08375  7.99813  8.14366
+1     0.6        8.22276  8.09970  8.31033
+1     0.7        8.33414  8.15465  8.47025
+1     0.8        8.39171  8.16427  8.59464
+1     0.9        8.40225  8.16636  8.65434
+1     1.0        8.40470  8.16828  8.66488
+1     1.1        8.40697  8.17029  8.66805
+2     0.1        7.43394  7.24814  7.65191
+2     0.2        7.45869  7.31163  7.66634
+2     0.3        7.51852  7.42460  7.69073
+2     0.4        7.63575  7.56053  7.74364
+2     0.5        7.78233  7.68435  7.86038
+2     0.6        7.91852  7.77559  8.02195
+2     0.7        8.01838  7.80865  8.17736
+2     0.8        8.05633  7.81219  8.28937
+2     0.9        8.06121  7.81384  8.33082
+2     1.0        8.06325  7.81557  8.33687
+2     1.1        8.06527  7.81735  8.33932
+3     0.1        7.17303  6.97381  7.40413
+3     0.2        7.19414  7.02509  7.41703
+3     0.3        7.24434  7.13036  7.43864
+3     0.4        7.35073  7.26283  7.48493
+3     0.5        7.48996  7.38291  7.58924
+3     0.6        7.61915  7.45932  7.73852
+3     0.7        7.70640  7.47573  7.88269
+3     0.8        7.73129  7.47758  7.98242
+3     0.9        7.73432  7.47903  8.01510
+3     1.0        7.73608  7.48056  8.01970
+3     1.1        7.73788  7.48214  8.02186
 ====  =========  =======  =======  =======
