@@ -419,8 +419,12 @@ set iip3 [dict get $narrow iip3]
 
 # The transconductor's cubic acts on its drive, the port voltage through
 # the input network, and the quad's on the IF nodes, so each measured one
-# is referred there from the port at 8.3 GHz
-set gm_a3 [expr {[dict get $cubics gm] / $network_rf ** 2}]
+# is referred there from the port at 8.3 GHz. The current into the quad
+# has fewer third-order products for tones 500 MHz apart than for tones
+# 100 MHz apart, so part of them follows the tones' beat. The
+# transconductor's cubic is the wide pair's, and what the narrow pair adds
+# goes with the quad's cubic behind its pole.
+set gm_a3 [expr {[dict get $wide cubic gm] / $network_rf ** 2}]
 set if_per_port [expr {$gm_rf * $quad_switch * $load_r}]
 
 # The quad's products fall with their IF faster than the IF nodes do, so
@@ -430,7 +434,7 @@ proc quad_share {tones pole} {
     lassign [lmap f $tones {expr {1.0 / hypot(1.0, $f / $pole)}}] p1 p2
     expr {$p1 * $p2 * 0.5 * ($p1 + $p2)}
 }
-set quad_narrow [expr {max([dict get $narrow cubic load] - [dict get $narrow cubic gm], 0.0)}]
+set quad_narrow [expr {max([dict get $narrow cubic load] - [dict get $wide cubic gm], 0.0)}]
 set quad_wide [expr {max([dict get $wide cubic load] - [dict get $wide cubic gm], 0.0)}]
 set quad_fp 1e12
 if {$quad_narrow > 0 && $quad_wide < $quad_narrow} {
@@ -525,7 +529,9 @@ foreach frequency $blocker_points z $blocker_z {
 }
 say if_c_ff [expr {$if_c * 1e15}] %.1f
 say quad_fp_ghz [expr {$quad_fp / 1e9}] %.4f
-say quad_wide_iip3_dbm [expr {[dict get $wide iip3 load]}] %.2f
+foreach name {gm load} {
+    say ${name}_wide_iip3_dbm [dict get $wide iip3 $name] %.2f
+}
 say if_pole_ghz [expr {$if_c > 0 ? 1.0 / (2.0 * acos(-1.0) * $load_r * $if_c) / 1e9 : 0.0}] %.3f
 say quad_overdrive_v $overdrive %.4f
 say load_r_ohm $load_r %.2f

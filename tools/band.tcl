@@ -318,7 +318,7 @@ proc ::band::library {} {
     gets $handle first
     close $handle
     set first [string trim [string trimleft $first *]]
-    if {[string match "??*" $state]} {
+    if {[string range [string trimleft $state] 0 1] eq "??"} {
         return "$path, untracked, whose first line reads '$first'"
     }
     return "$path, modified since commit [git log -1 --format=%h -- $path], whose first line reads '$first'"
