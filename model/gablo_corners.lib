@@ -100,7 +100,7 @@
 + gm_eff=0.030966115
 + gm_f0=8040315100
 + gm_q=1.8823305
-+ gm_a3=32.033329
++ gm_a3=13.544012
 + lo_low=7500320900
 + lo_mid=7999996400
 + lo_high=8500303900
@@ -111,8 +111,8 @@
 + load_r_mid=133.16136
 + load_r_high=130.70158
 + if_c=1.8071092e-13
-+ quad_a3=51.082732
-+ quad_fp=524997120
++ quad_a3=69.72624
++ quad_fp=425687850
 + buf_gain=0.83049251
 + buf_rout=201.70112
 + buf_cout=1.598923e-14
@@ -221,7 +221,7 @@
 + gm_eff=0.032744008
 + gm_f0=7700209300
 + gm_q=1.8877714
-+ gm_a3=31.055182
++ gm_a3=12.842637
 + lo_low=7499781000
 + lo_mid=8001141200
 + lo_high=8500492700
@@ -232,8 +232,8 @@
 + load_r_mid=128.06985
 + load_r_high=117.21843
 + if_c=1.9415193e-13
-+ quad_a3=1045.8166
-+ quad_fp=131109320
++ quad_a3=2016402.1
++ quad_fp=10000000
 + buf_gain=0.83984796
 + buf_rout=187.45398
 + buf_cout=1.7341213e-14
@@ -342,7 +342,7 @@
 + gm_eff=0.028343822
 + gm_f0=8482917700
 + gm_q=1.8945634
-+ gm_a3=29.405675
++ gm_a3=11.328359
 + lo_low=7500375200
 + lo_mid=8000051500
 + lo_high=8500791600
@@ -353,8 +353,8 @@
 + load_r_mid=138.4121
 + load_r_high=136.00701
 + if_c=1.6031193e-13
-+ quad_a3=114.17022
-+ quad_fp=328076860
++ quad_a3=203.59953
++ quad_fp=247486060
 + buf_gain=0.82449313
 + buf_rout=214.00332
 + buf_cout=1.3869592e-14

@@ -1,15 +1,15 @@
-The Verilog-A model beside the extracted core at the points of the extracted runs, with the error as the model's figure less the extracted one, in the row's unit (MHz for the tuning rows). The extracted runs come from ``signoff sim benches/records.toml`` at commit da0cb14 with uncommitted changes on the extracted core. Their blocker runs trim the LO with the RF off, so their LO shows the blocker's pull, and their desensitisation is taken against the conv bench's gain at typical. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit 4a89c52 with uncommitted changes, with model/gablo_corners.lib, untracked, whose first line reads 'Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit'.
+The Verilog-A model beside the extracted core at the points of the extracted runs, with the error as the model's figure less the extracted one, in the row's unit (MHz for the tuning rows). The extracted runs come from ``signoff sim benches/records.toml`` at commit da0cb14 with uncommitted changes on the extracted core. Their blocker runs trim the LO with the RF off, so their LO shows the blocker's pull, and their desensitisation is taken against the conv bench's gain at typical. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit bc82e44 with uncommitted changes, with model/gablo_corners.lib, modified since commit 7113669, whose first line reads 'Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit'.
 
 =======  =======  ==========================  =======  =========  ======  ====
 Sweep    Corner   Point                       Model    Extracted  Error   Unit
 =======  =======  ==========================  =======  =========  ======  ====
-gain     typical  rf 7.8 GHz                  10.902   11.206     -0.304  dB
-gain     slow     rf 7.8 GHz                  11.040   11.757     -0.717  dB
-gain     fast     rf 7.8 GHz                  10.628   10.296     +0.332  dB
-gain     typical  rf 8.3 GHz                  10.699   11.063     -0.364  dB
-gain     typical  rf 8.8 GHz                  9.669    9.872      -0.203  dB
-gain     slow     rf 8.8 GHz                  8.541    8.705      -0.164  dB
-gain     fast     rf 8.8 GHz                  9.997    10.026     -0.029  dB
+gain     typical  rf 7.8 GHz                  10.904   11.206     -0.302  dB
+gain     slow     rf 7.8 GHz                  11.098   11.757     -0.659  dB
+gain     fast     rf 7.8 GHz                  10.637   10.296     +0.341  dB
+gain     typical  rf 8.3 GHz                  10.700   11.063     -0.363  dB
+gain     typical  rf 8.8 GHz                  9.670    9.872      -0.202  dB
+gain     slow     rf 8.8 GHz                  8.579    8.705      -0.126  dB
+gain     fast     rf 8.8 GHz                  10.004   10.026     -0.022  dB
 nf       typical  rf 7.8 GHz                  4.788    4.698      +0.090  dB
 nf       slow     rf 7.8 GHz                  4.455    4.273      +0.182  dB
 nf       fast     rf 7.8 GHz                  5.346    5.297      +0.049  dB
@@ -17,15 +17,15 @@ nf       typical  rf 8.3 GHz                  4.788    4.788      +0.000  dB
 nf       typical  rf 8.8 GHz                  4.788    5.166      -0.378  dB
 nf       slow     rf 8.8 GHz                  4.455    5.192      -0.737  dB
 nf       fast     rf 8.8 GHz                  5.346    5.551      -0.205  dB
-iip3     typical  pin -35 dBm                 -19.653  -10.210    -9.443  dBm
-iip3     typical  pin -30 dBm                 -19.747  -16.780    -2.967  dBm
-iip3     typical  pin -25 dBm                 -16.959  -17.000    +0.041  dBm
-blocker  typical  blocker 6.5 GHz at -27 dBm  9.546    10.595     -1.049  dB
-desense  typical  blocker 6.5 GHz at -27 dBm  1.153    0.468      +0.685  dB
-blocker  typical  blocker 7.0 GHz at -30 dBm  9.918    10.878     -0.960  dB
-desense  typical  blocker 7.0 GHz at -30 dBm  0.781    0.185      +0.596  dB
-blocker  typical  blocker 9.5 GHz at -30 dBm  10.447   10.932     -0.485  dB
-desense  typical  blocker 9.5 GHz at -30 dBm  0.252    0.131      +0.121  dB
+iip3     typical  pin -35 dBm                 -19.951  -10.210    -9.741  dBm
+iip3     typical  pin -30 dBm                 -19.887  -16.780    -3.107  dBm
+iip3     typical  pin -25 dBm                 -16.130  -17.000    +0.870  dBm
+blocker  typical  blocker 6.5 GHz at -27 dBm  10.001   10.595     -0.594  dB
+desense  typical  blocker 6.5 GHz at -27 dBm  0.699    0.468      +0.231  dB
+blocker  typical  blocker 7.0 GHz at -30 dBm  10.153   10.878     -0.725  dB
+desense  typical  blocker 7.0 GHz at -30 dBm  0.548    0.185      +0.363  dB
+blocker  typical  blocker 9.5 GHz at -30 dBm  10.547   10.932     -0.385  dB
+desense  typical  blocker 9.5 GHz at -30 dBm  0.153    0.131      +0.022  dB
 tuning   typical  code 0 vtune 0.10 V         8028.96  8028.96    -0.00   MHz
 tuning   typical  code 0 vtune 0.20 V         8065.87  8065.87    -0.00   MHz
 tuning   typical  code 0 vtune 0.30 V         8154.12  8154.12    -0.00   MHz

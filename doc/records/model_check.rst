@@ -1,4 +1,4 @@
-The model bench at each corner (make model steps at commit 4a89c52, extracted core, written by ``tclsh tools/model_check.tcl build/model/check "make model steps at commit 4a89c52, extracted core" doc/records``).
+The model bench at each corner (make model steps at commit bc82e44, extracted core, written by ``tclsh tools/model_check.tcl build/model/check "make model steps at commit bc82e44, extracted core" doc/records``).
 
 .. list-table::
    :header-rows: 1
@@ -13,12 +13,12 @@ The model bench at each corner (make model steps at commit 4a89c52, extracted co
      - 10.47
    * - Conversion gain, model (dB)
      - 10.66
-     - 10.36
-     - 10.63
+     - 10.41
+     - 10.64
    * - Difference (dB, at most 1)
      - 0.40
-     - 0.68
-     - 0.16
+     - 0.63
+     - 0.17
    * - Model LO less the transistors' at the trimmed point (MHz)
      - 0.4
      - -2.6
@@ -28,13 +28,13 @@ The model bench at each corner (make model steps at commit 4a89c52, extracted co
      - 0.38
      - 0.57
    * - Desensitisation by -27 dBm at 6.5 GHz, model (dB)
-     - 1.15
-     - 0.72
-     - 0.97
+     - 0.70
+     - 0.24
+     - 0.50
    * - Difference (dB, at most 1)
-     - 0.68
-     - 0.34
-     - 0.40
+     - 0.23
+     - 0.14
+     - 0.07
    * - Transconductor, current into the quad (mS)
      - 56.0
      - 55.2

@@ -1,4 +1,4 @@
-LO frequency (GHz) of the Verilog-A model at each bank code and vtune, measured in a simulation of the model. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit 4a89c52 with uncommitted changes, with model/gablo_corners.lib, untracked, whose first line reads 'Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit'.
+LO frequency (GHz) of the Verilog-A model at each bank code and vtune, measured in a simulation of the model. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit bc82e44 with uncommitted changes, with model/gablo_corners.lib, modified since commit 7113669, whose first line reads 'Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit'.
 
 ====  =========  =======  =======  =======
 Code  Vtune (V)  Typical  Slow     Fast
