@@ -1,14 +1,17 @@
 # Trim start points near 8.0 GHz at each corner: where the conv bench's trim
-# closed on the extracted core (signoff sim signoff/gablo.toml conv --corner
-# NAME, commit 8614ccd). The crossings, run outside CI by make crossings,
-# start from the corner whose band theirs is nearest, except ss_bcs: at the
-# fast corner's point its LO runs at 8.27 GHz, where the solver's wander
-# stopped the trim, so it starts from code 3 (7.99 GHz there).
+# closed on the extracted core with the via arrays (signoff sim
+# signoff/gablo.toml conv --corner NAME). The crossings, run outside CI by
+# make crossings, start near the point of the corner whose band theirs is
+# nearest, with two exceptions. At the fast corner's point the ss_bcs LO runs
+# at 8.27 GHz, where the solver's wander stopped the trim, so ss_bcs starts
+# from code 3 (7.99 GHz there). ff_wcs starts high in code 0 (8.42 GHz there)
+# because from code 1 the trim to 8.5 GHz spent its eight runs reaching the
+# flat top of code 0.
 dict create \
-    typical    {code 1 x 0.445} \
-    slow       {code 1 x 0.501} \
-    fast       {code 2 x 0.587} \
+    typical    {code 1 x 0.456} \
+    slow       {code 1 x 0.512} \
+    fast       {code 2 x 0.598} \
     ss_hot     {code 1 x 0.501} \
     ff_hot_low {code 2 x 0.587} \
     ss_bcs     {code 3 x 0.587} \
-    ff_wcs     {code 1 x 0.501}
+    ff_wcs     {code 0 x 0.7}

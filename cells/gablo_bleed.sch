@@ -6,7 +6,9 @@ S {}
 E {}
 T {bleed pair
 about 65% of the Q1 current
-L 0.3u for low gm/Id and noise} -420 110 0 0 0.3 0.3 {}
+L 0.3u for low gm/Id and noise
+wide enough to lift pref toward Q1's collector
+at ss_bcs, so the pref legs warm more like Q1} -420 110 0 0 0.3 0.3 {}
 T {pref diode, about 2/3 of M7} -60 110 0 0 0.3 0.3 {}
 T {nref leg
 for the buffer sinks} 460 110 0 0 0.3 0.3 {}
@@ -16,7 +18,7 @@ C {devices/opin.sym} -600 -240 0 0 {name=p3 lab=cn}
 C {devices/iopin.sym} -600 -210 0 0 {name=p4 lab=pref}
 C {devices/opin.sym} -600 -180 0 0 {name=p5 lab=nref}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M7
-w=40u
+w=60u
 l=0.3u
 ng=8
 m=1
@@ -31,7 +33,7 @@ C {devices/lab_pin.sym} -280 -50 0 1 {name=l3 sig_type=std_logic lab=vdd}
 N -280 0 -220 0 {lab=vdd}
 C {devices/lab_pin.sym} -220 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 1 {name=M8
-w=40u
+w=60u
 l=0.3u
 ng=8
 m=1
@@ -46,7 +48,7 @@ C {devices/lab_pin.sym} 280 -50 0 0 {name=l7 sig_type=std_logic lab=vdd}
 N 280 0 220 0 {lab=vdd}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Md
-w=26u
+w=39u
 l=0.3u
 ng=4
 m=1
@@ -61,7 +63,7 @@ C {devices/lab_pin.sym} 20 -50 0 1 {name=l11 sig_type=std_logic lab=vdd}
 N 20 0 80 0 {lab=vdd}
 C {devices/lab_pin.sym} 80 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 540 0 0 0 {name=Mn
-w=2.6u
+w=3.9u
 l=0.3u
 ng=1
 m=1
@@ -77,7 +79,7 @@ N 560 0 620 0 {lab=vdd}
 C {devices/lab_pin.sym} 620 0 0 1 {name=l18 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 200 240 0 0 {name=Rg
 w=0.5u
-l=11.4u
+l=6u
 model=rppd
 body=vdd
 spiceprefix=X
@@ -87,6 +89,8 @@ N 200 210 200 190 {lab=pref}
 C {devices/lab_pin.sym} 200 190 0 1 {name=l19 sig_type=std_logic lab=pref}
 N 200 270 200 290 {lab=pg}
 C {devices/lab_pin.sym} 200 290 0 1 {name=l20 sig_type=std_logic lab=pg}
-T {Rg (6 kohm on 0.4 pF of gates) makes the bleed lag the
-transconductor by about 2.5 ns at enable, so the oscillator gets
-most of the early current and starts sooner. It never leads.} 160 340 0 0 0.3 0.3 {}
+T {Rg (3 kohm on 0.6 pF of gates) makes the bleed lag the
+transconductor by about 2 ns at enable, so the oscillator gets
+most of the early current and starts sooner. It never leads.
+A longer lag stretches the pref legs' warm-up in the bleed and
+pushes the LO's drift at ff_wcs past the trim window's limit.} 160 340 0 0 0.3 0.3 {}

@@ -21,7 +21,7 @@ T {bias diode, Re about 300 ohm
 Q1/D1 near 25 at 100 uA} -100 700 0 0 0.3 0.3 {}
 T {Rd (25x the base feed) cancels
 the base current drop of Q1.} -100 760 0 0 0.3 0.3 {}
-T {keep-alive about 2 uA while ibias is off, the least
+T {keep-alive about 3 uA while ibias is off, the least
 that holds the pref legs under 1.4 V hot with wcs rhigh} -520 700 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -860 -420 0 0 {name=p1 lab=gp}
 C {devices/ipin.sym} -860 -390 0 0 {name=p2 lab=gn}
@@ -183,7 +183,7 @@ N -200 630 -200 650 {lab=bd1}
 C {devices/lab_pin.sym} -200 650 0 1 {name=l44 sig_type=std_logic lab=bd1}
 C {sg13g2_pr/rhigh.sym} -400 600 0 0 {name=Rk
 w=0.5u
-l=170u
+l=100u
 model=rhigh
 body=vss
 spiceprefix=X

@@ -16,7 +16,9 @@ T {bank bit 1, binary step. The switches are
 wide for Q at the lowest code, where start-up is slowest} -640 960 0 0 0.3 0.3 {}
 T {An off drain is pulled to vbs by a PMOS that its own bit turns off, so the
 tank swing on it stays inside the lv rating, an on switch draws no bias
-current and a newly off drain recharges within a few ns.} -640 1210 0 0 0.3 0.3 {}
+current and a newly off drain recharges within a few ns. At 4 um it also
+brings the drain's mean level back sooner after start-up, which keeps the
+LO's drift at ff_wcs inside the trim window.} -640 1210 0 0 0.3 0.3 {}
 C {devices/iopin.sym} -840 -420 0 0 {name=p1 lab=tp}
 C {devices/iopin.sym} -840 -390 0 0 {name=p2 lab=tn}
 C {devices/iopin.sym} -840 -360 0 0 {name=p3 lab=ip}
@@ -273,7 +275,7 @@ C {devices/lab_pin.sym} 760 290 0 1 {name=l104 sig_type=std_logic lab=tn}
 T {fixed 0.13 pF across the tank, sized on the extracted core,
 centres the band on 8 GHz} 780 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 840 0 0 {name=Mu0p
-w=2u
+w=4u
 l=0.13u
 ng=1
 m=1
@@ -288,7 +290,7 @@ C {devices/lab_pin.sym} -360 790 0 1 {name=l107 sig_type=std_logic lab=vbs}
 N -360 840 -300 840 {lab=vlo}
 C {devices/lab_pin.sym} -300 840 0 1 {name=l108 sig_type=std_logic lab=vlo}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 840 0 1 {name=Mu0n
-w=2u
+w=4u
 l=0.13u
 ng=1
 m=1
@@ -303,7 +305,7 @@ C {devices/lab_pin.sym} 360 790 0 0 {name=l111 sig_type=std_logic lab=vbs}
 N 360 840 340 840 {lab=vlo}
 C {devices/lab_pin.sym} 340 840 0 0 {name=l112 sig_type=std_logic lab=vlo}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 1100 0 0 {name=Mu1p
-w=2u
+w=4u
 l=0.13u
 ng=1
 m=1
@@ -318,7 +320,7 @@ C {devices/lab_pin.sym} -360 1050 0 1 {name=l115 sig_type=std_logic lab=vbs}
 N -360 1100 -300 1100 {lab=vlo}
 C {devices/lab_pin.sym} -300 1100 0 1 {name=l116 sig_type=std_logic lab=vlo}
 C {sg13g2_pr/sg13_lv_pmos.sym} 380 1100 0 1 {name=Mu1n
-w=2u
+w=4u
 l=0.13u
 ng=1
 m=1
