@@ -650,21 +650,28 @@ proc ::gablo::bench::curve_start {target} {
     variable root
     set lib [file join $root model gablo_corners.lib]
     if {[catch {::gablo::model::read_lib $lib [corner_name]} params]} {
-        return [trim_start]
+        return [trim_start $target]
     }
     set params [dict merge {vco_vtune_min 0.1 vco_vtune_max 1.1} $params]
     if {[catch {choose_code $params $target} point]} {
-        return [trim_start]
+        return [trim_start $target]
     }
     return [dict create code [dict get $point code] x [format %.4f [dict get $point vtune]]]
 }
 
-# Committed start points of the trim, one per corner
-proc ::gablo::bench::trim_start {} {
+# Committed start points of the trim, one per corner, and where a corner has
+# one, its own for another LO target (key NAME@GHZ)
+proc ::gablo::bench::trim_start {{target {}}} {
     variable root
     set path [file join $root benches trim_start.tcl]
     set table [source $path]
     set name [corner_name]
+    if {$target ne {}} {
+        set key $name@[format %g [expr {$target / 1e9}]]
+        if {[dict exists $table $key]} {
+            return [dict get $table $key]
+        }
+    }
     if {![dict exists $table $name]} {
         error "$path has no start point for corner $name"
     }
