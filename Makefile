@@ -79,7 +79,8 @@ settle: netlist pex osdi
 
 # Tuning sweep at each corner on the extracted core, its curves alone into
 # model/gablo_corners.lib for the model and noise benches to read, then the
-# full fit and each corner's agreement with the transistors. Block runs left
+# full fit, each corner's agreement with the transistors, and the curves
+# against a second sweep halfway between their points. Block runs left
 # from an earlier run are removed first, or the partial fit would put their
 # parameters beside the new tuning. Two simulations at a time, as the
 # machine is shared.
@@ -87,6 +88,7 @@ MODEL_DIR := build/model
 
 model: netlist pex osdi
 	signoff sim -j 2 benches/records.toml tuning --corner typical,slow,fast --out $(MODEL_DIR)/tuning
+	signoff sim -j 2 benches/records.toml tuning_between --corner typical,slow,fast --out $(MODEL_DIR)/between
 	rm -rf $(MODEL_DIR)/check
 	tclsh model/fit.tcl -tuning $(MODEL_DIR)/tuning -check $(MODEL_DIR)/check \
 		-lib model/gablo_corners.lib -records doc/records/tuning.csv -partial
@@ -94,6 +96,7 @@ model: netlist pex osdi
 	tclsh model/fit.tcl -tuning $(MODEL_DIR)/tuning -check $(MODEL_DIR)/check \
 		-lib model/gablo_corners.lib -records doc/records/tuning.csv
 	tclsh model/fit.tcl -agreement -check $(MODEL_DIR)/check
+	tclsh model/fit.tcl -between $(MODEL_DIR)/between -tuning $(MODEL_DIR)/tuning
 	tclsh tools/model_check.tcl $(MODEL_DIR)/check \
 		"make model at commit $$(git rev-parse --short HEAD), extracted core"
 

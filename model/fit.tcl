@@ -9,6 +9,7 @@ namespace eval ::modelfit {
     namespace import ::gablo::logs::slurp ::gablo::logs::figures
     variable corners {typical slow fast}
     variable noise_name noise_nf_dsb_db
+    variable root [file dirname [file dirname [file normalize [info script]]]]
 }
 
 proc ::modelfit::finite {value} {
@@ -401,8 +402,85 @@ proc ::modelfit::agreement {check} {
     return $lines
 }
 
+# Two sweeps compare only on one design: the same commit, or two clean
+# commits between which nothing that is drawn or simulated changed
+proc ::modelfit::same_design {corner first second} {
+    if {$first eq $second} {
+        return
+    }
+    foreach commit [list $first $second] {
+        if {![regexp {^[0-9a-f]{7,40}$} $commit]} {
+            error "$corner: sweep at '$commit', not at a clean commit"
+        }
+    }
+    variable root
+    if {[catch {exec git -C $root diff --quiet $first $second -- cells layout spice} message]} {
+        error "$corner: the design changed between the sweeps' commits $first and $second ($message)"
+    }
+}
+
+# The curves through the fit's points against a second sweep at other
+# points of the same commit and netlist, such as the midpoints between the
+# knots: code -> list of {vtune error_hz}, at each corner
+proc ::modelfit::between {tuning between} {
+    variable corners
+    set errors {}
+    foreach corner $corners {
+        set fitted [file join $tuning spec tuning $corner]
+        set checked [file join $between spec tuning_between $corner]
+        set fit_run [params [file join $fitted run.params] 0]
+        set check_run [params [file join $checked run.params] 0]
+        foreach key {commit netlist} {
+            foreach run [list $fit_run $check_run] path [list $fitted $checked] {
+                if {![dict exists $run $key]} {
+                    error "[file join $path run.params]: no $key"
+                }
+            }
+        }
+        if {[dict get $fit_run netlist] ne [dict get $check_run netlist]} {
+            error "$corner: the sweeps ran on different netlists: [dict get $fit_run netlist] against [dict get $check_run netlist]"
+        }
+        same_design $corner [dict get $fit_run commit] [dict get $check_run commit]
+        set fits [tuning_fit [tuning_points [file join $fitted command.log] [tuning_grid [file join $fitted run.params]]]]
+        set grid [params [file join $checked run.params] 0]
+        set grid [dict create codes [split [dict get $grid codes] ,] vtunes [split [dict get $grid vtunes] ,]]
+        set here {}
+        dict for {code list} [tuning_points [file join $checked command.log] $grid] {
+            set fit [dict get $fits $code]
+            set xs [lmap point [dict get $fit points] {lindex $point 0}]
+            foreach point $list {
+                lassign $point vtune measured
+                if {$vtune < [lindex $xs 0] || $vtune > [lindex $xs end]} {
+                    error "$corner: vtune $vtune is outside the fitted sweep"
+                }
+                set curve [gablo::fit::hermite $xs [dict get $fit values] [dict get $fit slopes] $vtune]
+                dict lappend here $code [list $vtune [expr {$curve - $measured}]]
+            }
+        }
+        dict set errors $corner $here
+    }
+    return $errors
+}
+
+proc ::modelfit::between_report {errors} {
+    set lines {}
+    dict for {corner codes} $errors {
+        dict for {code list} $codes {
+            set worst {0 0.0}
+            foreach point $list {
+                if {abs([lindex $point 1]) >= abs([lindex $worst 1])} {
+                    set worst $point
+                }
+            }
+            lappend lines [format "%-8s code %d  worst error %+7.2f MHz at vtune %.3f V of %d points" \
+                $corner $code [expr {[lindex $worst 1] / 1e6}] [lindex $worst 0] [llength $list]]
+        }
+    }
+    return $lines
+}
+
 proc ::modelfit::usage {} {
-    return "usage: tclsh model/fit.tcl ?-tuning DIR? ?-check DIR? ?-model FILE? ?-lib FILE? ?-records FILE? ?-partial? | -agreement ?-check DIR?"
+    return "usage: tclsh model/fit.tcl ?-tuning DIR? ?-check DIR? ?-model FILE? ?-lib FILE? ?-records FILE? ?-partial? | -agreement ?-check DIR? | -between DIR ?-tuning DIR?"
 }
 
 proc ::modelfit::main {argv} {
@@ -410,6 +488,7 @@ proc ::modelfit::main {argv} {
         -lib model/gablo_corners.lib -records doc/records/tuning.csv]
     set partial 0
     set agreement 0
+    set between {}
     set given {}
     set rest $argv
     while {[llength $rest]} {
@@ -418,6 +497,8 @@ proc ::modelfit::main {argv} {
             set partial 1
         } elseif {$option eq "-agreement"} {
             set agreement 1
+        } elseif {$option eq "-between" && [llength $rest]} {
+            set rest [lassign $rest between]
         } elseif {[dict exists $options $option] && [llength $rest]} {
             set rest [lassign $rest value]
             dict set options $option $value
@@ -428,6 +509,18 @@ proc ::modelfit::main {argv} {
     }
     dict with options {}
     set command [join [concat tclsh model/fit.tcl $argv] { }]
+
+    # the check between the knots reads the two sweeps and writes nothing
+    if {$between ne {}} {
+        if {$partial || $agreement || [llength [lsearch -all -inline -not -exact $given -tuning]]} {
+            error [usage]
+        }
+        puts "Tuning curves against the sweep at the points between their knots"
+        foreach line [between_report [between ${-tuning} $between]] {
+            puts $line
+        }
+        return
+    }
 
     # the agreement alone reads the model bench's logs and writes nothing
     if {$agreement} {

@@ -552,4 +552,94 @@ test modelfit-5.5 {the agreement writes nothing, so it takes no fit options} -bo
     ::modelfit::main {-agreement -lib model/gablo_corners.lib}
 } -returnCodes error -match glob -result {usage: tclsh model/fit.tcl *}
 
+
+# A tuning sweep that rises in a straight line, through which the curve is
+# exact, and a second sweep halfway between its points with one point
+# moved, so that the check must find that point alone
+proc ::modelfittest::between_tree {args} {
+    variable count
+    variable commit
+    variable vtunes
+    set options [dict merge [list -commit $commit -moved 2e6 -midpoints {0.15 0.25 0.35 0.45 0.55 0.65 0.75 0.85 0.95 1.05} -drop {}] $args]
+    set root [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] gablo-between-[pid]-[incr count]]
+    file delete -force $root
+    foreach corner {typical slow fast} {
+        foreach {kind points run_commit} [list tuning $vtunes $commit tuning_between [dict get $options -midpoints] [dict get $options -commit]] {
+            set log ""
+            foreach code {0 1 2 3} {
+                foreach vtune $points {
+                    set f [expr {7.5e9 + 0.2e9 * $code + 0.6e9 * $vtune}]
+                    if {$kind eq "tuning_between" && $corner eq "slow" && $code == 2 && $vtune == 0.55} {
+                        set f [expr {$f + [dict get $options -moved]}]
+                    }
+                    set name [::modelfit::point_name $code $vtune]
+                    if {$kind eq "tuning_between" && $name eq [dict get $options -drop]} {
+                        continue
+                    }
+                    append log [format "%s = %.9f\n" $name [expr {$f / 1e9}]]
+                }
+            }
+            set folder [file join $root [expr {$kind eq "tuning" ? "tuning" : "between"}] spec $kind $corner]
+            write [file join $folder command.log] $log
+            write [file join $folder run.params] "commit $run_commit\nnetlist extracted\ncodes 0,1,2,3\nvtunes [join $points ,]\n"
+        }
+    }
+    return $root
+}
+
+test between-1.1 {a point of the second sweep 2 MHz above a straight curve reads -2 MHz, and no other point moves} -setup {
+    set root [modelfittest::between_tree]
+} -body {
+    set errors [::modelfit::between [file join $root tuning] [file join $root between]]
+    set others 0.0
+    dict for {corner codes} $errors {
+        dict for {code list} $codes {
+            foreach point $list {
+                if {!($corner eq "slow" && $code == 2 && [lindex $point 0] == 0.55)} {
+                    set others [expr {max($others, abs([lindex $point 1]))}]
+                }
+            }
+        }
+    }
+    list [expr {$others < 1e3}] [lsearch -inline [::modelfit::between_report $errors] "slow *code 2*"]
+} -cleanup {
+    file delete -force $root
+} -result {1 {slow     code 2  worst error   -2.00 MHz at vtune 0.550 V of 10 points}}
+
+test between-1.2 {the same point 2 MHz below reads +2 MHz} -setup {
+    set root [modelfittest::between_tree -moved -2e6]
+} -body {
+    lsearch -inline [::modelfit::between_report [::modelfit::between [file join $root tuning] [file join $root between]]] "slow *code 2*"
+} -cleanup {
+    file delete -force $root
+} -result {slow     code 2  worst error   +2.00 MHz at vtune 0.550 V of 10 points}
+
+test between-2.1 {a second sweep with a point missing fails} -setup {
+    set root [modelfittest::between_tree -drop f_c1_v0p45_ghz]
+} -body {
+    ::modelfit::between [file join $root tuning] [file join $root between]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*f_c1_v0p45_ghz*}
+
+test between-2.2 {a second sweep from a modified tree fails} -setup {
+    set root [modelfittest::between_tree -commit ${::modelfittest::commit}-modified]
+} -body {
+    ::modelfit::between [file join $root tuning] [file join $root between]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*not at a clean commit*}
+
+test between-2.3 {a point outside the fitted sweep fails} -setup {
+    set root [modelfittest::between_tree -midpoints {0.05 0.15 0.25 0.35}]
+} -body {
+    ::modelfit::between [file join $root tuning] [file join $root between]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*vtune 0.05 is outside the fitted sweep*}
+
+test between-2.4 {an absent second sweep fails} -body {
+    ::modelfit::between /nonexistent/tuning /nonexistent/between
+} -returnCodes error -match glob -result {*}
+
 cleanupTests
