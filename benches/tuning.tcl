@@ -7,9 +7,13 @@ namespace import ::gablo::bench::say
 
 # The fit's points by default. -vtunes names others, such as the points
 # halfway between them, which check the curves between their knots.
-set options [::gablo::bench::arguments $argv {-vtunes 1} {-vtunes 0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1}]
 set codes {0 1 2 3}
-set tunings [split [dict get $options -vtunes] ,]
+set tunings {0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1}
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-vtunes"} {
+    set tunings [split [lindex $argv 1] ,]
+} elseif {[llength $argv]} {
+    error "usage: tuning.tcl ?-vtunes V1,V2,...?"
+}
 foreach vtune $tunings {
     if {![string is double -strict $vtune] || $vtune < 0.1 || $vtune > 1.1} {
         error "tuning: vtune '$vtune' is not a number from 0.1 to 1.1 V"
