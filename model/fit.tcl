@@ -421,10 +421,12 @@ proc ::modelfit::same_design {corner first second} {
 
 # The curves through the fit's points against a second sweep at other
 # points of the same commit and netlist, such as the midpoints between the
-# knots: code -> list of {vtune error_hz}, at each corner
+# knots: {corner -> code -> list of {vtune error_hz}} and the corners whose
+# second sweep is incomplete, each with its reason
 proc ::modelfit::between {tuning between} {
     variable corners
     set errors {}
+    set failures {}
     foreach corner $corners {
         set fitted [file join $tuning spec tuning $corner]
         set checked [file join $between spec tuning_between $corner]
@@ -444,8 +446,21 @@ proc ::modelfit::between {tuning between} {
         set fits [tuning_fit [tuning_points [file join $fitted command.log] [tuning_grid [file join $fitted run.params]]]]
         set grid [params [file join $checked run.params] 0]
         set grid [dict create codes [split [dict get $grid codes] ,] vtunes [split [dict get $grid vtunes] ,]]
+        # a point that the bench could not measure is listed, and the rest
+        # are still checked
+        set measured {}
+        foreach code [dict get $grid codes] {
+            foreach vtune [dict get $grid vtunes] {
+                set one [dict create codes [list $code] vtunes [list $vtune]]
+                if {[catch {figures [file join $checked command.log] [list [point_name $code $vtune]]} found]} {
+                    lappend failures "$corner: $found"
+                    continue
+                }
+                dict lappend measured $code [list $vtune [expr {[dict values $found] * 1e9}]]
+            }
+        }
         set here {}
-        dict for {code list} [tuning_points [file join $checked command.log] $grid] {
+        dict for {code list} $measured {
             set fit [dict get $fits $code]
             set xs [lmap point [dict get $fit points] {lindex $point 0}]
             foreach point $list {
@@ -459,7 +474,7 @@ proc ::modelfit::between {tuning between} {
         }
         dict set errors $corner $here
     }
-    return $errors
+    return [list $errors $failures]
 }
 
 proc ::modelfit::between_report {errors} {
@@ -516,8 +531,12 @@ proc ::modelfit::main {argv} {
             error [usage]
         }
         puts "Tuning curves against the sweep at the points between their knots"
-        foreach line [between_report [between ${-tuning} $between]] {
+        lassign [between ${-tuning} $between] errors failures
+        foreach line [between_report $errors] {
             puts $line
+        }
+        if {[llength $failures]} {
+            error "the second sweep is incomplete:\n[join $failures \n]"
         }
         return
     }

@@ -590,7 +590,7 @@ proc ::modelfittest::between_tree {args} {
 test between-1.1 {a point of the second sweep 2 MHz above a straight curve reads -2 MHz, and no other point moves} -setup {
     set root [modelfittest::between_tree]
 } -body {
-    set errors [::modelfit::between [file join $root tuning] [file join $root between]]
+    lassign [::modelfit::between [file join $root tuning] [file join $root between]] errors failures
     set others 0.0
     dict for {corner codes} $errors {
         dict for {code list} $codes {
@@ -601,26 +601,36 @@ test between-1.1 {a point of the second sweep 2 MHz above a straight curve reads
             }
         }
     }
-    list [expr {$others < 1e3}] [lsearch -inline [::modelfit::between_report $errors] "slow *code 2*"]
+    list [expr {$others < 1e3}] [lsearch -inline [::modelfit::between_report $errors] "slow *code 2*"] $failures
 } -cleanup {
     file delete -force $root
-} -result {1 {slow     code 2  worst error   -2.00 MHz at vtune 0.550 V of 10 points}}
+} -result {1 {slow     code 2  worst error   -2.00 MHz at vtune 0.550 V of 10 points} {}}
 
 test between-1.2 {the same point 2 MHz below reads +2 MHz} -setup {
     set root [modelfittest::between_tree -moved -2e6]
 } -body {
-    lsearch -inline [::modelfit::between_report [::modelfit::between [file join $root tuning] [file join $root between]]] "slow *code 2*"
+    lsearch -inline [::modelfit::between_report [lindex [::modelfit::between [file join $root tuning] [file join $root between]] 0]] "slow *code 2*"
 } -cleanup {
     file delete -force $root
 } -result {slow     code 2  worst error   +2.00 MHz at vtune 0.550 V of 10 points}
 
-test between-2.1 {a second sweep with a point missing fails} -setup {
+test between-2.1 {a second sweep with a point missing is listed, and the other corners are still checked} -setup {
     set root [modelfittest::between_tree -drop f_c1_v0p45_ghz]
 } -body {
-    ::modelfit::between [file join $root tuning] [file join $root between]
+    lassign [::modelfit::between [file join $root tuning] [file join $root between]] errors failures
+    list [dict keys $errors] [llength [dict get $errors slow 1]] [llength [dict get $errors slow 2]] \
+        [llength $failures] [string match *f_c1_v0p45_ghz* $failures]
 } -cleanup {
     file delete -force $root
-} -returnCodes error -match glob -result {*f_c1_v0p45_ghz*}
+} -result {{typical slow fast} 9 10 3 1}
+
+test between-2.5 {the command fails on an incomplete second sweep} -setup {
+    set root [modelfittest::between_tree -drop f_c1_v0p45_ghz]
+} -body {
+    exec tclsh [file join $::modelfittest::here .. model fit.tcl] -between [file join $root between] -tuning [file join $root tuning]
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {*the second sweep is incomplete*f_c1_v0p45_ghz*}
 
 test between-2.2 {a second sweep from a modified tree fails} -setup {
     set root [modelfittest::between_tree -commit ${::modelfittest::commit}-modified]
