@@ -34,7 +34,7 @@ test read-1.1 {the case records read with their notes and every row} -body {
     set gain [::plots::read_record [file join $plotstest::cases band_gain.csv] \
         {corner rf_ghz lo_ghz gain_db nf_dsb_db source} {corner source}]
     set tuning [::plots::read_record [file join $plotstest::cases tuning.csv] \
-        {corner code vtune_v f_ghz fit_ghz} corner]
+        {corner code vtune_v f_ghz fit_ghz left_out_ghz} corner {} left_out_ghz]
     list [llength [dict get $gain notes]] [llength [dict get $gain rows]] [lindex [dict get $gain rows] 0] \
         [llength [dict get $tuning rows]]
 } -result {3 33 {corner typical rf_ghz 7.8 lo_ghz 7.5 gain_db 10.70 nf_dsb_db 5.03 source model} 72}

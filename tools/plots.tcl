@@ -11,11 +11,11 @@ namespace eval ::plots {
     variable spare {"#7a3fa0" "#b8860b" "#008b8b" "#555555"}
     variable number {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$}
 
-    # plot, record, its columns, those of them that hold names, and whether
-    # rows of failed runs are left out
+    # plot, record, its columns, those of them that hold names, whether rows
+    # of failed runs are left out, and the columns that may be empty
     variable plots {
         plot_gain_band {band_gain {corner rf_ghz lo_ghz gain_db nf_dsb_db source} {corner source}}
-        plot_tuning {tuning {corner code vtune_v f_ghz fit_ghz} corner}
+        plot_tuning {tuning {corner code vtune_v f_ghz fit_ghz left_out_ghz} corner {} left_out_ghz}
         plot_s11 {s11_band {corner f_ghz s11_db zin_re_ohm zin_im_ohm} corner}
         plot_startup {startup {corner time_ns envelope_v} corner}
         plot_large_signal {large_signal {source level_dbm gain_db lo_ghz lo_shift_mhz} source failed}
@@ -26,7 +26,7 @@ namespace eval ::plots {
 
 # A record: '#' lines, one header row, then data rows. Returns a dict of
 # notes (the '#' lines without their mark) and rows (a dict per row).
-proc ::plots::read_record {path columns texts {failed {}}} {
+proc ::plots::read_record {path columns texts {failed {}} {empty {}}} {
     variable number
     if {![file isfile $path]} {
         error "plots: $path is missing"
@@ -66,6 +66,7 @@ proc ::plots::read_record {path columns texts {failed {}}} {
                 if {![regexp {^[A-Za-z0-9_]+$} $field]} {
                     error "plots: $path line $line: $name is not a name ($field)"
                 }
+            } elseif {$field eq "" && $name in $empty} {
             } elseif {![regexp $number $field]} {
                 error "plots: $path line $line: $name is not a number ($field)"
             }
@@ -373,10 +374,10 @@ proc ::plots::draw {records out names} {
         if {![dict exists $plots $name]} {
             error "plots: no plot $name (known: [join [dict keys $plots] {, }])"
         }
-        lassign [dict get $plots $name] record columns texts failed
+        lassign [dict get $plots $name] record columns texts failed empty
         set path [file join $records $record.csv]
         if {[catch {
-            set data [read_record $path $columns $texts $failed]
+            set data [read_record $path $columns $texts $failed $empty]
             if {$name eq "plot_gain_band"} {
                 set data [with_checks $data [file join $records band_check.csv]]
             }
