@@ -1,161 +1,161 @@
-The Verilog-A model beside the extracted core at the points of the extracted runs, with the error as the model's figure less the extracted one, in the row's unit (MHz for the tuning rows). The extracted runs come from ``signoff sim benches/records.toml`` at commit da0cb14 with uncommitted changes on the extracted core. Their blocker runs trim the LO with the RF off, so their LO shows the blocker's pull, and their desensitisation is taken against the conv bench's gain at typical. The figures come from ``make band (tclsh tools/band.tcl -checks reuse)`` at commit bc82e44 with uncommitted changes, with model/gablo_corners.lib, modified since commit 7113669, whose first line reads 'Gablo model parameters by corner, written by model/fit.tcl (make model); do not edit'.
+The Verilog-A model beside the extracted core at the points of the extracted runs, with the error as the model's figure less the extracted one, in the row's unit (MHz for the tuning rows). The extracted runs come from ``signoff sim benches/records.toml`` at commit f4ecd6b on the extracted core. Their blocker runs trim the LO with the RF off, so their LO shows the blocker's pull, and their desensitisation is taken against the conv bench's gain at typical. The figures come from ``make band (tclsh tools/band.tcl -checks run)`` at commit f4ecd6b, with model/gablo_corners.lib as committed at f4ecd6b.
 
 =======  =======  ==========================  =======  =========  ======  ====
 Sweep    Corner   Point                       Model    Extracted  Error   Unit
 =======  =======  ==========================  =======  =========  ======  ====
-gain     typical  rf 7.8 GHz                  10.904   11.206     -0.302  dB
-gain     slow     rf 7.8 GHz                  11.098   11.757     -0.659  dB
-gain     fast     rf 7.8 GHz                  10.637   10.296     +0.341  dB
-gain     typical  rf 8.3 GHz                  10.700   11.063     -0.363  dB
-gain     typical  rf 8.8 GHz                  9.670    9.872      -0.202  dB
-gain     slow     rf 8.8 GHz                  8.579    8.705      -0.126  dB
-gain     fast     rf 8.8 GHz                  10.004   10.026     -0.022  dB
-nf       typical  rf 7.8 GHz                  4.788    4.698      +0.090  dB
-nf       slow     rf 7.8 GHz                  4.455    4.273      +0.182  dB
-nf       fast     rf 7.8 GHz                  5.346    5.297      +0.049  dB
-nf       typical  rf 8.3 GHz                  4.788    4.788      +0.000  dB
-nf       typical  rf 8.8 GHz                  4.788    5.166      -0.378  dB
-nf       slow     rf 8.8 GHz                  4.455    5.192      -0.737  dB
-nf       fast     rf 8.8 GHz                  5.346    5.551      -0.205  dB
-iip3     typical  pin -35 dBm                 -19.951  -10.210    -9.741  dBm
-iip3     typical  pin -30 dBm                 -19.887  -16.780    -3.107  dBm
-iip3     typical  pin -25 dBm                 -16.130  -17.000    +0.870  dBm
-blocker  typical  blocker 6.5 GHz at -27 dBm  10.001   10.595     -0.594  dB
-desense  typical  blocker 6.5 GHz at -27 dBm  0.699    0.468      +0.231  dB
-blocker  typical  blocker 7.0 GHz at -30 dBm  10.153   10.878     -0.725  dB
-desense  typical  blocker 7.0 GHz at -30 dBm  0.548    0.185      +0.363  dB
-blocker  typical  blocker 9.5 GHz at -30 dBm  10.547   10.932     -0.385  dB
-desense  typical  blocker 9.5 GHz at -30 dBm  0.153    0.131      +0.022  dB
-tuning   typical  code 0 vtune 0.10 V         8028.96  8028.96    -0.00   MHz
-tuning   typical  code 0 vtune 0.20 V         8065.87  8065.87    -0.00   MHz
-tuning   typical  code 0 vtune 0.30 V         8154.12  8154.12    -0.00   MHz
-tuning   typical  code 0 vtune 0.40 V         8295.15  8295.15    -0.00   MHz
-tuning   typical  code 0 vtune 0.50 V         8453.72  8453.72    +0.00   MHz
-tuning   typical  code 0 vtune 0.60 V         8598.35  8598.35    +0.00   MHz
-tuning   typical  code 0 vtune 0.70 V         8720.09  8720.09    -0.00   MHz
-tuning   typical  code 0 vtune 0.80 V         8797.89  8797.89    +0.00   MHz
-tuning   typical  code 0 vtune 0.90 V         8818.59  8818.59    +0.00   MHz
-tuning   typical  code 0 vtune 1.00 V         8822.10  8822.09    +0.01   MHz
-tuning   typical  code 0 vtune 1.10 V         8824.70  8824.70    +0.00   MHz
-tuning   typical  code 1 vtune 0.10 V         7704.00  7704.00    -0.00   MHz
-tuning   typical  code 1 vtune 0.20 V         7733.95  7733.95    +0.00   MHz
-tuning   typical  code 1 vtune 0.30 V         7806.51  7806.51    +0.00   MHz
-tuning   typical  code 1 vtune 0.40 V         7933.54  7933.55    -0.01   MHz
-tuning   typical  code 1 vtune 0.50 V         8083.75  8083.75    -0.00   MHz
-tuning   typical  code 1 vtune 0.60 V         8222.76  8222.76    -0.00   MHz
-tuning   typical  code 1 vtune 0.70 V         8334.14  8334.14    +0.00   MHz
-tuning   typical  code 1 vtune 0.80 V         8391.71  8391.71    -0.00   MHz
-tuning   typical  code 1 vtune 0.90 V         8402.25  8402.25    +0.00   MHz
-tuning   typical  code 1 vtune 1.00 V         8404.70  8404.70    +0.00   MHz
-tuning   typical  code 1 vtune 1.10 V         8406.97  8406.97    +0.00   MHz
-tuning   typical  code 2 vtune 0.10 V         7433.94  7433.94    +0.00   MHz
-tuning   typical  code 2 vtune 0.20 V         7458.69  7458.69    -0.00   MHz
-tuning   typical  code 2 vtune 0.30 V         7518.52  7518.52    -0.00   MHz
-tuning   typical  code 2 vtune 0.40 V         7635.75  7635.75    +0.00   MHz
-tuning   typical  code 2 vtune 0.50 V         7782.33  7782.33    +0.00   MHz
-tuning   typical  code 2 vtune 0.60 V         7918.52  7918.52    -0.00   MHz
-tuning   typical  code 2 vtune 0.70 V         8018.38  8018.39    -0.01   MHz
-tuning   typical  code 2 vtune 0.80 V         8056.33  8056.33    -0.00   MHz
-tuning   typical  code 2 vtune 0.90 V         8061.21  8061.21    +0.00   MHz
-tuning   typical  code 2 vtune 1.00 V         8063.25  8063.25    +0.00   MHz
-tuning   typical  code 2 vtune 1.10 V         8065.27  8065.27    -0.01   MHz
-tuning   typical  code 3 vtune 0.10 V         7173.03  7173.03    -0.00   MHz
-tuning   typical  code 3 vtune 0.20 V         7194.14  7194.14    +0.00   MHz
-tuning   typical  code 3 vtune 0.30 V         7244.34  7244.34    +0.00   MHz
-tuning   typical  code 3 vtune 0.40 V         7350.73  7350.73    -0.00   MHz
-tuning   typical  code 3 vtune 0.50 V         7489.96  7489.95    +0.01   MHz
-tuning   typical  code 3 vtune 0.60 V         7619.15  7619.15    +0.00   MHz
-tuning   typical  code 3 vtune 0.70 V         7706.40  7706.40    -0.00   MHz
-tuning   typical  code 3 vtune 0.80 V         7731.29  7731.30    -0.00   MHz
-tuning   typical  code 3 vtune 0.90 V         7734.32  7734.32    -0.00   MHz
-tuning   typical  code 3 vtune 1.00 V         7736.08  7736.08    -0.00   MHz
-tuning   typical  code 3 vtune 1.10 V         7737.88  7737.88    +0.00   MHz
-tuning   slow     code 0 vtune 0.10 V         7886.37  7886.37    +0.00   MHz
-tuning   slow     code 0 vtune 0.20 V         7980.94  7980.93    +0.01   MHz
-tuning   slow     code 0 vtune 0.30 V         8110.86  8110.87    -0.01   MHz
-tuning   slow     code 0 vtune 0.40 V         8249.26  8249.26    -0.00   MHz
-tuning   slow     code 0 vtune 0.50 V         8375.84  8375.84    -0.00   MHz
-tuning   slow     code 0 vtune 0.60 V         8484.69  8484.69    -0.00   MHz
-tuning   slow     code 0 vtune 0.70 V         8562.10  8562.10    +0.00   MHz
-tuning   slow     code 0 vtune 0.80 V         8588.97  8588.97    +0.00   MHz
-tuning   slow     code 0 vtune 0.90 V         8592.63  8592.63    +0.00   MHz
-tuning   slow     code 0 vtune 1.00 V         8594.86  8594.86    +0.00   MHz
-tuning   slow     code 0 vtune 1.10 V         8597.15  8597.14    +0.01   MHz
-tuning   slow     code 1 vtune 0.10 V         7536.36  7536.36    +0.00   MHz
-tuning   slow     code 1 vtune 0.20 V         7613.69  7613.69    +0.00   MHz
-tuning   slow     code 1 vtune 0.30 V         7734.35  7734.35    +0.00   MHz
-tuning   slow     code 1 vtune 0.40 V         7872.26  7872.26    -0.00   MHz
-tuning   slow     code 1 vtune 0.50 V         7998.13  7998.13    -0.00   MHz
-tuning   slow     code 1 vtune 0.60 V         8099.70  8099.70    -0.00   MHz
-tuning   slow     code 1 vtune 0.70 V         8154.65  8154.65    +0.00   MHz
-tuning   slow     code 1 vtune 0.80 V         8164.27  8164.27    -0.00   MHz
-tuning   slow     code 1 vtune 0.90 V         8166.36  8166.35    +0.00   MHz
-tuning   slow     code 1 vtune 1.00 V         8168.28  8168.28    +0.00   MHz
-tuning   slow     code 1 vtune 1.10 V         8170.29  8170.29    -0.00   MHz
-tuning   slow     code 2 vtune 0.10 V         7248.14  7248.14    +0.00   MHz
-tuning   slow     code 2 vtune 0.20 V         7311.63  7311.63    +0.00   MHz
-tuning   slow     code 2 vtune 0.30 V         7424.60  7424.60    -0.00   MHz
-tuning   slow     code 2 vtune 0.40 V         7560.53  7560.53    +0.00   MHz
-tuning   slow     code 2 vtune 0.50 V         7684.35  7684.35    -0.00   MHz
-tuning   slow     code 2 vtune 0.60 V         7775.59  7775.59    +0.00   MHz
-tuning   slow     code 2 vtune 0.70 V         7808.65  7808.65    +0.00   MHz
-tuning   slow     code 2 vtune 0.80 V         7812.19  7812.19    -0.00   MHz
-tuning   slow     code 2 vtune 0.90 V         7813.84  7813.84    -0.00   MHz
-tuning   slow     code 2 vtune 1.00 V         7815.57  7815.57    +0.00   MHz
-tuning   slow     code 2 vtune 1.10 V         7817.35  7817.35    +0.00   MHz
-tuning   slow     code 3 vtune 0.10 V         6973.81  6973.81    -0.00   MHz
-tuning   slow     code 3 vtune 0.20 V         7025.09  7025.09    -0.00   MHz
-tuning   slow     code 3 vtune 0.30 V         7130.36  7130.36    +0.00   MHz
-tuning   slow     code 3 vtune 0.40 V         7262.83  7262.83    -0.00   MHz
-tuning   slow     code 3 vtune 0.50 V         7382.91  7382.91    -0.00   MHz
-tuning   slow     code 3 vtune 0.60 V         7459.32  7459.32    +0.00   MHz
-tuning   slow     code 3 vtune 0.70 V         7475.73  7475.73    -0.00   MHz
-tuning   slow     code 3 vtune 0.80 V         7477.58  7477.58    +0.00   MHz
-tuning   slow     code 3 vtune 0.90 V         7479.03  7479.03    -0.00   MHz
-tuning   slow     code 3 vtune 1.00 V         7480.56  7480.56    +0.00   MHz
-tuning   slow     code 3 vtune 1.10 V         7482.14  7482.14    -0.00   MHz
-tuning   fast     code 0 vtune 0.10 V         8213.54  8213.54    +0.00   MHz
-tuning   fast     code 0 vtune 0.20 V         8231.87  8231.87    -0.00   MHz
-tuning   fast     code 0 vtune 0.30 V         8265.01  8265.01    +0.00   MHz
-tuning   fast     code 0 vtune 0.40 V         8338.61  8338.61    +0.00   MHz
-tuning   fast     code 0 vtune 0.50 V         8484.62  8484.62    +0.00   MHz
-tuning   fast     code 0 vtune 0.60 V         8666.62  8666.62    +0.00   MHz
-tuning   fast     code 0 vtune 0.70 V         8838.57  8838.57    +0.00   MHz
-tuning   fast     code 0 vtune 0.80 V         8977.52  8977.52    +0.00   MHz
-tuning   fast     code 0 vtune 0.90 V         9053.43  9053.43    -0.00   MHz
-tuning   fast     code 0 vtune 1.00 V         9068.82  9068.82    -0.00   MHz
-tuning   fast     code 0 vtune 1.10 V         9072.50  9072.50    +0.00   MHz
-tuning   fast     code 1 vtune 0.10 V         7907.17  7907.17    +0.00   MHz
-tuning   fast     code 1 vtune 0.20 V         7923.37  7923.37    +0.00   MHz
-tuning   fast     code 1 vtune 0.30 V         7951.60  7951.60    -0.00   MHz
-tuning   fast     code 1 vtune 0.40 V         8014.67  8014.67    +0.00   MHz
-tuning   fast     code 1 vtune 0.50 V         8143.66  8143.66    +0.00   MHz
-tuning   fast     code 1 vtune 0.60 V         8310.33  8310.33    +0.00   MHz
-tuning   fast     code 1 vtune 0.70 V         8470.25  8470.25    -0.00   MHz
-tuning   fast     code 1 vtune 0.80 V         8594.64  8594.64    -0.00   MHz
-tuning   fast     code 1 vtune 0.90 V         8654.34  8654.34    +0.00   MHz
-tuning   fast     code 1 vtune 1.00 V         8664.88  8664.88    +0.00   MHz
-tuning   fast     code 1 vtune 1.10 V         8668.05  8668.05    -0.00   MHz
-tuning   fast     code 2 vtune 0.10 V         7651.91  7651.91    -0.00   MHz
-tuning   fast     code 2 vtune 0.20 V         7666.34  7666.34    +0.00   MHz
-tuning   fast     code 2 vtune 0.30 V         7690.73  7690.73    +0.00   MHz
-tuning   fast     code 2 vtune 0.40 V         7743.64  7743.64    -0.00   MHz
-tuning   fast     code 2 vtune 0.50 V         7860.38  7860.38    +0.00   MHz
-tuning   fast     code 2 vtune 0.60 V         8021.95  8021.95    -0.00   MHz
-tuning   fast     code 2 vtune 0.70 V         8177.36  8177.36    +0.00   MHz
-tuning   fast     code 2 vtune 0.80 V         8289.37  8289.37    -0.00   MHz
-tuning   fast     code 2 vtune 0.90 V         8330.82  8330.82    +0.00   MHz
-tuning   fast     code 2 vtune 1.00 V         8336.87  8336.87    -0.00   MHz
-tuning   fast     code 2 vtune 1.10 V         8339.32  8339.32    -0.00   MHz
-tuning   fast     code 3 vtune 0.10 V         7404.13  7404.13    -0.00   MHz
-tuning   fast     code 3 vtune 0.20 V         7417.03  7417.03    -0.00   MHz
-tuning   fast     code 3 vtune 0.30 V         7438.64  7438.64    -0.00   MHz
-tuning   fast     code 3 vtune 0.40 V         7484.93  7484.93    +0.00   MHz
-tuning   fast     code 3 vtune 0.50 V         7589.24  7589.24    +0.00   MHz
-tuning   fast     code 3 vtune 0.60 V         7738.52  7738.52    -0.00   MHz
-tuning   fast     code 3 vtune 0.70 V         7882.69  7882.69    -0.00   MHz
-tuning   fast     code 3 vtune 0.80 V         7982.42  7982.42    +0.00   MHz
-tuning   fast     code 3 vtune 0.90 V         8015.10  8015.10    +0.00   MHz
-tuning   fast     code 3 vtune 1.00 V         8019.70  8019.70    -0.00   MHz
-tuning   fast     code 3 vtune 1.10 V         8021.86  8021.86    -0.00   MHz
+gain     typical  rf 7.8 GHz                  10.700   10.936     -0.236  dB
+gain     slow     rf 7.8 GHz                  10.769   11.451     -0.682  dB
+gain     fast     rf 7.8 GHz                  10.558   10.058     +0.500  dB
+gain     typical  rf 8.3 GHz                  10.475   10.819     -0.344  dB
+gain     typical  rf 8.8 GHz                  9.590    9.957      -0.367  dB
+gain     slow     rf 8.8 GHz                  8.509    8.838      -0.329  dB
+gain     fast     rf 8.8 GHz                  9.958    9.767      +0.191  dB
+nf       typical  rf 7.8 GHz                  4.806    4.746      +0.060  dB
+nf       slow     rf 7.8 GHz                  4.475    4.328      +0.147  dB
+nf       fast     rf 7.8 GHz                  5.448    5.335      +0.113  dB
+nf       typical  rf 8.3 GHz                  4.806    4.806      +0.000  dB
+nf       typical  rf 8.8 GHz                  4.806    5.059      -0.253  dB
+nf       slow     rf 8.8 GHz                  4.475    5.084      -0.609  dB
+nf       fast     rf 8.8 GHz                  5.448    5.559      -0.111  dB
+iip3     typical  pin -35 dBm                 -10.805  -15.420    +4.615  dBm
+iip3     typical  pin -30 dBm                 -10.773  -17.100    +6.327  dBm
+iip3     typical  pin -25 dBm                 -10.687  -17.100    +6.413  dBm
+blocker  typical  blocker 6.5 GHz at -27 dBm  9.821    10.367     -0.546  dB
+desense  typical  blocker 6.5 GHz at -27 dBm  0.654    0.452      +0.202  dB
+blocker  typical  blocker 7.0 GHz at -30 dBm  10.174   10.645     -0.471  dB
+desense  typical  blocker 7.0 GHz at -30 dBm  0.301    0.174      +0.127  dB
+blocker  typical  blocker 9.5 GHz at -30 dBm  10.336   10.688     -0.352  dB
+desense  typical  blocker 9.5 GHz at -30 dBm  0.139    0.131      +0.008  dB
+tuning   typical  code 0 vtune 0.10 V         8006.23  8006.23    -0.00   MHz
+tuning   typical  code 0 vtune 0.20 V         8039.89  8039.89    +0.00   MHz
+tuning   typical  code 0 vtune 0.30 V         8122.12  8122.12    +0.00   MHz
+tuning   typical  code 0 vtune 0.40 V         8267.16  8267.16    +0.00   MHz
+tuning   typical  code 0 vtune 0.50 V         8436.96  8436.96    -0.00   MHz
+tuning   typical  code 0 vtune 0.60 V         8591.35  8591.35    -0.00   MHz
+tuning   typical  code 0 vtune 0.70 V         8714.53  8714.53    +0.00   MHz
+tuning   typical  code 0 vtune 0.80 V         8779.58  8779.58    -0.00   MHz
+tuning   typical  code 0 vtune 0.90 V         8791.92  8791.92    +0.00   MHz
+tuning   typical  code 0 vtune 1.00 V         8794.75  8794.75    +0.00   MHz
+tuning   typical  code 0 vtune 1.10 V         8797.32  8797.32    -0.00   MHz
+tuning   typical  code 1 vtune 0.10 V         7685.25  7685.26    -0.01   MHz
+tuning   typical  code 1 vtune 0.20 V         7713.59  7713.59    +0.00   MHz
+tuning   typical  code 1 vtune 0.30 V         7782.77  7782.77    +0.00   MHz
+tuning   typical  code 1 vtune 0.40 V         7911.32  7911.32    +0.00   MHz
+tuning   typical  code 1 vtune 0.50 V         8066.87  8066.87    +0.00   MHz
+tuning   typical  code 1 vtune 0.60 V         8210.40  8210.40    -0.00   MHz
+tuning   typical  code 1 vtune 0.70 V         8320.56  8320.56    -0.00   MHz
+tuning   typical  code 1 vtune 0.80 V         8369.63  8369.63    +0.00   MHz
+tuning   typical  code 1 vtune 0.90 V         8377.04  8377.04    -0.00   MHz
+tuning   typical  code 1 vtune 1.00 V         8379.40  8379.40    +0.00   MHz
+tuning   typical  code 1 vtune 1.10 V         8381.63  8381.63    -0.00   MHz
+tuning   typical  code 2 vtune 0.10 V         7415.19  7415.19    +0.00   MHz
+tuning   typical  code 2 vtune 0.20 V         7438.80  7438.80    -0.00   MHz
+tuning   typical  code 2 vtune 0.30 V         7495.32  7495.32    -0.00   MHz
+tuning   typical  code 2 vtune 0.40 V         7613.59  7613.59    +0.00   MHz
+tuning   typical  code 2 vtune 0.50 V         7765.61  7765.61    +0.00   MHz
+tuning   typical  code 2 vtune 0.60 V         7905.61  7905.61    +0.00   MHz
+tuning   typical  code 2 vtune 0.70 V         8002.08  8002.08    +0.00   MHz
+tuning   typical  code 2 vtune 0.80 V         8032.23  8032.23    -0.00   MHz
+tuning   typical  code 2 vtune 0.90 V         8035.98  8035.98    +0.00   MHz
+tuning   typical  code 2 vtune 1.00 V         8037.95  8037.95    +0.00   MHz
+tuning   typical  code 2 vtune 1.10 V         8039.94  8039.94    +0.00   MHz
+tuning   typical  code 3 vtune 0.10 V         7159.87  7159.87    +0.00   MHz
+tuning   typical  code 3 vtune 0.20 V         7180.49  7180.49    -0.00   MHz
+tuning   typical  code 3 vtune 0.30 V         7229.19  7229.19    -0.00   MHz
+tuning   typical  code 3 vtune 0.40 V         7335.00  7335.00    -0.00   MHz
+tuning   typical  code 3 vtune 0.50 V         7475.11  7475.11    +0.00   MHz
+tuning   typical  code 3 vtune 0.60 V         7604.64  7604.64    +0.00   MHz
+tuning   typical  code 3 vtune 0.70 V         7689.36  7689.36    +0.00   MHz
+tuning   typical  code 3 vtune 0.80 V         7711.65  7711.65    +0.00   MHz
+tuning   typical  code 3 vtune 0.90 V         7714.32  7714.32    +0.00   MHz
+tuning   typical  code 3 vtune 1.00 V         7716.03  7716.03    +0.00   MHz
+tuning   typical  code 3 vtune 1.10 V         7717.77  7717.77    -0.00   MHz
+tuning   slow     code 0 vtune 0.10 V         7861.55  7861.55    +0.00   MHz
+tuning   slow     code 0 vtune 0.20 V         7953.64  7953.64    +0.00   MHz
+tuning   slow     code 0 vtune 0.30 V         8086.33  8086.33    -0.00   MHz
+tuning   slow     code 0 vtune 0.40 V         8230.05  8230.05    -0.00   MHz
+tuning   slow     code 0 vtune 0.50 V         8360.80  8360.80    +0.00   MHz
+tuning   slow     code 0 vtune 0.60 V         8470.49  8470.49    -0.00   MHz
+tuning   slow     code 0 vtune 0.70 V         8542.00  8542.00    -0.00   MHz
+tuning   slow     code 0 vtune 0.80 V         8561.64  8561.64    -0.00   MHz
+tuning   slow     code 0 vtune 0.90 V         8564.47  8564.47    +0.00   MHz
+tuning   slow     code 0 vtune 1.00 V         8566.68  8566.68    -0.00   MHz
+tuning   slow     code 0 vtune 1.10 V         8568.97  8568.97    -0.00   MHz
+tuning   slow     code 1 vtune 0.10 V         7516.69  7516.69    -0.00   MHz
+tuning   slow     code 1 vtune 0.20 V         7591.67  7591.67    -0.00   MHz
+tuning   slow     code 1 vtune 0.30 V         7713.66  7713.66    -0.00   MHz
+tuning   slow     code 1 vtune 0.40 V         7854.64  7854.64    -0.01   MHz
+tuning   slow     code 1 vtune 0.50 V         7982.68  7982.68    -0.00   MHz
+tuning   slow     code 1 vtune 0.60 V         8083.73  8083.73    -0.00   MHz
+tuning   slow     code 1 vtune 0.70 V         8132.63  8132.63    +0.00   MHz
+tuning   slow     code 1 vtune 0.80 V         8139.68  8139.68    +0.00   MHz
+tuning   slow     code 1 vtune 0.90 V         8141.64  8141.64    +0.00   MHz
+tuning   slow     code 1 vtune 1.00 V         8143.57  8143.57    +0.01   MHz
+tuning   slow     code 1 vtune 1.10 V         8145.54  8145.54    -0.00   MHz
+tuning   slow     code 2 vtune 0.10 V         7230.39  7230.39    +0.00   MHz
+tuning   slow     code 2 vtune 0.20 V         7291.35  7291.35    +0.00   MHz
+tuning   slow     code 2 vtune 0.30 V         7405.49  7405.49    +0.00   MHz
+tuning   slow     code 2 vtune 0.40 V         7544.40  7544.40    +0.00   MHz
+tuning   slow     code 2 vtune 0.50 V         7670.48  7670.49    -0.01   MHz
+tuning   slow     code 2 vtune 0.60 V         7758.93  7758.93    +0.00   MHz
+tuning   slow     code 2 vtune 0.70 V         7786.23  7786.23    +0.00   MHz
+tuning   slow     code 2 vtune 0.80 V         7789.03  7789.03    +0.00   MHz
+tuning   slow     code 2 vtune 0.90 V         7790.67  7790.67    +0.00   MHz
+tuning   slow     code 2 vtune 1.00 V         7792.37  7792.37    -0.00   MHz
+tuning   slow     code 2 vtune 1.10 V         7794.12  7794.12    +0.00   MHz
+tuning   slow     code 3 vtune 0.10 V         6960.37  6960.37    +0.00   MHz
+tuning   slow     code 3 vtune 0.20 V         7009.85  7009.85    +0.01   MHz
+tuning   slow     code 3 vtune 0.30 V         7115.17  7115.17    -0.00   MHz
+tuning   slow     code 3 vtune 0.40 V         7249.13  7249.13    -0.00   MHz
+tuning   slow     code 3 vtune 0.50 V         7369.77  7369.77    -0.00   MHz
+tuning   slow     code 3 vtune 0.60 V         7442.87  7442.87    +0.00   MHz
+tuning   slow     code 3 vtune 0.70 V         7456.98  7456.99    -0.01   MHz
+tuning   slow     code 3 vtune 0.80 V         7458.68  7458.68    +0.00   MHz
+tuning   slow     code 3 vtune 0.90 V         7460.06  7460.06    -0.00   MHz
+tuning   slow     code 3 vtune 1.00 V         7461.54  7461.54    +0.00   MHz
+tuning   slow     code 3 vtune 1.10 V         7463.13  7463.13    +0.00   MHz
+tuning   fast     code 0 vtune 0.10 V         8184.83  8184.83    +0.00   MHz
+tuning   fast     code 0 vtune 0.20 V         8202.64  8202.64    -0.00   MHz
+tuning   fast     code 0 vtune 0.30 V         8233.01  8233.01    +0.00   MHz
+tuning   fast     code 0 vtune 0.40 V         8299.39  8299.39    -0.00   MHz
+tuning   fast     code 0 vtune 0.50 V         8446.11  8446.10    +0.00   MHz
+tuning   fast     code 0 vtune 0.60 V         8645.25  8645.25    -0.00   MHz
+tuning   fast     code 0 vtune 0.70 V         8833.18  8833.18    +0.00   MHz
+tuning   fast     code 0 vtune 0.80 V         8971.48  8971.48    -0.00   MHz
+tuning   fast     code 0 vtune 0.90 V         9026.47  9026.47    +0.00   MHz
+tuning   fast     code 0 vtune 1.00 V         9034.84  9034.84    +0.00   MHz
+tuning   fast     code 0 vtune 1.10 V         9037.97  9037.97    -0.00   MHz
+tuning   fast     code 1 vtune 0.10 V         7887.14  7887.14    +0.00   MHz
+tuning   fast     code 1 vtune 0.20 V         7903.00  7902.99    +0.01   MHz
+tuning   fast     code 1 vtune 0.30 V         7930.00  7930.00    +0.00   MHz
+tuning   fast     code 1 vtune 0.40 V         7989.25  7989.25    -0.00   MHz
+tuning   fast     code 1 vtune 0.50 V         8118.06  8118.06    -0.00   MHz
+tuning   fast     code 1 vtune 0.60 V         8291.63  8291.63    -0.00   MHz
+tuning   fast     code 1 vtune 0.70 V         8457.90  8457.90    +0.00   MHz
+tuning   fast     code 1 vtune 0.80 V         8580.49  8580.49    -0.00   MHz
+tuning   fast     code 1 vtune 0.90 V         8629.74  8629.74    -0.00   MHz
+tuning   fast     code 1 vtune 1.00 V         8637.33  8637.33    -0.00   MHz
+tuning   fast     code 1 vtune 1.10 V         8640.12  8640.12    +0.00   MHz
+tuning   fast     code 2 vtune 0.10 V         7629.95  7629.95    -0.00   MHz
+tuning   fast     code 2 vtune 0.20 V         7644.03  7644.03    -0.01   MHz
+tuning   fast     code 2 vtune 0.30 V         7667.52  7667.52    -0.00   MHz
+tuning   fast     code 2 vtune 0.40 V         7717.39  7717.39    +0.00   MHz
+tuning   fast     code 2 vtune 0.50 V         7832.78  7832.78    +0.00   MHz
+tuning   fast     code 2 vtune 0.60 V         8001.09  8001.09    +0.00   MHz
+tuning   fast     code 2 vtune 0.70 V         8162.01  8162.02    -0.01   MHz
+tuning   fast     code 2 vtune 0.80 V         8269.54  8269.54    -0.00   MHz
+tuning   fast     code 2 vtune 0.90 V         8301.83  8301.83    +0.00   MHz
+tuning   fast     code 2 vtune 1.00 V         8306.48  8306.48    -0.00   MHz
+tuning   fast     code 2 vtune 1.10 V         8308.85  8308.85    -0.00   MHz
+tuning   fast     code 3 vtune 0.10 V         7390.92  7390.92    +0.00   MHz
+tuning   fast     code 3 vtune 0.20 V         7403.65  7403.65    +0.00   MHz
+tuning   fast     code 3 vtune 0.30 V         7424.93  7424.93    +0.00   MHz
+tuning   fast     code 3 vtune 0.40 V         7470.30  7470.30    +0.00   MHz
+tuning   fast     code 3 vtune 0.50 V         7573.35  7573.35    -0.00   MHz
+tuning   fast     code 3 vtune 0.60 V         7722.04  7722.04    +0.00   MHz
+tuning   fast     code 3 vtune 0.70 V         7865.51  7865.51    -0.00   MHz
+tuning   fast     code 3 vtune 0.80 V         7963.37  7963.37    -0.00   MHz
+tuning   fast     code 3 vtune 0.90 V         7994.16  7994.16    +0.00   MHz
+tuning   fast     code 3 vtune 1.00 V         7998.49  7998.49    +0.00   MHz
+tuning   fast     code 3 vtune 1.10 V         8000.60  8000.60    -0.00   MHz
 =======  =======  ==========================  =======  =========  ======  ====
