@@ -228,11 +228,17 @@ The model
 ---------
 
 ``model/gablo.va`` is a Verilog-A model for OpenVAF with the same pins as
-``gablo``. It multiplies the RF input by a sine LO whose frequency is a
-fifth-degree polynomial in vtune for the bank code that b0 and b1 select,
-with the conversion gain built from its block factors, one cubic
-coefficient, an input-referred noise source, a series R, L and C at the RF
-port and a parallel R and C at the IF output. Build it and use it in a
+``gablo``. Its LO is the cosine of a phase that integrates the tuning curve
+of the bank code that b0 and b1 select, so the frequency is exact at any
+time step. Each curve is a monotone cubic through the eleven points of the
+extracted tuning sweep, with slopes that can only be positive. The RF port
+is a series R, L and C. The transconductor is a transconductance behind the
+input network's second-order response, with its own cubic. The quad
+multiplies that current by the LO, with the switching and the split pairs'
+load interpolated on the LO frequency, and its compression acts on the IF
+nodes after the mixing, behind a pole of its own. The buffer is a gain
+with a parallel R and C at the output. Noise is a white input-referred
+source set from the noise bench's figure. Build it and use it in a
 system deck as follows::
 
     make osdi                       # build/model/gablo.osdi
@@ -253,32 +259,41 @@ at that corner. Its first lines name the runs.
    * - Parameters
      - Block
      - Meaning
-   * - vco_cC_k0 to vco_cC_k5
+   * - vco_cC_fK, vco_cC_dK
      - oscillator
-     - LO tuning curve of bank code C, Hz per V^k in (vtune - 0.6 V)
-   * - gm_eff
+     - LO frequency and slope of bank code C at the eleven knots from
+       vtune 0.1 to 1.1 V
+   * - gm_eff, gm_f0, gm_q
      - transconductor
      - RF current into the quad's sources per volt at the RF port, with
-       the bleed and the quad attached and the LO running
-   * - gm_a3, quad_a3
-     - transconductor, quad
-     - Cubic coefficients referred to the RF port, from the two-tone
-       products at the transconductor's output and at the IF nodes
-   * - quad_switch
+       the bleed and the quad attached and the LO running, and the input
+       network's resonance and Q fitted to that current at 6.5, 7.8, 8.3
+       and 8.8 GHz
+   * - gm_a3
+     - transconductor
+     - Cubic coefficient of the drive, from two tones 500 MHz apart at the
+       transconductor's output
+   * - quad_switch_low, _mid, _high
      - quad
-     - Fundamental of the quad's steering over the LO cycle, from the LO at
-       its gates and its overdrive (2/pi for a hard switch)
-   * - load_r
+     - Fundamental of the quad's steering over the LO cycle at LO 7.5, 8.0
+       and 8.5 GHz (2/pi for a hard switch)
+   * - load_r_low, _mid, _high, if_c
      - split pairs
-     - IF load per side, weighted by the steering over the LO cycle
+     - IF load per side, weighted by the steering, at the same LO
+       frequencies, and the IF nodes' capacitance from transient runs
+   * - quad_a3, quad_fp
+     - quad
+     - The rest of the cubic, acting on the IF nodes behind its own pole,
+       fitted to how the quad's third-order products fall with the tones'
+       spacing
    * - buf_gain, buf_rout, buf_cout, buf_vcm
      - buffer
      - Open-circuit gain, output resistance and capacitance, and output
        level
    * - rf_rs, rf_ls, rf_cs
      - RF port
-     - Series R, L and C fitted to the port's impedance at 7.8, 8.3 and
-       8.8 GHz
+     - Series R, L and C fitted to the port's impedance at 6.5, 7.8, 8.3
+       and 8.8 GHz
    * - noise_nf_dsb_db
      - whole stack
      - DSB noise figure of the noise bench, set as a white input noise
@@ -288,14 +303,15 @@ at that corner. Its first lines name the runs.
 
 The model bench (``benches/model.tcl``, in CI at every corner) sets these
 parameters from block runs of the extracted core and then compares the
-model's conversion gain with the transistors' at the same tuning. The row
-holds the difference to 1 dB. The model is of the enabled, settled block.
-It does not show start-up or bias settling, its LO is not pulled by large
-inputs as the circuit's is, its noise is white and flat across the band,
-and its compression is one cubic that is flat beyond its peak, referred
-to the RF port. Its gain is that of 8.3 GHz with the LO at 8.0 GHz across
-the whole band. Use the transistor netlist for those, and for blocker
-budgets.
+model with the transistors at the same tuning, on the conversion gain and
+on the desensitisation by a -27 dBm blocker at 6.5 GHz. The locked row
+holds the gain difference to 1 dB, and a row of our own holds the
+desensitisation difference to 1 dB. The model is of the enabled, settled
+block. It does not show start-up or bias settling, its LO is not pulled by
+large inputs as the circuit's is (see the large-signal record), and its
+noise is white and flat across the band. Its third-order products grow as
+a cube of the level, while the transistors' do not (records below). Use
+the transistor netlist for those.
 
 .. include:: records/model_check.rst
 

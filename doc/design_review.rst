@@ -216,14 +216,169 @@ another run is named, the figures below are on the extracted core, from
        1.5 V in the model header), gate-source 1.336 V, source-bulk
        1.308 V, oxide with the channel formed 1.336 V.
 
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, its extraction, the model and the records were reviewed
+once both configurations passed (R16 to R20). Figures are on the extracted
+core unless the model is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R16
+     - The varactor gates, base couplers, quad couplers, bank plates and
+       the split pairs' and quad's gates and sources were reached through
+       single-cut via stacks, about 36 ohm from Metal1 to a Metal5 plate,
+       which the C-only extraction never shows. At the ff and wcs crossing
+       that put about 1.35 mS across the tank at code 3.
+     - high
+     - Via arrays on every RF, LO and tank connection: 3 x 3 or more on
+       each level, and one row (or column) of three where a 0.4 um Metal2
+       track or quad drain bar is no wider. The varactor gate bar takes
+       3 x 16 cuts on each of Via1 to Via4 along its whole length, so it
+       is fed at both ends. Magic's RC extraction works on the core but
+       leaves every finger unmerged (design failures), so the core stays
+       C-only and the remaining wiring resistance is bounded by hand
+       below.
+     - tcltest ``vias-*``: the built GDS has its array at each of the 45
+       listed connection sites, and a single-cut stack drawn by the test
+       is refused. After the change: @@R16_AFTER@@ At the ff and wcs
+       crossing code 3 at vtune 0.1 V starts in 11.76 ns with the arrays
+       alone (11.65 ns before) and 13.13 ns with the bias change of R19.
+   * - R17
+     - The fifth-degree tuning polynomials fell with vtune over part of
+       0.75 to 1.05 V at every code and corner, by up to 25 MHz.
+     - medium
+     - A monotone cubic (Fritsch and Carlson slopes) through the eleven
+       points of each code's sweep, in the model and in ``make model``.
+       A fit with a falling sweep or a slope that is not positive
+       anywhere over 0.1 to 1.1 V is refused.
+     - tcltest on a saturating tanh sweep and on falling, flat, garbled
+       and short sweeps. ``make model`` steps at commit fa4efa7: least
+       slope 15.9 to 22.3 MHz/V (typical), 12.4 to 21.0 (slow), 7.0 to
+       12.3 (fast). With each inner point left out in turn, so that the
+       curve spans a 0.2 V gap, the worst error is 9.8 to 15.4 MHz, near
+       the knee at 0.7 to 0.8 V and the slow start at 0.2 to 0.4 V. The
+       3 MHz aim is not met on left-out points (open items). At the
+       sweep's own points the model is within 0.01 MHz.
+   * - R18
+     - The model's gain was flat across the band while the transistors'
+       fell by 3 dB at slow, and its whole cubic acted at the RF port, so
+       a far blocker desensitised it by 6.04 dB against 0.47 dB.
+     - medium
+     - The transconductor's current comes from block runs at 6.5, 7.8,
+       8.3 and 8.8 GHz through the input network's second-order
+       response, with its cubic behind it. The switching and load come
+       from runs at LO 7.5, 8.0 and 8.5 GHz. The quad's cubic acts on the
+       IF nodes after the mixing, behind a pole fitted to how its
+       third-order products fall with the tones' spacing. The CI model
+       bench adds a -27 dBm blocker at 6.5 GHz and a row of our own on
+       the desensitisation error.
+     - Model bench in ``make model``'s steps at commit fa4efa7: gain
+       error 0.38, 0.72 and 0.47 dB, desensitisation error 0.20, 0.53 and
+       0.12 dB (typical, slow, fast). @@R18_BAND@@
+   * - R19
+     - The 8.8 GHz conversion could not trim at the ss and bcs and the ff
+       and wcs crossings: the LO still moved by 1.09 and 1.12 MHz between
+       the 14 to 18 and 18 to 22 ns windows.
+     - medium
+     - The cause is npn self-heating (about 5.5 ns), which D1 does not
+       share with Q1, with the bleed gate's lag at ff and wcs. The bleed,
+       diode and nref are 1.5 times as wide, Rg is 6 um and the bank
+       pull-ups 4 um, so that the pref legs' own heating offsets Q1's
+       better at every crossing. Rk went to 100 um to keep the pref legs
+       under 1.4 V before enable. The ff and wcs crossing starts its
+       8.5 GHz trim from a point of its own.
+     - ``make edges`` at commit fa4efa7: 13 of the 14 band-edge
+       conversions run, 8.04 to 11.81 dB, with the LO drift within
+       0.45 MHz. The 7.8 GHz conversion at the ss, 70 C crossing stops in
+       its trim at code 2, vtune 0.437 V (-1.069 MHz), so the finding is
+       not closed at every code and vtune (open items, three attempts in
+       the design failures). ``make crossings`` at 8.0 GHz converts at
+       all four crossings.
+   * - R20
+     - The open items said every part was built while the quadrature
+       version is not, and three test outputs were committed at the
+       root.
+     - medium
+     - The quadrature version stands on the open items as not built.
+       ``tests/all.tcl`` gives tcltest a scratch folder of its own
+       (``-tmpdir``) and removes it after the run, and the three files
+       are gone.
+     - ``tclsh tests/all.tcl`` on a clean tree leaves ``git status``
+       clean. @@R20@@
+
+Wiring resistance left on the RF, LO and tank nets after the via arrays,
+bounded by hand at 9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1, and
+sheet resistances of 0.110 ohm (Metal1), 0.088 ohm (Metal2 to Metal5) and
+0.018 ohm (TopMetal1). Magic's RC extraction of the same terminals is given
+beside it where it reads them, before and after the arrays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Connection
+     - Bound (ohm)
+     - Before (ohm)
+     - Magic RC before, after (ohm)
+   * - gvp, gvn
+     - gate bar to varactor coupler
+     - 0.8
+     - 36
+     - 37.3, 1.6
+   * - bq1, bq2
+     - input coupler to Q1 and Q2 base
+     - 5.3
+     - 38
+     - not read (Magic puts the npn base at Rb)
+   * - gqp, gqn
+     - quad coupler to quad gates
+     - 10.6
+     - 35
+     - 39.5, 14.1
+   * - d0p to d1n
+     - bank switch drain to bank capacitor
+     - 1.6
+     - 9.4
+     - 7.6, 1.9
+   * - tp, tn
+     - split pair drains to tank bus
+     - 2.4
+     - 7.3
+     - not run
+   * - tp, tn
+     - cross-coupled gates
+     - 8
+     - not bounded
+     - not run
+   * - ip, in
+     - split pair sources to quad drains and IF coupler
+     - 13
+     - not bounded
+     - 46.1, 13.4
+   * - cp, cn
+     - quad sources to collector trunk
+     - 8.5
+     - not bounded
+     - 10.0, 8.5
+
 Crossings
 ---------
 
 The lo, conv, s11 and noise benches were run once outside CI at the four
-crossings of the corners, on the extracted core, with ``make crossings``
-(configuration ``benches/records.toml``). The lo figures come from commit
-3c5b3af and the others from commit 3b858be, which added the crossings' trim
-start points. The circuit is the same in every run.
+crossings of the corners, on the extracted core with the via arrays and
+the present bias, as ``signoff sim benches/records.toml lo conv s11 noise
+--corner ss_hot,ff_hot_low,ss_bcs,ff_wcs`` at commit fa4efa7 (the benches
+of ``make crossings``). Band-edge gain is from ``make edges`` at the same
+commit (``doc/records/band_edges.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -233,56 +388,53 @@ start points. The circuit is the same in every run.
      - Highest LO (GHz)
      - Start-up (ns)
      - npn Vce (V)
-     - Gain (dB)
+     - Gain 7.8 / 8.3 / 8.8 GHz (dB)
      - Worst S11 (dB)
      - NF (dB)
    * - ss, 1.52 V, 70 C, wcs passives
-     - 6.964
-     - 8.629
-     - 11.10
-     - 0.499 to 1.142
-     - 9.91
-     - -11.2
-     - 6.20
+     - 6.951
+     - 8.595
+     - 12.03
+     - 0.505 to 1.136
+     - stopped / 9.51 / 8.77
+     - -11.5
+     - 6.33
    * - ff, 1.52 V, 70 C, bcs passives
-     - 7.402
-     - 9.061
-     - 6.98
-     - 0.586 to 1.212
-     - 10.07
-     - -15.4
-     - 5.50
+     - 7.389
+     - 9.029
+     - 7.30
+     - 0.592 to 1.205
+     - 9.64 / 9.63 / 9.31
+     - -15.5
+     - 5.60
    * - ss, 1.52 V, -10 C, bcs passives
-     - 7.486
-     - 9.046
-     - 5.35
-     - 0.435 to 1.074
-     - 11.56
-     - -18.9
-     - 3.84
+     - 7.471
+     - 9.018
+     - 5.50
+     - 0.442 to 1.068
+     - 11.81 / 11.34 / 10.06
+     - -19.1
+     - 3.86
    * - ff, 1.68 V, 70 C, wcs passives
-     - 6.900
-     - 8.609
-     - 11.65
-     - 0.609 to 1.392
-     - 9.71
-     - -11.3
-     - 6.19
+     - 6.888
+     - 8.563
+     - 13.19
+     - 0.616 to 1.385
+     - 9.01 / 9.05 / 8.04
+     - -11.5
+     - 6.43
 
-Every row that these benches measure is met at every crossing, and start-up
-keeps more than 3 ns of margin against the 2 ns asked for. The ss and bcs
-row comes from a second run at commit efb647b with that crossing's trim
-starting from code 3. From the fast corner's start point its LO ran at 8.27
-GHz, where the solver let it wander by over 1 MHz and the drift check
-stopped conv, noise and s11 (see the failure notes). The lowest LO at the ss
-and bcs crossing (7.486 GHz) and the npn Vce at the ff and wcs crossing
-(1.392 V) have little margin.
-
-Before layout, the same crossings were run on the schematic with 15 fF more
-on each tank node (scratch copies of ``spice/gablo.spice``, circuit of commit
-672a3e2): start-up 10.46, 6.71, 5.26 and 10.85 ns in the order of the table.
-The first stack's crossing runs (commit 020d7b9) had given 13.66, 8.66, 6.95
-and 14.71 ns without the extra capacitance.
+Every row that these benches measure is met at every crossing. The 7.8 GHz
+conversion at the ss, 70 C crossing stopped in its trim, where the LO at
+code 2, vtune 0.437 V moved by -1.069 MHz between its two windows (design
+failures, and on the open items). Three margins are thin at the ff and wcs
+crossing: start-up at 13.19 ns, the greatest npn Vce at 1.385 V and the
+highest LO at 8.563 GHz. There, code 3 at vtune 0.1 V starts in 13.13 ns
+and code 2 at 0.1 V in 13.19 ns. Code 3 at 0.1 V started in 11.65 ns
+before the via arrays and 11.76 ns with the arrays alone. The rest is the
+bias change against the crossings' drift, whose shorter bleed gate feed
+(Rg) lets the bleed take its share sooner after enable, so the oscillator
+gets less of the early Q1 current.
 
 Solver tolerance
 ----------------

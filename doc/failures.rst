@@ -430,3 +430,78 @@ wrote a 272 MB waveform file, where the C-only netlist runs all eight in
 2 min 28 s. The core stays C-only, and the wiring resistance that remains
 on the RF, LO and tank nets after the via arrays is bounded by hand in the
 design review table.
+
+LO still moving at the band edge at two crossings
+-------------------------------------------------
+
+The 8.8 GHz conversion (LO 8.5 GHz) stopped in its trim at the ss and bcs
+crossing (code 1, vtune 0.6 V) and at the ff and wcs crossing (code 0,
+vtune 0.76 V), where the LO moved by -1.09 and +1.12 MHz between the 14 to
+18 and 18 to 22 ns windows. The varactor and bank followers were suspected
+first and ruled out (vbv flat within 0.1 mV from 12 ns). The cause is the
+npn self-heating of the kit's model, with a thermal time constant of about
+5.5 ns in Q1, Q2, the pref legs and D1. D1 warms far less than Q1, so Q1's
+current rises while the core warms, and the split pairs, which carry Q1's
+current less the bleed, see about three times that change. Turning
+self-heating off in every npn (a diagnosis only) moved the ss and bcs drift
+from -1.14 to +0.39 MHz. The pref legs warm too and partly cancel Q1's
+rise through the bleed, by an amount that depends on their collector
+voltage (pref 0.495 V against Q1's collector at 0.625 V at ss and bcs),
+so the two crossings drifted in opposite directions. At ff and wcs the
+bleed gate's RC (Rg) and the slow recovery of the bank's off drains added
+to it.
+
+Attempts, each on the trim's own path with the tone on (ss and bcs, ff and
+wcs drift in MHz):
+
+1. Bank pull-ups 8 um: -0.95 and -2.0, and the top of code 0 fell to
+   8.507 GHz.
+2. Bleed, diode and nref twice as wide with Rg 3 um: about -0.5 and -1.47.
+3. The same 1.5 times as wide with Rg 6 um: -0.85 and -0.92, and with 8 um
+   pull-ups -0.78 and -1.40. With 4 um pull-ups and Rg 8.5 um: -0.53 and
+   +1.6.
+
+The design now has the bleed, diode and nref 1.5 times as wide (M7 and M8
+60 um, Md 39 um, Mn 3.9 um), Rg 6 um and 4 um pull-ups: -0.56 and +0.29
+MHz, and both band edges convert. The wider diode lifted the pref legs to
+Vce 1.4097 V at ff and wcs before enable, so the keep-alive resistor Rk
+went from 170 to 100 um, which keeps them at 1.3853 V and raises the
+standby current (standby current, on the open items). The ff and wcs
+crossing's trims to 8.0 and 8.5 GHz need different start points, so a
+crossing can now name a start for another target. A thermal match of D1
+to Q1 would need another bias device, not a sizing change.
+
+Trim to 7.5 GHz at the ff hot low-supply crossing
+-------------------------------------------------
+
+Before the bleed change the 7.8 GHz conversion at the ff, 70 C, 1.52 V
+crossing ran out of its eight trim runs at 7.4949 GHz on the steep part of
+code 3. With the new bias it converts in seven runs.
+
+Model desensitisation against the transistors
+---------------------------------------------
+
+With the quad's cubic moved after the mixing, the first model run
+desensitised by 10.26 dB against the transistors' 0.47 dB for -27 dBm at
+6.5 GHz. An AC run at the operating point sees the tank's inductance
+through the split pairs, so the IF node's capacitance came out as zero and
+the blocker's own IF product reached the cubic at full size. The pole is
+now taken from transient runs, and the quad's cubic gets a pole of its own
+from how its third-order products fall with the tones' spacing (0.43 GHz
+at typical). The model then still overstated desensitisation by 0.68 dB,
+because the transconductor's cubic at the port came from tones 100 MHz
+apart, whose products include the quad's. The port cubic now comes from
+tones 500 MHz apart (IIP3 -7.3 against -10.9 dBm at typical), and the rest
+goes with the quad's cubic. At slow the products fall faster than one pole
+allows and the fitted pole stops at its 10 MHz lower bound, which still
+gives a desensitisation error of 0.14 dB there.
+
+Model IIP3 against level
+------------------------
+
+The transistors' third-order products are not a cube of the level: their
+IIP3 is -10.21, -16.78 dBm and about -19 dBm at -35, -30 and -25 dBm
+tones at typical, while the model's single cubic gives -19.95 and -19.89
+dBm at the first two. Three runs of ``make band`` with the cubic taken from
+different tone spacings and positions moved the errors at -35 and -30 dBm
+only from -9.74 and -3.11 dB, so these two points stay on the open items.

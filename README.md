@@ -136,12 +136,17 @@ the core, the s11 bench at typical ran in 31 s on the merged netlist against
 
 `model/gablo.va` is the behavioural model for system decks, compiled by
 OpenVAF (`make osdi`), with a section of parameters for each corner in
-`model/gablo_corners.lib` (`make model`). Its LO follows a fifth-degree
-polynomial in vtune for each bank code, and its conversion gain is built
-from block runs of the extracted core: the RF current into the quad, the
-quad's steering from the LO at its gates, the split pairs' load over the LO
-cycle and the buffer. The model bench in CI sets these at each corner and
-holds the model's gain within 1 dB of the transistors'. The datasheet
+`model/gablo_corners.lib` (`make model`). Its LO follows a monotone cubic
+through the extracted tuning sweep for each bank code, so it only rises
+with vtune. Its conversion gain is built from block runs of the extracted
+core: the RF current into the quad behind the input network's response,
+the quad's steering and the split pairs' load at three LO frequencies, and
+the buffer. The transconductor's cubic acts behind the input network and
+the quad's after the mixing, behind the IF node's pole, so a blocker far
+from the band compresses the model as little as it does the transistors.
+The model bench in CI sets these at each corner and holds the model's gain,
+and its desensitisation by a -27 dBm blocker at 6.5 GHz, within 1 dB of
+the transistors'. The datasheet
 (`doc/datasheet.rst`) gives the rows, the plots, the long records that
 `make band` makes on the model with their checks against the transistors,
 and how to use the model. The port report (`doc/port_report.rst`, `make
@@ -156,10 +161,12 @@ port`) says what changed from the published design and why.
 | `make layout` | Draws the core (`build/layout/gablo_core.gds`) and writes the LVS schematic |
 | `make pex` | Extracts the core through `signoff extract` and merges its fingers (`build/pex/gablo_core.spice`) |
 | `make extract` | Runs every bench on the extracted core at each of its rows' corners and prints each row's figure |
-| `make crossings` | Runs lo, conv, s11 and noise on the extracted core at the four crossings of the corners |
+| `make crossings` | Runs lo, conv, s11 and noise, and conv at 7.8 and 8.8 GHz (LO 7.5 and 8.5 GHz), on the extracted core at the four crossings of the corners |
 | `make settle` | Trims the LO and runs 300 ns at the trimmed point at each corner, on the extracted core |
 | `make osdi` | Compiles the Verilog-A model with OpenVAF (`build/model/gablo.osdi`) |
 | `make model` | Sweeps the LO of every bank code over vtune at each corner, fits the tuning polynomials and prints the worst residual, runs the model and noise benches, writes `model/gablo_corners.lib` and prints the model's gain and LO error at each corner |
+| `make edges` | Conversion at 7.8 and 8.8 GHz (LO 7.5 and 8.5 GHz) on the extracted core at the three corners and four crossings, into `doc/records/band_edges.*` |
+| `make large-signal` | Gain and LO shift against the level of an 8.3 GHz tone, -40 to -10 dBm, at typical on the extracted core (trimmed with the RF off) and on the model, into `doc/records/large_signal.*` |
 | `make band` | The long records on the model (gain and noise figure across the band, tuning curves, two-tone IIP3 against level, blockers), each checked at three or more points against the extracted transistors, into `doc/records/` |
 | `make port` | Prints what changed from the published design and why, with our figures beside the published ones |
 | `make rows VALUES=... RUN=...` | Writes the rows record (`doc/records/rows.csv` and its table) from a sign-off run's `spec/values.csv` |
