@@ -110,7 +110,8 @@ typical.
 
 .. include:: records/rows.rst
 
-The lo bench of the same run (CI at commit 243ba4f) also prints these figures, which have no row.
+The lo bench of the same run (``.ci/run`` at commit ba983df) also prints
+these figures, which have no row.
 
 .. list-table::
    :header-rows: 1
@@ -120,60 +121,65 @@ The lo bench of the same run (CI at commit 243ba4f) also prints these figures, w
      - Slow
      - Fast
    * - Supply current while disabled, rail and vlo (uA)
-     - 166
-     - 125
-     - 235
+     - 209
+     - 151
+     - 310
    * - Of which from vlo (uA)
      - 102
      - 87
      - 120
    * - Q1 + Q2 at 90% of their current after enable (ns)
-     - 6.55
-     - 6.78
-     - 6.14
+     - 6.32
+     - 6.61
+     - 5.80
    * - Largest gate-bulk and drain-bulk voltage of an lv device (V)
-     - 2.15
-     - 2.12
-     - 2.16
+     - 2.09
+     - 2.08
+     - 2.08
    * - Largest gate-source voltage of an lv device (V)
      - 1.22
-     - 1.29
+     - 1.22
      - 1.34
    * - Largest drain-source voltage of an lv device (V)
-     - 1.38
-     - 1.29
-     - 1.52
+     - 1.36
+     - 1.22
+     - 1.49
 
 Standby current
 ~~~~~~~~~~~~~~~
 
-With ibias off the stack draws 125 to 235 uA from the rail and vlo
+With ibias off the stack draws 151 to 310 uA from the rail and vlo
 together, against a 20 uA target. A keep-alive from vdd holds every npn
 lightly on so that no node floats and no Vce leaves its window at enable,
 and the varactor and bank bias followers draw about 0.1 mA from vlo whether
-the stack is enabled or not. The target is not met. It is on the pending
-list with its three attempts.
+the stack is enabled or not. The keep-alive was raised when the bleed was
+widened to settle the LO at the crossings, because the wider diode would
+otherwise have put the pref legs at 1.41 V before enable at the ff and wcs
+crossing. The target is not met. It is on the pending list with its three
+attempts.
 
 Device voltages
 ~~~~~~~~~~~~~~~
 
-Every npn keeps Vce between 0.44 and 1.36 V from before enable to steady
-state at every corner. No lv gate oxide sees more than 1.34 V while its
-channel is formed, and no lv drain-source voltage exceeds 1.52 V, which is
-inside the kit's 1.6 V but over the 1.5 V of its model header. The split pairs'
-drains and gates swing about 2.15 V above the substrate, over the 1.6 V
-that the kit's lv model parameters give for drain-bulk and gate-bulk. The
-tank nodes sit at vdd and swing above it, which the rail and the topology
-force.
+Every npn keeps Vce between 0.45 and 1.36 V from before enable to steady
+state at every corner, and between 0.44 and 1.39 V at the crossings. No lv
+gate oxide sees more than 1.34 V while its channel is formed, and no lv
+drain-source voltage exceeds 1.52 V (ff and wcs crossing), which is inside
+the kit's 1.6 V but over the 1.5 V of its model header. The split pairs'
+drains and gates swing about 2.1 V above the substrate (2.14 V at the ss
+and bcs crossing), over the 1.6 V that the kit's lv model parameters give
+for drain-bulk and gate-bulk. The tank nodes sit at vdd and swing above
+it, which the rail and the topology force.
 
 Start-up and tuning
 -------------------
 
-After ibias steps on, the bias settles in 6.1 to 6.8 ns (against a 3 ns
-budget, on the pending list) and the LO reaches
-90% of its final amplitude 6.6 to 7.0 ns after the edge at the worst bank
-code and vtune (limit 15 ns, lo bench, CI at commit 243ba4f). At the
-trimmed point it takes 5.3 to 6.0 ns (``make records``). The benches fire a 1 mV kick across the tank
+After ibias steps on, the bias settles in 5.8 to 6.6 ns (against a 3 ns
+budget, on the pending list) and the LO reaches 90% of its final amplitude
+6.8 to 7.3 ns after the edge at the worst bank code and vtune (limit 15 ns,
+lo bench, ``.ci/run`` at commit ba983df), and in 13.2 ns at the ff and wcs
+crossing. At the trimmed point it takes 5.4 to 6.3 ns (``make records`` at
+commit fa4efa7). The benches fire a 1 mV kick across the tank
 3 ns after the edge, so that start-up follows the circuit rather than the
 solver's noise. At the trimmed point the envelope settles to about 0.6 to
 0.8 V differential.
@@ -183,8 +189,8 @@ solver's noise. At the trimmed point the envelope settles to about 0.6 to
 The four bank codes split the 7.5 to 8.5 GHz band into overlapping
 sub-bands at every corner. The LO is trimmed to 8.0 GHz by code and vtune,
 and a receiver trims it to its own channel the same way. A step of the bank
-code on a running LO settles within 1 MHz in 1.4 to 23 ns (hop bench at
-commit 8614ccd, outside CI).
+code on a running LO settles within 1 MHz in 1.4 to 15 ns (hop bench at
+commit fa4efa7, outside CI).
 
 .. image:: plot_tuning.png
 
@@ -202,27 +208,48 @@ Conversion gain across the band
 
 The lines are the model from ``make band`` and the points are the extracted
 core at 7.8, 8.3 and 8.8 GHz with the LO 300 MHz below. The transistors'
-gain falls as the LO rises, most at slow, while the model keeps its
-8.3 GHz gain across the band.
+gain falls as the LO rises, most at slow (11.45 to 8.84 dB), and the
+model now follows it within 0.7 dB at every point and corner (band check
+below).
 
 .. image:: plot_gain_band.png
+
+The band edges were also converted at the four crossings of the corners
+(``make edges``). Thirteen of the fourteen runs convert, at 8.04 dB or
+more. At the ss, 70 C crossing the trim to 7.5 GHz stops at one of its
+trial points, where the LO still moves by 1.07 MHz between its two 4 ns
+windows 14 ns after enable. The cause is the npns' self-heating, which
+the bias tracks only in part, and it stays on the open items.
+
+.. include:: records/band_edges.rst
 
 Linearity
 ---------
 
-Two tones at 8.30 and 8.32 GHz and -30 dBm give an IIP3 of -16.78 dBm at
-typical on the extracted core, against the specification's stretch goal of
--10 dBm. The model bench's two-tone run refers the third-order products to
-the input at four points of the chain. At typical the transconductor's
-output current alone would give -10.9 dBm, while the quad's output current
-gives -19.3 dBm (tones 100 MHz apart), so the limit is set where the quad's
-IF current enters the split pairs. That current is part of the
-oscillator's bias, so the IF swing modulates the LO amplitude and the
-switching at the tones' beat. Three attempts to raise the IIP3 are in the
-design failures. Each either lost the LO settling that every conversion
-row needs or traded about 2 dB of gain for each dB, so the design is kept
-and the stretch row stays unmet. Compression and blocking against level,
-on the model, are in the records below.
+Two tones at 8.30 and 8.32 GHz and -30 dBm give an IIP3 of -17.10 dBm at
+typical on the extracted core (``.ci/run`` at commit ba983df), against the specification's stretch goal of
+-10 dBm. The third-order products do not grow as a cube of the level, and
+they depend strongly on the tones' spacing. With tones 100 MHz apart, the
+model bench refers the products to the input at -11.1 dBm at the
+transconductor's output and -10.3 to -10.6 dBm at the quad, the IF nodes
+and the output, while 20 MHz apart the whole chain gives -15.4 to
+-17.1 dBm (``make band`` at commit f4ecd6b). So the products close to the
+carrier come from the IF current modulating the oscillator's bias and
+amplitude at the tones' beat, which is slow enough to follow a close pair
+of tones. Three attempts to raise the IIP3 are in the design failures. Each
+either lost the LO settling that every conversion row needs or traded
+about 2 dB of gain for each dB, so the stretch row stays unmet.
+
+A single tone compresses the stack by 0.73 dB at -20 dBm and by 7.7 dB at
+-10 dBm at typical, so the input 1 dB compression point lies between -20
+and -10 dBm. The tone pulls the LO, by 10 MHz at -20 dBm, and at -15 dBm
+the pulled LO was still moving by 3.2 MHz over the window, so that level
+has no figure. The model compresses earlier, at -20.1 dBm, and does not
+pull its LO.
+
+.. image:: plot_large_signal.png
+
+.. include:: records/large_signal.rst
 
 The model
 ---------
@@ -320,14 +347,17 @@ Records
 
 The sweeps below are too long for CI. ``make band`` runs them on the model
 at each corner and checks at least three points of each against the
-extracted transistors. Failures are kept in the tables. Three sweeps miss
-(design failures, "Model records against the transistors"). The model's
-gain is flat across the band while the transistors' falls by up to 3 dB
-from 7.8 to 8.8 GHz at slow, the model overstates desensitisation by far
-blockers (6.0 dB against 0.47 dB for -27 dBm at 6.5 GHz), and its IIP3
-does not follow the transistors' against level. The tuning check compares
-the model with the same extracted points that its polynomials were fitted
-to, so its errors are the fit's residuals (at most 12.8 MHz).
+extracted transistors (``make band`` at commit f4ecd6b). Every gain, noise
+figure and desensitisation point holds within 1 dB (worst -0.68 dB, gain
+at 7.8 GHz at slow), and every tuning point of the sweep within 0.01 MHz.
+The tuning curves were also checked against a second sweep halfway
+between their points (``make model`` at commit fa4efa7), where they are
+within 2.5 MHz at every code and corner. One point of that sweep (slow,
+code 0, vtune 0.35 V) could not be measured, because the LO there still
+moved by 1.01 MHz between its windows. The two-tone points miss (model
+-10.8 dBm against -15.4 to -17.1 dBm), because the model's one cubic
+cannot follow products that depend on the tones' spacing and level. This
+is on the open items.
 
 .. include:: records/band_gain.rst
 
@@ -342,7 +372,7 @@ to, so its errors are the fit's residuals (at most 12.8 MHz).
 Layout
 ------
 
-The core is 185.85 by 124.02 um. It is symmetric about its vertical axis,
+The core is 185.85 by 127.27 um. It is symmetric about its vertical axis,
 with Q1 and Q2 mirrored, the quad in two common-centroid ABBA rows and the
 split pairs interleaved, so that each tank node sees the same capacitance.
 The tank ends are on TopMetal1 at the top edge, the RF pins at the bottom

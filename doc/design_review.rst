@@ -73,7 +73,8 @@ gain window fix of R10.
        5.4 dB at our swing (design failures). The transistors' gain comes
        from a run of its own.
      - model bench in CI at commit 243ba4f: gain_error_db 0.33, 0.63 and
-       0.20 dB (typical, slow, fast), against 1 dB.
+       0.20 dB (typical, slow, fast), against 1 dB. With the model of R18,
+       at commit ba983df: 0.38, 0.72 and 0.47 dB.
    * - R6
      - Benches that share no results made CI three times the planned cost.
      - medium
@@ -86,7 +87,9 @@ gain window fix of R10.
        413 s. With the model bench and its fault, at commit 243ba4f:
        16 min 9 s wall and 73 CPU minutes, of which that spec check took
        612 s and its faults 250 s. At commit d22bb49: 14 min 27 s wall and
-       74 CPU minutes (spec 528 s, faults 240 s).
+       74 CPU minutes (spec 528 s, faults 240 s). With the blocker point in
+       the model bench, at commit ba983df: 8 min 54 s wall and 40 CPU
+       minutes (spec 293 s, faults 195 s).
    * - R7
      - A secant trim missed 10 MHz on steep tuning curves for 59 of 200
        targets.
@@ -189,20 +192,25 @@ another run is named, the figures below are on the extracted core, from
      - The off drains are pulled up by 2/0.13 um PMOS devices gated by
        their own bit, from a second follower (vbs) with its own
        decoupling.
-     - hop bench (3 to 0 at 20 ns, 0 to 3 at 70 ns, vtune 0.1 V): 3 to 0
-       within 1 MHz after 13.3, 23.0 and 8.9 ns, 0 to 3 after 2.6, 4.0 and
-       1.4 ns (typical, slow, fast).
+     - hop bench (3 to 0 at 20 ns, 0 to 3 at 70 ns, vtune 0.1 V) at commit
+       fa4efa7, with the 4 um pull-ups of R19: 3 to 0 within 1 MHz after
+       8.8, 14.9 and 3.4 ns, 0 to 3 after 1.4, 3.6 and 1.9 ns (typical,
+       slow, fast). With the 2 um pull-ups they were 13.3, 23.0 and 8.9 ns
+       and 2.6, 4.0 and 1.4 ns.
    * - R14
      - The disabled stack drew 100 to 294 uA, the keep-alive mirrored into
        every branch.
      - medium
      - The keep-alive is the smallest that holds the pref legs under 1.4 V
-       before enable (0.5 x 170 um rhigh). Three attempts at 20 uA are in
-       the failure notes, and the row stays on the pending list.
-     - lo bench ``standby_ua``, rail and vlo together: 166, 125 and 235 uA
-       (typical, slow, fast), of which vlo supplies 102, 87 and 120 uA to
-       the bias followers. The Vce rows hold from the first time point
-       (0.444 to 1.364 V).
+       before enable (0.5 x 100 um rhigh since the bias change of R19).
+       Three attempts at 20 uA are in the failure notes, and the row stays
+       on the pending list.
+     - lo bench ``standby_ua``, rail and vlo together, in ``.ci/run`` at
+       commit ba983df: 209, 151 and 310 uA (typical, slow, fast), of which
+       vlo supplies 102, 87 and 120 uA to the bias followers. It was 166,
+       125 and 235 uA until the keep-alive went from 170 to 100 um with
+       the bias change of R19. The Vce rows hold from the first time point
+       (0.452 to 1.356 V).
    * - R15
      - The split pairs exceed the kit's lv drain-bulk and gate-bulk limits,
        and the bench did not compute gate-bulk.
@@ -249,7 +257,16 @@ core unless the model is named.
        below.
      - tcltest ``vias-*``: the built GDS has its array at each of the 45
        listed connection sites, and a single-cut stack drawn by the test
-       is refused. After the change: @@R16_AFTER@@ At the ff and wcs
+       is refused. After the change: ``.ci/run`` at commit ba983df, which also
+       carries the bias change of R19: every row met at every corner, gain
+       10.82, 10.84 and 10.00 dB, start-up 7.04, 6.83 and 7.31 ns, S11 at
+       worst -12.3 dB, NF at worst 5.45 dB (typical, slow, fast). With the
+       arrays alone, at typical (``signoff sim`` at commit 32511a0): LO
+       7.162 to 8.801 GHz (7.173 to 8.825 before), start-up 6.80 ns
+       (6.77), S11 -17.8, -17.2 and -14.3 dB (-17.9, -17.4 and -14.4),
+       gain 11.03 dB (11.06), NF 4.80 dB (4.79). The arrays add about
+       2.5 fF to each varactor gate and 1.2 fF to each tank node, and a
+       C-only extraction cannot show the resistance that they remove. At the ff and wcs
        crossing code 3 at vtune 0.1 V starts in 11.76 ns with the arrays
        alone (11.65 ns before) and 13.13 ns with the bias change of R19.
    * - R17
@@ -283,7 +300,11 @@ core unless the model is named.
        the desensitisation error.
      - Model bench in ``make model``'s steps at commit fa4efa7: gain
        error 0.38, 0.72 and 0.47 dB, desensitisation error 0.20, 0.53 and
-       0.12 dB (typical, slow, fast). @@R18_BAND@@
+       0.12 dB (typical, slow, fast). ``make band`` at commit f4ecd6b: every gain,
+       noise and desensitisation point within 1 dB at every corner (worst
+       -0.68 dB, gain at 7.8 GHz at slow; desensitisation 0.65 against
+       0.45 dB for -27 dBm at 6.5 GHz). The two-tone points miss by 4.6 to
+       6.4 dB and are on the open items.
    * - R19
      - The 8.8 GHz conversion could not trim at the ss and bcs and the ff
        and wcs crossings: the LO still moved by 1.09 and 1.12 MHz between
@@ -313,7 +334,7 @@ core unless the model is named.
        (``-tmpdir``) and removes it after the run, and the three files
        are gone.
      - ``tclsh tests/all.tcl`` on a clean tree leaves ``git status``
-       clean. @@R20@@
+       clean.
 
 Wiring resistance left on the RF, LO and tank nets after the via arrays,
 bounded by hand at 9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1, and

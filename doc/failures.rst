@@ -499,9 +499,17 @@ gives a desensitisation error of 0.14 dB there.
 Model IIP3 against level
 ------------------------
 
-The transistors' third-order products are not a cube of the level: their
-IIP3 is -10.21, -16.78 dBm and about -19 dBm at -35, -30 and -25 dBm
-tones at typical, while the model's single cubic gives -19.95 and -19.89
-dBm at the first two. Three runs of ``make band`` with the cubic taken from
-different tone spacings and positions moved the errors at -35 and -30 dBm
-only from -9.74 and -3.11 dB, so these two points stay on the open items.
+The transistors' third-order products are not a cube of the level, and
+they depend on the tones' spacing. ``make band`` at commit f4ecd6b gives
+the extracted core an IIP3 of -15.4, -17.1 and -17.1 dBm with tones at
+-35, -30 and -25 dBm, 20 MHz apart at typical, while the model bench's
+tones 100 MHz apart give -10.3 to -11.1 dBm along the chain. The model
+takes its cubic from the 100 and 500 MHz pairs and so reads -10.8 dBm at
+every level, 4.6 to 6.4 dB above the transistors. In the three ``make
+band`` runs made while the model's compression was reworked (commits
+53741e1, 4a89c52 and bc82e44, on the earlier bias) these points missed by
+up to 9.7 dB the other way. Those runs aimed at desensitisation, not at
+IIP3 against level, so this is not yet three attempts at this figure. The
+points stay on the open items. A model of the products would need the
+beat frequency's path through the oscillator's bias, which one cubic and
+one pole cannot give.

@@ -168,7 +168,7 @@ Figures
 The table sets our figures beside the published ones. The published figures
 were measured on the chip (Section IV and Table I) and are context only.
 Every limit is the specification's. Our figures come from the rows record
-(``doc/records/rows.csv``), which holds the CI run at commit 243ba4f on the
+(``doc/records/rows.csv``), which holds the CI run at commit ba983df on the
 extracted core. Worst is over the three corners, and over the ten samples
 for LO leakage.
 
@@ -182,42 +182,42 @@ for LO leakage.
      - Limit
    * - Conversion gain (dB)
      - 11.6
-     - 11.06
-     - 10.47 (fast)
+     - 10.82
+     - 10.00 (fast)
      - at least 8
    * - DSB noise figure (dB)
      - 4.39 (least over the band)
-     - 4.79
-     - 5.35 (fast)
+     - 4.81
+     - 5.45 (fast)
      - at most 7.5
    * - Lowest LO (GHz)
      - 8.1
-     - 7.173
-     - 7.404 (fast)
+     - 7.160
+     - 7.391 (fast)
      - at most 7.5
    * - Highest LO (GHz)
      - 9.7
-     - 8.825
-     - 8.597 (slow)
+     - 8.798
+     - 8.569 (slow)
      - at least 8.5
    * - LO power at the RF port (dBm)
      - -59.1
-     - -68.41
-     - -68.41 (typical)
+     - -69.72
+     - -69.72 (typical)
      - at most -50
    * - Power (mW)
      - 12 (core)
-     - 12.93
-     - 12.93 (typical)
+     - 13.16
+     - 13.16 (typical)
      - at most 15
    * - IIP3 (dBm)
      - -8.3
-     - -16.78
-     - -16.78 (typical)
+     - -17.10
+     - -17.10 (typical)
      - at least -10 (stretch)
    * - Input P1dB (dBm)
      - -13.6
-     - no row
+     - between -20 and -10, no row (large-signal record)
      -
      -
 
@@ -231,10 +231,12 @@ because ngspice has no periodic noise analysis. The published one is the
 least measured over the band. The published 12 mW leaves out the output
 buffers, while ours includes the IF buffer, the bias and the current that
 vlo supplies. The published LO runs above the RF and ours below it, so the
-two tuning ranges serve the same RF band from opposite sides. Our IIP3 misses its -10 dBm stretch row by 6.8 dB and sits
-8.5 dB below the published figure. The model bench refers the third-order
-products to the input along the chain: -10.9 dBm at the transconductor's
-output and -19.3 dBm at the quad's, at typical, so the limit is where the
-quad's IF current enters the split pairs and modulates the oscillator. The
+two tuning ranges serve the same RF band from opposite sides. Our IIP3 misses
+its -10 dBm stretch row by 7.1 dB and sits 8.8 dB below the published
+figure. Its third-order products depend on the tones' spacing: with tones
+100 MHz apart the model bench refers them to the input at -10.3 to
+-11.1 dBm all along the chain at typical, while 20 MHz apart they give
+-17.1 dBm. So the limit is the quad's IF current entering the split pairs
+and modulating the oscillator at the tones' beat. The
 published design aims its LO swing at V_TH (Section II), where its load
 is greatest, while ours swings well past it.

@@ -49,6 +49,7 @@ namespace eval ::port {
         power           {Power (mW)}
         iip3            {IIP3 (dBm)}
         model_gain      {Model gain error (dB)}
+        model_desense   {Model desensitisation error (dB)}
     }
 }
 
@@ -266,21 +267,20 @@ proc ::port::corners {config} {
 
 # Limits of the rows, as "at least 8" or "at most -8"
 proc ::port::limits {config} {
-    set toml [::rows::read_toml [dict get $config limits_path]]
     set limits {}
-    foreach spec [::rows::Tables $toml spec] {
+    dict for {row spec} [dict get $config rows] {
         set text {}
-        if {[dict exists $spec min]} {
+        if {[dict get $spec min] ne ""} {
             lappend text "at least [dict get $spec min]"
         }
-        if {[dict exists $spec max]} {
+        if {[dict get $spec max] ne ""} {
             lappend text "at most [dict get $spec max]"
         }
-        if {[::rows::Get $spec stretch false]} {
+        if {[dict get $spec stretch]} {
             lappend text "(stretch)"
         }
-        dict set limits [dict get $spec name] [dict create text [join $text] \
-            sense [expr {[dict exists $spec min] ? "min" : "max"}]]
+        dict set limits $row [dict create text [join $text] \
+            sense [expr {[dict get $spec min] ne "" ? "min" : "max"}]]
     }
     return $limits
 }

@@ -50,60 +50,77 @@ kick across the tank 3 ns after the enable edge.
 
 Every row below is measured on the extracted core with its lumped inductors,
 by `signoff run signoff/gablo.toml` in `.ci/run` on a clean clone at commit
-243ba4f (`build/signoff/gablo/spec/values.csv`, kept as the rows record
-`doc/records/rows.csv`). The runs at commits d22bb49 and aaccda4 gave the same figures.
-Worst is the worst corner's value, and the leak row is the worst of ten
-mismatch samples at typical. Both configurations end `SIGNOFF PASS`.
+ba983df (`build/signoff/gablo/spec/values.csv`, kept as the rows record
+`doc/records/rows.csv`). Worst is the worst corner's value, and the leak row
+is the worst of ten mismatch samples at typical. Both configurations end
+`SIGNOFF PASS`.
 
 | Row | Limit | Typical | Slow | Fast | Worst |
 |---|---|---|---|---|---|
-| Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 11.06 | 11.05 | 10.47 | 10.47 |
-| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 0.33 | 1.88 | 0.12 | 1.88 |
-| DSB noise figure, estimate (dB) | at most 7.5 | 4.79 | 4.46 | 5.35 | 5.35 |
-| Lowest LO frequency (GHz) | at most 7.5 | 7.173 | 6.974 | 7.404 | 7.404 |
-| Highest LO frequency (GHz) | at least 8.5 | 8.825 | 8.597 | 9.073 | 8.597 |
+| Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 10.82 | 10.84 | 10.00 | 10.00 |
+| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 3.25 | 1.23 | 2.30 | 3.25 |
+| DSB noise figure, estimate (dB) | at most 7.5 | 4.81 | 4.48 | 5.45 | 5.45 |
+| Lowest LO frequency (GHz) | at most 7.5 | 7.160 | 6.960 | 7.391 | 7.391 |
+| Highest LO frequency (GHz) | at least 8.5 | 8.798 | 8.569 | 9.038 | 8.569 |
 | Part of 7.5 to 8.5 GHz not covered (MHz) | at most 0 | 0 | 0 | 0 | 0 |
-| Start-up, worst code and vtune (ns) | at most 15 | 6.77 | 6.63 | 6.97 | 6.97 |
-| Least npn Vce, from before enable (V) | at least 0.3 | 0.516 | 0.444 | 0.598 | 0.444 |
-| Greatest npn Vce, from before enable (V) | at most 1.4 | 1.228 | 1.093 | 1.364 | 1.364 |
-| S11 at 7.8 GHz (dB) | at most -8 | -17.9 | -17.1 | -15.5 | -15.5 |
-| S11 at 8.3 GHz (dB) | at most -8 | -17.4 | -14.7 | -19.0 | -14.7 |
-| S11 at 8.8 GHz (dB) | at most -8 | -14.4 | -12.0 | -17.9 | -12.0 |
-| Supply power, bias and vlo included (mW) | at most 15 | 12.93 | | | 12.93 |
-| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -68.41 | | | -68.41 |
-| IIP3, stretch (dBm) | at least -10 | -16.78 | | | -16.78, missed |
-| Model gain against the transistors (dB) | at most 1 | 0.33 | 0.63 | 0.20 | 0.63 |
+| Start-up, worst code and vtune (ns) | at most 15 | 7.04 | 6.83 | 7.31 | 7.31 |
+| Least npn Vce, from before enable (V) | at least 0.3 | 0.523 | 0.452 | 0.604 | 0.452 |
+| Greatest npn Vce, from before enable (V) | at most 1.4 | 1.222 | 1.089 | 1.356 | 1.356 |
+| S11 at 7.8 GHz (dB) | at most -8 | -18.7 | -17.7 | -16.0 | -16.0 |
+| S11 at 8.3 GHz (dB) | at most -8 | -18.2 | -15.1 | -19.8 | -15.1 |
+| S11 at 8.8 GHz (dB) | at most -8 | -14.8 | -12.3 | -18.7 | -12.3 |
+| Supply power, bias and vlo included (mW) | at most 15 | 13.16 | | | 13.16 |
+| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -69.72 | | | -69.72 |
+| IIP3, stretch (dBm) | at least -10 | -17.10 | | | -17.10, missed |
+| Model gain against the transistors (dB) | at most 1 | 0.38 | 0.72 | 0.47 | 0.72 |
+| Model desensitisation against the transistors, -27 dBm at 6.5 GHz (dB, our own row) | at most 1 | 0.20 | 0.53 | 0.12 | 0.53 |
 
 `signoff run signoff/gablo_core.toml` in the same run gave zero DRC errors,
-an LVS match and a conversion gain on the extracted core of 11.06, 11.05 and
-10.47 dB (typical, slow, fast). The noise figure is an estimate from .noise
-and the switching gain, as ngspice has no periodic noise analysis. The
-stretch row gates nothing. Figures that miss without a gating row are listed
-in `signoff/pending`, which CI prints.
+an LVS match and a conversion gain on the extracted core of 10.82, 10.84
+and 10.00 dB (typical, slow, fast). The noise figure is an estimate from
+.noise and the switching gain, as ngspice has no periodic noise analysis.
+The stretch row gates nothing. Figures that miss without a gating row are
+listed in `signoff/pending`, which CI prints. The whole `.ci/run` took
+8 min 54 s on 8 cores (40 CPU minutes).
 
 Other figures from the lo bench of the same run, and from the hop bench of
-`signoff sim signoff/gablo.toml conv lo s11 noise hop --out build/x_all -j
-8` at commit 8614ccd (the bank steps; hop has no row, so CI does not run
-it):
+`signoff sim signoff/gablo.toml hop --corner typical,slow,fast -j 3` at
+commit fa4efa7 (the bank steps; hop has no row, so CI does not run it):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
-| Supply current while disabled, rail and vlo (uA) | 166 | 125 | 235 |
+| Supply current while disabled, rail and vlo (uA) | 209 | 151 | 310 |
 | Of which from vlo (uA) | 102 | 87 | 120 |
-| Q1 + Q2 at 90% of their current after enable (ns) | 6.55 | 6.78 | 6.14 |
-| Bank step 3 to 0, LO within 1 MHz of settled (ns) | 13.3 | 23.0 | 8.9 |
-| Bank step 0 to 3, LO within 1 MHz of settled (ns) | 2.6 | 4.0 | 1.4 |
-| Largest gate-bulk and drain-bulk voltage of an lv device (V) | 2.15 | 2.12 | 2.16 |
-| Largest gate-source voltage of an lv device (V) | 1.22 | 1.29 | 1.34 |
-| Largest drain-source voltage of an lv device (V) | 1.38 | 1.29 | 1.52 |
+| Q1 + Q2 at 90% of their current after enable (ns) | 6.32 | 6.61 | 5.80 |
+| Bank step 3 to 0, LO within 1 MHz of settled (ns) | 8.8 | 14.9 | 3.4 |
+| Bank step 0 to 3, LO within 1 MHz of settled (ns) | 1.4 | 3.6 | 1.9 |
+| Largest gate-bulk and drain-bulk voltage of an lv device (V) | 2.09 | 2.08 | 2.08 |
+| Largest gate-source voltage of an lv device (V) | 1.22 | 1.22 | 1.34 |
+| Largest drain-source voltage of an lv device (V) | 1.36 | 1.22 | 1.49 |
 
 The disabled current misses its 20 uA target, and the bias settles in about
-6.5 ns against its 3 ns budget. Both are on the pending list, with their
-attempts in `doc/failures.rst`. The split pairs' drains and gates swing about
-2.15 V above the substrate, over the 1.6 V that the kit's lv model parameters
-give for drain-bulk and gate-bulk. The rail and the topology force this,
-because the tank nodes sit at vdd and swing above it. No gate oxide sees
-more than 1.34 V while its channel is formed.
+6 ns against its 3 ns budget. Both are on the pending list, with their
+attempts in `doc/failures.rst`. The disabled current rose from 166 to
+209 uA at typical when the keep-alive was raised to hold the pref legs
+under 1.4 V with the bias that settles the LO at the crossings. The split
+pairs' drains and gates swing about 2.1 V above the substrate, over the
+1.6 V that the kit's lv model parameters give for drain-bulk and gate-bulk.
+The rail and the topology force this, because the tank nodes sit at vdd
+and swing above it. No gate oxide sees more than 1.34 V while its channel
+is formed.
+
+The crossings of the corners, the band edges, the tuning curves between
+their points and the large-signal record are outside CI. Their figures are
+in the design review table and the datasheet, each with its run.
+
+## Quadrature version
+
+The specification also asks for a quadrature version, two stacks held
+90 degrees apart by superharmonic coupling with I and Q IF outputs from one
+RF port. It is not built yet. Its locked rows are in
+`signoff/gablo_iq.limits.toml`, which no configuration includes until the
+version exists, and it stands on the open items (`signoff/pending`) as not
+built.
 
 ## Layout
 
@@ -117,8 +134,15 @@ pins at the bottom and the IF pins at the sides.
 
 ![gablo_core layout](doc/gablo_core_layout.png)
 
-The core is 185.85 um by 124.02 um (23,049 um2, `signoff run
-signoff/gablo_core.toml`). The picture comes from `layout/render.py`, and
+The core is 185.85 um by 127.27 um (23,653 um2, `signoff run
+signoff/gablo_core.toml`). Every RF, LO and tank connection (varactor
+gates, base and quad couplers, bank plates, tank, ip, in, cp and cn) is
+made through via arrays, 3 x 3 or more on each level or as many as a
+0.4 um track allows, and `tests/vias.test` counts them in the built GDS.
+The extraction is capacitance only, because Magic's RC extraction leaves
+every finger unmerged and made the benches several times slower; the
+wiring resistance that is left on those nets is bounded by hand in the
+design review table (at most about 13 ohm, on ip and in). The picture comes from `layout/render.py`, and
 its caption names the commit of the layout scripts that it shows. The
 inductors are lumped models in `spice/gablo.spice` and are not drawn.
 
@@ -164,7 +188,7 @@ port`) says what changed from the published design and why.
 | `make crossings` | Runs lo, conv, s11 and noise, and conv at 7.8 and 8.8 GHz (LO 7.5 and 8.5 GHz), on the extracted core at the four crossings of the corners |
 | `make settle` | Trims the LO and runs 300 ns at the trimmed point at each corner, on the extracted core |
 | `make osdi` | Compiles the Verilog-A model with OpenVAF (`build/model/gablo.osdi`) |
-| `make model` | Sweeps the LO of every bank code over vtune at each corner, fits the tuning polynomials and prints the worst residual, runs the model and noise benches, writes `model/gablo_corners.lib` and prints the model's gain and LO error at each corner |
+| `make model` | Sweeps the LO of every bank code over vtune at each corner, fits a rising curve to each code and prints its least slope and the error at each point left out in turn, runs the model and noise benches, writes `model/gablo_corners.lib`, prints the model's gain, desensitisation and LO error at each corner, and checks the curves against a second sweep halfway between their points |
 | `make edges` | Conversion at 7.8 and 8.8 GHz (LO 7.5 and 8.5 GHz) on the extracted core at the three corners and four crossings, into `doc/records/band_edges.*` |
 | `make large-signal` | Gain and LO shift against the level of an 8.3 GHz tone, -40 to -10 dBm, at typical on the extracted core (trimmed with the RF off) and on the model, into `doc/records/large_signal.*` |
 | `make band` | The long records on the model (gain and noise figure across the band, tuning curves, two-tone IIP3 against level, blockers), each checked at three or more points against the extracted transistors, into `doc/records/` |
