@@ -48,22 +48,18 @@ set if_frequency [expr {abs($rf - $lo)}]
 
 set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
 set rf_periods [whole_periods $rf [expr {$stop - $start}]]
+set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
 if {[llength $blocker]} {
-    # the blocker and its own IF would leak into a DFT, so they are fitted too
-    set other [lindex $blocker 0]
-    set if_amplitude [lindex [::gablo::bench::fitted $time [difference $waves v(ifp) v(ifn)] \
-        [list $if_frequency [expr {abs($other - $lo)}]] [expr {$stop - $if_periods / $if_frequency}] $stop] 0]
-    set rf_amplitude [lindex [::gablo::bench::fitted $time [difference $waves v(rfp) v(rfn)] \
-        [list $rf $other] [expr {$stop - $rf_periods / $rf}] $stop] 0]
+    set gain [::gablo::bench::blocked_gain $waves $rf $blocker $lo $stop [expr {$stop - $start}]]
 } else {
-    set if_amplitude [dict get [dft $time [difference $waves v(ifp) v(ifn)] $if_frequency $stop $if_periods] amp]
     set rf_amplitude [dict get [dft $time [difference $waves v(rfp) v(rfn)] $rf $stop $rf_periods] amp]
+    set gain [db20 [expr {$if_amplitude / $rf_amplitude}]]
 }
 set supply [expr {-[mean $time [dict get $waves i(vdd)] $start $stop]}]
 # the gate bias followers draw their current from vlo
 set bias [expr {-[mean $time [dict get $waves i(vvlo)] $start $stop]}]
 
-say gain_db [db20 [expr {$if_amplitude / $rf_amplitude}]] %.3f
+say gain_db $gain %.3f
 say lo_offset_mhz [expr {abs($lo - $target) / 1e6}] %.3f
 say power_mw [expr {([::gablo::bench::supply_volts] * $supply + $::gablo::bench::vlo * $bias) * 1e3}] %.3f
 

@@ -116,27 +116,12 @@ set v_in [dict get [dft $conversion_time [difference $conversion v(rfp) v(rfn)] 
 set v_out [dict get [dft $conversion_time [difference $conversion v(ifp) v(ifn)] $conversion_if $stop $if_periods] amp]
 set transistors_db [db20 [expr {$v_out / $v_in}]]
 
-# Gain of the wanted tone beside the blocker, as the conv bench takes it:
-# the blocker and its own IF are fitted with the wanted ones
-proc blocked_gain {waves rf blocker lo start stop} {
-    set time [dict get $waves time]
-    set if_frequency [expr {abs($rf - $lo)}]
-    set if_periods [whole_periods $if_frequency [expr {$stop - $start}]]
-    set rf_periods [whole_periods $rf [expr {$stop - $start}]]
-    set other [lindex $blocker 0]
-    set if_amplitude [lindex [::gablo::bench::fitted $time [difference $waves v(ifp) v(ifn)] \
-        [list $if_frequency [expr {abs($other - $lo)}]] [expr {$stop - $if_periods / $if_frequency}] $stop] 0]
-    set rf_amplitude [lindex [::gablo::bench::fitted $time [difference $waves v(rfp) v(rfn)] \
-        [list $rf $other] [expr {$stop - $rf_periods / $rf}] $stop] 0]
-    db20 [expr {$if_amplitude / $rf_amplitude}]
-}
-
 # Run D: the same with the blocker on, which pulls the LO
 ::gablo::spice::send $chan "alterparam blocker_on=1"
 ::gablo::bench::set_tuning $chan $code $vtune
 set blocked [::gablo::bench::run $chan model_blocked $stop [concat $probes v(ifp) v(ifn)]]
 set blocked_lo [dict get [::gablo::bench::lo_of $blocked $start $stop] frequency]
-set transistors_desense [expr {$transistors_db - [blocked_gain $blocked $rf $blocker $blocked_lo $start $stop]}]
+set transistors_desense [expr {$transistors_db - [::gablo::bench::blocked_gain $blocked $rf $blocker $blocked_lo $stop [expr {$stop - $start}]]}]
 set blocker_points [list [expr {$rf - $blocked_lo}] [expr {abs([lindex $blocker 0] - $blocked_lo)}] [expr {$rf + $blocked_lo}] [expr {[lindex $blocker 0] + $blocked_lo}]]
 
 
@@ -490,7 +475,7 @@ set chan [::gablo::bench::open_session model_blocked_run [::gablo::bench::model_
     -code $code -vtune $vtune -tones [list [list $rf $level] $blocker] -save {v(rfp) v(rfn) v(ifp) v(ifn)}] model]
 set model_blocked [::gablo::spice::tran $chan [file join $folder model_blocked_run.txt] $stop 2e-12 {v(rfp) v(rfn) v(ifp) v(ifn)}]
 ::gablo::spice::close_deck $chan
-set model_desense [expr {$model_db - [blocked_gain $model_blocked $rf $blocker $model_lo $start $stop]}]
+set model_desense [expr {$model_db - [::gablo::bench::blocked_gain $model_blocked $rf $blocker $model_lo $stop [expr {$stop - $start}]]}]
 set model_v_blocker [lindex [::gablo::bench::fitted [dict get $model_blocked time] [difference $model_blocked v(rfp) v(rfn)] \
     $blocker_frequencies $start $stop] 1]
 

@@ -286,19 +286,12 @@ proc ::records::edge_rows {out} {
     return [list $rows $failures]
 }
 
-proc ::records::rst_table {header rows} {
-    set widths [lmap label $header {string length $label}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+# The band records' tools: their RST table and their model runs
+proc ::records::band {} {
+    variable root
+    if {![namespace exists ::band]} {
+        uplevel #0 [list source [file join $root tools band.tcl]]
     }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set line {{cells widths} {string trimright [join [lmap cell $cells width $widths {format %-*s $width $cell}] "  "]}}
-    set lines [list $rule [apply $line $header $widths] $rule]
-    foreach row $rows {
-        lappend lines [apply $line $row $widths]
-    }
-    lappend lines $rule
-    join $lines \n
 }
 
 proc ::records::write_edges {out records} {
@@ -329,26 +322,32 @@ proc ::records::write_edges {out records} {
 300 MHz below it (7.5 and 8.5 GHz). The drift is the LO's move between the halves of the 14 to 34 ns\
 window, which the bench holds within 1 MHz. The figures come from ``[dict get $run command]`` at commit\
 [dict get $run commit].\n\n"
-    append text [rst_table {Corner {RF (GHz)} {Gain (dB)} {LO drift (MHz)} Code {Vtune (V)}} $table] \n
+    band
+    append text [::band::rst_table {Corner {RF (GHz)} {Gain (dB)} {LO drift (MHz)} Code {Vtune (V)}} $table] \n
     foreach failure $failures {
         append text "\n- Failed: $failure"
     }
     write_csv [file join $records band_edges.rst] [list [string trimright $text]]
 }
 
-proc ::records::run_edges {out records} {
+# Runs whose benches may stop, each stop kept in the record with its
+# reason, so signoff's exit status is not a verdict here; a missing log
+# still fails when the record is written
+proc ::records::run_kept {out command} {
     variable root
-    variable edges
-    variable edge_corners
     set commit [commit]
-    set command [list signoff sim $::records::config {*}[dict keys $edges] \
-        --corner [join $edge_corners ,] -j 2 --out $out]
     cd $root
-    # a run that fails its trim is recorded with its reason
     catch {exec {*}$command >@ stdout 2>@ stderr}
     set handle [open [file join $out run.txt] w]
     puts $handle "commit $commit\ncommand [join $command]"
     close $handle
+}
+
+proc ::records::run_edges {out records} {
+    variable edges
+    variable edge_corners
+    run_kept $out [list signoff sim $::records::config {*}[dict keys $edges] \
+        --corner [join $edge_corners ,] -j 2 --out $out]
     write_edges $out $records
 }
 
@@ -413,12 +412,9 @@ proc ::records::level_rows {out} {
 
 # The model at one level, as the band records run it
 proc ::records::model_level {level} {
-    variable root
     variable level_rf
     variable level_lo
-    if {![namespace exists ::band]} {
-        uplevel #0 [list source [file join $root tools band.tcl]]
-    }
+    band
     set tuning [::gablo::bench::choose_code [::band::parameters typical] $level_lo]
     set probes {v(rfp) v(rfn) v(ifp) v(ifn) nmix#lox}
     set chan [::band::open_model level_model typical [list -code [dict get $tuning code] \
@@ -504,7 +500,8 @@ halves of the 14 to 34 ns window. The model's LO follows its tuning curve and is
 1 dB compression point is [lindex $p1db 0] on the $kind core and [lindex $p1db 1] on the model. The\
 figures come from ``[dict get $run command]`` at commit [dict get $run commit], and the model runs\
 from model/gablo.va with model/gablo_corners.lib in ngspice.\n\n"
-    append text [rst_table {{Level (dBm)} {Gain (dB)} {LO shift (MHz)} {Model gain (dB)} {Model LO shift (MHz)}} $table] \n
+    band
+    append text [::band::rst_table {{Level (dBm)} {Gain (dB)} {LO shift (MHz)} {Model gain (dB)} {Model LO shift (MHz)}} $table] \n
     foreach failure $failed {
         append text "\n- Failed: $failure"
     }
@@ -528,17 +525,9 @@ proc ::records::model_levels {} {
 }
 
 proc ::records::run_levels {out records} {
-    variable root
     variable levels
-    set commit [commit]
-    set command [list signoff sim $::records::config {*}[lmap level $levels {level_bench $level}] \
+    run_kept $out [list signoff sim $::records::config {*}[lmap level $levels {level_bench $level}] \
         --corner typical -j 2 --out $out]
-    cd $root
-    # a level whose pulled LO does not settle is recorded with its reason
-    catch {exec {*}$command >@ stdout 2>@ stderr}
-    set handle [open [file join $out run.txt] w]
-    puts $handle "commit $commit\ncommand [join $command]"
-    close $handle
     write_levels $out $records {*}[model_levels]
 }
 

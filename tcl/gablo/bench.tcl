@@ -532,6 +532,22 @@ proc ::gablo::bench::fitted {time values frequencies t0 t1} {
     tone_fit $samples [expr {($t1 - $t0) / $count}] $frequencies
 }
 
+# Gain of the wanted tone beside a blocker {frequency level}, over whole IF
+# and RF periods back from stop. The blocker and its own IF would leak into
+# a DFT, so they are fitted with the wanted ones.
+proc ::gablo::bench::blocked_gain {waves rf blocker lo stop span} {
+    set time [dict get $waves time]
+    set other [lindex $blocker 0]
+    set if_frequency [expr {abs($rf - $lo)}]
+    set if_periods [::gablo::meas::whole_periods $if_frequency $span]
+    set rf_periods [::gablo::meas::whole_periods $rf $span]
+    set if_amplitude [lindex [fitted $time [difference $waves v(ifp) v(ifn)] \
+        [list $if_frequency [expr {abs($other - $lo)}]] [expr {$stop - $if_periods / $if_frequency}] $stop] 0]
+    set rf_amplitude [lindex [fitted $time [difference $waves v(rfp) v(rfn)] \
+        [list $rf $other] [expr {$stop - $rf_periods / $rf}] $stop] 0]
+    ::gablo::meas::db20 [expr {$if_amplitude / $rf_amplitude}]
+}
+
 # Tuning curves of the model
 
 # Every vtune in low .. high where a curve {xs ys ds} meets the target, from
