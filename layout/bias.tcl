@@ -9,9 +9,9 @@ proc bias_columns {side} {
     set ends [list \
         ifbuf_rb$s  $ifbuf(gb,$side)   vlo \
         quad_rq$s   $tank(gq,$side)    vlo \
-        vco_rv$s    $tank(gv,$side)    vbv \
         trunk       $tank(vbs,$side)   vbs \
-        trunk       $tank(vlo,$side)   vlo]
+        trunk       $tank(vlo,$side)   vlo \
+        vco_rv$s    $tank(gv,$side)    vbv]
     if {$side > 0} {
         lappend ends vco_rpd {} vbv
     } else {

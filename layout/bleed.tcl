@@ -65,14 +65,27 @@ proc bleed_wire {} {
     rect m2 [expr {$x - 0.2}] $gm(pref_y) [expr {$x + 0.2}] [y2 $drain]
     viapoint $x $gm(pref_y) 2 4
 
-    # bleed gates on pg, a Metal4 line over the axis to the right end of Rg
+    # Bleed gates on pg. Each gate bar gets a Metal2 strap with arrays up to
+    # Metal4 at both of its ends, clear of the collector trunk's Metal3, and
+    # a Metal4 strap joins the two across the axis, over the vss riser. The two gates must stay
+    # one node at RF: a hundred ohms between them let cp and cn pull each
+    # gate apart through its Cgd, and that stopped the LO once the wiring
+    # counted.
     set pg_y [expr {[y1 $gate] - 0.15}]
     foreach side {1 -1} name {bleed_m7 bleed_m8} {
-        set x [expr {[x2 [dict get $straps($name) gate]] - 0.25}]
-        viapoint $x $pg_y 1 4
+        set bar [dict get $straps($name) gate]
+        set low [expr {[y1 $bar] - 0.8}]
+        set high [y2 $bar]
+        rect m1 [x1 $bar] $low [x2 $bar] $high
+        via [expr {[x1 $bar] + 0.1}] [expr {$low + 0.1}] [expr {[x2 $bar] - 0.1}] [expr {$high - 0.1}] 1 2 pg.bar
+        set trunk [expr {$bleed(cp_x) - 1.5}]
+        via [expr {[x1 $bar] + 0.1}] [expr {$low + 0.1}] [expr {$trunk - 0.4}] [expr {$high - 0.1}] 2 4 pg.outer
+        set trunk [expr {$bleed(cp_x) + 1.5}]
+        via [expr {$trunk + 0.4}] [expr {$low + 0.1}] [expr {[x2 $bar] - 0.1}] [expr {$high - 0.1}] 2 4 pg.inner
+        set outer [x1 $bar]
     }
     set side 1
-    hwire m4 $pg_y $x [expr {-$x}] 0.6
+    rect m4 $outer $low [expr {-$outer}] $high
     foreach end {0 1} y [list $gm(pref_y) $pg_y] {
         set contact [shape bleed_rg m1 $end]
         viapoint [cx $contact] [cy $contact] 1 4
