@@ -1,4 +1,5 @@
-# Via arrays on the core's RF, LO and tank connections, counted in the built GDS
+# Via arrays on the core's RF, LO and tank connections, counted in the built GDS at
+# the listed sites and on every cluster of cuts that a trace of each net finds
 
 package require tcltest 2.5
 namespace import ::tcltest::*
@@ -59,6 +60,38 @@ namespace eval ::viatest {
         cp.trunk        2 2 3 6
         cn.trunk        2 2 3 6
     }
+
+    # Nets traced in the GDS from a pin, or from the centre of their first
+    # listed site on its lowest metal. vtune and vss are judged only near the
+    # varactors and the bank switches, where they carry the tank's current.
+    variable probes {
+        tp      {pin tp}
+        tn      {pin tn}
+        gp      {pin gp}
+        gn      {pin gn}
+        bq1     {site bq1.stack}
+        bq2     {site bq2.stack}
+        gvp     {site gvp.end}
+        gvn     {site gvn.end}
+        vtune   {pin vtune near dev_vco_mvp dev_vco_mvn}
+        d0p     {site d0p}
+        d0n     {site d0n}
+        d1p     {site d1p}
+        d1n     {site d1n}
+        vss     {pin vss near dev_vco_ms0p dev_vco_ms0n dev_vco_ms1p dev_vco_ms1n}
+        gqp     {site gqp.plate}
+        gqn     {site gqn.plate}
+        ip      {site ip.coupler}
+        in      {site in.coupler}
+        cp      {site cp.trunk}
+        cn      {site cn.trunk}
+    }
+
+    # Cuts that a cluster needs by its site, as layout/trace.py finds it: a
+    # 3 x 3 array where both landing metals have room for one, a row of three
+    # along a narrower track, and one cut on a tie or at a poly resistor's
+    # end, where no signal current flows or the resistor's kilohms swamp it
+    variable needs {array 9 row 3 end 1}
 }
 
 proc ::viatest::lines {path} {
@@ -203,6 +236,83 @@ proc ::viatest::folder {} {
     return $folder
 }
 
+# probe lines for layout/trace.py, sites as read_sites gives them
+proc ::viatest::probe_lines {probes sites} {
+    set lines {}
+    foreach {net probe} $probes {
+        set rest [lassign $probe kind label]
+        if {$kind eq "site"} {
+            set site [lsearch -inline -index 0 -exact $sites $label]
+            if {$site eq {}} {
+                error "probe of $net: no site $label"
+            }
+            lassign $site - from - x1 y1 x2 y2
+            set probe [list point $from [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}] {*}$rest]
+        }
+        lappend lines "$net $probe"
+    }
+    return $lines
+}
+
+# clusters as {net level cuts x1 y1 x2 y2 site} from the output of
+# layout/trace.py, which must report every net probed
+proc ::viatest::read_trace {text nets} {
+    variable needs
+    set clusters {}
+    set reported {}
+    foreach line [split [string trim $text] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words kind net level cuts
+        if {$kind eq "cluster" && [llength $words] == 9 && $level in {1 2 3 4 5}
+                && [string is integer -strict $cuts] && $cuts > 0 && [dict exists $needs [lindex $words end]]} {
+            lappend clusters [list $net $level $cuts {*}[lmap word [lrange $words 4 7] {number $word trace}] \
+                [lindex $words end]]
+        } elseif {$kind eq "net" && [llength $words] == 3 && [string is integer -strict [lindex $words 2]]} {
+            dict set reported $net [lindex $words 2]
+        } else {
+            error "trace: '$line' is not a cluster or a net"
+        }
+    }
+    foreach net $nets {
+        if {![dict exists $reported $net]} {
+            error "trace: $net was not traced"
+        }
+        set listed [llength [lsearch -all -index 0 -exact $clusters $net]]
+        if {$listed != [dict get $reported $net]} {
+            error "trace: $net has [dict get $reported $net] clusters, $listed listed"
+        }
+    }
+    return $clusters
+}
+
+# the cut clusters of the probed nets of a GDS, through layout/trace.py
+proc ::viatest::trace {gds probes sites folder} {
+    variable root
+    if {![file exists $gds]} {
+        error "$gds is missing"
+    }
+    if {![info exists ::env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set"
+    }
+    set path [file join $folder probes.txt]
+    set handle [open $path w]
+    puts $handle [join [probe_lines $probes $sites] \n]
+    close $handle
+    set text [exec $::env(PYTHON_EXE) [file join $root layout trace.py] $gds $path 2>@1]
+    read_trace $text [dict keys $probes]
+}
+
+# Every cluster with fewer cuts than its site needs
+proc ::viatest::refused {clusters} {
+    variable needs
+    set names {- Via1 Via2 Via3 Via4 TopVia1}
+    lmap cluster $clusters {
+        lassign $cluster net level cuts x1 y1 - - site
+        set least [dict get $needs $site]
+        expr {$cuts < $least ? "$net at $x1 $y1: $cuts [lindex $names $level] cuts, $least needed ($site)" : [continue]}
+    }
+}
+
 test vias-1.1 {every RF, LO and tank connection of the built core has its via array} -setup {
     set folder [viatest::folder]
 } -body {
@@ -265,5 +375,62 @@ test vias-1.5 {a garbled site table or cut dump is an error} -body {
     list $site $cut [catch {viatest::read_cuts [file join $viatest::cases empty.txt]}] \
         [catch {viatest::dump [file join $folder missing.gds] $folder} missing] $missing
 } -match glob -result {1 1 1 1 {*missing.gds is missing}}
+
+test vias-2.1 {every cut cluster of the core's RF, LO and tank nets has what its site needs} -setup {
+    set folder [viatest::folder]
+} -body {
+    set gds [file join $viatest::root build layout gablo_core.gds]
+    set table [file join $viatest::root build layout vias.txt]
+    if {![file exists $table] || [file mtime $table] < [file mtime $gds]} {
+        error "$table is missing or older than the GDS"
+    }
+    viatest::refused [viatest::trace $gds $viatest::probes [viatest::read_sites $table] $folder]
+} -cleanup {
+    file delete -force $folder
+} -result {}
+
+test vias-2.2 {the trace refuses a single-cut stack from Metal1 to a Metal5 plate} -setup {
+    set folder [viatest::folder]
+} -body {
+    set gds [viatest::single_stack $folder]
+    set sites [viatest::read_sites [file join $viatest::cases vias_single.txt]]
+    viatest::refused [viatest::trace $gds {gvp {site gvp.end}} $sites $folder]
+} -cleanup {
+    file delete -force $folder
+} -result {{gvp at -0.095 -0.095: 1 Via1 cuts, 3 needed (row)} {gvp at -0.095 -0.095: 1 Via2 cuts, 3 needed (row)} {gvp at -0.095 -0.095: 1 Via3 cuts, 3 needed (row)} {gvp at -0.095 -0.095: 1 Via4 cuts, 3 needed (row)}}
+
+test vias-2.3 {the landed strap and source drops are refused, arrays and rows by the rule} -setup {
+    set folder [viatest::folder]
+} -body {
+    set gds [file join $folder via_drops.gds]
+    exec $::env(PYTHON_EXE) [file join $viatest::cases via_drops.py] $gds 2>@1
+    set probes {
+        strap {point 4 10 0.2}
+        source {point 2 -20 10.96}
+        full {point 1 0 20}
+        short {point 1 10 20}
+        row {point 1 0 30}
+        pair {point 1 10 30}
+        tie {point 2 24 30}
+        resistor {point 2 34 30}
+    }
+    set clusters [viatest::trace $gds $probes {} $folder]
+    list [lmap cluster $clusters {list [lindex $cluster 0] [lindex $cluster end]}] [viatest::refused $clusters]
+} -cleanup {
+    file delete -force $folder
+} -result {{{strap row} {strap row} {strap row} {source row} {full array} {short array} {row row} {pair row} {tie end} {resistor end}} {{strap at -0.095 0.105: 1 Via1 cuts, 3 needed (row)} {strap at -0.095 0.105: 1 Via2 cuts, 3 needed (row)} {strap at -0.095 0.105: 1 Via3 cuts, 3 needed (row)} {source at -4.465 10.865: 1 Via1 cuts, 3 needed (row)} {short at 9.495 19.495: 8 Via1 cuts, 9 needed (array)} {pair at 9.495 29.905: 2 Via1 cuts, 3 needed (row)}}}
+
+test vias-2.4 {a probe off the metal, an unknown site and a garbled trace are errors} -setup {
+    set folder [viatest::folder]
+} -body {
+    set gds [viatest::single_stack $folder]
+    list [catch {viatest::trace $gds {gvp {point 1 5 5}} {} $folder} message] [string match *no\ metal* $message] \
+        [catch {viatest::probe_lines {gvp {site gvp.plate}} {}} message] $message \
+        [catch {viatest::read_trace "cluster gvp 1 1 0 0 1 1 wide\nnet gvp 1" gvp} message] $message \
+        [catch {viatest::read_trace "net gvp 0" {gvp tp}} message] $message \
+        [catch {viatest::read_trace "cluster gvp 1 3 0 0 1 1 row\nnet gvp 2" gvp} message] $message
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1 {probe of gvp: no site gvp.plate} 1 {trace: 'cluster gvp 1 1 0 0 1 1 wide' is not a cluster or a net} 1 {trace: tp was not traced} 1 {trace: gvp has 2 clusters, 1 listed}}
 
 cleanupTests

@@ -107,11 +107,12 @@ proc ::gablo::wiring::read_extracted {path} {
             c {}
             x {
                 set model [string tolower [dict get $element model]]
+                set names {}
+                for {set k 1} {$k <= [llength $nodes]} {incr k} {
+                    lappend names t$k
+                }
                 if {[dict exists $terminals $model]} {
                     set names [dict get $terminals $model]
-                } else {
-                    set names [lmap node $nodes {string cat t [incr count]}]
-                    unset count
                 }
                 if {[llength $names] != [llength $nodes]} {
                     error "read_extracted: $path: $name has [llength $nodes] nodes, $model takes [llength $names]"
@@ -168,6 +169,7 @@ proc ::gablo::wiring::terminals {network net selector} {
 # eliminating every other node of the net's resistor network
 proc ::gablo::wiring::resistance {network net from to} {
     set wired {}
+    set known {}
     foreach resistor [dict get $network resistors] {
         lassign $resistor name first second ohms
         if {[net_of $first] eq $net} {
