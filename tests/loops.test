@@ -78,6 +78,9 @@ test loops-1.1 {Magic's resistance extraction of the built core} -setup {
 # One loop or segment of the table, printed with its segments
 proc ::looptest::judge {name} {
     variable network
+    if {![info exists network]} {
+        error "no resistance extraction of the core to measure"
+    }
     set row [lmap {loop bound segments} $::gablo::wiring::loops {
         expr {$loop eq $name ? [list $loop $bound $segments] : [continue]}
     }]
