@@ -24,10 +24,10 @@ namespace eval ::gablo::wiring {
     # (wC)^2 r to the tank's loss, against wC/Q of its own, so r must stay
     # under 1 / (5 Q w C) for a fifth of that (Q 12 at 7.5 GHz gives
     # 0.354 ohm pF). C is differential for a loop and one side's for a
-    # segment, from the kit's models at 7.5 GHz:
+    # segment, from the kit's models at 7.5 GHz, and the table rounds down:
     #   varactor coupler  0.545 pF cmim with 0.283 pF of varactor (vtune 0.1 V), 0.186 pF: 1.9 ohm
-    #   quad coupler      0.218 pF cmim with eight 8.6 fF quad gates, 52 fF: 6 ohm
-    #   pin to pair       drains of M9 and M11 with their gates in antiphase, 53 fF: 6 ohm
+    #   quad coupler      0.218 pF cmim with eight 8.6 fF quad gates, 52 fF: 6.8 ohm
+    #   pin to pair       drains of M9 and M11 with their gates in antiphase, 53 fF: 6.7 ohm
     variable loops {
         varactor 6 {
             xvco_gvp {cap_cmim {top tp bottom xvco_gvp}} {sg13_lv_nmos {g xvco_gvp d vtune s vtune}}
