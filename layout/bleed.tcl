@@ -62,15 +62,13 @@ proc bleed_wire {} {
     set y [expr {[y1 $gate] - 0.6}]
     rect m1 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [y2 $gate]
     viapoint $x $y 1 2
-    rect m2 [expr {$x - 0.2}] $gm(pref_y) [expr {$x + 0.2}] [y2 $drain]
+    rect m2 [expr {$x - 0.4}] $gm(pref_y) [expr {$x + 0.4}] [y2 $drain]
     viapoint $x $gm(pref_y) 2 4
 
     # Bleed gates on pg. Each gate bar gets a Metal2 strap with arrays up to
     # Metal4 at both of its ends, clear of the collector trunk's Metal3, and
-    # a Metal4 strap joins the two across the axis, over the vss riser. The two gates must stay
-    # one node at RF: a hundred ohms between them let cp and cn pull each
-    # gate apart through its Cgd, and that stopped the LO once the wiring
-    # counted.
+    # a Metal4 strap joins the two across the axis, over the vss riser, so
+    # that the two gates are one node at RF.
     set pg_y [expr {[y1 $gate] - 0.15}]
     foreach side {1 -1} name {bleed_m7 bleed_m8} {
         set bar [dict get $straps($name) gate]
@@ -86,11 +84,17 @@ proc bleed_wire {} {
     }
     set side 1
     rect m4 $outer $low [expr {-$outer}] $high
-    foreach end {0 1} y [list $gm(pref_y) $pg_y] {
-        set contact [shape bleed_rg m1 $end]
-        viapoint [cx $contact] [cy $contact] 1 4
-        vwire m4 [cx $contact] $y [cy $contact] 0.6
-    }
+
+    # Rg takes pref at the diode itself. On the pref bus it sat behind
+    # 60 ohm that carry the diode's current, so the bleed ran about 60 mV
+    # stronger than its mirror and starved the LO.
+    set contact [shape bleed_rg m1 0]
+    rect m1 [expr {[cx $contact] - 0.2}] [cy $contact] [expr {[cx $contact] + 0.2}] [y2 $gate]
+    viapoint [cx $contact] [cy $contact] 1 2
+    hwire m2 [cy $contact] [cx $contact] [cx $drain] 0.4
+    set contact [shape bleed_rg m1 1]
+    viapoint [cx $contact] [cy $contact] 1 4
+    vwire m4 [cx $contact] $pg_y [cy $contact] 0.6
 
     # sources and well ties up to the vdd rail
     foreach side {1 -1} name {bleed_m7 bleed_m8} tie {ntap_left ntap_right} {

@@ -27,6 +27,8 @@ proc quad_place {} {
     # channel B: gates
     set quad(track,gqn) [expr {$quad(row2) + 1.1}]
     set quad(track,gqp) [expr {$quad(row2) + 1.9}]
+    set quad(strap,gqn) [expr {$quad(track,gqn) - 0.2}]
+    set quad(strap,gqp) [expr {$quad(track,gqp) + 0.37}]
     set quad(row1) [expr {$quad(row2) + 2.9}]
     # channel A: row 1 sources on the outer tracks, the split pairs' sources
     # between them, so that each IF track lies beside one collector track
@@ -46,6 +48,7 @@ proc quad_place {} {
     set quad(column,2) -1.5
     set bleed(cp_top) [expr {max($quad(track,A,cp), $quad(track,A,cn)) + 0.2}]
     set quad(gate_x) [expr {$bleed(cp_x) - 2.4}]
+    set quad(column_x) [expr {$bleed(cp_x) - 0.3}]
     set quad(if_x) [expr {$bleed(cp_x) - 4.6}]
 
     # substrate tie on the axis in row 1, within the latch-up distance of the
@@ -84,6 +87,14 @@ proc quad_wire {} {
         hwire m2 $quad(track,$key) -$gates $gates 0.4
     }
 
+    # Metal4 straps over the gate tracks, each reaching over the collector
+    # trunk on its feed side, where the coupler's Metal5 comes down
+    foreach side {1 -1} key {gqp gqn} {
+        set y $quad(strap,$key)
+        rect m4 [expr {$quad(column_x) - 0.9}] [expr {$y - 0.57}] $gates [expr {$y + 0.57}]
+    }
+    set side 1
+
     foreach side {1 -1} list [list $quad(units) $quad(mirror)] {
         foreach {name row column drain gate source} $list {
             set straps [mos $name]
@@ -105,6 +116,7 @@ proc quad_wire {} {
             lassign [cuts $x $y 3 1] left low right high
             rect m1 [expr {$left - 0.1}] [expr {min($y, [y1 $bar])}] [expr {$right + 0.1}] [expr {max($y, [y2 $bar])}]
             via $left $low $right $high 1 2 $gate.gate
+            via $left $low $right $high 2 4 $gate.strap
 
             # drain up to the Metal4 tracks over the rows, as many cuts as the
             # drain bar's width takes

@@ -148,21 +148,21 @@ proc tank_wire {} {
         rect m6 [expr {$x - 1.0}] $tank(bus_lo) [expr {$x + 1.0}] $core(top)
         set tank(pin,$side) $x
 
-        # Quad coupler, the outermost plate, down beside switch 1 and along
-        # Metal5 to the gate track between the quad rows. The array sits 0.25
-        # below the gate node to keep its Metal4 clear of b0.
+        # Quad coupler, the outermost plate: down beside the outer switch,
+        # along a wide Metal5 run and down a column over the collector trunk,
+        # clear of the IF coupler's TopVia1, to the Metal4 strap over the gate
+        # track between the quad rows. Metal5 is used all the way, because
+        # every level change on this net costs more than the run.
         set net [expr {$side > 0 ? "gqp" : "gqn"}]
         set plate [bbox $cq]
-        set drop [expr {[x1 $plate] + 2.0}]
+        set drop [expr {[x1 $plate] + 2.5}]
         set y [expr {$tank(gq_y) - 0.25}]
-        rect m5 [expr {$drop - 1.0}] [expr {$y - 0.55}] [expr {$drop + 1.0}] [expr {[y1 $plate] + 1.0}]
-        rect m5 $drop [expr {$y - 0.35}] $quad(gate_x) [expr {$y + 0.75}]
-        set x $quad(gate_x)
-        lassign [cuts $x $y 3 3] left low right high
-        via $left $low $right $high 3 5 $net.plate
-        set track $quad(track,$net)
-        vwire m3 $x $track $tank(gq_y) 0.6
-        via {*}[cuts $x $track 3 1] 2 3 $net.track
+        rect m5 [expr {$drop - 1.5}] [expr {$y - 0.35}] [expr {$drop + 1.5}] [expr {[y1 $plate] + 1.0}]
+        set x $quad(column_x)
+        rect m5 $drop [expr {$y - 0.35}] [expr {$x + 0.9}] [expr {$y + 3.0}]
+        set track $quad(strap,$net)
+        rect m5 [expr {$x - 0.9}] [expr {$track - 0.5}] [expr {$x + 0.9}] $y
+        via {*}[cuts $x $track 4 2] 4 5 $net.column
 
         # Bank switches: drain to the capacitor's plate through one array
         # along the whole drain bar, gate to its line through a row of three,
