@@ -532,6 +532,138 @@ test startup-2.6 {record too short for two windows} -body {
     gablo::meas::startup $times [meastest::growing $times 0.6 8e9 3e-9 0.3e-9] 1e-9
 } -returnCodes error -match glob -result {*two windows*}
 
+# Start-up margin
+
+# A sweep of a parallel tank, 0.4 nH with 1 pF (7.958 GHz), across which
+# pairs of conductance g_pairs sit beside the losses g_loss. Both scale with
+# frequency and take their given values at the resonance.
+proc ::meastest::tank {low high count g_loss g_pairs {l 0.4e-9} {c 1e-12}} {
+    variable pi
+    set f0 [expr {1.0 / (2 * $pi * sqrt($l * $c))}]
+    set f {}
+    set g {}
+    set b {}
+    set gp {}
+    for {set k 0} {$k < $count} {incr k} {
+        set frequency [expr {$low + $k * ($high - $low) / ($count - 1)}]
+        set w [expr {2 * $pi * $frequency}]
+        set scale [expr {$frequency / $f0}]
+        lappend f $frequency
+        lappend g [expr {($g_loss + $g_pairs) * $scale}]
+        lappend b [expr {$w * $c - 1.0 / ($w * $l)}]
+        lappend gp [expr {$g_pairs * $scale}]
+    }
+    return [list $f $g $b $gp]
+}
+
+proc ::meastest::margin {result} {
+    lmap name {frequency g_n g_l margin c} {dict get $result $name}
+}
+
+test margin-1.1 {pairs three times the losses} -body {
+    meastest::margin [gablo::meas::startup_margin {*}[meastest::tank 7e9 9e9 41 2e-3 -6e-3]]
+} -match near -result [list [expr {1.0 / (2 * $meastest::pi * 2e-11)}] 1e5 6e-3 1e-7 2e-3 1e-7 3.0 1e-3 1e-12 1e-14]
+
+test margin-1.2 {pairs under the losses, the tank does not start} -body {
+    dict get [gablo::meas::startup_margin {*}[meastest::tank 7e9 9e9 41 4e-3 -2e-3]] margin
+} -match near -result {0.5 1e-3}
+
+test margin-1.3 {a larger tank capacitance lowers the resonance} -body {
+    meastest::margin [gablo::meas::startup_margin {*}[meastest::tank 4e9 7e9 61 2e-3 -5e-3 0.4e-9 2e-12]]
+} -match near -result [list [expr {1.0 / (2 * $meastest::pi * sqrt(0.8e-21))}] 1e5 5e-3 1e-7 2e-3 1e-7 2.5 1e-3 2e-12 2e-14]
+
+test margin-1.4 {pair current taken the wrong way round gives a negative margin} -body {
+    lassign [meastest::tank 7e9 9e9 41 2e-3 -6e-3] f g b gp
+    dict get [gablo::meas::startup_margin $f $g $b [lmap value $gp {expr {-$value}}]] margin
+} -match near -result {-0.6 1e-3}
+
+test margin-1.5 {lossy pairs beside small losses} -body {
+    dict get [gablo::meas::startup_margin {*}[meastest::tank 7e9 9e9 41 1e-3 2e-3]] margin
+} -match near -result {-2.0 1e-3}
+
+# Complex values {re im}
+proc ::meastest::divide {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set norm [expr {$br * $br + $bi * $bi}]
+    list [expr {($ar * $br + $ai * $bi) / $norm}] [expr {($ai * $br - $ar * $bi) / $norm}]
+}
+
+proc ::meastest::times {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]
+}
+
+# The AC vectors of a tank of admittance y driven by 1 A out of p into n,
+# with pairs of admittance y_pairs across it
+proc ::meastest::driven {admittances} {
+    set columns {{} {} {} {}}
+    foreach {y y_pairs} $admittances {
+        set vd [divide {-1.0 0.0} $y]
+        set current [times [times {2.0 0.0} $y_pairs] $vd]
+        foreach index {0 1 2 3} value [concat $vd $current] {
+            lset columns $index [concat [lindex $columns $index] $value]
+        }
+    }
+    return $columns
+}
+
+test admittance-1.1 {admittance and the pairs' part back from the AC vectors} -body {
+    lassign [gablo::meas::tank_admittance {*}[meastest::driven {{-3e-3 0.01} {-5e-3 3e-3} {1e-3 -0.02} {-2e-3 -1e-3}}]] g b g_pairs
+    concat $g $b $g_pairs
+} -match near -result {-3e-3 1e-15 1e-3 1e-15 0.01 1e-15 -0.02 1e-15 -5e-3 1e-15 -2e-3 1e-15}
+
+test admittance-2.1 {no voltage across the tank} -body {
+    gablo::meas::tank_admittance {1.0 0.0} {0.5 0.0} {0.1 0.1} {0.1 0.1}
+} -returnCodes error -match glob -result {*no voltage across the tank*}
+
+test admittance-2.2 {a column cut short} -body {
+    gablo::meas::tank_admittance {1.0 2.0} {0.5 0.1} {0.1 0.1} {0.1}
+} -returnCodes error -match glob -result {*1 values of i_im against 2*}
+
+test admittance-2.3 {a garbled value} -body {
+    gablo::meas::tank_admittance {1.0 2.0} {0.5 0.1} {0.1 x} {0.1 0.2}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test margin-2.1 {sweep below the resonance} -body {
+    gablo::meas::startup_margin {*}[meastest::tank 5e9 7e9 41 2e-3 -6e-3]
+} -returnCodes error -match glob -result {*no resonance*}
+
+test margin-2.2 {B falls through zero, a series resonance} -body {
+    lassign [meastest::tank 7e9 9e9 41 2e-3 -6e-3] f g b gp
+    gablo::meas::startup_margin $f $g [lmap value $b {expr {-$value}}] $gp
+} -returnCodes error -match glob -result {*no resonance*}
+
+test margin-2.3 {two resonances in the sweep} -body {
+    lassign [meastest::tank 7e9 9e9 41 2e-3 -6e-3] f g b gp
+    gablo::meas::startup_margin $f $g [concat [lrange $b 10 30] [lrange $b 10 29]] $gp
+} -returnCodes error -match glob -result {*rises through zero 2 times*}
+
+test margin-2.4 {gain from the rest of the tank as well} -body {
+    lassign [meastest::tank 7e9 9e9 41 2e-3 -6e-3] f g b gp
+    gablo::meas::startup_margin $f [lmap value $g {expr {$value - 3e-3}}] $b $gp
+} -returnCodes error -match glob -result {*not a positive conductance*}
+
+test margin-2.5 {a garbled value} -body {
+    lassign [meastest::tank 7e9 9e9 41 2e-3 -6e-3] f g b gp
+    gablo::meas::startup_margin $f [lreplace $g 20 20 nan] $b $gp
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test margin-2.6 {a value missing} -body {
+    lassign [meastest::tank 7e9 9e9 41 2e-3 -6e-3] f g b gp
+    gablo::meas::startup_margin $f $g $b [lrange $gp 0 end-1]
+} -returnCodes error -match glob -result {*40 values of g_pairs against 41 frequencies*}
+
+test margin-2.7 {no sweep} -body {
+    gablo::meas::startup_margin {} {} {} {}
+} -returnCodes error -match glob -result {*empty list*}
+
+test margin-2.8 {frequencies out of order} -body {
+    lassign [meastest::tank 7e9 9e9 41 2e-3 -6e-3] f g b gp
+    gablo::meas::startup_margin [lreplace $f 5 6 [lindex $f 6] [lindex $f 5]] $g $b $gp
+} -returnCodes error -match glob -result {*must be positive and rise*}
+
 # Extremes and worst values
 
 test extremes-1.1 {maximum before minimum} -body {

@@ -5,8 +5,9 @@ package provide gablo::meas 1.0
 
 namespace eval ::gablo::meas {
     namespace export read_waves resample whole_periods dft crossings frequency \
-        steady_frequency track settle_time envelope startup extremes worst_min \
-        worst_max worst_record lv_stress s11 s11_db dbm db20 mean
+        steady_frequency track settle_time envelope startup startup_margin \
+        tank_admittance extremes worst_min worst_max worst_record lv_stress s11 \
+        s11_db dbm db20 mean
 
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
@@ -569,6 +570,101 @@ proc ::gablo::meas::startup {t v t_edge {window 5e-9} {floor 0.2} {flat 0.02}} {
         set vp $ve
     }
     error "startup: envelope never reaches 90 % of [format %.3g $final] V"
+}
+
+# Start-up margin
+
+# Admittance across a tank from an AC sweep that draws 1 A out of its p end
+# into its n end, so Y = G + jB = -1 / vd with vd = v(p) - v(n). The pairs'
+# part of G is Re(i / 2 vd), where i is the current into the pairs at p less
+# that at n. Returns the lists of G, B and the pairs' conductance.
+proc ::gablo::meas::tank_admittance {vd_re vd_im i_re i_im} {
+    foreach name {vd_re vd_im i_re i_im} {
+        CheckList tank_admittance [set $name]
+    }
+    foreach name {vd_im i_re i_im} {
+        if {[llength [set $name]] != [llength $vd_re]} {
+            error "tank_admittance: [llength [set $name]] values of $name against [llength $vd_re] of vd_re"
+        }
+    }
+    set g {}
+    set b {}
+    set g_pairs {}
+    foreach vr $vd_re vi $vd_im ir $i_re ii $i_im {
+        set norm [expr {$vr * $vr + $vi * $vi}]
+        if {$norm == 0} {
+            error "tank_admittance: no voltage across the tank"
+        }
+        lappend g [expr {-$vr / $norm}]
+        lappend b [expr {$vi / $norm}]
+        lappend g_pairs [expr {0.5 * ($ir * $vr + $ii * $vi) / $norm}]
+    }
+    return [list $g $b $g_pairs]
+}
+
+# Margin of an LC oscillator from a small-signal sweep across its tank: the
+# admittance Y = G + jB and the active pairs' own part of its conductance,
+# each against frequency. At the resonance, where B rises through zero, the
+# pairs' negative conductance G_N = -g_pairs is set against every other loss,
+# G_L = G + G_N. B's slope there gives the tank capacitance (dB/dw = 2C).
+proc ::gablo::meas::startup_margin {f g b g_pairs} {
+    foreach name {f g b g_pairs} {
+        CheckList startup_margin [set $name]
+    }
+    set count [llength $f]
+    foreach name {g b g_pairs} {
+        if {[llength [set $name]] != $count} {
+            error "startup_margin: [llength [set $name]] values of $name against $count frequencies"
+        }
+    }
+    if {$count < 2} {
+        error "startup_margin: $count frequency, at least 2 are needed"
+    }
+    foreach fa [lrange $f 0 end-1] fb [lrange $f 1 end] {
+        if {$fa <= 0 || $fb <= $fa} {
+            error "startup_margin: frequencies must be positive and rise ($fa, $fb)"
+        }
+    }
+
+    # rising crossings of B
+    set found {}
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set ba [lindex $b $k]
+        set bb [lindex $b $k+1]
+        if {$ba < 0 && $bb >= 0} {
+            lappend found [list $k [expr {$ba / ($ba - $bb)}]]
+        }
+    }
+    if {[llength $found] == 0} {
+        error [format "startup_margin: no resonance, B does not rise through zero from %.6g to %.6g Hz" \
+            [lindex $f 0] [lindex $f end]]
+    }
+    if {[llength $found] > 1} {
+        set where [lmap crossing $found {
+            lassign $crossing k x
+            format %.6g [expr {[lindex $f $k] + $x * ([lindex $f $k+1] - [lindex $f $k])}]
+        }]
+        error "startup_margin: B rises through zero [llength $found] times, at [join $where {, }] Hz"
+    }
+
+    lassign [lindex $found 0] k x
+    set at {}
+    foreach name {f g g_pairs} {
+        set values [set $name]
+        dict set at $name [expr {[lindex $values $k] + $x * ([lindex $values $k+1] - [lindex $values $k])}]
+    }
+    set slope [expr {([lindex $b $k+1] - [lindex $b $k]) / (2.0 * acos(-1.0) * ([lindex $f $k+1] - [lindex $f $k]))}]
+    set g_n [expr {-[dict get $at g_pairs]}]
+    set g_l [expr {[dict get $at g] + $g_n}]
+
+    # Where the pairs give no gain the margin is negative whatever the rest
+    # does, so a pair current taken the wrong way round can not pass.
+    if {$g_l == 0 || ($g_l < 0 && $g_n > 0)} {
+        error [format "startup_margin: the losses besides the pairs come to %.4g S at %.6g Hz, not a positive conductance" \
+            $g_l [dict get $at f]]
+    }
+    return [dict create frequency [dict get $at f] g [dict get $at g] g_n $g_n g_l $g_l \
+        margin [expr {$g_n / abs($g_l)}] c [expr {$slope / 2.0}]]
 }
 
 # MOS terminal voltages
