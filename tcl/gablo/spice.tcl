@@ -89,6 +89,28 @@ proc ::gablo::spice::tran {chan file stop step vectors {start 0}} {
     return [::gablo::meas::read_waves $file]
 }
 
+# One linear AC sweep written afresh to a file and read back, with the real
+# and imaginary parts of each named expression (NAME_re, NAME_im) against
+# frequency. Destroy all leaves no vector of an earlier run to be read. An
+# operating point that ngspice could only reach by its transient fallback is
+# refused, because it leaves an oscillator in an odd state.
+proc ::gablo::spice::ac {chan file points start stop expressions} {
+    file delete -force $file
+    set output [send $chan "destroy all\nac lin $points $start $stop"]
+    if {[regexp -line {^.*Transient op.*$} $output line]} {
+        error "ngspice: the operating point of the AC run fell back to a transient ([string trim $line])"
+    }
+    set commands [list "set wr_singlescale" "set wr_vecnames"]
+    set names {}
+    dict for {name expression} $expressions {
+        lappend commands "let ${name}_re = real($expression)" "let ${name}_im = imag($expression)"
+        lappend names ${name}_re ${name}_im
+    }
+    lappend commands "wrdata $file [join $names { }]"
+    send $chan [join $commands \n]
+    return [::gablo::meas::read_waves $file]
+}
+
 # The errors of a transient's output, less a last-step failure after the stop
 proc ::gablo::spice::real_errors {output stop} {
     set found [errors $output]
