@@ -199,6 +199,84 @@ test owner-2.1 {a contribution that no device owns} -body {
     benchtest::restore
 } -returnCodes error -match glob -result {*no device of the netlist owns xdut.xcore.x999*}
 
+# Split pairs and the copy of the cells that probes their drains
+
+# A case netlist with some of its text changed, handed over as signoff would
+proc ::benchtest::variant {from changes} {
+    variable cases
+    set handle [open [file join $cases $from]]
+    set text [read $handle]
+    close $handle
+    set ::env(SIGNOFF_HEADER) [file join $cases header.spice]
+    set ::env(SIGNOFF_NETLIST) [makeFile [string map $changes $text] variant-$from]
+    ::gablo::bench::forget
+}
+
+proc ::benchtest::pairs {} {
+    lmap pair [::gablo::bench::pairs] {
+        list [dict get $pair device path] [dict get $pair terminal] [dict get $pair node]
+    }
+}
+
+# The copy read back: each pair's probed terminal, the nodes of its source
+# and the number of devices added
+proc ::benchtest::probed {pairs} {
+    set copy [file join [temporaryDirectory] probed-[pid].spice]
+    set vectors [::gablo::bench::probed_cells $pairs $copy]
+    set library {}
+    foreach path [::gablo::bench::design_files $copy] {
+        set library [::gablo::netlist::parse_file $path $library]
+    }
+    set flat [::gablo::netlist::flatten [::gablo::netlist::parse $::gablo::bench::dut_line testbench . $library]]
+    file delete $copy
+    set probes {}
+    foreach pair $pairs vector $vectors {
+        set path [dict get $pair device path]
+        set parts [split $path .]
+        set source [::gablo::netlist::element $flat [join [lrange $parts 0 end-1] .].vpair_[lindex $parts end]]
+        lappend probes [list $vector [dict get [::gablo::netlist::element $flat $path] terminals [dict get $pair terminal]] \
+            [dict get $source nodes] [dict get $source model]]
+    }
+    list $probes [expr {[llength [dict get $flat devices]] - [llength [dict get [::gablo::bench::flat] devices]]}]
+}
+
+test pairs-1.1 {the four pair devices and their tank ends on both netlists} -body {
+    benchtest::both {benchtest::pairs}
+} -result [list \
+    {{xdut.xcore.xvco.xm9 d xdut.tp} {xdut.xcore.xvco.xm10 d xdut.tn} {xdut.xcore.xvco.xm11 d xdut.tp} {xdut.xcore.xvco.xm12 d xdut.tn}} \
+    {{xdut.xcore.x51 d xdut.tp} {xdut.xcore.x52 d xdut.tn} {xdut.xcore.x53 d xdut.tp} {xdut.xcore.x54 d xdut.tn}}]
+
+test pairs-1.2 {a pair device written source first is probed at its source} -body {
+    benchtest::variant gablo_core_extracted.spice {{X52 tn tp in vss} {X52 in tp tn vss}}
+    list [benchtest::pairs] [benchtest::probed [::gablo::bench::pairs]]
+} -cleanup {
+    benchtest::restore
+} -result [list \
+    {{xdut.xcore.x51 d xdut.tp} {xdut.xcore.x52 s xdut.tn} {xdut.xcore.x53 d xdut.tp} {xdut.xcore.x54 d xdut.tn}} \
+    {{{i(v.xdut.xcore.vpair_x51) xdut.xcore.pair_x51 {xdut.tp xdut.xcore.pair_x51} {dc 0}} {i(v.xdut.xcore.vpair_x52) xdut.xcore.pair_x52 {xdut.tn xdut.xcore.pair_x52} {dc 0}} {i(v.xdut.xcore.vpair_x53) xdut.xcore.pair_x53 {xdut.tp xdut.xcore.pair_x53} {dc 0}} {i(v.xdut.xcore.vpair_x54) xdut.xcore.pair_x54 {xdut.tn xdut.xcore.pair_x54} {dc 0}}} 4}]
+
+test pairs-1.3 {each pair's tank end goes through its own zero-volt source on both netlists} -body {
+    benchtest::both {benchtest::probed [::gablo::bench::pairs]}
+} -result [list \
+    {{{i(v.xdut.xcore.xvco.vpair_xm9) xdut.xcore.xvco.pair_xm9 {xdut.tp xdut.xcore.xvco.pair_xm9} {dc 0}} {i(v.xdut.xcore.xvco.vpair_xm10) xdut.xcore.xvco.pair_xm10 {xdut.tn xdut.xcore.xvco.pair_xm10} {dc 0}} {i(v.xdut.xcore.xvco.vpair_xm11) xdut.xcore.xvco.pair_xm11 {xdut.tp xdut.xcore.xvco.pair_xm11} {dc 0}} {i(v.xdut.xcore.xvco.vpair_xm12) xdut.xcore.xvco.pair_xm12 {xdut.tn xdut.xcore.xvco.pair_xm12} {dc 0}}} 4} \
+    {{{i(v.xdut.xcore.vpair_x51) xdut.xcore.pair_x51 {xdut.tp xdut.xcore.pair_x51} {dc 0}} {i(v.xdut.xcore.vpair_x52) xdut.xcore.pair_x52 {xdut.tn xdut.xcore.pair_x52} {dc 0}} {i(v.xdut.xcore.vpair_x53) xdut.xcore.pair_x53 {xdut.tp xdut.xcore.pair_x53} {dc 0}} {i(v.xdut.xcore.vpair_x54) xdut.xcore.pair_x54 {xdut.tn xdut.xcore.pair_x54} {dc 0}}} 4}]
+
+test pairs-2.1 {no pair device on one tank node} -body {
+    benchtest::variant gablo_core_extracted.spice {{X52 tn tp in} {X52 vss tp in} {X54 tn tp ip} {X54 vss tp ip}}
+    ::gablo::bench::pairs
+} -cleanup {
+    benchtest::restore
+} -returnCodes error -match glob -result {*no split-pair device with an end on xdut.tn in the extracted netlist*}
+
+test pairs-2.2 {a pair device that the cells file does not hold} -body {
+    benchtest::use gablo_core_extracted.spice
+    set pairs [::gablo::bench::pairs]
+    lset pairs 0 [dict replace [lindex $pairs 0] device [dict replace [dict get [lindex $pairs 0] device] path xdut.xcore.x999]]
+    ::gablo::bench::probed_cells $pairs [file join [temporaryDirectory] probed-[pid].spice]
+} -cleanup {
+    benchtest::restore
+} -returnCodes error -match glob -result {*3 of the 4 pair devices were found*}
+
 # Bank code steps
 
 test hops-1.1 {bank pins step with a 100 ps edge at each time} -body {

@@ -96,12 +96,12 @@ proc ::gablo::bench::workdir {bench} {
 }
 
 # Models, corner and cells: signoff's files in CI, our own for make sim
-proc ::gablo::bench::preamble {} {
+proc ::gablo::bench::preamble {{cells {}}} {
     if {[info exists ::env(SIGNOFF_HEADER)] != [info exists ::env(SIGNOFF_NETLIST)]} {
         error "SIGNOFF_HEADER and SIGNOFF_NETLIST must come together"
     }
     set lines [header]
-    foreach path [design_files] {
+    foreach path [design_files $cells] {
         lappend lines ".include \"$path\""
     }
     return [join $lines \n]
@@ -140,9 +140,10 @@ proc ::gablo::bench::netlist_kind {} {
     return $kind
 }
 
-proc ::gablo::bench::design_files {} {
+# A bench can put a copy of the cells in place of the netlist under test
+proc ::gablo::bench::design_files {{cells {}}} {
     variable root
-    set files [list [cells_file]]
+    set files [list [expr {$cells eq {} ? [cells_file] : $cells}]]
     if {[netlist_kind] eq "schematic"} {
         lappend files [file join $root spice gablo_core.spice]
     }
@@ -237,6 +238,100 @@ proc ::gablo::bench::device {model connections} {
 
 proc ::gablo::bench::devices {model} {
     ::gablo::netlist::find [flat] $model
+}
+
+# The split cross-coupled pairs: lv NMOS devices with one end on a tank node,
+# the gate on the other tank node and the other end on ip or in. Each comes
+# with the terminal (d or s) that sits on the tank and that tank node.
+proc ::gablo::bench::pairs {} {
+    set tp [node xdut/tp]
+    set tn [node xdut/tn]
+    set ends [list [node xdut/xcore/ip] [node xdut/xcore/in]]
+    set found {}
+    foreach device [devices sg13_lv_nmos] {
+        set terminals [dict get $device terminals]
+        foreach {tank other} {d s s d} {
+            set side [dict get $terminals $tank]
+            set opposite [expr {$side eq $tp ? $tn : $tp}]
+            if {$side in [list $tp $tn] && [dict get $terminals g] eq $opposite
+                    && [dict get $terminals $other] in $ends} {
+                lappend found [dict create device $device terminal $tank node $side]
+            }
+        }
+    }
+    foreach side [list $tp $tn] {
+        if {$side ni [lmap pair $found {dict get $pair node}]} {
+            error "pairs: no split-pair device with an end on $side in the [netlist_kind] netlist"
+        }
+    }
+    return $found
+}
+
+# A copy of the cells at path in which each pair device's tank terminal goes
+# through a zero-volt source. Returns the AC current vector of each source
+# (into the device), in the order of the pairs.
+proc ::gablo::bench::probed_cells {pairs path} {
+    set source [cells_file]
+    set subckts [dict get [flat] subckts]
+    set nets [dict get [flat] nets]
+
+    # edits by subcircuit and element, each made once
+    set edits {}
+    set vectors {}
+    foreach pair $pairs {
+        set device [dict get $pair device]
+        set parts [split [dict get $device path] .]
+        set instance [join [lrange $parts 0 end-1] .]
+        set element [lindex $parts end]
+        set position [lsearch -exact [dict keys [dict get $device terminals]] [dict get $pair terminal]]
+        if {$position < 0 || ![dict exists $subckts $instance]} {
+            error "probed_cells: [dict get $device path] can not be probed"
+        }
+        if {[dict exists $nets [list $instance pair_$element]]} {
+            error "probed_cells: the net pair_$element is already taken in $instance"
+        }
+        dict set edits [list [dict get $subckts $instance] $element] [expr {$position + 1}]
+        lappend vectors "i(v.$instance.vpair_$element)"
+    }
+
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    set lines {}
+    set current {}
+    set made 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt"} {
+            set current [string tolower [lindex $words 1]]
+        } elseif {$first eq ".ends"} {
+            set current {}
+        } elseif {$first in {.include .inc}} {
+            # includes stay relative to the netlist under test
+            set included [string trim [lindex $words 1] {"'}]
+            if {[file pathtype $included] eq "relative"} {
+                set line "$first \"[file join [file dirname [file normalize $source]] $included]\""
+            }
+        } elseif {[dict exists $edits [list $current $first]]} {
+            set index [dict get $edits [list $current $first]]
+            if {[llength $words] <= $index} {
+                error "probed_cells: $source: the nodes of $first in $current do not fit on its first line"
+            }
+            # the source goes above the element, which may go on over + lines
+            lappend lines "vpair_$first [lindex $words $index] pair_$first dc 0"
+            set line [join [lreplace $words $index $index pair_$first] " "]
+            incr made
+        }
+        lappend lines $line
+    }
+    if {$made != [dict size $edits]} {
+        error "probed_cells: $made of the [dict size $edits] pair devices were found in $source"
+    }
+    set handle [open $path w]
+    puts -nonewline $handle [join $lines \n]
+    close $handle
+    return $vectors
 }
 
 # A device quantity as ngspice names it (@n.xdut.xcore.x12.nsg13_lv_nmos[vth])
@@ -335,15 +430,17 @@ proc ::gablo::bench::own_cells {} {
 #   -hops      list of {time code} pairs: the bank code steps there with a 100 ps edge
 #   -tones     list of {frequency dBm} pairs, available power from the 100 ohm source
 #   -save      extra vectors to keep
+#   -kick_ac   AC magnitude of the kick, drawn from tp into tn
 proc ::gablo::bench::stack {args} {
     variable kick_ns
     variable dut_line
-    set options [dict merge {-code 0 -vtune 0.6 -hops {} -tones {} -save {}} $args]
+    set options [dict merge {-code 0 -vtune 0.6 -hops {} -tones {} -save {} -kick_ac {}} $args]
     set lines [list [fixture $options]]
 
     # About 1 mV across the tank's 0.36 pF
     lappend lines "* tank kick"
-    lappend lines "ikick [node xdut/tp] [node xdut/tn] pulse(0 24u ${kick_ns}n 5p 5p 10p 1)"
+    set ac [expr {[dict get $options -kick_ac] eq {} ? "" : " dc 0 ac [dict get $options -kick_ac]"}]
+    lappend lines "ikick [node xdut/tp] [node xdut/tn]$ac pulse(0 24u ${kick_ns}n 5p 5p 10p 1)"
 
     lappend lines $dut_line
     set saves [concat [tank_probes] [dict get $options -save]]
@@ -442,8 +539,9 @@ proc ::gablo::bench::model_osdi {} {
 }
 
 # Write a deck and open a session on it. A model deck takes the corner's
-# header alone, with no transistor netlist.
-proc ::gablo::bench::open_session {bench body {kind stack}} {
+# header alone, with no transistor netlist, and a stack deck can take a copy
+# of the cells in place of the netlist under test.
+proc ::gablo::bench::open_session {bench body {kind stack} {cells {}}} {
     variable session_folder
     set folder [workdir $bench]
     set session_folder $folder
@@ -456,7 +554,7 @@ proc ::gablo::bench::open_session {bench body {kind stack}} {
         }
         puts $handle [join [header] \n]
     } else {
-        puts $handle [preamble]
+        puts $handle [preamble $cells]
     }
     puts $handle $body
     puts $handle ".end"
