@@ -84,8 +84,9 @@ test rows-1.3 {the project's own configuration reads, with the model bench confi
     set config [::rows::configuration [file join $porttest::root signoff gablo.toml] $porttest::root]
     list [dict size [dict get $config rows]] [dict get $config rows lo_leakage samples] \
         [dict get $config rows lo_leakage corners] [dict get $config rows startup corners] \
-        [dict exists $config benches model] [dict get $config drawn gablo_core] [dict exists $config rows model_desense]
-} -result {18 10 typical {typical slow fast} 1 1 1}
+        [dict exists $config benches model] [dict get $config drawn gablo_core] [dict exists $config rows model_desense] \
+        [dict get $config rows startup_margin unit]
+} -result {19 10 typical {typical slow fast} 1 1 1 ratio}
 
 test rows-1.7 {the table beside the record has a line a row and a column a corner} -setup {
     set out [file join [temporaryDirectory] rows-[pid].csv]
