@@ -109,6 +109,14 @@ The rail and the topology force this, because the tank nodes sit at vdd
 and swing above it. No gate oxide sees more than 1.34 V while its channel
 is formed.
 
+The lo bench also prints the oscillator's start-up margin, the split pairs'
+small-signal negative conductance over every other loss at the tank. It is
+taken at the resonance of an AC sweep at the operating point with the bias
+on, at every bank code with vtune at both ends. Our own row `startup_margin`
+asks for at least 2, because the C-only netlist shows none of the wiring
+loss. At commit f40a87d the least of the eight points is 1.60 at typical and
+1.20 at the ff, wcs crossing, so the row is on the open items.
+
 The crossings of the corners, the band edges, the tuning curves between
 their points and the large-signal record are outside CI. Their figures are
 in the design review table and the datasheet, each with its run.
