@@ -11,9 +11,10 @@ T {tank and IF} -560 80 0 0 0.3 0.3 {}
 T {varactors, inversion-mode NMOS with S/D at vtune} -640 610 0 0 0.3 0.3 {}
 T {The gates are AC coupled (0.54 pF) and fed from vbv through 2 kohm, so the
 shift that start-up pumps onto them is gone within a few ns.} -640 640 0 0 0.3 0.3 {}
-T {bank bit 0} -640 700 0 0 0.3 0.3 {}
-T {bank bit 1, binary step. The switches are
-wide for Q at the lowest code, where start-up is slowest} -640 960 0 0 0.3 0.3 {}
+T {bank bit 0. 90 um: 6.9 ohm on, branch Q near 35 at 7.1 GHz, 43 fF off} -640 700 0 0 0.3 0.3 {}
+T {bank bit 1, binary step. 200 um: 3.1 ohm on gives the branch a Q near 40
+at 7.1 GHz, where start-up is slowest, against 95 fF off in series with Cb1,
+which holds down the top of the band (typical, 0.6 V on the drain)} -640 960 0 0 0.3 0.3 {}
 T {An off drain is pulled to vbs by a PMOS that its own bit turns off, so the
 tank swing on it stays inside the lv rating, an on switch draws no bias
 current and a newly off drain recharges within a few ns. At 4 um it also
@@ -264,15 +265,15 @@ N 110 1100 50 1100 {lab=vss}
 C {devices/lab_pin.sym} 50 1100 0 0 {name=l72 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 760 240 0 0 {name=Cf
 model=cap_cmim
-w=9.35u
-l=9.35u
+w=8.85u
+l=8.85u
 m=1
 spiceprefix=X}
 N 760 210 760 190 {lab=tp}
 C {devices/lab_pin.sym} 760 190 0 1 {name=l103 sig_type=std_logic lab=tp}
 N 760 270 760 290 {lab=tn}
 C {devices/lab_pin.sym} 760 290 0 1 {name=l104 sig_type=std_logic lab=tn}
-T {fixed 0.13 pF across the tank, sized on the extracted core,
+T {fixed 0.12 pF across the tank, sized on the extracted core,
 centres the band on 8 GHz} 780 220 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -380 840 0 0 {name=Mu0p
 w=4u

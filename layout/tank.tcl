@@ -221,8 +221,10 @@ proc tank_wire {} {
             }
             set gate [dict get $straps gate]
             set x [cx $gate]
-            rect m1 [expr {$x - 0.2}] $tank(line,$net) [expr {$x + 0.2}] [y2 $gate]
-            viapoint $x $tank(line,$net) 1 4
+            set y $tank(line,$net)
+            lassign [cuts $x $y 3 1] left low right high
+            rect m1 [expr {$left - 0.1}] $y [expr {$right + 0.1}] [y2 $gate]
+            via $left $low $right $high 1 4 $net.pullup
             set source [dict get $straps source]
             set x [cx $source]
             rect m1 [expr {$x - 0.2}] [y1 $source] [expr {$x + 0.2}] $tank(line,vbs)
@@ -250,7 +252,7 @@ proc tank_wire {} {
 
         # varactor gate bias line over the strap, onto the coupler's plate
         lassign $tank(gv,$side) x y
-        via {*}[cuts $x $y 2 1] 4 5 $net.bias
+        via {*}[cuts $x $y 3 1] 4 5 $net.bias
         rect m5 [expr {$x - 0.5}] [expr {$y - 0.3}] [expr {$x + 0.5}] [expr {$tank(caps) + 1.0}]
 
         # substrate tie beside the varactor, up to the ring

@@ -40,7 +40,7 @@ set missed [lmap {all name} [regexp -all -inline -line {^==== (\S+) FAILED} $rep
 set unlisted [lmap name $missed {expr {$name in $listed ? [continue] : $name}}]
 set stale [lmap name $listed {expr {$name in $missed ? [continue] : $name}}]
 foreach name $missed {
-    puts "listed miss: $name"
+    puts "[expr {$name in $listed ? {listed miss} : {unlisted failure}}]: $name"
 }
 
 set passed [dict get $totals Passed]

@@ -14,22 +14,36 @@ namespace eval ::viatest {
     # Metal2 gate, source or IF track takes one row of three, and a quad drain
     # bar a column of three, because the track or bar is no wider.
     variable required {
-        gvp.end         2 1 5 9
-        gvn.end         2 1 5 9
+        gvp.gate        1 1 5 9
+        gvn.gate        1 1 5 9
+        gvp.bias        1 4 5 3
+        gvn.bias        1 4 5 3
         bq1.stack       1 1 5 9
         bq2.stack       1 1 5 9
         bq1.cx          1 5 6 9
         bq2.cx          1 5 6 9
-        gqp.plate       1 3 5 9
-        gqn.plate       1 3 5 9
-        gqp.track       1 2 3 3
-        gqn.track       1 2 3 3
+        gqp.column      1 4 5 8
+        gqn.column      1 4 5 8
+        gqp.strap       4 2 4 3
+        gqn.strap       4 2 4 3
         gqp.gate        4 1 2 3
         gqn.gate        4 1 2 3
         d0p             1 2 5 9
         d0n             1 2 5 9
         d1p             1 2 5 9
         d1n             1 2 5 9
+        b0.gate         2 1 4 3
+        b1.gate         2 1 4 3
+        b0.pullup       2 1 4 3
+        b1.pullup       2 1 4 3
+        vss.bank        4 1 2 9
+        vss.strap       2 2 4 9
+        vss.strap_axis  1 2 3 9
+        vtune.strap     1 1 2 9
+        vtune.strap_levels 1 2 4 9
+        pg.bar          2 1 2 9
+        pg.outer        2 2 4 4
+        pg.inner        2 2 4 4
         tp.drain        2 2 5 9
         tn.drain        2 2 5 9
         tp.top          1 5 6 9
@@ -71,16 +85,18 @@ namespace eval ::viatest {
         gn      {pin gn}
         bq1     {site bq1.stack}
         bq2     {site bq2.stack}
-        gvp     {site gvp.end}
-        gvn     {site gvn.end}
+        gvp     {site gvp.gate}
+        gvn     {site gvn.gate}
         vtune   {pin vtune near dev_vco_mvp dev_vco_mvn}
         d0p     {site d0p}
         d0n     {site d0n}
         d1p     {site d1p}
         d1n     {site d1n}
         vss     {pin vss near dev_vco_ms0p dev_vco_ms0n dev_vco_ms1p dev_vco_ms1n}
-        gqp     {site gqp.plate}
-        gqn     {site gqn.plate}
+        gqp     {site gqp.column}
+        gqn     {site gqn.column}
+        b0      {pin b0 near dev_vco_ms0p dev_vco_ms0n}
+        b1      {pin b1 near dev_vco_ms1p dev_vco_ms1n}
         ip      {site ip.coupler}
         in      {site in.coupler}
         cp      {site cp.trunk}
