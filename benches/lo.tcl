@@ -5,6 +5,17 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require gablo::bench
 namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::node
 
+# code and vtune pairs, every code at both vtune ends unless -points names others
+set options [::gablo::bench::arguments $argv {-points pairs} \
+    {-points {0 0.1 0 1.1 1 0.1 1 1.1 2 0.1 2 1.1 3 0.1 3 1.1}}]
+set points {}
+foreach {code vtune} [dict get $options -points] {
+    if {$code ni {0 1 2 3}} {
+        error "lo: bank code '$code' is not 0, 1, 2 or 3"
+    }
+    dict lappend points $code $vtune
+}
+
 proc wave {waves name} {
     if {$name eq "0"} {
         return [lrepeat [llength [dict get $waves time]] 0.0]
@@ -128,8 +139,8 @@ set standby_vlo {}
 set stress {}
 set drifting {}
 
-foreach code {0 1 2 3} {
-    foreach vtune {0.1 1.1} {
+foreach code [dict keys $points] {
+    foreach vtune [dict get $points $code] {
         ::gablo::bench::set_tuning $chan $code $vtune
         set waves [::gablo::bench::run $chan lo $stop $saves]
         set time [dict get $waves time]
@@ -212,33 +223,48 @@ foreach code {0 1 2 3} {
 }
 ::gablo::spice::close_deck $chan
 
-# coverage of 7.5 to 8.5 GHz by the codes' ranges
-set ranges {}
-set low Inf
-set high -Inf
+# coverage of 7.5 to 8.5 GHz by the codes' ranges, once every code ran at
+# both vtune ends; a run of chosen points gives each point's frequency
+set band 1
 foreach code {0 1 2 3} {
-    set a [dict get $frequencies $code 0.1]
-    set b [dict get $frequencies $code 1.1]
-    lappend ranges [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
-    set low [expr {min($low, $a, $b)}]
-    set high [expr {max($high, $a, $b)}]
-}
-set uncovered 0.0
-set reach 7.5e9
-foreach range [lsort -real -index 0 $ranges] {
-    lassign $range a b
-    if {$a > $reach} {
-        set uncovered [expr {$uncovered + min($a, 8.5e9) - min($reach, 8.5e9)}]
+    foreach vtune {0.1 1.1} {
+        set band [expr {$band && [dict exists $frequencies $code $vtune]}]
     }
-    set reach [expr {max($reach, $b)}]
 }
-if {$reach < 8.5e9} {
-    set uncovered [expr {$uncovered + 8.5e9 - $reach}]
-}
+if {$band} {
+    set ranges {}
+    set low Inf
+    set high -Inf
+    foreach code {0 1 2 3} {
+        set a [dict get $frequencies $code 0.1]
+        set b [dict get $frequencies $code 1.1]
+        lappend ranges [list [expr {min($a, $b)}] [expr {max($a, $b)}]]
+        set low [expr {min($low, $a, $b)}]
+        set high [expr {max($high, $a, $b)}]
+    }
+    set uncovered 0.0
+    set reach 7.5e9
+    foreach range [lsort -real -index 0 $ranges] {
+        lassign $range a b
+        if {$a > $reach} {
+            set uncovered [expr {$uncovered + min($a, 8.5e9) - min($reach, 8.5e9)}]
+        }
+        set reach [expr {max($reach, $b)}]
+    }
+    if {$reach < 8.5e9} {
+        set uncovered [expr {$uncovered + 8.5e9 - $reach}]
+    }
 
-say f_low_ghz [expr {$low / 1e9}]
-say f_high_ghz [expr {$high / 1e9}]
-say uncovered_mhz [expr {$uncovered / 1e6}] %.1f
+    say f_low_ghz [expr {$low / 1e9}]
+    say f_high_ghz [expr {$high / 1e9}]
+    say uncovered_mhz [expr {$uncovered / 1e6}] %.1f
+} else {
+    dict for {code tunes} $frequencies {
+        dict for {vtune frequency} $tunes {
+            say f_code${code}_vtune[string map {. p} $vtune]_ghz [expr {$frequency / 1e9}]
+        }
+    }
+}
 set worst [worst_max $startups]
 if {$worst eq "Inf"} {
     puts stderr "lo: at least one run did not start up"
@@ -270,6 +296,6 @@ foreach quantity {vgs vgd vgb vds vdb vsb oxide_on} {
 }
 
 if {[llength $drifting]} {
-    puts stderr "lo: the LO has not settled in [llength $drifting] of 8 runs:\n[join $drifting \n]"
+    puts stderr "lo: the LO has not settled in [llength $drifting] of [llength $startups] runs:\n[join $drifting \n]"
     exit 1
 }

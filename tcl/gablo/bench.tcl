@@ -46,7 +46,8 @@ namespace eval ::gablo::bench {
 }
 
 # Command-line options of a bench over their defaults. counts gives the
-# number of numbers that each option takes.
+# number of numbers that each option takes, or "pairs" for one or more
+# pairs of them.
 proc ::gablo::bench::arguments {arguments counts defaults} {
     set options $defaults
     if {[llength $arguments] % 2} {
@@ -56,8 +57,15 @@ proc ::gablo::bench::arguments {arguments counts defaults} {
         if {![dict exists $counts $key]} {
             error "unknown option $key, expected one of [join [dict keys $counts] {, }]"
         }
-        if {[catch {llength $value} length] || $length != [dict get $counts $key]} {
-            error "$key takes [dict get $counts $key] number(s), not '$value'"
+        set count [dict get $counts $key]
+        if {[catch {llength $value} length]} {
+            error "$key: '$value' is not a list"
+        }
+        if {$count eq "pairs" && ($length == 0 || $length % 2)} {
+            error "$key takes pairs of numbers, not '$value'"
+        }
+        if {$count ne "pairs" && $length != $count} {
+            error "$key takes $count number(s), not '$value'"
         }
         foreach number $value {
             if {![string is double -strict $number] || $number != $number || abs($number) > 1e300} {
