@@ -18,7 +18,7 @@ LAYOUT_DIR := build/layout
 LVS_DIR := build/lvs
 PEX_DIR := build/pex
 
-.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle osdi rows port model records edges large-signal plots band
+.PHONY: netlist sim check test clean layout lvs-schematic pex extract crossings settle osdi rows port model records edges large-signal plots band wired
 
 netlist: $(NETLISTS)
 
@@ -155,6 +155,13 @@ records: netlist pex osdi
 # A run that stops in its trim is recorded as failed, with its reason.
 edges: netlist pex
 	tclsh tools/records.tcl run_edges build/edges doc/records
+
+# The LO at the band's ends (typical and ff_wcs) and conv at typical on
+# Magic's resistance extraction, as extracted and with every wiring resistor
+# at 1 mohm, and the LO again on the merged C-only netlist, into
+# doc/records/wired.*. About 4 simulations at a time for up to an hour.
+wired: netlist pex osdi
+	tclsh tools/records.tcl run_wired build/wired doc/records
 
 # Gain and LO against the level of the 8.3 GHz tone at typical, on the
 # extracted core and on the model

@@ -536,8 +536,282 @@ proc ::records::write_levels_again {out records} {
     write_levels $out $records {*}[model_levels]
 }
 
+# Wiring resistance
+
+namespace eval ::records {
+    variable wired_config benches/wired.toml
+    # lo at the band's two ends, bench and {code vtune}
+    variable wired_points {lo_low {3 0.1} lo_high {0 1.1}}
+    # benches and corners of each signoff run on each netlist
+    variable wired_groups {
+        lo {benches {lo_low lo_high} corners {typical ff_wcs}}
+        conv {benches conv corners typical}
+    }
+    # lo runs again on the merged C-only netlist of make pex
+    variable wired_merged lo
+    variable wired_pex build/pex/gablo_core.spice
+    # simulations at a time
+    variable wired_cores 4
+}
+
+# Magic's resistance extraction with every wiring resistor (Rw*) at 1 mohm,
+# and their count
+proc ::records::zero_wiring {text} {
+    set count 0
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string match -nocase rw* $line]} {
+            if {![regexp -nocase {^(rw\S*\s+\S+\s+\S+\s+)\S+\s*$} $line -> head]} {
+                error "records: line $number is not a plain wiring resistor: $line"
+            }
+            set line ${head}1e-3
+            incr count
+        }
+        lappend lines $line
+    }
+    if {$count == 0} {
+        error "records: the netlist has no wiring resistors (Rw*)"
+    }
+    list [join $lines \n] $count
+}
+
+# The core's resistance extraction as extracted and at zero wiring, in out
+proc ::records::wired_netlists {out} {
+    variable root
+    variable wired_config
+    cd $root
+    if {[catch {exec signoff extract -D netlist= $wired_config gablo_core >@ stdout 2>@ stderr} message]} {
+        error "records: signoff extract of $wired_config failed: $message"
+    }
+    set text [::gablo::logs::slurp [file join build extracted gablo_core.spice]]
+    lassign [zero_wiring $text] zero count
+    file mkdir $out
+    write_csv [file join $out as_extracted.spice] [list [string trimright $text]]
+    write_csv [file join $out zero_wiring.spice] [list [string trimright $zero]]
+    return $count
+}
+
+# The signoff command of one group of benches on one netlist
+proc ::records::wired_command {out netlist path group cores} {
+    variable wired_config
+    variable wired_groups
+    set spec [dict get $wired_groups $group]
+    list signoff sim -D netlist=$path $wired_config {*}[dict get $spec benches] \
+        --corner [join [dict get $spec corners] ,] -j $cores --out [file join $out $netlist $group]
+}
+
+# Commands started together, each logged beside its folder. A bench that
+# stops is kept in the record, so their exit status is not a verdict. Each
+# gets /dev/null as its input, because a tool that reads its input would
+# wait on an open pipe.
+proc ::records::side_by_side {commands logs} {
+    set pipes {}
+    foreach command $commands log $logs {
+        puts [join $command]
+        file mkdir [file dirname $log]
+        lappend pipes [open |[list sh -c {log=$1; shift; exec "$@" </dev/null >"$log" 2>&1} sh $log {*}$command] r]
+    }
+    foreach pipe $pipes {
+        catch {close $pipe}
+    }
+}
+
+# The runs, then the records. The merged C-only runs go first, as they take
+# seconds; then every group on both netlists, side by side.
+proc ::records::run_wired {out records} {
+    variable root
+    variable wired_groups
+    variable wired_merged
+    variable wired_pex
+    variable wired_cores
+    set commit [commit]
+    cd $root
+    set count [wired_netlists $out]
+    puts "records: $count wiring resistors set to 1 mohm in [file join $out zero_wiring.spice]"
+
+    set started [clock seconds]
+    set command [wired_command $out merged $wired_pex $wired_merged $wired_cores]
+    side_by_side [list $command] [list [file join $out merged $wired_merged.log]]
+    set commands {}
+    set logs {}
+    foreach netlist {as_extracted zero_wiring} {
+        foreach group [dict keys $wired_groups] {
+            lappend commands [list $netlist [file join $out $netlist.spice] $group]
+            lappend logs [file join $out $netlist $group.log]
+        }
+    }
+    set cores [expr {max(1, $wired_cores / [llength $commands])}]
+    side_by_side [lmap spec $commands {wired_command $out {*}$spec $cores}] $logs
+
+    set handle [open [file join $out run.txt] w]
+    puts $handle "commit $commit\ncommand make wired\nminutes [expr {([clock seconds] - $started) / 60}]"
+    close $handle
+    write_wired $out $records
+}
+
+# Figures of one run, or {failed reason}. A run that printed all of them
+# can still have stopped on an LO that had not settled.
+proc ::records::wired_run {folder names} {
+    set path [file join $folder command.log]
+    set figures [figures $path]
+    set lines [split [::gablo::logs::slurp $path] \n]
+    set stop [lsearch -regexp $lines {has not settled}]
+    set missing [lmap name $names {expr {[dict exists $figures $name] ? [continue] : $name}}]
+    if {$stop < 0 && [llength $missing] == 0} {
+        set values {}
+        foreach name $names {
+            dict set values $name [figure $figures $name $path]
+        }
+        return [dict create status ok figures $values]
+    }
+    if {$stop >= 0} {
+        set why [string trim [join [lrange $lines $stop $stop+1] " "]]
+    } else {
+        set why [reason $path]
+    }
+    if {$why eq ""} {
+        error "records: $path has no [join $missing {, }] and no reason"
+    }
+    dict create status failed reason $why
+}
+
+# Name of the lo bench's figure of one point
+proc ::records::point_figure {code vtune} {
+    return f_code${code}_vtune[string map {. p} $vtune]_ghz
+}
+
+# One record row: bench, corner, netlist, code, vtune and the figures
+proc ::records::wired_row {out netlist group bench corner} {
+    variable wired_points
+    set folder [folder [file join $out $netlist $group] $bench $corner]
+    if {$bench eq "conv"} {
+        set run [wired_run $folder {gain_db lo_offset_mhz lo_ghz startup_ns trim_code trim_vtune}]
+    } else {
+        lassign [dict get $wired_points $bench] code vtune
+        set run [wired_run $folder [list [point_figure $code $vtune] startup_ns]]
+    }
+    if {[dict get $run status] eq "failed"} {
+        set point [expr {$bench eq "conv" ? {{} {}} : [list $code $vtune]}]
+        return [dict create row [list $bench $corner $netlist {*}$point failed failed \
+            {*}[expr {$bench eq "conv" ? {failed failed} : {{} {}}}]] reason [dict get $run reason]]
+    }
+    set figures [dict get $run figures]
+    if {$bench eq "conv"} {
+        set row [list $bench $corner $netlist [format %d [dict get $figures trim_code]] \
+            [format %.4f [dict get $figures trim_vtune]] [format %.4f [dict get $figures lo_ghz]] \
+            [format %.2f [dict get $figures startup_ns]] [format %.2f [dict get $figures gain_db]] \
+            [format %.2f [dict get $figures lo_offset_mhz]]]
+    } else {
+        set row [list $bench $corner $netlist $code $vtune \
+            [format %.4f [dict get $figures [point_figure $code $vtune]]] \
+            [format %.2f [dict get $figures startup_ns]] {} {}]
+    }
+    dict create row $row reason {}
+}
+
+# The first row less the second, figure by figure, under the given name
+proc ::records::less {name a b} {
+    lassign $a bench corner
+    set point [expr {$bench eq "conv" ? {{} {}} : [lrange $a 3 4]}]
+    set values [lmap x [lrange $a 5 end] y [lrange $b 5 end] format {%.4f %.2f %.2f %.2f} {
+        if {$x eq "" && $y eq ""} {
+            string cat
+        } elseif {"failed" in [list $x $y]} {
+            string cat failed
+        } else {
+            format $format [expr {$x - $y}]
+        }
+    }]
+    list $bench $corner $name {*}$point {*}$values
+}
+
+proc ::records::wired_rows {out} {
+    variable wired_groups
+    variable wired_merged
+    set rows {}
+    set failures {}
+    dict for {group spec} $wired_groups {
+        foreach bench [dict get $spec benches] {
+            foreach corner [dict get $spec corners] {
+                set found {}
+                foreach netlist [concat as_extracted zero_wiring [expr {$group eq $wired_merged ? "merged" : ""}]] {
+                    set result [wired_row $out $netlist $group $bench $corner]
+                    dict set found $netlist [dict get $result row]
+                    if {[dict get $result reason] ne ""} {
+                        lappend failures "$bench at $corner, [string map {_ " "} $netlist]: [dict get $result reason]"
+                    }
+                }
+                lappend rows [dict get $found as_extracted] [dict get $found zero_wiring] \
+                    [less as_extracted-zero_wiring [dict get $found as_extracted] [dict get $found zero_wiring]]
+                if {[dict exists $found merged]} {
+                    lappend rows [dict get $found merged] \
+                        [less zero_wiring-merged [dict get $found zero_wiring] [dict get $found merged]]
+                }
+            }
+        }
+    }
+    list $rows $failures
+}
+
+proc ::records::write_wired {out records} {
+    variable wired_groups
+    set run [read_run $out]
+    lassign [wired_rows $out] rows failures
+    set commit [dict get $run commit]
+    set resistors [regexp -all -line -nocase {^rw} [::gablo::logs::slurp [file join $out as_extracted.spice]]]
+    set benches [concat {*}[lmap {group spec} $wired_groups {dict get $spec benches}]]
+    set when [expr {[string match *+ $commit] ? "at commit [string trimright $commit +], with files changed from it" : "at commit $commit"}]
+    if {[dict exists $run minutes]} {
+        append when ", in [dict get $run minutes] minutes"
+    }
+
+    set notes [concat [list "# Made by tools/records.tcl from the [join $benches {, }] benches of benches/wired.toml" \
+            "# Command: [dict get $run command]" \
+            "# Run: commit $commit, Magic's resistance extraction of the core ($resistors wiring resistors)"] \
+        [list "# as_extracted: the resistance extraction; zero_wiring: the same with every wiring resistor at 1 mohm" \
+            "# merged: the C-only netlist of make pex with the fingers of each device merged" \
+            "# A-B rows are the first netlist less the second; conv's code and vtune are its trimmed point"] \
+        [lmap failure $failures {string cat "# failed: " $failure}]]
+    write_csv [file join $records wired.csv] [concat $notes \
+        [list bench,corner,netlist,code,vtune_v,lo_ghz,startup_ns,gain_db,lo_offset_mhz] \
+        [lmap row $rows {join $row ,}]]
+
+    set names {as_extracted {As extracted} zero_wiring {Zero wiring} merged {Merged C-only}
+        as_extracted-zero_wiring {Difference} zero_wiring-merged {Zero wiring less merged}}
+    set table [lmap row $rows {
+        lassign $row bench corner netlist code vtune lo startup gain offset
+        list $bench $corner [dict get $names $netlist] $code $vtune $lo $startup $gain $offset
+    }]
+    set offsets [lmap row $rows {
+        lassign $row bench corner netlist code vtune lo
+        expr {$netlist eq "zero_wiring-merged" && $lo ne "failed" ? [format "%.0f MHz (%s at %s)" [expr {$lo * 1e3}] $bench $corner] : [continue]}
+    }]
+    set text "Magic's resistance extraction of the core carries $resistors wiring resistors, which the C-only\
+netlist of the sign-off runs leaves out. We run the lo bench at the band's two ends (code 3, vtune 0.1 V\
+and code 0, vtune 1.1 V) at typical and at the ff_wcs crossing, and the conv bench at typical, on the\
+extraction as it is and on the same netlist with every wiring resistor at 1 mohm. The difference is\
+the first less the second, which is what the wiring costs.
+
+The resistance extraction leaves every finger a device of its own, and the kit's model gives a lone\
+finger more gate capacitance than a merged device, so the LO on the zero-wiring netlist runs lower than\
+on the merged C-only netlist of make pex. That offset is measured at the same points: [expr {[llength $offsets] ? [join $offsets {, }] : "not measured, as no point ran on both"}].\
+The wiring is therefore measured against the zero-wiring netlist, not against the merged one.
+
+The figures come from ``make wired`` (``tclsh tools/records.tcl run_wired``) $when. For conv,\
+the code and vtune are the point that its trim reached on each netlist, and the LO offset is its\
+distance from 8.0 GHz.\n\n"
+    band
+    append text [::band::rst_table {Bench Corner Netlist Code {Vtune (V)} {LO (GHz)} {Start-up (ns)} {Gain (dB)} {LO offset (MHz)}} $table] \n
+    foreach failure $failures {
+        append text "\n- Failed: $failure"
+    }
+    write_csv [file join $records wired.rst] [list [string trimright $text]]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set usage "usage: tclsh tools/records.tcl run|write|run_edges|write_edges|run_levels|write_levels_again \[OUT\] \[RECORDS\]"
+    set usage "usage: tclsh tools/records.tcl run|write|run_edges|write_edges|run_levels|write_levels_again|run_wired|write_wired \[OUT\] \[RECORDS\]"
     lassign $argv action out records
     if {$out eq ""} {
         set out build/records
@@ -545,7 +819,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {$records eq ""} {
         set records doc/records
     }
-    if {$action ni {run write run_edges write_edges run_levels write_levels_again} || [llength $argv] > 3} {
+    if {$action ni {run write run_edges write_edges run_levels write_levels_again run_wired write_wired} || [llength $argv] > 3} {
         puts stderr $usage
         exit 2
     }
