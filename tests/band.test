@@ -336,4 +336,18 @@ test options-1.6 {an option without its value fails} -body {
     ::gablo::bench::arguments {-rf} {-rf 1} {-rf 8.3e9}
 } -returnCodes error -match glob -result {options must come in pairs*}
 
+test options-2.1 {an option of pairs takes any number of them} -body {
+    list [::gablo::bench::arguments {-points {3 0.1}} {-points pairs} {-points {0 0.1 0 1.1}}] \
+        [::gablo::bench::arguments {-points {3 0.1 0 1.1 1 0.5}} {-points pairs} {-points {0 0.1}}]
+} -result {{-points {3 0.1}} {-points {3 0.1 0 1.1 1 0.5}}}
+
+test options-2.2 {an odd count or none fails where pairs are taken} -body {
+    list [catch {::gablo::bench::arguments {-points {3 0.1 0}} {-points pairs} {-points {0 0.1}}} odd] $odd \
+        [catch {::gablo::bench::arguments {-points {}} {-points pairs} {-points {0 0.1}}} none] $none
+} -result {1 {-points takes pairs of numbers, not '3 0.1 0'} 1 {-points takes pairs of numbers, not ''}}
+
+test options-2.3 {a pair that is not two numbers fails} -body {
+    ::gablo::bench::arguments {-points {3 low}} {-points pairs} {-points {0 0.1}}
+} -returnCodes error -result {-points: 'low' is not a finite number}
+
 cleanupTests

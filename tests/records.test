@@ -286,5 +286,117 @@ test levels-2.2 {a level without its shift fails} -body {
     ::records::level_rows $out
 } -returnCodes error -match glob -result {*level_m10*has no lo_shift_mhz}
 
+# Wiring resistance
+
+set ::recordstest::cases [file join [file dirname [file normalize [info script]]] cases]
+
+test zero-1.1 {every wiring resistor at 1 mohm, every other line as it was} -body {
+    lassign [::records::zero_wiring [::gablo::logs::slurp [file join $::recordstest::cases wired_rc.spice]]] text count
+    set lines [split $text \n]
+    list $count [lrange $lines 3 8] [lindex $lines 0]
+} -result {3 {{Rw0 tp tp__label0xt0 1e-3} {Rw1 tp__label0xt0 tp__label0xt1 1e-3} {rw2 tn tn__label1xt0 1e-3} {rtail vss tail 120} {C0 tp 0 2.5f} {Rfloat0 net_1_2 0 1e15}} {* gablo_core, extracted by Magic}}
+
+test zero-2.1 {a wiring resistor with more than a value fails} -body {
+    ::records::zero_wiring "Rw0 a b 0.5\nRw1 a c 2 tc1=0.001"
+} -returnCodes error -result {records: line 2 is not a plain wiring resistor: Rw1 a c 2 tc1=0.001}
+
+test zero-2.2 {a netlist without wiring resistors fails} -body {
+    ::records::zero_wiring "* C-only\nC0 a 0 1f\nrtail a b 120"
+} -returnCodes error -result {records: the netlist has no wiring resistors (Rw*)}
+
+# make wired's runs with known figures. The LO of the b-th lo bench at the
+# c-th corner is 7 + b + 0.1 c GHz at zero wiring, 0.25 GHz lower as
+# extracted and 0.31 GHz higher merged; its start-up 6 + c ns, 3.5 ns later
+# as extracted. conv gains 11 dB at zero wiring and 9 dB as extracted.
+proc ::recordstest::wired {name} {
+    variable scratch
+    set out [file join $scratch $name]
+    file delete -force $out
+    foreach netlist {as_extracted zero_wiring merged} shift {-0.25 0 0.31} delay {3.5 0 0} {
+        set b 0
+        foreach bench {lo_low lo_high} {
+            lassign [dict get $::records::wired_points $bench] code vtune
+            set c 0
+            foreach corner {typical ff_wcs} {
+                set folder [file join $out $netlist lo spec $bench $corner]
+                file mkdir $folder
+                Write [file join $folder command.log] [join [list \
+                    "lo: code $code vtune $vtune: a run" \
+                    "[::records::point_figure $code $vtune] = [expr {7 + $b + 0.1 * $c + $shift}]" \
+                    "startup_ns = [expr {6 + $c + $delay}]" "vce_min_v = 0.5"] \n]
+                incr c
+            }
+            incr b
+        }
+    }
+    foreach netlist {as_extracted zero_wiring} figures {
+        {gain_db 9.0 lo_offset_mhz 4.0 lo_ghz 8.004 startup_ns 8.1 trim_code 1 trim_vtune 0.6}
+        {gain_db 11.0 lo_offset_mhz 1.5 lo_ghz 7.9985 startup_ns 6.2 trim_code 0 trim_vtune 0.45}
+    } {
+        set folder [file join $out $netlist conv spec conv typical]
+        file mkdir $folder
+        Write [file join $folder command.log] [join [lmap {name value} $figures {string cat "$name = $value"}] \n]
+    }
+    Write [file join $out as_extracted.spice] "* gablo_core\nRw0 a b 1\nRw1 b c 2\nC0 a 0 1f"
+    Write [file join $out run.txt] "commit abc1234\ncommand make wired"
+    return $out
+}
+
+test wired-1.1 {each netlist, the wiring's difference and the offset from the merged netlist} -body {
+    lassign [::records::wired_rows [recordstest::wired rows]] rows failures
+    list [llength $rows] {*}[lmap k {0 1 2 3 4 16 20 22} {lindex $rows $k}] $failures
+} -result {23 {lo_low typical as_extracted 3 0.1 6.7500 9.50 {} {}} {lo_low typical zero_wiring 3 0.1 7.0000 6.00 {} {}} {lo_low typical as_extracted-zero_wiring 3 0.1 -0.2500 3.50 {} {}} {lo_low typical merged 3 0.1 7.3100 6.00 {} {}} {lo_low typical zero_wiring-merged 3 0.1 -0.3100 0.00 {} {}} {lo_high ff_wcs zero_wiring 0 1.1 8.1000 7.00 {} {}} {conv typical as_extracted 1 0.6000 8.0040 8.10 9.00 4.00} {conv typical as_extracted-zero_wiring {} {} 0.0055 1.90 -2.00 2.50} {}}
+
+test wired-1.2 {a dead LO, an unsettled LO and a stopped trim are kept as failed with their reasons} -body {
+    set out [recordstest::wired failed]
+    recordstest::Write [file join $out as_extracted lo spec lo_low typical command.log] \
+        "frequency: 1 rising crossings in 2e-08 .. 2.5e-08 s, at least 3 are needed\n    while executing"
+    set path [file join $out zero_wiring lo spec lo_high ff_wcs command.log]
+    recordstest::Write $path "[join [recordstest::lines $path] \n]\nlo: the LO has not settled in 1 of 1 runs:\ncode 0 vtune 1.1: the LO moves by +1.2 MHz"
+    recordstest::Write [file join $out as_extracted conv spec conv typical command.log] \
+        "conv: trim run at code 1, vtune 0.4560: the LO moves by -1.1 MHz"
+    lassign [::records::wired_rows $out] rows failures
+    list {*}[lmap k {0 2 16 17 19 20 22} {lindex $rows $k}] $failures
+} -result {{lo_low typical as_extracted 3 0.1 failed failed {} {}} {lo_low typical as_extracted-zero_wiring 3 0.1 failed failed {} {}} {lo_high ff_wcs zero_wiring 0 1.1 failed failed {} {}} {lo_high ff_wcs as_extracted-zero_wiring 0 1.1 failed failed {} {}} {lo_high ff_wcs zero_wiring-merged 0 1.1 failed failed {} {}} {conv typical as_extracted {} {} failed failed failed failed} {conv typical as_extracted-zero_wiring {} {} failed failed failed failed} {{lo_low at typical, as extracted: frequency: 1 rising crossings in 2e-08 .. 2.5e-08 s, at least 3 are needed} {lo_high at ff_wcs, zero wiring: lo: the LO has not settled in 1 of 1 runs: code 0 vtune 1.1: the LO moves by +1.2 MHz} {conv at typical, as extracted: conv: trim run at code 1, vtune 0.4560: the LO moves by -1.1 MHz}}}
+
+test wired-1.3 {both records, with the run, the offset and the failures} -body {
+    set out [recordstest::wired write]
+    recordstest::Write [file join $out as_extracted conv spec conv typical command.log] "conv: trim stopped"
+    recordstest::Write [file join $out run.txt] "commit abc1234+\ncommand make wired\nminutes 41"
+    set records [file join $recordstest::scratch wired_records]
+    ::records::write_wired $out $records
+    set csv [recordstest::lines [file join $records wired.csv]]
+    set rst [join [recordstest::lines [file join $records wired.rst]] " "]
+    list [lindex $csv 0] [lindex $csv 2] [lindex $csv 6] [lindex $csv 7] [llength $csv] \
+        [regexp {offset is measured at the same points: -310 MHz \(lo_low at typical\), -310 MHz \(lo_low at ff_wcs\), -310 MHz \(lo_high at typical\), -310 MHz \(lo_high at ff_wcs\)\.} $rst] \
+        [regexp {at commit abc1234, with files changed from it, in 41 minutes\.} $rst] \
+        [string match "*- Failed: conv at typical, as extracted: conv: trim stopped" $rst]
+} -result {{# Made by tools/records.tcl from the lo_low, lo_high, conv benches of benches/wired.toml} {# Run: commit abc1234+, Magic's resistance extraction of the core (2 wiring resistors)} {# failed: conv at typical, as extracted: conv: trim stopped} bench,corner,netlist,code,vtune_v,lo_ghz,startup_ns,gain_db,lo_offset_mhz 31 1 1 1}
+
+test wired-2.1 {a figure that is not a number fails} -body {
+    set out [recordstest::wired garbled]
+    recordstest::Write [file join $out merged lo spec lo_high typical command.log] "f_code0_vtune1p1_ghz = 8.4\nstartup_ns = x"
+    ::records::wired_rows $out
+} -returnCodes error -match glob -result {records: startup_ns in *merged*lo_high*typical* is not a number (x)}
+
+test wired-2.2 {a log with neither figures nor a reason fails} -body {
+    set out [recordstest::wired empty]
+    recordstest::Write [file join $out zero_wiring conv spec conv typical command.log] ""
+    ::records::wired_rows $out
+} -returnCodes error -match glob -result {records: *zero_wiring*conv*has no gain_db, lo_offset_mhz, lo_ghz, startup_ns, trim_code, trim_vtune and no reason}
+
+test wired-2.3 {a run that is missing fails} -body {
+    set out [recordstest::wired missing]
+    file delete -force [file join $out merged lo spec lo_low ff_wcs]
+    ::records::wired_rows $out
+} -returnCodes error -match glob -result {records: no run of lo_low at ff_wcs*merged*}
+
+test wired-2.4 {without the commit of the runs nothing is written} -body {
+    set out [recordstest::wired no_run]
+    file delete [file join $out run.txt]
+    set records [file join $recordstest::scratch wired_no_run]
+    list [catch {::records::write_wired $out $records} message] $message [file exists $records]
+} -match glob -result {1 {*run.txt is missing*} 0}
+
 file delete -force $::recordstest::scratch
 cleanupTests
