@@ -5,10 +5,12 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require gablo::bench
 namespace import ::gablo::meas::* ::gablo::bench::say ::gablo::bench::difference ::gablo::bench::node
 
-set options [::gablo::bench::arguments $argv {-rf 1 -lo 1 -level 1 -blocker 2} \
-    [list -rf 8.3e9 -lo $::gablo::bench::lo_target -level -40 -blocker {}]]
+set options [::gablo::bench::arguments $argv {-rf 1 -lo 1 -level 1 -blocker 2 -start 2} \
+    [list -rf 8.3e9 -lo $::gablo::bench::lo_target -level -40 -blocker {} -start {}]]
 set rf [dict get $options -rf]
 set target [dict get $options -lo]
+# trim start {code vtune} in place of the committed one
+set from [dict get $options -start]
 set blocker [dict get $options -blocker]
 set level [dict get $options -level]
 set tones [list [list $rf $level]]
@@ -24,10 +26,10 @@ set chan [::gablo::bench::open_session conv [::gablo::bench::stack -tones $tones
 # with the RF off, as in iip3, and the conversion run shows the pulled LO
 if {[llength $blocker] || "-level" in $argv} {
     ::gablo::bench::tones $chan 0
-    set trimmed [::gablo::bench::trimmed $chan $target]
+    set trimmed [::gablo::bench::trimmed $chan $target $from]
     ::gablo::bench::tones $chan 1
 } else {
-    set trimmed [::gablo::bench::trimmed $chan $target]
+    set trimmed [::gablo::bench::trimmed $chan $target $from]
 }
 
 # conversion run, measured over 14 to 34 ns

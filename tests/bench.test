@@ -225,4 +225,43 @@ test hops-2.1 {steps out of order or to a code that does not exist} -body {
     benchtest::restore
 } -result {1 {stack: bank steps must be {time code} in rising time with codes 0 to 3 (20e-9 3)} 1 {stack: bank steps must be {time code} in rising time with codes 0 to 3 (20e-9 4)}}
 
+# Trim start
+
+# The trim's runs with a made-up LO that rises 1.6 GHz/V from 7.3 GHz at
+# vtune 0.1 in code 0, and a code higher per step down in frequency
+proc ::benchtest::trial {calls chan code vtune} {
+    lappend $calls [list $code $vtune]
+    expr {7.3e9 + 1.6e9 * ($vtune - 0.1) - 0.35e9 * $code}
+}
+
+test start-1.1 {a given start replaces the committed one} -setup {
+    rename ::gablo::bench::trial ::benchtest::real_trial
+    interp alias {} ::gablo::bench::trial {} ::benchtest::trial ::benchtest::calls
+    set ::benchtest::calls {}
+    set ::env(SIGNOFF_CORNER) typical
+} -body {
+    set result [::gablo::bench::trim fake {} {0 0.5}]
+    list [lindex $::benchtest::calls 0] [dict get $result code] [expr {abs([dict get $result value] - 8e9) <= 3e6}]
+} -cleanup {
+    interp alias {} ::gablo::bench::trial {}
+    rename ::benchtest::real_trial ::gablo::bench::trial
+    unset -nocomplain ::env(SIGNOFF_CORNER)
+    benchtest::restore
+} -result {{0 0.5} 0 1}
+
+test start-1.2 {without one the trim starts from the corner's committed point} -setup {
+    rename ::gablo::bench::trial ::benchtest::real_trial
+    interp alias {} ::gablo::bench::trial {} ::benchtest::trial ::benchtest::calls
+    set ::benchtest::calls {}
+    set ::env(SIGNOFF_CORNER) typical
+} -body {
+    ::gablo::bench::trim fake
+    lindex $::benchtest::calls 0
+} -cleanup {
+    interp alias {} ::gablo::bench::trial {}
+    rename ::benchtest::real_trial ::gablo::bench::trial
+    unset -nocomplain ::env(SIGNOFF_CORNER)
+    benchtest::restore
+} -result {1 0.456}
+
 cleanupTests

@@ -706,14 +706,18 @@ proc ::gablo::bench::trim_start {{target {}}} {
 # within one session so that a mismatch sample stays the same. The trim
 # closes to 3 MHz, under a third of the specification's limit, because the
 # longer measurement run that follows lands a few MHz lower than the trim
-# run. Returns {code x value runs}.
-proc ::gablo::bench::trim {chan {target {}}} {
+# run. from, a {code vtune} pair, replaces the committed start. Returns
+# {code x value runs}.
+proc ::gablo::bench::trim {chan {target {}} {from {}}} {
     variable lo_target
     set start [trim_start]
     if {$target eq {}} {
         set target $lo_target
     } elseif {$target != $lo_target} {
         set start [curve_start $target]
+    }
+    if {[llength $from]} {
+        set start [dict create code [lindex $from 0] x [lindex $from 1]]
     }
     set codes {}
     foreach code {0 1 2 3} {
@@ -777,8 +781,8 @@ proc ::gablo::bench::tones {chan on} {
 }
 
 # Trim, then leave the session at the trimmed code and vtune
-proc ::gablo::bench::trimmed {chan {target {}}} {
-    set result [trim $chan $target]
+proc ::gablo::bench::trimmed {chan {target {}} {from {}}} {
+    set result [trim $chan $target $from]
     set_tuning $chan [dict get $result code] [dict get $result x]
     return $result
 }
