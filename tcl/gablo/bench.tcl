@@ -46,7 +46,8 @@ namespace eval ::gablo::bench {
 }
 
 # Command-line options of a bench over their defaults. counts gives the
-# number of numbers that each option takes.
+# number of numbers that each option takes, or "pairs" for one or more
+# pairs of them.
 proc ::gablo::bench::arguments {arguments counts defaults} {
     set options $defaults
     if {[llength $arguments] % 2} {
@@ -56,8 +57,15 @@ proc ::gablo::bench::arguments {arguments counts defaults} {
         if {![dict exists $counts $key]} {
             error "unknown option $key, expected one of [join [dict keys $counts] {, }]"
         }
-        if {[catch {llength $value} length] || $length != [dict get $counts $key]} {
-            error "$key takes [dict get $counts $key] number(s), not '$value'"
+        set count [dict get $counts $key]
+        if {[catch {llength $value} length]} {
+            error "$key: '$value' is not a list"
+        }
+        if {$count eq "pairs" && ($length == 0 || $length % 2)} {
+            error "$key takes pairs of numbers, not '$value'"
+        }
+        if {$count ne "pairs" && $length != $count} {
+            error "$key takes $count number(s), not '$value'"
         }
         foreach number $value {
             if {![string is double -strict $number] || $number != $number || abs($number) > 1e300} {
@@ -796,14 +804,18 @@ proc ::gablo::bench::trim_start {{target {}}} {
 # within one session so that a mismatch sample stays the same. The trim
 # closes to 3 MHz, under a third of the specification's limit, because the
 # longer measurement run that follows lands a few MHz lower than the trim
-# run. Returns {code x value runs}.
-proc ::gablo::bench::trim {chan {target {}}} {
+# run. from, a {code vtune} pair, replaces the committed start. Returns
+# {code x value runs}.
+proc ::gablo::bench::trim {chan {target {}} {from {}}} {
     variable lo_target
     set start [trim_start]
     if {$target eq {}} {
         set target $lo_target
     } elseif {$target != $lo_target} {
         set start [curve_start $target]
+    }
+    if {[llength $from]} {
+        set start [dict create code [lindex $from 0] x [lindex $from 1]]
     }
     set codes {}
     foreach code {0 1 2 3} {
@@ -867,8 +879,8 @@ proc ::gablo::bench::tones {chan on} {
 }
 
 # Trim, then leave the session at the trimmed code and vtune
-proc ::gablo::bench::trimmed {chan {target {}}} {
-    set result [trim $chan $target]
+proc ::gablo::bench::trimmed {chan {target {}} {from {}}} {
+    set result [trim $chan $target $from]
     set_tuning $chan [dict get $result code] [dict get $result x]
     return $result
 }
