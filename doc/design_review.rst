@@ -336,6 +336,89 @@ core unless the model is named.
      - ``tclsh tests/all.tcl`` on a clean tree leaves ``git status``
        clean.
 
+Review of the tank loops and the oscillation margin
+---------------------------------------------------
+
+The drawn core was then reviewed on Magic's resistance extraction (R21 to
+R25), which the rows do not simulate. Loop figures are nodal solves of that
+extraction's wiring resistors by ``tests/loops.test``. Margins are the lo
+bench's, on the merged capacitance-only netlist that the rows simulate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and result
+   * - R21
+     - Each varactor's source-drain strap dropped to the vtune line through
+       one cut a level, and the two varactors met 132 um apart on a 0.6 um
+       line, 77.8 ohm round the loop.
+     - high
+     - The varactors sit back to back over Cf on one source-drain strap,
+       Metal1 to Metal4 with arrays along it, and vtune reaches the strap's
+       middle, where only DC flows. Their couplers are the plates next to
+       Cf.
+     - ``tests/loops.test`` at commit 9e858e3: varactor loop 4.48 ohm
+       (bound 6), of which 1.15 ohm on the strap. ``tests/vias.test``
+       traces the strap.
+   * - R22
+     - Each bank switch's source returned through one Via1, a 0.4 um
+       Metal2 line and the ground ring, 40.5 and 36.2 ohm round bits 0
+       and 1.
+     - high
+     - The switch sources meet on a 5 um strap of Metal2 to Metal4
+       straight across the core, through a row of cuts along each source
+       bar. Bit 1 sits inside bit 0, where the strap is shorter. Each drain
+       reaches its plate through one array along the whole drain bar. The
+       b0 and b1 feeds of the switches and pull-ups are rows of three.
+       The widths are unchanged, with their on-resistance and off
+       capacitance noted in the schematic.
+     - ``tests/loops.test`` at commit 9e858e3: bit 0 4.06 ohm (bound 6),
+       bit 1 2.45 ohm (bound 3), of which 2.25 and 1.49 ohm on the strap.
+   * - R23
+     - The via test counted cuts only at the sites that the layout script
+       listed, so unlisted single cuts passed.
+     - medium
+     - ``tests/vias.test`` traces each RF, LO and tank net in the GDS with
+       KLayout from a pin or a listed site and refuses any cut cluster with
+       fewer cuts than its site allows: a 3 x 3 array where both metals
+       have room, a row of three on a narrower track.
+     - The landed layout's strap and source drops, drawn again at test
+       time, are refused. The present core passes at every traced net.
+   * - R24
+     - The review table said that the left-out tuning error was on the
+       open items, and it was not.
+     - medium
+     - The error on points left out of the tuning fit stands on the open
+       items with its figure.
+     - ``signoff/pending``, row ``tuning_left_out``.
+   * - R25
+     - With both loops closed the LO still barely started on the
+       resistance extraction, and the oscillator had too little margin
+       for the loss that the capacitance-only netlist leaves out.
+     - high
+     - Setting each group of nets' wiring to zero in turn showed pref as
+       the cause. Rg took the bleed's gate bias from the pref bus behind
+       about 60 ohm that carry the diode's current, so the bleed ran about
+       60 mV stronger than its mirror. Rg now takes pref at the diode, and
+       the bleed gates are joined by a Metal4 strap with arrays at both
+       ends of each gate bar. The lo bench prints the margin at every
+       code's vtune ends, with a row of our own at 2. It is not met:
+       three attempts in the design failures.
+     - Net conductance at the resonance, code 3, vtune 0.1 V, typical:
+       +0.38 mS before the pref change, -0.76 mS after, -1.21 mS at zero
+       wiring. lo bench at commit 9e858e3: margin 1.60, 1.67 and 1.50
+       (typical, slow, fast), 1.28, 1.54, 2.01 and 1.21 at the ss hot,
+       ff hot low, ss bcs and ff wcs crossings. Open, with the resistance
+       extraction's start at ff and wcs (``make wired``).
+
+The hand bounds below were written before the loop test, and the loop test
+now measures the tank's loops on Magic's resistance extraction.
+
 Wiring resistance left on the RF, LO and tank nets after the via arrays,
 bounded by hand at 9 ohm a cut for Via1 to Via4, 2.2 ohm for TopVia1, and
 sheet resistances of 0.110 ohm (Metal1), 0.088 ohm (Metal2 to Metal5) and

@@ -513,3 +513,83 @@ IIP3 against level, so this is not yet three attempts at this figure. The
 points stay on the open items. A model of the products would need the
 beat frequency's path through the oscillator's bias, which one cubic and
 one pole cannot give.
+
+Tank loops through single cuts and the ground ring
+--------------------------------------------------
+
+The via arrays of the first drawing reached every plate and gate bar, but
+the varactors' source-drain straps each dropped to a 0.6 um Metal4 vtune
+line through one cut a level, 132 um apart, and each bank switch's source
+returned through one Via1, a 0.4 um Metal2 line and the ground ring. A
+nodal solve of Magic's resistance extraction gave 77.8 ohm round the
+varactor loop (74.6 of it in vtune) and 40.5 and 36.2 ohm round bank bits 0
+and 1. The capacitance-only netlist of the rows showed none of it, and on
+the resistance extraction the LO did not start at either band end.
+
+The varactors now sit back to back over Cf on one source-drain strap, with
+Metal2 to Metal4 under it and arrays along it, fed from vtune at its middle.
+Their couplers moved next to Cf, the bank capacitors came inside the quad
+couplers (bit 1 innermost, since it carries more current), and the switch
+sources meet on a 5 um strap of Metal2 to Metal4 straight across the core,
+through a row of cuts along each source bar. The loops are now 4.48, 4.06
+and 2.45 ohm (``tests/loops.test``, commit 9e858e3). The redraw added fixed
+capacitance, so Cf went from 9.35 to 8.85 um to put the band back.
+
+Bleed mirrored from the far end of the pref bus
+-----------------------------------------------
+
+With both loops closed the LO still barely started on the resistance
+extraction. We set one group of nets' wiring at a time to 1 mohm and ran
+the tank's small-signal admittance at typical, code 3, vtune 0.1 V. Only
+pref mattered. Its wiring alone moved the tank's net conductance at the
+resonance from +0.38 to -1.04 mS, against -1.18 mS with every wire at zero.
+Rg took the bleed's gate bias from the pref bus, behind about 60 ohm that
+carry the diode's current, so the bleed ran about 60 mV stronger than its
+mirror and took current from the quad and the split pairs. Rg now takes
+pref at the diode, next to its drain.
+
+The resistance extraction still shows part of this, because signoff hangs
+the mended npn13G2 collectors of the pref legs on one node of the net,
+which lands on Rg's own contact, so the legs' current passes through it in
+that netlist and not in the layout. Setting pref's wiring alone to zero
+there moves the net conductance at ff and wcs, code 3, vtune 0.1 V from
++0.19 to -0.06 mS (commit 9e858e3).
+
+Start-up margin below 2: three attempts
+---------------------------------------
+
+The split pairs' negative conductance over every other loss at the tank is
+1.60, 1.67 and 1.50 at typical, slow and fast and 1.21 at the ff and wcs
+crossing (lo bench, commit 9e858e3), against our aim of 2. The tank's
+inductor alone is 80 to 85% of the loss, since its Q of 12 is set by the
+specification. The split pairs are also the IF load, whose resistance
+falls as their transconductance rises, so the gain falls with each step in
+margin. Each attempt below was run on the merged extracted core with the
+sizes changed in the netlist and the schematic together.
+
+1. Less bleed current, so that the pairs carry more. With the bleed pair
+   at half its width, and 1.2 times the inductance to keep the band, the
+   margin was 2.69 to 2.85 at the three corners, but the pairs' gate-source
+   voltage reached 1.65 V at slow, above the kit's 1.6 V, and the conv
+   bench's trim stopped at every corner on an LO moving by 1.2 to 2.4 MHz
+   between its windows. At 0.8 of its width alone the gain fell from 10.66
+   to 8.98 dB at typical.
+2. A larger tank inductance, 1.3 to 2 times 1.1 nH, with Cf and the bank
+   cut to keep the band. Alone this reached 1.61 at ff and wcs at twice
+   the inductance, where the band's top at slow fell to 7.9 GHz. With 1.7
+   times, the bank at 0.65 of its area, the pairs 10% wider and the bleed
+   5% narrower, the small-signal margin was 2.07 or more everywhere, but
+   the larger swing took the gain to 5.7 dB at typical and opened gaps of
+   99 and 197 MHz in the band at typical and slow.
+3. Wider split pairs, 1.3 to 2.5 times. Twice as wide gave 1.39 at ff and
+   wcs, and the added capacitance took the band's top at typical to
+   8.12 GHz. With the pairs 1.3 times as wide, the bleed at 0.85 and 1.5
+   times the inductance the margin was 1.98 at ff and wcs, and the gain
+   5.3 dB at typical. That gain was taken with the npn self-heating
+   switched off, because with it the trim stopped on a drifting LO.
+
+A margin of 2 with the gain held needs the IF load set apart from the
+pairs' transconductance, for example a resistor between each pair's common
+source and its IF node, which the LO's differential current does not see.
+That changes the architecture and needs a review first, so the row stays
+on the open items with the figures above.

@@ -114,8 +114,11 @@ small-signal negative conductance over every other loss at the tank. It is
 taken at the resonance of an AC sweep at the operating point with the bias
 on, at every bank code with vtune at both ends. Our own row `startup_margin`
 asks for at least 2, because the C-only netlist shows none of the wiring
-loss. At commit f40a87d the least of the eight points is 1.60 at typical and
-1.20 at the ff, wcs crossing, so the row is on the open items.
+loss. At commit 9e858e3 the least of the eight points is 1.60, 1.67 and
+1.50 at typical, slow and fast, and 1.21 at the ff, wcs crossing (`signoff
+sim`), so the row is on the open items. The tank inductor's Q of 12 is most
+of the loss, and the split pairs are also the IF load, so each step in
+margin costs gain. The three attempts are in `doc/failures.rst`.
 
 The crossings of the corners, the band edges, the tuning curves between
 their points and the large-signal record are outside CI. Their figures are
@@ -142,17 +145,42 @@ pins at the bottom and the IF pins at the sides.
 
 ![gablo_core layout](doc/gablo_core_layout.png)
 
-The core is 185.85 um by 127.27 um (23,653 um2, `signoff run
-signoff/gablo_core.toml`). Every RF, LO and tank connection (varactor
-gates, base and quad couplers, bank plates, tank, ip, in, cp and cn) is
-made through via arrays, 3 x 3 or more on each level or as many as a
-0.4 um track allows, and `tests/vias.test` counts them in the built GDS.
-The extraction is capacitance only, because Magic's RC extraction leaves
-every finger unmerged and made the benches several times slower; the
-wiring resistance that is left on those nets is bounded by hand in the
-design review table (at most about 13 ohm, on ip and in). The picture comes from `layout/render.py`, and
-its caption names the commit of the layout scripts that it shows. The
-inductors are lumped models in `spice/gablo.spice` and are not drawn.
+The core is 185.85 um by 130.19 um (`signoff run signoff/gablo_core.toml`).
+Every differential tank current closes inside the core. The two varactors
+sit back to back over Cf on one source-drain strap (Metal1 to Metal4, with
+via arrays along it), which vtune feeds at its middle, where only DC flows,
+and their couplers are the plates next to Cf. The bank capacitors come
+next, bit 1 inside bit 0, and the bank switches' sources meet on a 5 um
+strap of Metal2 to Metal4 straight across the core, so no tank current
+returns through the ground ring. The quad couplers are the outer plates and
+reach the quad's gate tracks on Metal5 and on Metal4 straps over the
+tracks. The picture comes from `layout/render.py`, and its caption names
+the commit of the layout scripts that it shows. The inductors are lumped
+models in `spice/gablo.spice` and are not drawn.
+
+The rows simulate Magic's capacitance-only extraction, which shows no
+wiring resistance. `tests/loops.test` therefore runs Magic's resistance
+extraction of the built core (`signoff extract` with a scratch
+configuration in the test's own folder) and solves each tank loop's wiring
+resistance from it. A bound keeps each branch's Q at five times the tank's
+at 7.5 GHz. On a small case that the test draws, two plates joined by
+single cuts and thin lines, the solve gives 121.49 ohm against 121.50 ohm
+from the kit's sheet and via figures.
+
+| Loop (ohm, commit 9e858e3) | Bound | Before | Now |
+|---|---|---|---|
+| Varactors, plate to plate | 6 | 77.78 | 4.48 |
+| Bank bit 0, plate to plate | 6 | 40.52 | 4.06 |
+| Bank bit 1, plate to plate | 3 | 36.20 | 2.45 |
+| Varactor coupler to its gates | 1.9 | 1.60 | 1.67 |
+| Quad coupler to its gates | 6 | 14.13, 14.63 | 11.05, 11.24, missed |
+| Tank pin to the split pairs' drains | 6 | 3.33, 3.32 | 3.37, 3.35 |
+
+`tests/vias.test` traces each RF, LO and tank net in the GDS with KLayout,
+from its pin or a listed site, and refuses any cluster of cuts smaller than
+its site allows: a 3 x 3 array where both metals have room for one, a row
+of three along a narrower track. The quad couplers' wiring misses its bound
+and is on the open items.
 
 Magic writes every MOS finger as a device of its own, which made a transient
 of the extracted stack about four times slower than the schematic. `make
