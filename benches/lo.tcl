@@ -225,64 +225,6 @@ foreach code [dict keys $points] {
 }
 ::gablo::spice::close_deck $chan
 
-# Start-up margin at each point, from an AC sweep at the operating point with
-# the bias on. The pairs' drain currents are read through zero-volt sources
-# in a copy of the cells, in a session of its own, so the transient runs see
-# the netlist under test unchanged.
-set folder [::gablo::bench::workdir lo]
-set pairs [::gablo::bench::pairs]
-set probed [file join $folder lo_pairs.spice]
-set pair_currents [::gablo::bench::probed_cells $pairs $probed]
-set tp [node xdut/tp]
-set tn [node xdut/tn]
-set into {}
-foreach pair $pairs vector $pair_currents {
-    dict lappend into [dict get $pair node] $vector
-}
-set expressions [dict create vd "v($tp)-v($tn)" \
-    pairs "[join [dict get $into $tp] +]-([join [dict get $into $tn] +])"]
-set chan [::gablo::bench::open_session lo_margin [::gablo::bench::stack -kick_ac 1 -save $pair_currents] stack $probed]
-
-set margins {}
-foreach code [dict keys $points] {
-    foreach vtune [dict get $points $code] {
-        set label "code $code vtune $vtune"
-        set frequency [dict get $frequencies $code $vtune]
-        if {[catch {
-            ::gablo::bench::set_tuning $chan $code $vtune
-            ::gablo::bench::bias_on $chan
-            set sweep [::gablo::spice::ac $chan [file join $folder lo_margin.txt] 161 \
-                [expr {0.8 * $frequency}] [expr {1.2 * $frequency}] $expressions]
-
-            # Q1 + Q2 read after the sweep belongs to its operating point,
-            # which must hold the transient's settled bias, or the sweep has
-            # measured a false point
-            set q12_op 0.0
-            foreach probe $currents {
-                set q12_op [expr {$q12_op + [::gablo::bench::value $chan $probe]}]
-            }
-            set running [dict get $bias $code $vtune]
-            if {abs($q12_op - $running) > 0.1 * abs($running)} {
-                error [format "Q1 + Q2 is %.3f mA at the operating point against %.3f mA in the transient" \
-                    [expr {$q12_op * 1e3}] [expr {$running * 1e3}]]
-            }
-
-            startup_margin [dict get $sweep frequency] {*}[tank_admittance \
-                [dict get $sweep vd_re] [dict get $sweep vd_im] [dict get $sweep pairs_re] [dict get $sweep pairs_im]]
-        } result]} {
-            puts stderr "lo: $label: small-signal run failed: $result"
-            exit 1
-        }
-        lappend margins [dict get $result margin]
-        puts stderr [format "lo: %s: resonance %.4f GHz, G_N %.3f mS, G_L %.3f mS, margin %.3f, Q1 + Q2 %.3f mA (transient %.3f mA)" \
-            $label [expr {[dict get $result frequency] / 1e9}] [expr {[dict get $result g_n] * 1e3}] \
-            [expr {[dict get $result g_l] * 1e3}] [dict get $result margin] [expr {$q12_op * 1e3}] \
-            [expr {[dict get $bias $code $vtune] * 1e3}]]
-    }
-}
-::gablo::spice::close_deck $chan
-say startup_margin_min [worst_min $margins] %.3f
-
 # coverage of 7.5 to 8.5 GHz by the codes' ranges, once every code ran at
 # both vtune ends; a run of chosen points gives each point's frequency
 set band 1
@@ -354,6 +296,66 @@ foreach quantity {vgs vgd vgb vds vdb vsb oxide_on} {
         [dict get $record device] [dict get $record run] [expr {[dict get $record time] * 1e9}] \
         [expr {[dict get $record value] > $lv_limit ? ", above the kit's $lv_limit V" : ""}]]
 }
+
+# Start-up margin at each point, from an AC sweep at the operating point with
+# the bias on. The pairs' drain currents are read through zero-volt sources
+# in a copy of the cells, in a session of its own, so the transient runs see
+# the netlist under test unchanged. It comes after the transient figures,
+# which a record of a netlist whose operating point does not converge still
+# wants.
+set folder [::gablo::bench::workdir lo]
+set pairs [::gablo::bench::pairs]
+set probed [file join $folder lo_pairs.spice]
+set pair_currents [::gablo::bench::probed_cells $pairs $probed]
+set tp [node xdut/tp]
+set tn [node xdut/tn]
+set into {}
+foreach pair $pairs vector $pair_currents {
+    dict lappend into [dict get $pair node] $vector
+}
+set expressions [dict create vd "v($tp)-v($tn)" \
+    pairs "[join [dict get $into $tp] +]-([join [dict get $into $tn] +])"]
+set chan [::gablo::bench::open_session lo_margin [::gablo::bench::stack -kick_ac 1 -save $pair_currents] stack $probed]
+
+set margins {}
+foreach code [dict keys $points] {
+    foreach vtune [dict get $points $code] {
+        set label "code $code vtune $vtune"
+        set frequency [dict get $frequencies $code $vtune]
+        if {[catch {
+            ::gablo::bench::set_tuning $chan $code $vtune
+            ::gablo::bench::bias_on $chan
+            set sweep [::gablo::spice::ac $chan [file join $folder lo_margin.txt] 161 \
+                [expr {0.8 * $frequency}] [expr {1.2 * $frequency}] $expressions]
+
+            # Q1 + Q2 read after the sweep belongs to its operating point,
+            # which must hold the transient's settled bias, or the sweep has
+            # measured a false point
+            set q12_op 0.0
+            foreach probe $currents {
+                set q12_op [expr {$q12_op + [::gablo::bench::value $chan $probe]}]
+            }
+            set running [dict get $bias $code $vtune]
+            if {abs($q12_op - $running) > 0.1 * abs($running)} {
+                error [format "Q1 + Q2 is %.3f mA at the operating point against %.3f mA in the transient" \
+                    [expr {$q12_op * 1e3}] [expr {$running * 1e3}]]
+            }
+
+            startup_margin [dict get $sweep frequency] {*}[tank_admittance \
+                [dict get $sweep vd_re] [dict get $sweep vd_im] [dict get $sweep pairs_re] [dict get $sweep pairs_im]]
+        } result]} {
+            puts stderr "lo: $label: small-signal run failed: $result"
+            exit 1
+        }
+        lappend margins [dict get $result margin]
+        puts stderr [format "lo: %s: resonance %.4f GHz, G_N %.3f mS, G_L %.3f mS, margin %.3f, Q1 + Q2 %.3f mA (transient %.3f mA)" \
+            $label [expr {[dict get $result frequency] / 1e9}] [expr {[dict get $result g_n] * 1e3}] \
+            [expr {[dict get $result g_l] * 1e3}] [dict get $result margin] [expr {$q12_op * 1e3}] \
+            [expr {[dict get $bias $code $vtune] * 1e3}]]
+    }
+}
+::gablo::spice::close_deck $chan
+say startup_margin_min [worst_min $margins] %.3f
 
 if {[llength $drifting]} {
     puts stderr "lo: the LO has not settled in [llength $drifting] of [llength $startups] runs:\n[join $drifting \n]"
