@@ -159,7 +159,7 @@ edges: netlist pex
 # The LO at the band's ends (typical and ff_wcs) and conv at typical on
 # Magic's resistance extraction, as extracted and with every wiring resistor
 # at 1 mohm, and the LO again on the merged C-only netlist, into
-# doc/records/wired.*. About 4 simulations at a time for up to an hour.
+# doc/records/wired.*. About 6 simulations at a time for up to an hour.
 wired: netlist pex osdi
 	tclsh tools/records.tcl run_wired build/wired doc/records
 

@@ -551,7 +551,7 @@ namespace eval ::records {
     variable wired_merged lo
     variable wired_pex build/pex/gablo_core.spice
     # simulations at a time
-    variable wired_cores 4
+    variable wired_cores 8
 }
 
 # Magic's resistance extraction with every wiring resistor (Rw*) at 1 mohm,

@@ -227,7 +227,7 @@ port`) says what changed from the published design and why.
 | `make model` | Sweeps the LO of every bank code over vtune at each corner, fits a rising curve to each code and prints its least slope and the error at each point left out in turn, runs the model and noise benches, writes `model/gablo_corners.lib`, prints the model's gain, desensitisation and LO error at each corner, and checks the curves against a second sweep halfway between their points |
 | `make edges` | Conversion at 7.8 and 8.8 GHz (LO 7.5 and 8.5 GHz) on the extracted core at the three corners and four crossings, into `doc/records/band_edges.*` |
 | `make large-signal` | Gain and LO shift against the level of an 8.3 GHz tone, -40 to -10 dBm, at typical on the extracted core (trimmed with the RF off) and on the model, into `doc/records/large_signal.*` |
-| `make wired` | The LO at both band ends (typical and ff_wcs) and conv at typical on Magic's resistance extraction of the core, as extracted and with every wiring resistor at 1 mohm, with the LO also on the merged C-only netlist, into `doc/records/wired.*` (about an hour, four simulations at a time) |
+| `make wired` | The LO at both band ends (typical and ff_wcs) and conv at typical on Magic's resistance extraction of the core, as extracted and with every wiring resistor at 1 mohm, with the LO also on the merged C-only netlist, into `doc/records/wired.*` (about an hour, six simulations at a time) |
 | `make band` | The long records on the model (gain and noise figure across the band, tuning curves, two-tone IIP3 against level, blockers), each checked at three or more points against the extracted transistors, into `doc/records/` |
 | `make port` | Prints what changed from the published design and why, with our figures beside the published ones |
 | `make rows VALUES=... RUN=...` | Writes the rows record (`doc/records/rows.csv` and its table) from a sign-off run's `spec/values.csv` |
