@@ -478,11 +478,12 @@ Crossings
 ---------
 
 The lo, conv, s11 and noise benches were run once outside CI at the four
-crossings of the corners, on the extracted core with the via arrays and
-the present bias, as ``signoff sim benches/records.toml lo conv s11 noise
---corner ss_hot,ff_hot_low,ss_bcs,ff_wcs`` at commit fa4efa7 (the benches
-of ``make crossings``). Band-edge gain is from ``make edges`` at the same
-commit (``doc/records/band_edges.rst``).
+crossings of the corners, on the extracted core with the tank loops closed
+inside the core. lo and conv ran as ``signoff sim benches/records.toml lo
+conv --corner ...`` at commit 9e858e3, s11 and noise in the same way at
+commit 76ab422, with the same circuit (the benches of ``make crossings``).
+Band-edge gain is from ``make edges`` at commit 76ab422
+(``doc/records/band_edges.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -491,54 +492,57 @@ commit (``doc/records/band_edges.rst``).
      - Lowest LO (GHz)
      - Highest LO (GHz)
      - Start-up (ns)
+     - Margin
      - npn Vce (V)
      - Gain 7.8 / 8.3 / 8.8 GHz (dB)
      - Worst S11 (dB)
      - NF (dB)
    * - ss, 1.52 V, 70 C, wcs passives
-     - 6.951
-     - 8.595
-     - 12.03
-     - 0.505 to 1.136
-     - stopped / 9.51 / 8.77
-     - -11.5
-     - 6.33
+     - 6.955
+     - 8.579
+     - 11.99
+     - 1.28
+     - 0.504 to 1.136
+     - 8.69 / 9.26 / 8.66
+     - -11.6
+     - 6.42
    * - ff, 1.52 V, 70 C, bcs passives
-     - 7.389
-     - 9.029
-     - 7.30
-     - 0.592 to 1.205
-     - 9.64 / 9.63 / 9.31
+     - 7.380
+     - 8.987
+     - 7.31
+     - 1.54
+     - 0.591 to 1.205
+     - 9.24 / 9.29 / 9.11
      - -15.5
-     - 5.60
+     - 5.72
    * - ss, 1.52 V, -10 C, bcs passives
-     - 7.471
-     - 9.018
+     - 7.460
+     - 8.976
      - 5.50
-     - 0.442 to 1.068
-     - 11.81 / 11.34 / 10.06
-     - -19.1
+     - 2.01
+     - 0.441 to 1.068
+     - 11.66 / 11.22 / 10.05
+     - -19.4
      - 3.86
    * - ff, 1.68 V, 70 C, wcs passives
-     - 6.888
-     - 8.563
-     - 13.19
-     - 0.616 to 1.385
-     - 9.01 / 9.05 / 8.04
-     - -11.5
-     - 6.43
+     - 6.893
+     - 8.550
+     - 13.01
+     - 1.21
+     - 0.615 to 1.385
+     - 8.56 / 8.71 / 7.83
+     - -11.6
+     - 6.57
 
-Every row that these benches measure is met at every crossing. The 7.8 GHz
-conversion at the ss, 70 C crossing stopped in its trim, where the LO at
-code 2, vtune 0.437 V moved by -1.069 MHz between its two windows (design
-failures, and on the open items). Three margins are thin at the ff and wcs
-crossing: start-up at 13.19 ns, the greatest npn Vce at 1.385 V and the
-highest LO at 8.563 GHz. There, code 3 at vtune 0.1 V starts in 13.13 ns
-and code 2 at 0.1 V in 13.19 ns. Code 3 at 0.1 V started in 11.65 ns
-before the via arrays and 11.76 ns with the arrays alone. The rest is the
-bias change against the crossings' drift, whose shorter bleed gate feed
-(Rg) lets the bleed take its share sooner after enable, so the oscillator
-gets less of the early Q1 current.
+Every locked row that these benches measure is met at every crossing, and
+the start-up margin of our own is met only at the ss and bcs crossing (open
+items). At the ff and wcs crossing, start-up (13.01 ns at code 3, vtune
+0.1 V, against 13.13 ns before the loops were closed), the greatest npn Vce
+(1.385 V) and the highest LO (8.550 GHz) keep thin margins, and the gain at
+8.8 GHz is 7.83 dB (8.04 dB before). Two band-edge conversions stopped in
+their trim on an LO that moved by just over 1 MHz at vtune 1.1 V (8.8 GHz at
+typical, 7.8 GHz at slow), and the one at the ss, 70 C crossing that stopped
+before now converts (open items).
 
 Solver tolerance
 ----------------
