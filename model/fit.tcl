@@ -198,7 +198,7 @@ proc ::modelfit::collect {tuning check model} {
         set declared [model_parameters $model]
     }
 
-    # the tuning runs must come from one commit and netlist, over one grid
+    # the tuning runs must come from one design and netlist, over one grid
     set origin {}
     set first {}
     foreach corner $corners {
@@ -214,7 +214,8 @@ proc ::modelfit::collect {tuning check model} {
         if {$origin eq {}} {
             set origin $this
             set first $grid
-        } elseif {$this ne $origin} {
+        } elseif {[dict get $this netlist] ne [dict get $origin netlist]
+                || [catch {same_design $corner [dict get $origin commit] [dict get $this commit]}]} {
             error "the tuning runs differ: [join [dict values $origin] {, }] at [lindex $corners 0] against [join [dict values $this] {, }] at $corner"
         } elseif {$grid ne $first} {
             error "the tuning runs differ in their points: codes [dict get $first codes], vtunes [dict get $first vtunes] at [lindex $corners 0] against codes [dict get $grid codes], vtunes [dict get $grid vtunes] at $corner"
