@@ -1,4 +1,4 @@
-The model bench at each corner (make model at commit fa4efa7, extracted core, written by ``tclsh tools/model_check.tcl build/model/check "make model at commit fa4efa7, extracted core" doc/records``).
+The model bench at each corner (make model at commit f21f165, extracted core, written by ``tclsh tools/model_check.tcl build/model/check "make model at commit f21f165, extracted core" doc/records``).
 
 .. list-table::
    :header-rows: 1
@@ -8,86 +8,86 @@ The model bench at each corner (make model at commit fa4efa7, extracted core, wr
      - Slow
      - Fast
    * - Conversion gain, transistors (dB)
-     - 10.82
-     - 10.84
-     - 10.00
+     - 10.67
+     - 10.79
+     - 9.64
    * - Conversion gain, model (dB)
-     - 10.44
-     - 10.13
-     - 10.47
+     - 10.37
+     - 10.11
+     - 10.45
    * - Difference (dB, at most 1)
-     - 0.38
-     - 0.72
-     - 0.47
+     - 0.30
+     - 0.68
+     - 0.81
    * - Model LO less the transistors' at the trimmed point (MHz)
-     - 0.9
-     - -2.4
-     - 0.1
+     - 1.1
+     - -1.6
+     - -1.3
    * - Desensitisation by -27 dBm at 6.5 GHz, transistors (dB)
-     - 0.45
-     - 0.35
-     - 0.61
+     - 0.51
+     - 0.38
+     - 0.68
    * - Desensitisation by -27 dBm at 6.5 GHz, model (dB)
-     - 0.65
-     - 0.88
-     - 0.49
+     - 0.57
+     - 0.25
+     - 0.24
    * - Difference (dB, at most 1)
-     - 0.20
-     - 0.53
-     - 0.12
+     - 0.07
+     - 0.13
+     - 0.44
    * - Transconductor, current into the quad (mS)
-     - 53.7
-     - 52.8
-     - 53.1
+     - 54.5
+     - 53.5
+     - 53.4
    * - Transconductor at 7.8 GHz (mS)
-     - 57.5
-     - 58.4
-     - 54.4
+     - 58.0
+     - 59.1
+     - 54.6
    * - Transconductor at 8.8 GHz (mS)
-     - 48.6
-     - 46.5
-     - 49.9
+     - 49.2
+     - 47.0
+     - 50.2
    * - IF nodes' pole (GHz)
-     - 6.73
-     - 6.59
-     - 7.43
+     - 6.69
+     - 6.49
+     - 7.36
    * - Quad switching factor
+     - 0.621
      - 0.623
-     - 0.625
-     - 0.620
+     - 0.617
    * - Published switching factor from the overlap time
-     - 0.620
-     - 0.622
-     - 0.616
+     - 0.617
+     - 0.619
+     - 0.611
    * - Split-pair load, weighted by the steering (ohm)
-     - 134.2
-     - 129.3
-     - 138.4
+     - 133.2
+     - 127.9
+     - 138.0
    * - Split-pair load, published trapezoid (ohm)
-     - 254.3
-     - 360.9
-     - 190.8
+     - 238.1
+     - 320.3
+     - 186.5
    * - Split-pair load, mean over the cycle (ohm)
-     - 177.0
-     - 188.7
-     - 161.3
+     - 172.9
+     - 181.9
+     - 159.4
    * - Buffer gain into the IF load
      - 0.744
      - 0.758
      - 0.734
    * - IIP3 at the quad's input current (dBm)
      - -11.1
-     - -10.5
+     - -10.4
      - -11.5
    * - IIP3 at the quad's output current (dBm)
-     - -10.5
-     - -11.4
-     - -10.7
+     - -20.2
+     - -20.5
+     - -20.4
    * - IIP3 at the IF nodes (dBm)
-     - -10.3
-     - -11.2
-     - -9.4
+     - -20.3
+     - -20.4
+     - -20.5
    * - IIP3 at the output (dBm)
-     - -10.6
-     - -10.7
-     - -9.3
+     - -20.6
+     - -20.6
+     - -20.5
