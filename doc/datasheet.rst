@@ -372,7 +372,7 @@ is on the open items.
 Layout
 ------
 
-The core is 185.85 by 130.19 um. It is symmetric about its vertical axis,
+The core is 185.6 by 131.4 um. It is symmetric about its vertical axis,
 with Q1 and Q2 mirrored, the quad in two common-centroid ABBA rows and the
 split pairs interleaved, so that each tank node sees the same capacitance.
 The tank ends are on TopMetal1 at the top edge, the RF pins at the bottom

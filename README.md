@@ -50,52 +50,56 @@ kick across the tank 3 ns after the enable edge.
 
 Every row below is measured on the extracted core with its lumped inductors,
 by `signoff run signoff/gablo.toml` in `.ci/run` on a clean clone at commit
-ba983df (`build/signoff/gablo/spec/values.csv`, kept as the rows record
+ae3fe25 (`build/signoff/gablo/spec/values.csv`, kept as the rows record
 `doc/records/rows.csv`). Worst is the worst corner's value, and the leak row
-is the worst of ten mismatch samples at typical. Both configurations end
-`SIGNOFF PASS`.
+is the worst of ten mismatch samples at typical. `signoff/gablo_core.toml`
+ends `SIGNOFF PASS`. `signoff/gablo.toml` ends `SIGNOFF OPEN`, because the
+start-up margin of our own misses and stands on the open items.
 
 | Row | Limit | Typical | Slow | Fast | Worst |
 |---|---|---|---|---|---|
-| Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 10.82 | 10.84 | 10.00 | 10.00 |
-| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 3.25 | 1.23 | 2.30 | 3.25 |
-| DSB noise figure, estimate (dB) | at most 7.5 | 4.81 | 4.48 | 5.45 | 5.45 |
-| Lowest LO frequency (GHz) | at most 7.5 | 7.160 | 6.960 | 7.391 | 7.391 |
-| Highest LO frequency (GHz) | at least 8.5 | 8.798 | 8.569 | 9.038 | 8.569 |
+| Conversion gain, RF 8.3 GHz, LO 8.0 GHz (dB) | at least 8 | 10.67 | 10.79 | 9.64 | 9.64 |
+| LO distance from 8.0 GHz after trim (MHz) | at most 10 | 0.17 | 0.24 | 0.80 | 0.80 |
+| DSB noise figure, estimate (dB) | at most 7.5 | 4.84 | 4.47 | 5.58 | 5.58 |
+| Lowest LO frequency (GHz) | at most 7.5 | 7.158 | 6.965 | 7.382 | 7.382 |
+| Highest LO frequency (GHz) | at least 8.5 | 8.768 | 8.553 | 8.995 | 8.553 |
 | Part of 7.5 to 8.5 GHz not covered (MHz) | at most 0 | 0 | 0 | 0 | 0 |
-| Start-up, worst code and vtune (ns) | at most 15 | 7.04 | 6.83 | 7.31 | 7.31 |
-| Least npn Vce, from before enable (V) | at least 0.3 | 0.523 | 0.452 | 0.604 | 0.452 |
+| Start-up, worst code and vtune (ns) | at most 15 | 7.02 | 6.80 | 7.31 | 7.31 |
+| Least npn Vce, from before enable (V) | at least 0.3 | 0.522 | 0.451 | 0.603 | 0.451 |
 | Greatest npn Vce, from before enable (V) | at most 1.4 | 1.222 | 1.089 | 1.356 | 1.356 |
-| S11 at 7.8 GHz (dB) | at most -8 | -18.7 | -17.7 | -16.0 | -16.0 |
-| S11 at 8.3 GHz (dB) | at most -8 | -18.2 | -15.1 | -19.8 | -15.1 |
-| S11 at 8.8 GHz (dB) | at most -8 | -14.8 | -12.3 | -18.7 | -12.3 |
-| Supply power, bias and vlo included (mW) | at most 15 | 13.16 | | | 13.16 |
-| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -69.72 | | | -69.72 |
-| IIP3, stretch (dBm) | at least -10 | -17.10 | | | -17.10, missed |
-| Model gain against the transistors (dB) | at most 1 | 0.38 | 0.72 | 0.47 | 0.72 |
-| Model desensitisation against the transistors, -27 dBm at 6.5 GHz (dB, our own row) | at most 1 | 0.20 | 0.53 | 0.12 | 0.53 |
+| S11 at 7.8 GHz (dB) | at most -8 | -18.4 | -17.9 | -15.7 | -15.7 |
+| S11 at 8.3 GHz (dB) | at most -8 | -17.9 | -15.3 | -19.7 | -15.3 |
+| S11 at 8.8 GHz (dB) | at most -8 | -14.8 | -12.4 | -18.8 | -12.4 |
+| Supply power, bias and vlo included (mW) | at most 15 | 13.15 | | | 13.15 |
+| LO power at the RF port, 10 mismatch samples (dBm) | at most -50 | -69.46 | | | -69.46 |
+| IIP3, stretch (dBm) | at least -10 | -16.5 | | | -16.5, missed |
+| Model gain against the transistors (dB) | at most 1 | 0.30 | 0.68 | 0.81 | 0.81 |
+| Model desensitisation against the transistors, -27 dBm at 6.5 GHz (dB, our own row) | at most 1 | 0.07 | 0.13 | 0.44 | 0.44 |
+| Start-up margin, split pairs over the other losses (our own row) | at least 2 | 1.60 | 1.67 | 1.50 | 1.50, open |
 
 `signoff run signoff/gablo_core.toml` in the same run gave zero DRC errors,
-an LVS match and a conversion gain on the extracted core of 10.82, 10.84
-and 10.00 dB (typical, slow, fast). The noise figure is an estimate from
+an LVS match and a conversion gain on the extracted core of 10.67, 10.79
+and 9.64 dB (typical, slow, fast). The noise figure is an estimate from
 .noise and the switching gain, as ngspice has no periodic noise analysis.
 The stretch row gates nothing. Figures that miss without a gating row are
 listed in `signoff/pending`, which CI prints. The whole `.ci/run` took
-8 min 54 s on 8 cores (40 CPU minutes).
+23 min 28 s on 8 cores, while the runs of `make wired` used about half of
+the machine beside it.
 
 Other figures from the lo bench of the same run, and from the hop bench of
 `signoff sim signoff/gablo.toml hop --corner typical,slow,fast -j 3` at
-commit fa4efa7 (the bank steps; hop has no row, so CI does not run it):
+commit fa4efa7, before the tank was redrawn (the bank steps; hop has no
+row, so CI does not run it, and it was not run again):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Supply current while disabled, rail and vlo (uA) | 209 | 151 | 310 |
 | Of which from vlo (uA) | 102 | 87 | 120 |
-| Q1 + Q2 at 90% of their current after enable (ns) | 6.32 | 6.61 | 5.80 |
+| Q1 + Q2 at 90% of their current after enable (ns) | 6.31 | 6.62 | 5.78 |
 | Bank step 3 to 0, LO within 1 MHz of settled (ns) | 8.8 | 14.9 | 3.4 |
 | Bank step 0 to 3, LO within 1 MHz of settled (ns) | 1.4 | 3.6 | 1.9 |
 | Largest gate-bulk and drain-bulk voltage of an lv device (V) | 2.09 | 2.08 | 2.08 |
-| Largest gate-source voltage of an lv device (V) | 1.22 | 1.22 | 1.34 |
+| Largest gate-source voltage of an lv device (V) | 1.22 | 1.21 | 1.34 |
 | Largest drain-source voltage of an lv device (V) | 1.36 | 1.22 | 1.49 |
 
 The disabled current misses its 20 uA target, and the bias settles in about
@@ -145,7 +149,8 @@ pins at the bottom and the IF pins at the sides.
 
 ![gablo_core layout](doc/gablo_core_layout.png)
 
-The core is 185.85 um by 130.19 um (`signoff run signoff/gablo_core.toml`).
+The core is 185.6 um by 131.4 um (24,392 um2, `signoff run
+signoff/gablo_core.toml` in the same run).
 Every differential tank current closes inside the core. The two varactors
 sit back to back over Cf on one source-drain strap (Metal1 to Metal4, with
 via arrays along it), which vtune feeds at its middle, where only DC flows,
@@ -181,6 +186,19 @@ from its pin or a listed site, and refuses any cluster of cuts smaller than
 its site allows: a 3 x 3 array where both metals have room for one, a row
 of three along a narrower track. The quad couplers' wiring misses its bound
 and is on the open items.
+
+`make wired` runs the LO at both ends of the band, at typical and at the
+ff, wcs crossing, on Magic's resistance extraction as extracted and with
+every wiring resistor at 1 mohm (`doc/records/wired.rst`, commit 5eaa8b8).
+At typical the LO starts at both ends, in 9.02 and 5.78 ns against 7.29
+and 5.45 ns with the wiring at zero. At the ff, wcs crossing the top of the
+band starts in 9.43 ns (7.52 ns at zero wiring), but code 3 at vtune 0.1 V
+does not start with its wiring, and takes 14.98 ns without it. Each finger
+of that extraction is a device of its own, which puts its LO 140 to 420 MHz
+below the merged netlist's. The conversion did not run on it: the conv
+bench finds the IF buffer's sink by its nets, which that extraction splits
+into wiring nodes, and at zero wiring its trim stopped on an LO moving by
+1.36 MHz at vtune 1.1 V. These misses are on the open items.
 
 Magic writes every MOS finger as a device of its own, which made a transient
 of the extracted stack about four times slower than the schematic. `make
