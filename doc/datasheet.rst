@@ -110,7 +110,7 @@ typical.
 
 .. include:: records/rows.rst
 
-The lo bench of the same run (``.ci/run`` at commit ba983df) also prints
+The lo bench of the same run (``.ci/run`` at commit ae3fe25) also prints
 these figures, which have no row.
 
 .. list-table::
@@ -129,16 +129,16 @@ these figures, which have no row.
      - 87
      - 120
    * - Q1 + Q2 at 90% of their current after enable (ns)
-     - 6.32
-     - 6.61
-     - 5.80
+     - 6.31
+     - 6.62
+     - 5.78
    * - Largest gate-bulk and drain-bulk voltage of an lv device (V)
      - 2.09
      - 2.08
      - 2.08
    * - Largest gate-source voltage of an lv device (V)
      - 1.22
-     - 1.22
+     - 1.21
      - 1.34
    * - Largest drain-source voltage of an lv device (V)
      - 1.36
@@ -177,8 +177,11 @@ Start-up and tuning
 After ibias steps on, the bias settles in 5.8 to 6.6 ns (against a 3 ns
 budget, on the pending list) and the LO reaches 90% of its final amplitude
 6.8 to 7.3 ns after the edge at the worst bank code and vtune (limit 15 ns,
-lo bench, ``.ci/run`` at commit ba983df), and in 13.2 ns at the ff and wcs
-crossing. At the trimmed point it takes 5.4 to 6.3 ns (``make records`` at
+lo bench, ``.ci/run`` at commit ae3fe25), and in 13.0 ns at the ff and wcs
+crossing (``signoff sim`` at commit 9e858e3). The split pairs' small-signal
+negative conductance is 1.50 to 1.67 times every other loss at the tank
+at the three corners and 1.21 times at the ff and wcs crossing, short of
+the 2 that we aim for (open items). At the trimmed point it takes 5.4 to 6.3 ns (``make records`` at
 commit fa4efa7). The benches fire a 1 mV kick across the tank
 3 ns after the edge, so that start-up follows the circuit rather than the
 solver's noise. At the trimmed point the envelope settles to about 0.6 to
@@ -226,8 +229,8 @@ the bias tracks only in part, and it stays on the open items.
 Linearity
 ---------
 
-Two tones at 8.30 and 8.32 GHz and -30 dBm give an IIP3 of -17.10 dBm at
-typical on the extracted core (``.ci/run`` at commit ba983df), against the specification's stretch goal of
+Two tones at 8.30 and 8.32 GHz and -30 dBm give an IIP3 of -16.5 dBm at
+typical on the extracted core (``.ci/run`` at commit ae3fe25), against the specification's stretch goal of
 -10 dBm. The third-order products do not grow as a cube of the level, and
 they depend strongly on the tones' spacing. With tones 100 MHz apart, the
 model bench refers the products to the input at -11.1 dBm at the
@@ -347,7 +350,11 @@ Records
 
 The sweeps below are too long for CI. ``make band`` runs them on the model
 at each corner and checks at least three points of each against the
-extracted transistors (``make band`` at commit f4ecd6b). Every gain, noise
+extracted transistors (``make band`` at commit f4ecd6b). That run, and the
+S11, start-up and large-signal records named at commits before 9e858e3,
+were taken before the tank's loops were redrawn and Cf cut to 8.85 um, and
+have not been run again. The tuning record and the corner library are from
+``make model``'s steps on the redrawn core (commit 5eaa8b8). Every gain, noise
 figure and desensitisation point holds within 1 dB (worst -0.68 dB, gain
 at 7.8 GHz at slow), and every tuning point of the sweep within 0.01 MHz.
 The tuning curves were also checked against a second sweep halfway

@@ -168,7 +168,7 @@ Figures
 The table sets our figures beside the published ones. The published figures
 were measured on the chip (Section IV and Table I) and are context only.
 Every limit is the specification's. Our figures come from the rows record
-(``doc/records/rows.csv``), which holds the CI run at commit ba983df on the
+(``doc/records/rows.csv``), which holds the CI run at commit ae3fe25 on the
 extracted core. Worst is over the three corners, and over the ten samples
 for LO leakage.
 
@@ -182,38 +182,38 @@ for LO leakage.
      - Limit
    * - Conversion gain (dB)
      - 11.6
-     - 10.82
-     - 10.00 (fast)
+     - 10.67
+     - 9.64 (fast)
      - at least 8
    * - DSB noise figure (dB)
      - 4.39 (least over the band)
-     - 4.81
-     - 5.45 (fast)
+     - 4.84
+     - 5.58 (fast)
      - at most 7.5
    * - Lowest LO (GHz)
      - 8.1
-     - 7.160
-     - 7.391 (fast)
+     - 7.158
+     - 7.382 (fast)
      - at most 7.5
    * - Highest LO (GHz)
      - 9.7
-     - 8.798
-     - 8.569 (slow)
+     - 8.768
+     - 8.553 (slow)
      - at least 8.5
    * - LO power at the RF port (dBm)
      - -59.1
-     - -69.72
-     - -69.72 (typical)
+     - -69.46
+     - -69.46 (typical)
      - at most -50
    * - Power (mW)
      - 12 (core)
-     - 13.16
-     - 13.16 (typical)
+     - 13.15
+     - 13.15 (typical)
      - at most 15
    * - IIP3 (dBm)
      - -8.3
-     - -17.10
-     - -17.10 (typical)
+     - -16.5
+     - -16.5 (typical)
      - at least -10 (stretch)
    * - Input P1dB (dBm)
      - -13.6
@@ -232,7 +232,7 @@ least measured over the band. The published 12 mW leaves out the output
 buffers, while ours includes the IF buffer, the bias and the current that
 vlo supplies. The published LO runs above the RF and ours below it, so the
 two tuning ranges serve the same RF band from opposite sides. Our IIP3 misses
-its -10 dBm stretch row by 7.1 dB and sits 8.8 dB below the published
+its -10 dBm stretch row by 6.5 dB and sits 8.2 dB below the published
 figure. Its third-order products depend on the tones' spacing: with tones
 100 MHz apart the model bench refers them to the input at -10.3 to
 -11.1 dBm all along the chain at typical, while 20 MHz apart they give
