@@ -261,6 +261,33 @@ test pairs-1.3 {each pair's tank end goes through its own zero-volt source on bo
     {{{i(v.xdut.xcore.xvco.vpair_xm9) xdut.xcore.xvco.pair_xm9 {xdut.tp xdut.xcore.xvco.pair_xm9} {dc 0}} {i(v.xdut.xcore.xvco.vpair_xm10) xdut.xcore.xvco.pair_xm10 {xdut.tn xdut.xcore.xvco.pair_xm10} {dc 0}} {i(v.xdut.xcore.xvco.vpair_xm11) xdut.xcore.xvco.pair_xm11 {xdut.tp xdut.xcore.xvco.pair_xm11} {dc 0}} {i(v.xdut.xcore.xvco.vpair_xm12) xdut.xcore.xvco.pair_xm12 {xdut.tn xdut.xcore.xvco.pair_xm12} {dc 0}}} 4} \
     {{{i(v.xdut.xcore.vpair_x51) xdut.xcore.pair_x51 {xdut.tp xdut.xcore.pair_x51} {dc 0}} {i(v.xdut.xcore.vpair_x52) xdut.xcore.pair_x52 {xdut.tn xdut.xcore.pair_x52} {dc 0}} {i(v.xdut.xcore.vpair_x53) xdut.xcore.pair_x53 {xdut.tp xdut.xcore.pair_x53} {dc 0}} {i(v.xdut.xcore.vpair_x54) xdut.xcore.pair_x54 {xdut.tn xdut.xcore.pair_x54} {dc 0}}} 4}]
 
+test pairs-1.4 {pair devices on the wiring nodes of Magic's resistance extraction} -body {
+    benchtest::variant gablo_core_extracted.spice {
+        {X51 tp tn ip vss} {Rw1 tp tp__label0xt6 0.5
+X51 tp__label0xt6 tn ip__a_1_2t3 vss}
+        {X52 tn tp in vss} {Rw2 tn tn__label1xt2 0.5
+Rw3 in in__a_4_5t1 0.3
+X52 tn__label1xt2 tp in__a_4_5t1 vss}
+        {X53 tp tn in vss} {Rw4 ip ip__a_1_2t3 0.3
+X53 tp tn in vss}
+    }
+    benchtest::pairs
+} -cleanup {
+    benchtest::restore
+} -result {{xdut.xcore.x51 d xdut.tp} {xdut.xcore.x52 d xdut.tn} {xdut.xcore.x53 d xdut.tp} {xdut.xcore.x54 d xdut.tn}}
+
+test pairs-1.5 {a wiring node of another net is no tank end} -body {
+    benchtest::variant gablo_core_extracted.spice {
+        {X52 tn tp in vss} {Rw2 vss vss__label1xt2 0.5
+X52 vss__label1xt2 tp in vss}
+        {X54 tn tp ip vss} {Rw3 vss vss__label1xt3 0.5
+X54 vss__label1xt3 tp ip vss}
+    }
+    ::gablo::bench::pairs
+} -cleanup {
+    benchtest::restore
+} -returnCodes error -match glob -result {*no split-pair device with an end on xdut.tn in the extracted netlist*}
+
 test pairs-2.1 {no pair device on one tank node} -body {
     benchtest::variant gablo_core_extracted.spice {{X52 tn tp in} {X52 vss tp in} {X54 tn tp ip} {X54 vss tp ip}}
     ::gablo::bench::pairs

@@ -276,6 +276,32 @@ test modelfit-2.7 {a run without its vtune list fails} -setup {
     file delete -force $root
 } -returnCodes error -match glob -result {*slow/run.params: no vtunes}
 
+# Two commits of this repository between which only documents changed, and
+# two between which the layout did
+test modelfit-2.17 {tuning runs from two commits of one design fit together} -setup {
+    set commit $modelfittest::commit
+    set root [modelfittest::tree -edit [list \
+        tuning/spec/tuning/typical/run.params $commit 9e858e336c7e8388f682d81480208e39f6f6d513 \
+        tuning/spec/tuning/slow/run.params $commit 9e858e336c7e8388f682d81480208e39f6f6d513 \
+        tuning/spec/tuning/fast/run.params $commit 76ab422e6654b7398e65561ca90e01634ff6badd]]
+} -body {
+    lsort [dict keys [dict get [modelfittest::collect $root] corners]]
+} -cleanup {
+    file delete -force $root
+} -result {fast slow typical}
+
+test modelfit-2.18 {tuning runs from two commits of different layouts fail} -setup {
+    set commit $modelfittest::commit
+    set root [modelfittest::tree -edit [list \
+        tuning/spec/tuning/typical/run.params $commit 9e858e336c7e8388f682d81480208e39f6f6d513 \
+        tuning/spec/tuning/slow/run.params $commit 9e858e336c7e8388f682d81480208e39f6f6d513 \
+        tuning/spec/tuning/fast/run.params $commit bd540f1]]
+} -body {
+    modelfittest::collect $root
+} -cleanup {
+    file delete -force $root
+} -returnCodes error -match glob -result {the tuning runs differ: 9e858e3* at typical against bd540f1, extracted at fast}
+
 test modelfit-2.8 {tuning runs over different points fail} -setup {
     set root [modelfittest::tree -edit {tuning/spec/tuning/fast/run.params "vtunes 0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1" "vtunes 0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0,1.1,1.2"}]
 } -body {
@@ -329,7 +355,7 @@ test modelfit-2.16 {an empty tuning log fails} -setup {
     file delete -force $root
 } -returnCodes error -match glob -result {*fast/command.log*}
 
-test modelfit-2.12 {a vtune listed twice fails} -setup {
+test modelfit-2.17 {a vtune listed twice fails} -setup {
     set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params "vtunes 0.1," "vtunes 0.1,0.10,"}]
 } -body {
     modelfittest::collect $root
@@ -337,7 +363,7 @@ test modelfit-2.12 {a vtune listed twice fails} -setup {
     file delete -force $root
 } -returnCodes error -match glob -result {*typical/run.params: a vtune point is listed twice (0.1,0.10,0.2,*}
 
-test modelfit-2.13 {a garbled vtune fails} -setup {
+test modelfit-2.18 {a garbled vtune fails} -setup {
     set root [modelfittest::tree -edit {tuning/spec/tuning/typical/run.params ",0.5," ",0.5V,"}]
 } -body {
     modelfittest::collect $root
