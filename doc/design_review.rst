@@ -403,8 +403,8 @@ bench's, on the merged capacitance-only netlist that the rows simulate.
      - high
      - Setting each group of nets' wiring to zero in turn showed pref as
        the cause. Rg took the bleed's gate bias from the pref bus behind
-       about 60 ohm that carry the diode's current, so the bleed ran about
-       60 mV stronger than its mirror. Rg now takes pref at the diode, and
+       about 60 ohm that carry the diode's 1 mA, so the bleed's gate sat
+       some 60 mV off its mirror's. Rg now takes pref at the diode, and
        the bleed gates are joined by a Metal4 strap with arrays at both
        ends of each gate bar. The lo bench prints the margin at every
        code's vtune ends, with a row of our own at 2. It is not met:

@@ -544,8 +544,8 @@ the tank's small-signal admittance at typical, code 3, vtune 0.1 V. Only
 pref mattered. Its wiring alone moved the tank's net conductance at the
 resonance from +0.38 to -1.04 mS, against -1.18 mS with every wire at zero.
 Rg took the bleed's gate bias from the pref bus, behind about 60 ohm that
-carry the diode's current, so the bleed ran about 60 mV stronger than its
-mirror and took current from the quad and the split pairs. Rg now takes
+carry the diode's 1 mA, so the bleed's gate sat some 60 mV off its mirror's
+and the bleed took current from the quad and the split pairs. Rg now takes
 pref at the diode, next to its drain.
 
 The resistance extraction still shows part of this, because signoff hangs

@@ -85,9 +85,9 @@ proc bleed_wire {} {
     set side 1
     rect m4 $outer $low [expr {-$outer}] $high
 
-    # Rg takes pref at the diode itself. On the pref bus it sat behind
-    # 60 ohm that carry the diode's current, so the bleed ran about 60 mV
-    # stronger than its mirror and starved the LO.
+    # Rg takes pref at the diode itself. On the pref bus it sat behind about
+    # 60 ohm that carry the diode's 1 mA, so the bleed's gate sat some 60 mV
+    # off its mirror's and the bleed took current from the LO.
     set contact [shape bleed_rg m1 0]
     rect m1 [expr {[cx $contact] - 0.2}] [cy $contact] [expr {[cx $contact] + 0.2}] [y2 $gate]
     viapoint [cx $contact] [cy $contact] 1 2
