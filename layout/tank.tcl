@@ -106,9 +106,8 @@ proc tank_place {} {
         # 1.5 above Cf so that the strap under it stays off Cf's plate, and
         # the gate bar stays below the top of the couplers' plates.
         regsub {^vco_c} $cv vco_m varactor
-        set tank(varactor_gap) 0.5
         set bar [expr {[y2 [bbox vco_cf]] + 1.5}]
-        place $varactor [expr {-$tank(varactor_gap) - [active_width $varactor]}] \
+        place $varactor [expr {-0.5 - [active_width $varactor]}] \
             [expr {$bar + [finger $varactor] + 0.24 + 0.8}] v
         set tie ptap_v$s
         dict set ::device $tie [dict get $::device ptap]
