@@ -84,7 +84,8 @@ and 9.64 dB (typical, slow, fast). The noise figure is an estimate from
 The stretch row gates nothing. Figures that miss without a gating row are
 listed in `signoff/pending`, which CI prints. The whole `.ci/run` took
 23 min 28 s on 8 cores, while the runs of `make wired` used about half of
-the machine beside it.
+the machine beside it, and 19 min 42 s on its own at commit 3a4bf13, with
+the same figures.
 
 Other figures from the lo bench of the same run, and from the hop bench of
 `signoff sim signoff/gablo.toml hop --corner typical,slow,fast -j 3` at
