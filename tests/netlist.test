@@ -58,6 +58,17 @@ test find-1.3 {a finger written source first is found after those written drain 
         [lmap device [gablo::netlist::find $flat sg13_lv_nmos {s out}] {dict get $device path}]
 } -result {{x2 x1} {x1 x2 x3}}
 
+test find-1.4 {a terminal on a wiring node of its net is found by the net} -body {
+    set text ".subckt core ifp nref vss\nRw1 ifp ifp__label6xt1 0.5\nRw2 nref nref__a_1_2t3 30\n"
+    append text "x1 vss__label14xt2 nref__a_1_2t3 ifp__label6xt1 vss sg13_lv_nmos\n"
+    append text "x2 ifp__label6xt1 nref__a_1_2t3 vss__label14xt2 vss sg13_lv_nmos\n"
+    append text "x3 ifpx__a_1t1 nref vss vss sg13_lv_nmos\n.ends\nxdut out bias 0 core\n"
+    set flat [gablo::netlist::flatten [gablo::netlist::parse $text]]
+    list [lmap device [gablo::netlist::find $flat sg13_lv_nmos {d out g bias}] {dict get $device path}] \
+        [gablo::netlist::net_of $flat xdut.ifp__label6xt1] [gablo::netlist::net_of $flat xdut.ifpx__a_1t1] \
+        [gablo::netlist::net_of $flat xdut.vss__label14xt2]
+} -result {{xdut.x2 xdut.x1} out xdut.ifpx__a_1t1 0}
+
 test find-1.2 {the npn by the kit's terminal names} -body {
     set flat [gablo::netlist::flatten [gablo::netlist::parse "xq1 c b e 0 npn13G2 nx=10\n"]]
     dict get [lindex [gablo::netlist::find $flat npn13g2 {c c e e}] 0] terminals

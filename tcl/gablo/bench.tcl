@@ -255,27 +255,13 @@ proc ::gablo::bench::pairs {} {
     set tp [node xdut/tp]
     set tn [node xdut/tn]
     set ends [list [node xdut/xcore/ip] [node xdut/xcore/in]]
-    set core [string range [lindex $ends 0] 0 [string last . [lindex $ends 0]]-1]
-
-    # Magic's resistance extraction puts each device terminal on a wiring
-    # node of its net, named NET__suffix inside the core
-    set nets [dict create tp $tp tn $tn ip ends in ends]
     set found {}
     foreach device [devices sg13_lv_nmos] {
-        set net {}
-        dict for {terminal node} [dict get $device terminals] {
-            set value [expr {$node in $ends ? "ends" : $node}]
-            dict for {name alias} $nets {
-                if {[string match "$core.${name}__*" $node]} {
-                    set value $alias
-                }
-            }
-            dict set net $terminal $value
-        }
+        set net [dict map {terminal node} [dict get $device terminals] {::gablo::netlist::net_of [flat] $node}]
         foreach {tank other} {d s s d} {
             set side [dict get $net $tank]
             set opposite [expr {$side eq $tp ? $tn : $tp}]
-            if {$side in [list $tp $tn] && [dict get $net g] eq $opposite && [dict get $net $other] eq "ends"} {
+            if {$side in [list $tp $tn] && [dict get $net g] eq $opposite && [dict get $net $other] in $ends} {
                 lappend found [dict create device $device terminal $tank node $side]
             }
         }

@@ -257,7 +257,7 @@ proc ::gablo::netlist::find {flat model {connections {}}} {
         if {[dict get $device model] ne [string tolower $model]} {
             continue
         }
-        set terminals [dict get $device terminals]
+        set terminals [dict map {terminal node} [dict get $device terminals] {net_of $flat $node}]
         if {[Matches $terminals $connections]} {
             lappend found $device
         } elseif {[dict exists $terminals d] && [dict exists $terminals s] && [Matches $terminals $swapped]} {
@@ -265,6 +265,18 @@ proc ::gablo::netlist::find {flat model {connections {}}} {
         }
     }
     return [concat $found $reversed]
+}
+
+# The net node of a node. Magic's resistance extraction puts each device
+# terminal on a wiring node of its net, NET__suffix, joined to NET by wiring
+# resistors, so such a node counts as NET's where NET is a net of the same
+# instance.
+proc ::gablo::netlist::net_of {flat node} {
+    if {[dict exists $flat nets] && [regexp {^(.*)\.([^.]+?)__[^.]+$} $node -> path local]
+            && [dict exists $flat nets [list $path $local]]} {
+        return [dict get $flat nets [list $path $local]]
+    }
+    return $node
 }
 
 proc ::gablo::netlist::Matches {terminals connections} {

@@ -197,9 +197,11 @@ band starts in 9.43 ns (7.52 ns at zero wiring), but code 3 at vtune 0.1 V
 does not start with its wiring, and takes 14.98 ns without it. Each finger
 of that extraction is a device of its own, which puts its LO 140 to 420 MHz
 below the merged netlist's. The conversion did not run on it: the conv
-bench finds the IF buffer's sink by its nets, which that extraction splits
-into wiring nodes, and at zero wiring its trim stopped on an LO moving by
-1.36 MHz at vtune 1.1 V. These misses are on the open items.
+bench's lookup of the IF buffer's sink by its nets failed on that
+extraction's wiring nodes (the netlist reader now counts a NET__suffix node
+as NET's, but conv was not run again there), and at zero wiring its trim
+stopped on an LO moving by 1.36 MHz at vtune 1.1 V. These misses are on the
+open items.
 
 Magic writes every MOS finger as a device of its own, which made a transient
 of the extracted stack about four times slower than the schematic. `make
