@@ -52,7 +52,11 @@ Pins
      - IF, 300 MHz, into 2 kohm in parallel with 0.5 pF differential
    * - ibias
      - input
-     - Bias current, 100 uA drawn from vdd. Stepping it on enables the stack
+     - Bias current, 100 uA drawn from vdd. Stepping it on after the rail
+       has settled enables the stack, and the start-up time and the npn Vce
+       window hold from that enable. With the bias on while the rail ramps,
+       start-up takes longer than 15 ns, and at fast the pref-leg npns
+       exceed a Vce of 1.4 V
    * - vtune
      - input
      - Varactor control, 0.1 to 1.1 V. The LO rises with vtune
@@ -101,12 +105,12 @@ Electrical characteristics
 --------------------------
 
 Every row of the specification at every corner, measured on the extracted
-core with its lumped inductors. Conversion gain is the differential IF
-amplitude over the differential RF amplitude at rfp and rfn, with an 8.3 GHz
-tone at -40 dBm and the LO trimmed to 8.0 GHz. The noise figure is an
-estimate from .noise and the switching gain, because ngspice has no
-periodic noise analysis. LO leakage is the worst of ten mismatch samples at
-typical.
+core (fingers merged, ``make pex``) with its lumped inductors. Conversion
+gain is the differential IF amplitude over the differential RF amplitude at
+rfp and rfn, with an 8.3 GHz tone at -40 dBm and the LO trimmed to 8.0 GHz.
+The noise figure is an estimate from .noise and the switching gain, because
+ngspice has no periodic noise analysis. LO leakage is the worst of ten
+mismatch samples at typical.
 
 .. include:: records/rows.rst
 
@@ -191,9 +195,13 @@ solver's noise. At the trimmed point the envelope settles to about 0.6 to
 
 The four bank codes split the 7.5 to 8.5 GHz band into overlapping
 sub-bands at every corner. The LO is trimmed to 8.0 GHz by code and vtune,
-and a receiver trims it to its own channel the same way. A step of the bank
-code on a running LO settles within 1 MHz in 1.4 to 15 ns (hop bench at
-commit fa4efa7, outside CI).
+and a receiver trims it to its own channel the same way. With vtune at
+0.1 V, a step of the bank code on a running LO from code 0 to code 3
+settles within 1 MHz in 1.29 to 3.49 ns, and a step from code 3 to code 0
+in 9.28 ns at typical and 3.99 ns at fast. At slow the step from code 3 to
+code 0 takes longer than 15 ns, 16.46 ns (hop bench, ``signoff sim
+signoff/gablo.toml hop --corner C`` at each corner at commit 0625b5b,
+outside CI).
 
 .. image:: plot_tuning.png
 
@@ -341,7 +349,9 @@ block. It does not show start-up or bias settling, its LO is not pulled by
 large inputs as the circuit's is (see the large-signal record), and its
 noise is white and flat across the band. Its third-order products grow as
 a cube of the level, while the transistors' do not (records below). Use
-the transistor netlist for those.
+the transistor netlist for those, with its fingers merged as ``make pex``
+writes it: Magic's netlist, with every finger a device of its own, puts
+the LO 140 to 420 MHz low under the kit's model (the README, Layout).
 
 .. include:: records/model_check.rst
 

@@ -35,7 +35,7 @@ Balanced VCO Load", IEEE Transactions on Circuits and Systems I, 2011, Section I
 | vdd, vss | Rail, 1.52 to 1.68 V |
 | rfp, rfn | RF input, 7.8 to 8.8 GHz, from a 100 ohm differential source |
 | ifp, ifn | IF output, 300 MHz, into 2 kohm in parallel with 0.5 pF differential |
-| ibias | Bias current, 100 uA drawn from vdd. Enable is this current stepping on |
+| ibias | Bias current, 100 uA drawn from vdd. Enable is this current stepping on after the rail has settled, and the start-up time and the npn Vce window hold from that enable. With the bias on while the rail ramps, start-up takes longer than 15 ns, and at fast the pref-leg npns exceed a Vce of 1.4 V |
 | vtune | Varactor control, 0.1 to 1.1 V (frequency rises with vtune) |
 | b0, b1 | Bank code, static, 0 or the 1.2 V logic level. Code 0 is the highest band |
 | vlo | Static bias of the quad, varactor and buffer gates, 1.2 V at every corner. It also feeds the varactor and bank bias followers, about 0.1 mA |
@@ -48,9 +48,10 @@ kick across the tank 3 ns after the enable edge.
 
 ## Results
 
-Every row below is measured on the extracted core with its lumped inductors,
-by `signoff run signoff/gablo.toml` in `.ci/run` on a clean clone at commit
-ae3fe25 (`build/signoff/gablo/spec/values.csv`, kept as the rows record
+Every row below is measured on the extracted core (fingers merged, `make
+pex`) with its lumped inductors, by `signoff run signoff/gablo.toml` in
+`.ci/run` on a clean clone at commit ae3fe25
+(`build/signoff/gablo/spec/values.csv`, kept as the rows record
 `doc/records/rows.csv`). Worst is the worst corner's value, and the leak row
 is the worst of ten mismatch samples at typical. `signoff/gablo_core.toml`
 ends `SIGNOFF PASS`. `signoff/gablo.toml` ends `SIGNOFF OPEN`, because the
@@ -87,32 +88,32 @@ listed in `signoff/pending`, which CI prints. The whole `.ci/run` took
 the machine beside it, and 19 min 42 s on its own at commit 3a4bf13, with
 the same figures.
 
-Other figures from the lo bench of the same run, and from the hop bench of
-`signoff sim signoff/gablo.toml hop --corner typical,slow,fast -j 3` at
-commit fa4efa7, before the tank was redrawn (the bank steps; hop has no
-row, so CI does not run it, and it was not run again):
+Other figures from the lo bench of the same run, and the bank steps from
+the hop bench (vtune 0.1 V) of `signoff sim signoff/gablo.toml hop --corner
+C` at each corner at commit 0625b5b (hop has no row, so CI does not run it):
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
 | Supply current while disabled, rail and vlo (uA) | 209 | 151 | 310 |
 | Of which from vlo (uA) | 102 | 87 | 120 |
 | Q1 + Q2 at 90% of their current after enable (ns) | 6.31 | 6.62 | 5.78 |
-| Bank step 3 to 0, LO within 1 MHz of settled (ns) | 8.8 | 14.9 | 3.4 |
-| Bank step 0 to 3, LO within 1 MHz of settled (ns) | 1.4 | 3.6 | 1.9 |
+| Bank step 3 to 0, LO within 1 MHz of settled (ns) | 9.28 | 16.46 | 3.99 |
+| Bank step 0 to 3, LO within 1 MHz of settled (ns) | 1.29 | 3.49 | 1.63 |
 | Largest gate-bulk and drain-bulk voltage of an lv device (V) | 2.09 | 2.08 | 2.08 |
 | Largest gate-source voltage of an lv device (V) | 1.22 | 1.21 | 1.34 |
 | Largest drain-source voltage of an lv device (V) | 1.36 | 1.22 | 1.49 |
 
-The disabled current misses its 20 uA target, and the bias settles in about
-6 ns against its 3 ns budget. Both are on the pending list, with their
-attempts in `doc/failures.rst`. The disabled current rose from 166 to
-209 uA at typical when the keep-alive was raised to hold the pref legs
-under 1.4 V with the bias that settles the LO at the crossings. The split
-pairs' drains and gates swing about 2.1 V above the substrate, over the
-1.6 V that the kit's lv model parameters give for drain-bulk and gate-bulk.
-The rail and the topology force this, because the tank nodes sit at vdd
-and swing above it. No gate oxide sees more than 1.34 V while its channel
-is formed.
+A step from code 3 to code 0 at slow takes longer than 15 ns to settle
+within 1 MHz. The disabled current misses its 20 uA target, and the bias
+settles in about 6 ns against its 3 ns budget. Both are on the pending list,
+with their attempts in `doc/failures.rst`. The disabled current rose from
+166 to 209 uA at typical when the keep-alive was raised to hold the pref
+legs under 1.4 V with the bias that settles the LO at the crossings. The
+split pairs' drains and gates swing about 2.1 V above the substrate, over
+the 1.6 V that the kit's lv model parameters give for drain-bulk and
+gate-bulk. The rail and the topology force this, because the tank nodes sit
+at vdd and swing above it. No gate oxide sees more than 1.34 V while its
+channel is formed.
 
 The lo bench also prints the oscillator's start-up margin, the split pairs'
 small-signal negative conductance over every other loss at the tank. It is
@@ -188,30 +189,38 @@ its site allows: a 3 x 3 array where both metals have room for one, a row
 of three along a narrower track. The quad couplers' wiring misses its bound
 and is on the open items.
 
-`make wired` runs the LO at both ends of the band, at typical and at the
-ff, wcs crossing, on Magic's resistance extraction as extracted and with
-every wiring resistor at 1 mohm (`doc/records/wired.rst`, commit 5eaa8b8).
-At typical the LO starts at both ends, in 9.02 and 5.78 ns against 7.29
-and 5.45 ns with the wiring at zero. At the ff, wcs crossing the top of the
-band starts in 9.43 ns (7.52 ns at zero wiring), but code 3 at vtune 0.1 V
-does not start with its wiring, and takes 14.98 ns without it. Each finger
-of that extraction is a device of its own, which puts its LO 140 to 420 MHz
-below the merged netlist's. The conversion did not run on it: the conv
-bench's lookup of the IF buffer's sink by its nets failed on that
-extraction's wiring nodes (the netlist reader now counts a NET__suffix node
-as NET's, but conv was not run again there), and at zero wiring its trim
-stopped on an LO moving by 1.36 MHz at vtune 1.1 V. These misses are on the
-open items.
+`make wired` runs the LO at both ends of the band, at typical and at the ff,
+wcs crossing, on Magic's resistance extraction as extracted and with every
+wiring resistor at 1 mohm (`doc/records/wired.rst`, commit 5eaa8b8). At
+typical the LO starts at both ends, in 9.02 and 5.78 ns against 7.29 and
+5.45 ns with the wiring at zero. At the ff, wcs crossing the top of the band
+starts in 9.43 ns (7.52 ns at zero wiring), but code 3 at vtune 0.1 V does
+not start with its wiring, and takes 14.98 ns without it. Its fingers are
+unmerged, so its LO runs below the merged netlist's (next paragraph), and
+each run is compared with the same netlist at zero wiring. The conversion
+did not run on it: the conv bench's lookup of the IF buffer's sink by its
+nets failed on that extraction's wiring nodes (the netlist reader now counts
+a NET__suffix node as NET's, but conv was not run again there), and at zero
+wiring its trim stopped on an LO moving by 1.36 MHz at vtune 1.1 V. These
+misses are on the open items.
 
-Magic writes every MOS finger as a device of its own, which made a transient
-of the extracted stack about four times slower than the schematic. `make
-pex` therefore merges the parallel fingers of each device
-(`layout/merge_fingers.tcl`), with the summed width, junction areas and
-perimeters that the kit's model takes for `ng` fingers. Both sign-off
-configurations simulate this netlist, and `signoff/gablo_core.toml` checks
-it against the schematic and Magic's capacitance. On the first drawing of
-the core, the s11 bench at typical ran in 31 s on the merged netlist against
-134 s on Magic's, with the LO 19 MHz (0.25%) apart.
+The kit's lv MOS model scales the outer fringe capacitance with 1/ng
+(`cfrw = 2e-16 / ng` in its model card), so each drawn device must be
+simulated as one device of `ng` fingers. Magic, and `signoff extract` as it writes
+`build/extracted/gablo_core.spice`, give every finger a device of its own,
+each with the fringe of a lone device. That netlist is therefore not a valid
+view of the core for the kit's model. Its LO runs 140 to 420 MHz lower
+(Magic's resistance extraction with the wiring at zero, `make wired`, commit
+5eaa8b8), and its highest LO, code 0 at vtune 1.1 V, is 8.344 GHz at typical
+and 8.151 GHz at slow (lo bench, `signoff sim benches/wired.toml lo_high
+--corner C -D netlist=build/extracted/gablo_core.spice` at commit 0625b5b),
+so it misses the top of the band (8.5 GHz), where the merged netlist gives
+8.768 and 8.553 GHz (Results). `make pex` therefore merges the parallel
+fingers of each device (`layout/merge_fingers.tcl`), with the summed width,
+junction areas and perimeters that the kit's model takes for `ng` fingers.
+Both sign-off configurations simulate this netlist, and
+`signoff/gablo_core.toml` checks it against the schematic and Magic's
+capacitance.
 
 ## Model and datasheet
 
