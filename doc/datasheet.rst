@@ -199,7 +199,7 @@ and a receiver trims it to its own channel the same way. With vtune at
 0.1 V, a step of the bank code on a running LO from code 0 to code 3
 settles within 1 MHz in 1.29 to 3.49 ns, and a step from code 3 to code 0
 in 9.28 ns at typical and 3.99 ns at fast. At slow the step from code 3 to
-code 0 takes longer than 15 ns, 16.46 ns (hop bench, ``signoff sim
+code 0 takes 16.46 ns, longer than 15 ns (hop bench, ``signoff sim
 signoff/gablo.toml hop --corner C`` at each corner at commit 0625b5b,
 outside CI).
 
@@ -350,8 +350,8 @@ large inputs as the circuit's is (see the large-signal record), and its
 noise is white and flat across the band. Its third-order products grow as
 a cube of the level, while the transistors' do not (records below). Use
 the transistor netlist for those, with its fingers merged as ``make pex``
-writes it: Magic's netlist, with every finger a device of its own, puts
-the LO 140 to 420 MHz low under the kit's model (the README, Layout).
+writes it (the README, Layout, says why Magic's netlist with a device a
+finger is not valid).
 
 .. include:: records/model_check.rst
 
