@@ -593,3 +593,16 @@ pairs' transconductance, for example a resistor between each pair's common
 source and its IF node, which the LO's differential current does not see.
 That changes the architecture and needs a review first, so the row stays
 on the open items with the figures above.
+
+Quad gate straps and the inner bank switch broke two of the kit's rules
+-----------------------------------------------------------------------
+
+The quad's Metal4 gate straps, 1.14 um wide, ran side by side over 22 um
+with 0.22 to 0.23 um between them, where Metal4 needs 0.24 um beside a line
+wider than 0.39 um over a run of more than 1.0 um (M4.e). The inner bank
+switch, 20.7 um wide, had its only substrate tie at its outer end, so its
+inner end lay 21.9 um from a tie, past the 20 um that LU.b allows for every
+part of N+ active outside NWell. Neither rule fired in the kit's KLayout
+deck, as signoff runs it or in its full set. The gqn strap now sits 0.03 um
+lower, 0.25 um from the gqp strap's gate pads, and the inner switch has a
+second tie at its inner end under the vss strap.

@@ -87,9 +87,15 @@ proc tank_place {} {
             dict set ::device $tie [dict get $::device ptap]
             put $tie [expr {[x1 [bbox [dict get $row switch]]] - 2.2}] [expr {$tank(switch_y) + 1.2}]
         }
+        # The inner switch is more than 20 wide, so a second tie, above its
+        # source bar at the inner end and under the vss strap, keeps every
+        # part of its N+ active within the 20 um latch-up distance of a tie.
+        set s [expr {$side > 0 ? "p" : "n"}]
+        set switch [dict get $inner switch]
+        dict set ::device ptap_e$s [dict get $::device ptap]
+        put ptap_e$s [expr {[x2 [bbox $switch]] - 2.0}] [expr {$tank(switch_y) + [finger $switch] + 1.6}]
 
         # bank pull-ups inside the inner switch, in one well with its vlo tie
-        set s [expr {$side > 0 ? "p" : "n"}]
         set x [expr {[x2 [bbox [dict get $inner switch]]] + 1.3}]
         set first [dict get $inner pullup]
         set second [dict get $outer pullup]
@@ -196,6 +202,8 @@ proc tank_wire {} {
             viapoint [cx $tie] [cy $tie] 1 2
             vwire m2 [cx $tie] [cy $tie] [expr {$tank(strap_lo) + 0.5}] 0.4
         }
+        set tie [shape ptap_e$s m1 0]
+        viapoint [cx $tie] [cy $tie] 1 2
 
         # pull-ups: drains to the bank drains, gates to the bank lines,
         # sources to vbs and the well to vlo
