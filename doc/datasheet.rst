@@ -399,9 +399,9 @@ Every differential current of the tank closes inside the core. The two
 varactors sit back to back on one source-drain strap fed from vtune at its
 middle, and the bank switches' sources meet on a strap straight across the
 core. The wiring resistance of these loops is solved from Magic's resistance
-extraction by ``tests/loops.test``: 4.48 ohm round the varactors and 4.06
-and 2.45 ohm round bank bits 0 and 1 (commit 9e858e3). The quad couplers
-reach their gates through 11.05 and 11.24 ohm, over the 6 ohm aim, which
+extraction by ``tests/loops.test``: 4.48 ohm round the varactors and 4.05
+and 2.45 ohm round bank bits 0 and 1 (commit 17a22de). The quad couplers
+reach their gates through 11.05 and 11.25 ohm, over the 6 ohm aim, which
 adds about 2% to the tank's loss. The rows simulate the capacitance-only
 extraction, and ``make wired`` records the LO and the gain on the
 resistance extraction.

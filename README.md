@@ -174,13 +174,13 @@ at 7.5 GHz. On a small case that the test draws, two plates joined by
 single cuts and thin lines, the solve gives 121.49 ohm against 121.50 ohm
 from the kit's sheet and via figures.
 
-| Loop (ohm, commit 9e858e3) | Bound | Before | Now |
+| Loop (ohm, commit 17a22de) | Bound | Before | Now |
 |---|---|---|---|
 | Varactors, plate to plate | 6 | 77.78 | 4.48 |
-| Bank bit 0, plate to plate | 6 | 40.52 | 4.06 |
+| Bank bit 0, plate to plate | 6 | 40.52 | 4.05 |
 | Bank bit 1, plate to plate | 3 | 36.20 | 2.45 |
 | Varactor coupler to its gates | 1.9 | 1.60 | 1.67 |
-| Quad coupler to its gates | 6 | 14.13, 14.63 | 11.05, 11.24, missed |
+| Quad coupler to its gates | 6 | 14.13, 14.63 | 11.05, 11.25, missed |
 | Tank pin to the split pairs' drains | 6 | 3.33, 3.32 | 3.37, 3.35 |
 
 `tests/vias.test` traces each RF, LO and tank net in the GDS with KLayout,
@@ -286,6 +286,12 @@ signoff/gablo.toml` runs every bench on the extracted core at the typical,
 slow and fast corners and holds each figure to the specification.
 `signoff run signoff/gablo_core.toml` judges the drawn core: DRC with the
 kit's KLayout deck, LVS, the extraction, and the conversion gain on it.
+That deck does not report two of the kit's rules as they are worded: 0.24
+um on Metal2 to Metal5 beside a line wider than 0.39 um over a run of more
+than 1.0 um (Mn.e), and at most 20 um from every part of N+ active outside
+NWell to a substrate tie (LU.b). The core at commit 17a22de keeps both, as
+a KLayout script outside the repository that reads the two rules as worded
+found; CI does not check them.
 Gablo has no logic, so the specification's logic items (a self-checking
 bench, an Icarus reset test and the OpenROAD flow) do not apply. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
