@@ -13,7 +13,7 @@
 # flat top of code 0, and its 8.0 GHz trim from there stepped through code
 # 0 near vtune 0.53 V, where the LO drifted by 1.0 MHz.
 dict create \
-    typical    {code 1 x 0.456} \
+    typical    {code 1 x 0.465} \
     slow       {code 1 x 0.512} \
     fast       {code 2 x 0.598} \
     ss_hot     {code 1 x 0.501} \

@@ -367,6 +367,6 @@ test start-1.2 {without one the trim starts from the corner's committed point} -
     rename ::benchtest::real_trial ::gablo::bench::trial
     unset -nocomplain ::env(SIGNOFF_CORNER)
     benchtest::restore
-} -result {1 0.456}
+} -result {1 0.465}
 
 cleanupTests
