@@ -415,9 +415,9 @@ The arrays add about 2.5 fF to each varactor gate and 1.2 fF to each tank
 node, which lowered the LO by 12 to 24 MHz. At typical the committed trim
 start (code 1, vtune 0.445 V) then gave 7.984 GHz, the trim stepped to
 vtune 1.1 V, where the LO moved 1.2 MHz over 14 to 22 ns, and conv and
-noise stopped in their trim. The start points now sit where the trim
-closes on the new core (code 1 at 0.456 and 0.515 V at typical and slow,
-code 2 at 0.596 V at fast), and conv at typical closes in one run.
+noise stopped in their trim. The start points were moved to where the
+trim closed on that core (code 1 at 0.456 and 0.515 V at typical and slow,
+code 2 at 0.596 V at fast), and conv at typical closed in one run.
 
 Resistance extraction of the core
 ---------------------------------
@@ -606,3 +606,14 @@ part of N+ active outside NWell. Neither rule fired in the kit's KLayout
 deck, as signoff runs it or in its full set. The gqn strap now sits 0.03 um
 lower, 0.25 um from the gqp strap's gate pads, and the inner switch has a
 second tie at its inner end under the vss strap.
+
+The redraw raised the LO by about 3 MHz, and at typical the
+committed trim start (code 1, vtune 0.456 V) gave 7.986 GHz. The trim then
+tried vtune 1.1 V, where the LO runs at 8.361 GHz, 61 MHz from the 8.3 GHz
+tone, which pulls it at the beat: the two 4 ns windows from 14 to 22 ns
+disagreed by 1.616 MHz with the tone on (CI at commit 17a22de) and by
+0.015 MHz with it off (one run of the trial outside the repository), and
+conv, noise and model stopped in their trim. Typical's start is now
+vtune 0.465 V, where the trim closes in its first run at 8.00028 GHz
+(``signoff sim signoff/gablo.toml conv --corner typical`` at commit
+f657e71).
