@@ -191,17 +191,16 @@ and is on the open items.
 
 `make wired` runs the LO at both ends of the band, at typical and at the ff,
 wcs crossing, on Magic's resistance extraction as extracted and with every
-wiring resistor at 1 mohm (`doc/records/wired.rst`, commit 5eaa8b8). At
-typical the LO starts at both ends, in 9.02 and 5.78 ns against 7.29 and
+wiring resistor at 1 mohm (`doc/records/wired.rst`, commit 2c0f37b). At
+typical the LO starts at both ends, in 9.01 and 5.78 ns against 7.28 and
 5.45 ns with the wiring at zero. At the ff, wcs crossing the top of the band
-starts in 9.43 ns (7.52 ns at zero wiring), but code 3 at vtune 0.1 V does
-not start with its wiring, and takes 14.98 ns without it. Its fingers are
+starts in 9.41 ns (7.52 ns at zero wiring), but code 3 at vtune 0.1 V does
+not start with its wiring, and takes 14.95 ns without it. Its fingers are
 unmerged, so its LO runs below the merged netlist's (next paragraph), and
 each run is compared with the same netlist at zero wiring. The conversion
-did not run on it: the conv bench's lookup of the IF buffer's sink by its
-nets failed on that extraction's wiring nodes (the netlist reader now counts
-a NET__suffix node as NET's, but conv was not run again there), and at zero
-wiring its trim stopped on an LO moving by 1.36 MHz at vtune 1.1 V. These
+at typical gives 8.90 dB with the wiring (trimmed to code 0, vtune 0.463 V),
+but at zero wiring its trim stopped on an LO moving by 1.65 MHz at code 0,
+vtune 1.1 V, so the wiring's share of the gain is not measured. These
 misses are on the open items.
 
 The kit's lv MOS model scales the outer fringe capacitance with 1/ng
@@ -209,9 +208,9 @@ The kit's lv MOS model scales the outer fringe capacitance with 1/ng
 simulated as one device of `ng` fingers. Magic, and `signoff extract` as it writes
 `build/extracted/gablo_core.spice`, give every finger a device of its own,
 each with the fringe of a lone device. That netlist is therefore not a valid
-view of the core for the kit's model. Its LO runs 140 to 420 MHz lower
+view of the core for the kit's model. Its LO runs 141 to 423 MHz lower
 (Magic's resistance extraction with the wiring at zero, `make wired`, commit
-5eaa8b8), and its highest LO, code 0 at vtune 1.1 V, is 8.344 GHz at typical
+2c0f37b), and its highest LO, code 0 at vtune 1.1 V, is 8.344 GHz at typical
 and 8.151 GHz at slow (lo bench, `signoff sim benches/wired.toml lo_high
 --corner C -D netlist=build/extracted/gablo_core.spice` at commit 0625b5b),
 so it misses the top of the band (8.5 GHz), where the merged netlist gives
