@@ -27,9 +27,9 @@ proc quad_place {} {
     # channel B: gates
     set quad(track,gqn) [expr {$quad(row2) + 1.1}]
     set quad(track,gqp) [expr {$quad(row2) + 1.9}]
-    # Metal4 straps, 1.14 wide, over the gate tracks: each keeps 0.25 from
-    # the other's strap and gate pads, since Metal4 needs 0.24 beside a
-    # line wider than 0.39 over a run of more than 1.0
+    # Metal4 straps, 1.14 wide, over the gate tracks: each keeps at least
+    # 0.25 from the other's strap and gate pads, since Metal4 needs 0.24
+    # beside a line wider than 0.39 over a run of more than 1.0
     set quad(strap,gqn) [expr {$quad(track,gqn) - 0.23}]
     set quad(strap,gqp) [expr {$quad(track,gqp) + 0.37}]
     set quad(row1) [expr {$quad(row2) + 2.9}]
